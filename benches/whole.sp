@@ -1,0 +1,87 @@
+Hurvo whole circuit: VCO, test buffer, divide-by-8 and the test counter in d_cosim, centre setting
+* The macro as the chip uses it in production test: band 2 (BAND1 = 1, BAND0 = 0), VTUNE 0.55 V
+* through the loop filter's last pole (2 kOhm, 20 pF), IREF sunk by the bench (50 uA), TEST_EN
+* high, the LO stand-ins on LOP and LON, the tester's 10 pF on DET and DETREF, and DIV8 into the
+* counter's clock pin (the kit's sg13g2_inv_1), whose output enters hurvo_test (Icarus, d_cosim)
+* through an adc_bridge. VDD ramps from 0 in 20 ns; the tank's own noise current starts the VCO.
+* RST_N rises at 20 ns: the counter waits 26 CLK50 cycles, counts DIV8 edges over 20 cycles
+* (about 545 to 945 ns) and raises DONE about 1 us.
+* Figures: code (CODE once DONE is high), f0_mhz (the tank's own frequency from 800 differential
+* zero crossings inside the window), code_err_counts = code - f0 x 50 ns, swing_vpp (differential
+* peak to peak inside the window), and the tail bias at window open and close (R1).
+.include "$ROOT/spice/wireloads.spice"
+.include "$ROOT/spice/hurvo_core.spice"
+.include "$ROOT/spice/hurvo_div8.spice"
+.include "$ROOT/spice/hurvo.spice"
+.include "$ROOT/benches/loads.spice"
+
+* supply: ramps 0 to VDD in 20 ns through the package's 0.2 Ohm; the LO stand-ins' own supply
+vsup vsp 0 pwl(0 0 20n {vdd})
+rsup vsp VDD 0.2
+vlo VDDLO 0 pwl(0 0 20n {vdd})
+* bench pins: IREF sunk from the pin, VTUNE source behind the loop filter's last pole, static pins
+* driven through 1 kOhm from the ramping supply
+iref IREF 0 dc 50u
+vts VTSRC 0 dc 0.55
+rb1 vsp BAND1 1k
+rb0 BAND0 0 1k
+rte vsp TEST_EN 1k
+xdut VDD 0 IREF VTUNE BAND1 BAND0 LOP LON DET DETREF TEST_EN DIV8 hurvo
+xld LOP LON DET DETREF VTUNE VTSRC VDDLO 0 hurvo_bench_loads
+* the tank's own noise current, 4kT/Rp at Rp = 300 Ohm (seeded; 10 ps steps)
+inz LOP LON trrandom(2 10p 0 1.66u 0)
+
+* the test counter: its clock pin (kit inverter) on DIV8, then Icarus through d_cosim
+xck ckin DIV8 VDD 0 sg13g2_inv_1
+vhalf vhalf 0 {vdd/2}
+* tester: 50 MHz clock with 0.5 ns edges through 50 Ohm, RST_N rising at 20 ns
+vclk clks 0 pulse(0 {vdd} 5n 0.5n 0.5n 9.5n 20n)
+rclk clks clk50 50
+vrst rsts 0 pwl(0 0 20n 0 20.5n {vdd})
+rrst rsts rstn 50
+aadc [clk50 rstn ckin] [clk50_d rstn_d ckin_d] adc_thr
+.model adc_thr adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+atest [clk50_d rstn_d ckin_d] [c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d done_d] hurvo_test_cosim
+.model hurvo_test_cosim d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/hurvo_test.vvp"])
+adac [c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d done_d] [c7 c6 c5 c4 c3 c2 c1 c0 done] dac_rail
+.model dac_rail dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
+
+.control
+set num_threads=1
+save v(lop) v(lon) v(vhalf) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(done) i(vsup) v(xdut.xcore.tailg)
+tran 5p 1.1u 0 5p
+let vd = v(lop) - v(lon)
+* the tank's frequency inside the counting window: 800 whole cycles from 560 ns
+meas tran t_a when vd=0 rise=1 td=560n
+meas tran t_b when vd=0 rise=801 td=560n
+let f0_mhz = 800/(t_b - t_a)/1e6
+meas tran swing_vpp pp vd from=560n to=940n
+meas tran t_done when v(done)=v(vhalf) rise=1
+meas tran b7 find v(c7) at=1.09u
+meas tran b6 find v(c6) at=1.09u
+meas tran b5 find v(c5) at=1.09u
+meas tran b4 find v(c4) at=1.09u
+meas tran b3 find v(c3) at=1.09u
+meas tran b2 find v(c2) at=1.09u
+meas tran b1 find v(c1) at=1.09u
+meas tran b0 find v(c0) at=1.09u
+let thr = v(vhalf)[0]
+let code = 128*(b7 gt thr) + 64*(b6 gt thr) + 32*(b5 gt thr) + 16*(b4 gt thr) + 8*(b3 gt thr) + 4*(b2 gt thr) + 2*(b1 gt thr) + (b0 gt thr)
+let code_err_counts = code + 0*t_done - f0_mhz*1e6*50e-9
+* R1: the tail mirror's gate and the supply current at window open and close
+meas tran vg_open avg v(xdut.xcore.tailg) from=540n to=560n
+meas tran vg_close avg v(xdut.xcore.tailg) from=925n to=945n
+meas tran idd_open avg i(vsup) from=540n to=560n
+meas tran idd_close avg i(vsup) from=925n to=945n
+let idd_open_ma = -idd_open*1e3
+let idd_close_ma = -idd_close*1e3
+let tailg_shift_mv = (vg_close - vg_open)*1e3
+echo "code = $&code"
+echo "f0_mhz = $&f0_mhz"
+echo "code_err_counts = $&code_err_counts"
+echo "swing_vpp = $&swing_vpp"
+echo "idd_open_ma = $&idd_open_ma"
+echo "idd_close_ma = $&idd_close_ma"
+echo "tailg_shift_mv = $&tailg_shift_mv"
+.endc
+.end

@@ -1,0 +1,72 @@
+"""The tank from its .ac and the band plan from a tuning sweep.
+
+tank_rp_q: the differential impedance magnitude |Z|(f) of the tank with the gain cell off (a 1 A
+AC current across LOP-LON, so |V| in V is |Z| in Ohm) gives the parallel loss Rp = |Z| at its peak
+(parabolic refinement in log |Z| over the three points about the peak) and Q = f_peak / B3dB,
+with the -3 dB edges interpolated between samples.
+
+cover_margin_hz: band b reaches [f_lo(b), f_hi(b)] over the tuning range. For each frequency x of
+the target interval, d(x) is the largest over bands of min(x - f_lo, f_hi - x): how far x lies
+inside the best band (negative when no band reaches it). The margin is the smallest d(x) over the
+interval, sampled at step_hz: positive means every frequency is reached, by that much clearance
+from a band's edge; negative is the worst shortfall.
+"""
+
+from __future__ import annotations
+
+import math
+
+import numpy as np
+
+
+class TankError(ValueError):
+    """The .ac data cannot give a resonance (no peak inside the span, or bad values)."""
+
+
+def tank_rp_q(freq_hz, zmag_ohm):
+    """(f_peak in Hz, Rp in Ohm, Q) from |Z| in Ohm sampled at increasing frequencies in Hz."""
+    f = np.asarray(freq_hz, dtype=float).ravel()
+    z = np.asarray(zmag_ohm, dtype=float).ravel()
+    if f.size != z.size or f.size < 5:
+        raise TankError(f"need matching frequency and |Z| arrays of 5 or more points ({f.size}, {z.size})")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(z))) or np.any(z <= 0):
+        raise TankError("NaN, infinite or non-positive value in the .ac data")
+    if np.any(np.diff(f) <= 0):
+        raise TankError("frequencies do not increase")
+    i = int(np.argmax(z))
+    if i == 0 or i == f.size - 1:
+        raise TankError(f"|Z| peaks at the edge of the span ({f[i] / 1e9:.4g} GHz): no resonance inside")
+    # parabola through the three points about the peak, in log |Z|
+    y0, y1, y2 = np.log(z[i - 1:i + 2])
+    den = y0 - 2 * y1 + y2
+    u = 0.5 * (y0 - y2) / den if den < 0 else 0.0
+    fpk = f[i] + u * (f[i + 1] - f[i - 1]) / 2
+    rp = float(math.exp(y1 - 0.25 * (y0 - y2) * u))
+    lvl = rp / math.sqrt(2.0)
+    lo = np.nonzero(z[:i] < lvl)[0]
+    hi = np.nonzero(z[i:] < lvl)[0]
+    if lo.size == 0 or hi.size == 0:
+        raise TankError("the -3 dB edges lie outside the span: widen the .ac")
+    a = lo[-1]
+    fl = f[a] + (lvl - z[a]) * (f[a + 1] - f[a]) / (z[a + 1] - z[a])
+    b = i + hi[0]
+    fh = f[b - 1] + (lvl - z[b - 1]) * (f[b] - f[b - 1]) / (z[b] - z[b - 1])
+    return float(fpk), rp, float(fpk / (fh - fl))
+
+
+def cover_margin_hz(band_ranges, f_min_hz, f_max_hz, step_hz=1e5):
+    """Smallest clearance (Hz) with which some band reaches every frequency of [f_min, f_max].
+
+    band_ranges: (f_lo, f_hi) in Hz for each band, over its tuning range; the order of the pair
+    does not matter (a reversed tuning slope gives the same range).
+    """
+    if not f_max_hz > f_min_hz or not step_hz > 0:
+        raise ValueError("need f_max > f_min and a positive step")
+    r = np.asarray(band_ranges, dtype=float)
+    if r.ndim != 2 or r.shape[1] != 2 or r.shape[0] == 0 or not np.all(np.isfinite(r)):
+        raise ValueError("band_ranges must be a non-empty list of finite (f_lo, f_hi) pairs")
+    lo, hi = r.min(axis=1), r.max(axis=1)
+    n = int(math.ceil((f_max_hz - f_min_hz) / step_hz)) + 1
+    x = np.linspace(f_min_hz, f_max_hz, n)
+    d = np.minimum(x[:, None] - lo[None, :], hi[None, :] - x[:, None]).max(axis=1)
+    return float(d.min())
