@@ -19,7 +19,7 @@ rte VDD TEST_EN 1k
 xdut VDD 0 IREF VTUNE BAND1 BAND0 LOP LON DET DETREF TEST_EN DIV8 hurvo
 xld LOP LON DET DETREF VTUNE VTSRC VDDLO 0 hurvo_bench_loads
 xck ckin DIV8 VDDLO 0 sg13g2_inv_1
-inz LOP LON trrandom(2 10p 0 1.66u 0)
+inz LOP LON trrandom(2 20p 0 1.17u 0)
 .control
 set num_threads=1
 save v(lop) v(lon) v(vdd) i(vsup)

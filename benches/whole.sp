@@ -28,8 +28,8 @@ rb0 BAND0 0 1k
 rte vsp TEST_EN 1k
 xdut VDD 0 IREF VTUNE BAND1 BAND0 LOP LON DET DETREF TEST_EN DIV8 hurvo
 xld LOP LON DET DETREF VTUNE VTSRC VDDLO 0 hurvo_bench_loads
-* the tank's own noise current, 4kT/Rp at Rp = 300 Ohm (seeded; 10 ps steps)
-inz LOP LON trrandom(2 10p 0 1.66u 0)
+* the tank's own noise current, 4kT/Rp at Rp = 300 Ohm (seeded; 20 ps steps, sigma 1.17 uA)
+inz LOP LON trrandom(2 20p 0 1.17u 0)
 
 * the test counter: its clock pin (kit inverter) on DIV8, then Icarus through d_cosim
 xck ckin DIV8 VDD 0 sg13g2_inv_1
@@ -48,8 +48,8 @@ adac [c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d done_d] [c7 c6 c5 c4 c3 c2 c1 c0 d
 
 .control
 set num_threads=1
-save v(lop) v(lon) v(vhalf) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(done) i(vsup) v(xdut.xcore.tailg)
-tran 5p 1.1u 0 5p
+save v(lop) v(lon) v(vhalf) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(done) i(vsup) v(xdut.xcore.pg)
+tran 10p 1.1u
 let vd = v(lop) - v(lon)
 * the tank's frequency inside the counting window: 800 whole cycles from 560 ns
 meas tran t_a when vd=0 rise=1 td=560n
@@ -69,8 +69,8 @@ let thr = v(vhalf)[0]
 let code = 128*(b7 gt thr) + 64*(b6 gt thr) + 32*(b5 gt thr) + 16*(b4 gt thr) + 8*(b3 gt thr) + 4*(b2 gt thr) + 2*(b1 gt thr) + (b0 gt thr)
 let code_err_counts = code + 0*t_done - f0_mhz*1e6*50e-9
 * R1: the tail mirror's gate and the supply current at window open and close
-meas tran vg_open avg v(xdut.xcore.tailg) from=540n to=560n
-meas tran vg_close avg v(xdut.xcore.tailg) from=925n to=945n
+meas tran vg_open avg v(xdut.xcore.pg) from=540n to=560n
+meas tran vg_close avg v(xdut.xcore.pg) from=925n to=945n
 meas tran idd_open avg i(vsup) from=540n to=560n
 meas tran idd_close avg i(vsup) from=925n to=945n
 let idd_open_ma = -idd_open*1e3

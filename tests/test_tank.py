@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from hurvo.tank import TankError, cover_margin_hz, tank_rp_q
+from hurvo.tank import TankError, cover_margin_hz, peak_frequency, tank_rp_q
 
 
 def rlc_zmag(f, rp, l, c):
@@ -80,3 +80,13 @@ def test_cover_margin_bad_input_fails():
         cover_margin_hz([], 2.4e9, 2.497e9)
     with pytest.raises(ValueError):
         cover_margin_hz([(2.38e9, float("nan"))], 2.4e9, 2.497e9)
+
+
+def test_peak_frequency_resolves_a_small_shift():
+    # C up by 0.1 %: f0 down by 0.05 % (1.22 MHz at 2.448 GHz), found on a 0.035 % grid
+    f = np.linspace(0.93 * 2.448e9, 1.07 * 2.448e9, 401)
+    pa = peak_frequency(f, rlc_zmag(f, 300.0, 2.5e-9, 1.69e-12))
+    pb = peak_frequency(f, rlc_zmag(f, 300.0, 2.5e-9, 1.69169e-12))
+    assert (pa - pb) / pa == pytest.approx(0.0005, rel=0.03)
+    with pytest.raises(TankError):
+        peak_frequency(f[:150], rlc_zmag(f[:150], 300.0, 2.5e-9, 1.69e-12))

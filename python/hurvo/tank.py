@@ -23,12 +23,21 @@ class TankError(ValueError):
     """The .ac data cannot give a resonance (no peak inside the span, or bad values)."""
 
 
-def tank_rp_q(freq_hz, zmag_ohm):
-    """(f_peak in Hz, Rp in Ohm, Q) from |Z| in Ohm sampled at increasing frequencies in Hz."""
+def peak_frequency(freq_hz, zmag_ohm):
+    """Frequency in Hz of the peak of |Z| (parabolic refinement in log |Z| over the three points about
+    the largest sample); raises TankError when the peak lies at the edge of the span."""
+    f, z, i = _peak(freq_hz, zmag_ohm, 3)
+    y0, y1, y2 = np.log(z[i - 1:i + 2])
+    den = y0 - 2 * y1 + y2
+    u = 0.5 * (y0 - y2) / den if den < 0 else 0.0
+    return float(f[i] + u * (f[i + 1] - f[i - 1]) / 2)
+
+
+def _peak(freq_hz, zmag_ohm, n_min):
     f = np.asarray(freq_hz, dtype=float).ravel()
     z = np.asarray(zmag_ohm, dtype=float).ravel()
-    if f.size != z.size or f.size < 5:
-        raise TankError(f"need matching frequency and |Z| arrays of 5 or more points ({f.size}, {z.size})")
+    if f.size != z.size or f.size < n_min:
+        raise TankError(f"need matching frequency and |Z| arrays of {n_min} or more points ({f.size}, {z.size})")
     if not (np.all(np.isfinite(f)) and np.all(np.isfinite(z))) or np.any(z <= 0):
         raise TankError("NaN, infinite or non-positive value in the .ac data")
     if np.any(np.diff(f) <= 0):
@@ -36,6 +45,12 @@ def tank_rp_q(freq_hz, zmag_ohm):
     i = int(np.argmax(z))
     if i == 0 or i == f.size - 1:
         raise TankError(f"|Z| peaks at the edge of the span ({f[i] / 1e9:.4g} GHz): no resonance inside")
+    return f, z, i
+
+
+def tank_rp_q(freq_hz, zmag_ohm):
+    """(f_peak in Hz, Rp in Ohm, Q) from |Z| in Ohm sampled at increasing frequencies in Hz."""
+    f, z, i = _peak(freq_hz, zmag_ohm, 5)
     # parabola through the three points about the peak, in log |Z|
     y0, y1, y2 = np.log(z[i - 1:i + 2])
     den = y0 - 2 * y1 + y2

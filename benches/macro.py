@@ -1,0 +1,84 @@
+"""The hurvo macro on its bench, for the command benches (sweep, startup).
+
+A command bench runs once for each corner and sample: the sign-off gives it $SIGNOFF_HEADER (the
+corner's models, temperature, seed and vdd) and $SIGNOFF_NETLIST (the leaf cells). Each point is
+one ngspice deck in $SIGNOFF_DIR made of that header, the cells, the levels above and the bench
+surroundings of benches/loads.spice, run on one thread; several points run at once.
+"""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+WORKERS = 2            # ngspice runs at once (one thread each)
+TIMEOUT_S = 1500       # one point; a point that times out fails the bench
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+osdi {pdk}/libs.tech/ngspice/osdi/psp103.osdi
+osdi {pdk}/libs.tech/ngspice/osdi/psp103_nqs.osdi
+osdi {pdk}/libs.tech/ngspice/osdi/r3_cmc.osdi
+osdi {pdk}/libs.tech/ngspice/osdi/mosvar.osdi
+"""
+
+# The macro and its bench loads; {vdd} is the corner's supply (a .param of the header).
+INCLUDES = """.include {header}
+.include {netlist}
+.include {root}/spice/wireloads.spice
+.include {root}/spice/hurvo_core.spice
+.include {root}/spice/hurvo_div8.spice
+.include {root}/spice/hurvo.spice
+.include {root}/benches/loads.spice
+"""
+
+MACRO = """xdut VDD 0 IREF VTUNE BAND1 BAND0 LOP LON DET DETREF TEST_EN DIV8 hurvo
+xld LOP LON DET DETREF VTUNE VTSRC VDDLO 0 hurvo_bench_loads
+* the counter's clock pin (kit inverter) on DIV8
+xck ckin DIV8 VDD 0 sg13g2_inv_1
+"""
+
+LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def environment():
+    """The sign-off's variables for this run, and the run folder with its .spiceinit."""
+    env = dict(os.environ)
+    for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP"):
+        if not env.get(k):
+            sys.exit(f"{Path(sys.argv[0]).name}: ${k} is not set (the sign-off runs this bench)")
+    workdir = Path(env["SIGNOFF_DIR"])
+    pdk = Path(env.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    (workdir / ".spiceinit").write_text(SPICEINIT.format(pdk=pdk))
+    return env, workdir
+
+
+def includes(env):
+    return INCLUDES.format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], root=ROOT)
+
+
+def band_bits(band):
+    """(BAND1, BAND0) of a band code 0..3."""
+    return (band >> 1) & 1, band & 1
+
+
+def run_deck(workdir, name, deck, required):
+    """Run one deck; return its 'name = value' lines as floats. Any ngspice error, a missing or a
+    non-finite required value fails (a check that cannot run is never a pass)."""
+    (workdir / f"{name}.sp").write_text(deck)
+    proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, capture_output=True,
+                          text=True, timeout=TIMEOUT_S)
+    text = proc.stdout + proc.stderr
+    (workdir / f"{name}.log").write_text(text)
+    if proc.returncode != 0 or re.search(r"^\s*Error", text, re.M):
+        raise RuntimeError(f"ngspice failed on {name} (see {name}.log)")
+    vals = {}
+    for ln in proc.stdout.splitlines():
+        m = LINE.match(ln)
+        if m:
+            vals[m.group(1)] = float(m.group(2))
+    missing = [k for k in required if k not in vals or vals[k] != vals[k]]
+    if missing:
+        raise RuntimeError(f"{name}: no value for {', '.join(missing)} (see {name}.log)")
+    return vals

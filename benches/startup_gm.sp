@@ -1,0 +1,134 @@
+Hurvo startup_gm: negative conductance of the gain cell against the tank loss, by .op and .ac
+* The core and coil at one band and tuning setting: .op, then .ac with a differential current injected
+* into the tank; Y = I / (V(LOP) - V(LON)). The oscillation frequency f0 is where Im(Y) crosses zero with
+* the gain cell on (IREF = 50 uA): there G_on = Re(Y) is the tank loss less the cell's negative conductance.
+* The same .op and .ac with the reference off (IREF = 0: tail, turbo and gain cell off) give the tank loss
+* G_off at that f0. Ratio = (G_off - G_on) / G_off = negative conductance / tank loss.
+* Settings (R6): band 0 over VTUNE 0.20 to 0.90 V on a 0.05 V grid (through the turbo's transition),
+* and the ends of band 3 (0.20 V, 0.90 V). Prints the weakest ratio once, its setting, and the R5 headroom
+* at that operating point: V(TAIL), the tail mirror's Vsd and the turbo tails' Vsd (the smaller of two).
+* Only bench sources are varied (VTUNE, BAND pins, IREF). One run is one mismatch sample.
+* Tank loads: 80 fF per node to VSS stand in for the buffer, the radio's LO buffer and the detector.
+
+.include "$ROOT/spice/wireloads.spice"
+.include "$ROOT/spice/hurvo_core.spice"
+.include "$ROOT/models/coil.spice"
+
+vdd VDD 0 dc {vdd}
+iref IREF 0 dc 50u
+vtsrc vts 0 dc 0.55
+rvt vts VTUNE 2k
+cvt VTUNE 0 20p
+vb1 BAND1 0 dc 0
+vb0 BAND0 0 dc 0
+xcore LOP LON VTUNE BAND1 BAND0 IREF VDD 0 hurvo_core
+xcoil LOP LON hurvo_coil
+cl1 LOP 0 80f
+cl2 LON 0 80f
+* differential test current, +1 A (AC) into LOP
+iac LON LOP dc 0 ac 1
+
+.control
+set num_threads=1
+op
+let vddv = v(vdd)
+set vdds = "$&vddv"
+set best = 1e9
+set bestb = -1
+set bestv = -1
+set bvtail = -1
+set bvsdt = -1
+set bvsdturbo = -1
+set nfail = 0
+* each setting is band + VTUNE: 0.20 .. 0.90 in band 0, then 3.20 and 3.90 (band 3)
+foreach s 0.20 0.25 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 0.90 3.20 3.90
+  let bcode = floor($s + 1e-9)
+  let vtune = $s - bcode
+  let b1 = floor(bcode/2 + 1e-9)
+  let b0 = bcode - 2*b1
+  let vb1v = b1*$vdds
+  let vb0v = b0*$vdds
+  alter vb1 dc = vb1v
+  alter vb0 dc = vb0v
+  alter vtsrc dc = vtune
+  set bs = "$&bcode"
+  set vs = "$&vtune"
+  alter iref dc = 50u
+  op
+  let vtl = v(xcore.tail)
+  let vsdt = $vdds - v(xcore.tail)
+  let vtsmax = v(xcore.xturbo.ts1)
+  if v(xcore.xturbo.ts2) > vtsmax
+    let vtsmax = v(xcore.xturbo.ts2)
+  end
+  let vsdturbo = $vdds - vtsmax
+  set vtls = "$&vtl"
+  set vsdts = "$&vsdt"
+  set vsdturbos = "$&vsdturbo"
+  ac lin 461 1.5e9 3.8e9
+  let yd = 1/(v(lop) - v(lon))
+  let yi = imag(yd)
+  let yr = real(yd)
+  let fr = real(frequency)
+* f0: first rising zero of Im(Y), interpolated; G_on = Re(Y) there
+  let f0 = -1
+  let gon = 1e9
+  let jz = -1
+  let u = 0
+  let j = 1
+  let n = length(yi)
+  while j < n
+    if (yi[j-1] < 0) & (yi[j] >= 0)
+      let u = (0 - yi[j-1])/(yi[j] - yi[j-1])
+      let f0 = fr[j-1] + u*(fr[j] - fr[j-1])
+      let gon = yr[j-1] + u*(yr[j] - yr[j-1])
+      let jz = j
+      break
+    end
+    let j = j + 1
+  end
+  set f0s = "$&f0"
+  set gons = "$&gon"
+  set jzs = "$&jz"
+  let jm = jz - 1
+  set jms = "$&jm"
+  set us = "$&u"
+  alter iref dc = 0
+  op
+  ac lin 461 1.5e9 3.8e9
+  let yd = 1/(v(lop) - v(lon))
+  let yr = real(yd)
+* tank loss at the same f0 (same frequency grid)
+  let goff = -1e9
+  if $jzs > 0
+    let goff = yr[$jms] + $us*(yr[$jzs] - yr[$jms])
+  end
+  if ($f0s > 0) & ($gons < 1e8) & (goff > 0)
+    let ratio = (goff - $gons)/goff
+    echo "startup_gm point: band $bs vtune $vs f0 $f0s Hz g_on $gons S g_off $&goff S ratio $&ratio vtail $vtls"
+    if ratio < $best
+      set best = "$&ratio"
+      set bestb = "$bs"
+      set bestv = "$vs"
+      set bvtail = "$vtls"
+      set bvsdt = "$vsdts"
+      set bvsdturbo = "$vsdturbos"
+    end
+  else
+    echo "startup_gm: a measure failed at band $bs vtune $vs"
+    let nf = $nfail + 1
+    set nfail = "$&nf"
+  end
+end
+if $nfail = 0
+  echo "gm_ratio = $best"
+  echo "gm_ratio_band = $bestb"
+  echo "gm_ratio_vtune = $bestv"
+  echo "vtail_v = $bvtail"
+  echo "tail_vsd_v = $bvsdt"
+  echo "turbo_vsd_v = $bvsdturbo"
+else
+  echo "startup_gm: $nfail settings failed to measure; no figures printed"
+end
+.endc
+.end
