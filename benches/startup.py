@@ -46,9 +46,12 @@ inz LOP LON trrandom(2 20p {t_noise} 1.17u 0)
 .control
 set num_threads=1
 save v(lop) v(lon) v({refnode})
-tran 20p {t_stop}
+tran 5p {t_stop} 0 20p
 let vd = v(lop) - v(lon)
-wrdata {out} v({refnode}) vd
+let rf = v({refnode})
+* onto a uniform 5 ps grid (the solver's own points may repeat a time at a breakpoint)
+linearize rf vd
+wrdata {out} rf vd
 .endc
 .end
 """

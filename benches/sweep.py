@@ -78,7 +78,10 @@ save v(lop) v(lon) v(det) v(detref)
 tran 5p {trun} 0 5p
 let vd = v(lop) - v(lon)
 let rdg = v(det) - v(detref)
+* onto a uniform 5 ps grid (the solver's own points may repeat a time at a breakpoint)
+linearize vd rdg
 wrdata {out}.tran vd rdg
+setplot tran1
 * every later analysis saves all its outputs
 delete all
 meas tran ta when vd=0 rise=1 from={tm0}
@@ -90,8 +93,8 @@ let f0 = tran1.ff
 let f2 = 2*f0
 let fa = 0.7*f0
 let fb = 1.3*f0
-let fc = 0.93*f0
-let fd = 1.07*f0
+let fc = 0.95*f0
+let fd = 1.05*f0
 echo "f0_hz = $&f0"
 op
 {noise_runs}
@@ -125,6 +128,7 @@ K_TAIL_2F0 = (2 / math.pi) ** 2 / 2
 # second time; its FM density K_I^2 S_tail(df) adds to the varactors' as a power (independent).
 DI_PUSH = 20e-6
 
+
 def run_point(band, vt, workdir, env):
     b1, b0 = macro.band_bits(band)
     name = f"b{band}_v{int(round(vt * 1000)):03d}"
@@ -134,23 +138,17 @@ def run_point(band, vt, workdir, env):
     for h, (gp, gn) in enumerate(SLICES, 1):
         probes.append(f"ipa{h} 0 {gp} dc 0\nipb{h} 0 {gn} dc 0")
         sums.append(f"bu{h} u{h} 0 v = (v({gp})-v(vtune)) + (v({gn})-v(vtune))")
-        slice_runs.append(f"""op
-let t = v(u{h})
-echo "u{h}_base = $&t"
-alter ipa{h} dc=10u
-alter ipb{h} dc=10u
+        runs_h = []
+        for sign, tag in (("", "p"), ("-", "m")):
+            runs_h.append(f"""alter ipa{h} dc={sign}2u
+alter ipb{h} dc={sign}2u
 op
 let t = v(u{h})
-echo "u{h}_moved = $&t"
-ac lin 401 $&fc $&fd
+echo "u{h}_{tag} = $&t"
+ac lin 801 $&fc $&fd
 let z = mag(v(lop)-v(lon))
-wrdata {out}.k{h} z
-alter ipa{h} dc=0
-alter ipb{h} dc=0""")
-    slice_runs.insert(0, """ac lin 401 $&fc $&fd
-let z = mag(v(lop)-v(lon))
-wrdata {out}.k0 z""".replace("{out}", str(out)))
-    slice_runs = [x.replace("{out}", str(out)) for x in slice_runs]
+wrdata {out}.k{h}{tag} z""")
+        slice_runs.append("\n".join(runs_h) + f"\nalter ipa{h} dc=0\nalter ipb{h} dc=0")
     # .noise runs: (name, output, input source, frequency, which spectrum)
     runs = [("sin_tank", "v(lop,lon)", "iac", "$&f0", "inoise"),
             ("sin_tail_2f0", f"v({TAIL_NODE})", "itp", "$&f2", "inoise"),
@@ -172,7 +170,7 @@ destroy""" for n, o, src, f, kind in runs)
                        trun=f"{T_RUN:.4g}", tm0=f"{T_RUN - T_MEAS:.4g}", df=f"{OFFSET_HZ:.4g}",
                        out=out)
     keys = ["f0_hz", "sin_tank", "sin_tail_2f0", "sin_tail_df"]
-    keys += [f"u{h}_{w}" for h in range(1, nsl + 1) for w in ("base", "moved")]
+    keys += [f"u{h}_{w}" for h in range(1, nsl + 1) for w in ("p", "m")]
     keys += [n for n, *_ in runs]
     vals = macro.run_deck(workdir, name, deck, keys)
     return name, out, vals
@@ -190,12 +188,11 @@ def point_figures(name, out, vals, temp_k):
     f_on = [peak_frequency(*_ac(f"{out}.{x}")) for x in ("ac0", "acp")]
     k_push = (f_on[1] - f_on[0]) / DI_PUSH
     # each slice's weight: Hz per volt of one half's tuning voltage, from the resonance of the active
-    # circuit at its operating point moved by that slice alone (both halves together, so per half
-    # it is df / du with u the halves' sum)
+    # circuit at its operating point moved by that slice alone, +/-2 uA into both its gates (a
+    # central difference of about +/-30 mV a half; per half it is df / du, u the halves' sum)
     n = len(SLICES)
-    fk0 = peak_frequency(*_ac(f"{out}.k0"))
-    k_half = np.array([(peak_frequency(*_ac(f"{out}.k{h}")) - fk0)
-                       / (vals[f"u{h}_moved"] - vals[f"u{h}_base"]) for h in range(1, n + 1)])
+    k_half = np.array([(peak_frequency(*_ac(f"{out}.k{h}p")) - peak_frequency(*_ac(f"{out}.k{h}m")))
+                       / (vals[f"u{h}_p"] - vals[f"u{h}_m"]) for h in range(1, n + 1)])
     # cross-spectral densities of the slices' u_h (V^2/Hz) from the densities of u_i and u_i + u_j
     c = np.zeros((n, n))
     for i in range(n):

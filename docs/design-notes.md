@@ -34,3 +34,46 @@ schematic runs at the named corner unless stated.
   from 1 to 0.5 um, giving a duty of 0.44 to 0.57 over the corners.
 - **The buffer input loaded the tank.** A 10 kOhm feedback rppd gave 145 uS of input conductance.
   Fix: about 31 kOhm; the input now shows 43 to 72 uS and 7.8 to 9.6 fF.
+
+## Core (hurvo_gm, hurvo_var, hurvo_bandbit, hurvo_tail, hurvo_turbo)
+
+- **Power-on pulse chattered.** The VDD-up detector shared its NMOS diode with the replica's
+  current sink, so the first phase's switching kicked it and re-armed the pulse. Fix: the detector
+  has a diode of its own.
+- **Hysteresis broke the operating point.** A hysteresis PMOS on the detector made a positive
+  feedback loop and .op failed. Fix: removed; the detector needs none once its diode is its own.
+- **.op failed with the turbo folded into IREF.** With the turbo's tails and thresholds biased from
+  the node that the turbo feeds, .op failed at VTUNE 0.2 V, once landing on a false state (mirror
+  gate 0.31 V, 6.8 mA). Cause: a loop through the reference node. Fix: a second reference diode
+  (RB) takes a copy of IREF plus the turbo current; the gate filter is fed from RB and every other
+  copy from the IREF diode.
+- **The first cut ran too high** (band 0 at 2.82 to 3.07 GHz): the device capacitance was below the
+  0.9 pF budget. Fix: the gain cell widened to its planned gm (NMOS 200/0.25 um, PMOS 400/0.2 um),
+  the fixed trim retuned to 0.13 pF and the band capacitors made 20 % larger.
+- **The replica stage was 13.5 % strong** (drain-voltage effects and a footer drop of about 20 %).
+  Fix: a matched footer on the replica's feed diode and its sink trimmed to 88 um.
+- **A kick at the hand-over from the replica phase to the bypass phase**: the replica's drain
+  jumped to VDD and kicked the mirror gate up 4 to 5 mV through its 0.37 pF overlap, and a 10 um
+  bypass switch was too weak to absorb it. Fix: a 0.13 pF compensation capacitor driven from the
+  first phase, a 30 um bypass switch, and the footer turned off after the pass switch.
+- **The turbo thresholds settled slowly**: 1 pF on VREFH and VREFL (about 45 ns) left RB drifting
+  after the pulse. Fix: 0.2 pF.
+- **The replica ignored the turbo current.** Fix: its feed copy mirrors RB.
+- **The first phase was too short when IREF arrives late**: the gate starts from VDD and 45 ns
+  left a 4 mV error (about 6 % of the tail in weak inversion). Fix: about 60 ns.
+- **Not met, kept open: tail headroom at slow.** At the start-up operating point at ss, -40 C,
+  1.08 V, V(TAIL) is about 1.02 V, leaving the tail 0.05 to 0.06 V against the plan's 0.13 V.
+  Cause: Vgs_n + Vsg_p of the gain cell at 1 mA a device is above 0.9 V with sg13_lv at ss and cold,
+  and the model's Vdsat floor is 0.12 to 0.14 V at any practical tail width. The start-up margin
+  still holds (startup_gm at slow, 40 samples, 3.64 to 3.80 in the core's own run).
+- **Not met, kept open: Kvco peak.** About 276 MHz/V between VTUNE 0.20 and 0.28 V in band 0, 1.9 x
+  the band average against the plan's 1.3 x: slice 1 is steeper there than the large-signal
+  estimate of its C-V curve predicted.
+- **The corners move the frequency the other way from the plan**: slow up 2 to 4 %, fast down 2 to
+  3 %. The tap ladder is ratiometric and the threshold shift moves the varactors' C-V curve by about
+  +/-0.18 V, which outweighs the +/-10 % of the MIM.
+- **Benches that start from .op see a tail error.** When oscillation starts, the tail node drops
+  0.13 V and pulls the mirror gate down about 5 mV through the tail device's gate-drain capacitance,
+  +15 % tail current that relaxes over about 2 us. A VDD-ramp start absorbs it inside the pulse;
+  the sweep bench, which starts from .op with a kick, reads amplitudes a few % high (band 0,
+  VTUNE 0.2 V, typical: 1.58 Vpp in the sweep against 1.54 Vpp from a VDD ramp).
