@@ -77,3 +77,22 @@ schematic runs at the named corner unless stated.
   +15 % tail current that relaxes over about 2 us. A VDD-ramp start absorbs it inside the pulse;
   the sweep bench, which starts from .op with a kick, reads amplitudes a few % high (band 0,
   VTUNE 0.2 V, typical: 1.58 Vpp in the sweep against 1.54 Vpp from a VDD ramp).
+
+## Benches
+
+- **Open: the sweep's operating point fails at slow.** At ss, -40 C, 1.08 V the DC operating point
+  of the macro with its bench loads does not converge (dynamic and true gmin stepping and source
+  stepping all fail, and ngspice goes on from NaN), so the sweep gives no figure at slow. Without
+  the two LO stand-in buffers the same operating point converges in 1 s, and an operating point
+  alone converged at reltol = 1e-3 through source stepping; the sweep's full deck at reltol = 1e-3
+  still failed. Cause, as far as it is known: the stand-ins' DC-coupled, self-biased
+  common-source stages at cold. Not fixed yet; the rows that the sweep serves stand in
+  signoff/pending for the slow corner. The benches that start from a VDD ramp need no operating
+  point and run at slow.
+- **Repeated time points.** ngspice can write one time twice at a breakpoint, which the waveform
+  reader rightly refuses. Fix: the start-up and sweep benches put their waveforms on a uniform
+  5 ps grid (linearize) before writing them.
+- **Run time.** 100 ns of the whole macro took 190 s with a 2 ps step and 85 s with 5 ps and the
+  noise source in 20 ps steps (frequency within 0.1 %); a 10 ps step moved the frequency by 0.3 %
+  under the gear method. The sweep and start-up benches use 5 ps, the whole bench 10 ps (its code is
+  compared with the frequency of the same run).
