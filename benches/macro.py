@@ -5,6 +5,7 @@ corner's models, temperature, seed and vdd) and $SIGNOFF_NETLIST (the leaf cells
 one ngspice deck in $SIGNOFF_DIR made of that header, the cells, the levels above and the bench
 surroundings of benches/loads.spice, run on one thread; several points run at once.
 """
+import concurrent.futures as cf
 import os
 import re
 import subprocess
@@ -13,7 +14,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 WORKERS = 2            # ngspice runs at once (one thread each)
-TIMEOUT_S = 1500       # one point; a point that times out fails the bench
+TIMEOUT_S = 900        # one point (under 5 min seen in CI); a point that times out fails the bench
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -61,6 +62,20 @@ def includes(env):
 def band_bits(band):
     """(BAND1, BAND0) of a band code 0..3."""
     return (band >> 1) & 1, band & 1
+
+
+def run_all(jobs, fn):
+    """Run fn(*job) for every job, WORKERS at a time; returns {job: result}. The first failure
+    cancels the jobs not yet started and is raised: a bench with a failed point gives no figure."""
+    pool = cf.ThreadPoolExecutor(max_workers=WORKERS)
+    res = {}
+    try:
+        futs = {pool.submit(fn, *job): job for job in jobs}
+        for fut in cf.as_completed(futs):
+            res[futs[fut]] = fut.result()
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+    return res
 
 
 def run_deck(workdir, name, deck, required):

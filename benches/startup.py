@@ -15,7 +15,6 @@ One more run takes IREF late: VDD up from 0, IREF switched on 1 us later; its t9
 reaching 90 % (the power-on settle must start on the reference current, not on VDD alone).
 Prints t90_ns for every setting (the worst counts), the worst setting, and t90_late_ns.
 """
-import concurrent.futures as cf
 import sys
 from pathlib import Path
 
@@ -84,11 +83,7 @@ def run_setting(workdir, env, band, vt, late=False):
 def main():
     env, workdir = macro.environment()
     jobs = [(b, v, False) for b, v in SETTINGS] + [(0, 0.55, True)]
-    res = {}
-    with cf.ThreadPoolExecutor(max_workers=macro.WORKERS) as pool:
-        futs = {pool.submit(run_setting, workdir, env, b, v, late): (b, v, late) for b, v, late in jobs}
-        for fut in cf.as_completed(futs):
-            res[futs[fut]] = fut.result()
+    res = macro.run_all(jobs, lambda b, v, late: run_setting(workdir, env, b, v, late))
     lines = ["* start-up figures (schematic; t90 from VDD at 90 %, or from IREF in the late run)"]
     t90 = []
     for b, v in SETTINGS:

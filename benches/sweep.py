@@ -20,7 +20,6 @@ Each point, on the whole macro with its bench loads (LO stand-ins, tester loads,
 The Leeson estimate (python/hurvo) combines them; Kvco is the local slope between neighbouring
 tuning points of the same band. Figures are from the schematic until the core is drawn.
 """
-import concurrent.futures as cf
 import math
 import sys
 from pathlib import Path
@@ -215,11 +214,8 @@ def main():
     temp_k = float(env["SIGNOFF_TEMP"]) + 273.15
 
     points = [(b, v) for b in BANDS for v in VTUNES]
-    res = {}
-    with cf.ThreadPoolExecutor(max_workers=macro.WORKERS) as pool:
-        futs = {pool.submit(run_point, b, v, workdir, env): (b, v) for b, v in points}
-        for fut in cf.as_completed(futs):
-            res[futs[fut]] = point_figures(*fut.result(), temp_k)
+    res = {job: point_figures(*out, temp_k)
+           for job, out in macro.run_all(points, lambda b, v: run_point(b, v, workdir, env)).items()}
 
     lines = ["* sweep figures (schematic; phase noise is an estimate from Leeson's formula)"]
     in_band = []

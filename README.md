@@ -32,36 +32,41 @@ divide-by-8 feeds a SystemVerilog test counter whose code is the frequency times
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet), at the typical corner (tt, 1.2 V,
-27 C), from `signoff sim signoff/hurvo.toml BENCH --corner typical` runs of this tree's benches;
-the phase noise is an estimate (Leeson's formula with the FM terms), not a simulation. Figures at
-the slow and fast corners come from CI's `signoff run` and are printed in its log.
+All figures are from the schematic (no layout is drawn yet), from one whole run of `.ci/run` on a
+clean clone of this tree (`signoff run signoff/hurvo.toml`, 2026-12-24). Typical is tt, 1.2 V,
+27 C; slow ss, 1.08 V, -40 C, wcs; fast ff, 1.32 V, 105 C, bcs. The phase noise is an estimate
+(Leeson's formula with the FM terms), not a simulation.
 
-| row | limit | typical (schematic) | bench |
-|---|---|---|---|
-| function_typical: code - f0 x 50 ns | within +/-1 count | +0.30 (code 126, f0 2514.1 MHz, band 2, VTUNE 0.55 V) | whole |
-| function: differential swing | >= 0.8 Vpp | 1.57 Vpp | whole |
-| band_coverage: margin | >= 0 MHz | 17.4 MHz (bands reach 2255 to 2656 MHz) | sweep |
-| startup_gm: negative conductance / loss | >= 2 | 4.02, worst of 40 mismatch samples (band 0, VTUNE 0.50 to 0.55 V) | startup_gm |
-| startup_time: t90 | <= 500 ns | 33 ns (band 0, VTUNE 0.20 and 0.25 V) | startup |
-| amplitude | >= 0.8 Vpp | 1.54 to 1.69 Vpp over 20 points | sweep |
-| flatness | <= 2 dB | 0.42 dB | sweep |
-| phase_noise at 1 MHz (estimate) | <= -110 dBc/Hz | **-105.1 to -109.4: not met** (signoff/pending) | sweep |
-| test_code | within +/-1 count | +0.30 | whole |
-| power at band 0, VTUNE 0.2 V, test path on | <= 8 mW | 4.72 mW (3.93 mA) | power |
-| stretch: phase noise | <= -115 dBc/Hz | not met (as above) | sweep |
-| stretch: detector error | <= 15 % | 4.6 to 6.5 % | sweep |
+| row | limit | typical | slow | fast | bench |
+|---|---|---|---|---|---|
+| function_typical: code - f0 x 50 ns | +/-1 count | +0.32 (code 126, f0 2513.6 MHz) | | | whole |
+| function: differential swing | >= 0.8 Vpp | 1.57 Vpp | 1.63 Vpp | 1.42 Vpp | whole |
+| test_code | +/-1 count | +0.32 | -0.08 (code 130) | **-121.6: code 0, not met** | whole |
+| band_coverage: margin | >= 0 MHz | 17.4 MHz (2255 to 2656 MHz) | **no figure** | 24.0 MHz (2225 to 2585 MHz) | sweep |
+| startup_gm: negative conductance / loss | >= 2, 40 samples | | 3.64 (worst of 40) | | startup_gm |
+| startup_time: t90 | <= 500 ns | 28 to 37 ns | up to 45 ns | | startup |
+| amplitude | >= 0.8 Vpp | 1.54 to 1.69 Vpp | **no figure** | 1.35 to 1.49 Vpp | sweep |
+| flatness | <= 2 dB | 0.42 dB | | | sweep |
+| phase_noise at 1 MHz (estimate) | <= -110 dBc/Hz | **-109.6 to -105.2, not met** | **no figure** | **-109.2 to -104.0, not met** | sweep |
+| power: band 0, VTUNE 0.2 V, test path on | <= 8 mW | 4.72 mW | | | power |
+| startup_iref_late (own row): t90 from IREF | <= 500 ns | 52 ns | 62 ns | 55 ns | startup |
+| stretch: detector error | <= 15 % | 4.6 to 6.5 % | no figure | 1.5 to 3.0 % | sweep |
 
-Also printed (R1 to R6): the tail mirror's gate moves 0.007 mV between the counting window's
-open and close, and the supply current 3.7455 to 3.7453 mA (whole); noise factor 11.9 to 16.5,
-Kvco 86 to 267 MHz/V and the FM term -105.6 to -110.4 dBc/Hz at each point (sweep); V(TAIL)
-0.89 to 0.91 V, tail Vsd 0.29 to 0.31 V, turbo tail Vsd 0.37 to 0.39 V at the weakest start-up
-setting (startup_gm). The phase noise misses because of its FM terms: the tail's noise at 1 MHz
-through frequency pushing and the varactor slices' bias noise; the Leeson part alone is -114.6 to
--117.2 dBc/Hz. Not yet built: the drawn core, the Verilog-A model, the counter's own bench, reset
-test and OpenROAD flow, the planted faults and the datasheet (all listed in signoff/pending).
+Blank cells are corners that the row does not name. What is not met stands in `signoff/pending`
+with its reason: the phase noise (its FM terms, from the tail's noise through frequency pushing and
+the varactor slices' bias noise, dominate; the Leeson part alone is -114.6 to -117.2 dBc/Hz); the
+sweep at slow, whose DC operating point does not converge at -40 C with the LO stand-in buffers on
+the tank; and the test code at fast, where the counter receives no edge in the whole circuit.
+Also printed (R1 to R6): the tail mirror's gate moves 0.03 mV (typical) to 0.33 mV (fast) between
+the counting window's open and close, the supply current by 0.07 to 0.3 % (whole); noise factor 12
+to 17, Kvco 86 to 267 MHz/V (typical) and the FM term at each point (sweep); V(TAIL), the tail's and
+the turbo tail's Vsd at the weakest start-up setting (startup_gm). Not built yet: the drawn core,
+the Verilog-A model, the counter's own bench, reset test and OpenROAD flow, the planted faults and
+the datasheet (all listed in signoff/pending).
 
-CI_TIME
+CI time: the sign-off's spec check took 41 minutes of wall time in that run on 8 cores (the aim is
+30), with the slow sweep stopped by hand after 40 minutes; the sweep now stops at its first failed
+point (15 minutes at most a point).
 
 ## Use
 
