@@ -44,7 +44,7 @@ clean clone of this tree (`signoff run signoff/hurvo.toml`, 2026-12-24). Typical
 | test_code | +/-1 count | +0.32 | -0.08 (code 130) | **-121.6: code 0, not met** | whole |
 | band_coverage: margin | >= 0 MHz | 17.4 MHz (2255 to 2656 MHz) | **no figure** | 24.0 MHz (2225 to 2585 MHz) | sweep |
 | startup_gm: negative conductance / loss | >= 2, 40 samples | | 3.64 (worst of 40) | | startup_gm |
-| startup_time: t90 | <= 500 ns | 28 to 37 ns | up to 45 ns | | startup |
+| startup_time: t90 | <= 500 ns | 32 to 34 ns | 42 to 45 ns | 27 to 28 ns | startup |
 | amplitude | >= 0.8 Vpp | 1.54 to 1.69 Vpp | **no figure** | 1.35 to 1.49 Vpp | sweep |
 | flatness | <= 2 dB | 0.42 dB | | | sweep |
 | phase_noise at 1 MHz (estimate) | <= -110 dBc/Hz | **-109.6 to -105.2, not met** | **no figure** | **-109.2 to -104.0, not met** | sweep |
