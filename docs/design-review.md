@@ -7,8 +7,8 @@ their run; all are from the schematic (no layout is drawn yet).
 
 | id | finding | handled by | shown by | status |
 |---|---|---|---|---|
-| R1 | The tail mirror's gate filter would hold the tail off for microseconds after power-up. | hurvo_tail: a power-on sequence from kit devices; while it runs, a replica stage drives the mirror gate from a low-impedance copy of the reference, then a bypass of the filter resistor, then the filter alone. | startup bench: t90 from the VDD ramp (t90_ns); whole bench prints the mirror gate and the supply current at window open and close (tailg_shift_mv, idd_open_ma, idd_close_ma). | shown: t90 32 to 34 ns (typical), 42 to 45 ns (slow), 27 to 28 ns (fast) from VDD at 90 % (startup); the mirror gate moves 0.007 mV and the supply current by 0.005 % between window open and close (whole) |
-| R2 | FM noise through Kvco was under-budgeted and taken at the wrong node. | Bias resistors of each varactor slice about 4 kOhm on a shared tap (2 kOhm per half in parallel); three slices per half on staggered taps. | sweep prints kvco_mhz_v (local slope), kvco_slices_mhz_v (the sum of the slices' own shares) and pn_fm_dbc at every point; tests/test_leeson.py has a known FM input. | partly: bias resistors and staggered slices built; the Kvco peak is 267 MHz/V at typical (band 3) against 1.3 x the band average and 230 MHz/V, not met; the FM term is printed |
+| R1 | The tail mirror's gate filter would hold the tail off for microseconds after power-up. | hurvo_tail: a power-on sequence from kit devices; while it runs, a replica stage drives the mirror gate from a low-impedance copy of the reference, then a bypass of the filter resistor, then the filter alone. | startup bench: t90 from the VDD ramp (t90_ns); whole bench prints the mirror gate and the supply current at window open and close (tailg_shift_mv, idd_open_ma, idd_close_ma). | shown: t90 32 to 34 ns (typical), 42 to 45 ns (slow), 27 to 28 ns (fast) from VDD at 90 % (startup); the mirror gate moves 0.03 to 0.33 mV and the supply current by 0.07 to 0.28 % between window open and close (whole, typical to fast) |
+| R2 | FM noise through Kvco was under-budgeted and taken at the wrong node. | Bias resistors of each varactor slice about 4 kOhm on a shared tap (2 kOhm per half in parallel); three slices per half on staggered taps. | sweep prints kvco_mhz_v (local slope), kvco_slices_mhz_v (the sum of the slices' own shares) and pn_fm_dbc at every point; tests/test_leeson.py has a known FM input. | partly: bias resistors and staggered slices built; the Kvco peak is 267 MHz/V at typical (band 3) and 220 at fast against 1.3 x the band average and 230 MHz/V, not met; the FM term is printed |
 | R3 | A large turbo breaks flatness at band overlaps. | hurvo_turbo adds 0 to 10 % of the tail, ramped over VTUNE 0.45 to 0.25 V. | sweep prints amp_vpp at every point and flat_db. | shown at typical: turbo +9.5 % at VTUNE 0.2 V; flat_db 0.42 dB |
 | R4 | The noise factor at mid-swing is about 4, not 2. | 2 mA tail; F taken from .noise at the DC operating point with the gain cell on. | sweep prints noise_factor at every point. | printed; F comes out 11.9 to 16.5 at typical, above the plan's 4 to 5 (F is taken at the DC mid-swing point with the passive loads' noise included, and Rp at the gain-cell-off resonance) |
 | R5 | The complementary stack leaves the tail little headroom at slow. | Gain cell in moderate inversion, PMOS wells on TAIL, tail mirror 4000/1 um in weak inversion. | startup_gm prints vtail_v, tail_vsd_v and turbo_vsd_v at its weakest setting. | not met as planned: at slow the tail keeps 0.05 to 0.06 V (core run, 40 samples), against 0.13 V; the start-up margin still holds there (3.6 and up) |
