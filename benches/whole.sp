@@ -4,7 +4,7 @@ Hurvo whole circuit: VCO, test buffer, divide-by-8 and the test counter in d_cos
 * high, the LO stand-ins on LOP and LON, the tester's 10 pF on DET and DETREF, and DIV8 into the
 * counter's clock pin (the kit's sg13g2_inv_1), whose output enters hurvo_test (Icarus, d_cosim)
 * through an adc_bridge. VDD ramps from 0 in 20 ns; the tank's own noise current starts the VCO.
-* RST_N rises at 20 ns: the counter waits 26 CLK50 cycles, counts DIV8 edges over 20 cycles
+* RST_N falls at 1 ns and rises at 20 ns: the counter waits 26 CLK50 cycles, counts DIV8 edges over 20 cycles
 * (about 545 to 945 ns) and raises DONE about 1 us.
 * Figures: code (CODE once DONE is high), f0_mhz (the tank's own frequency from 800 differential
 * zero crossings inside the window), code_err_counts = code - f0 x 50 ns, swing_vpp (differential
@@ -34,10 +34,13 @@ inz LOP LON trrandom(2 20p 0 1.17u 0)
 * the test counter: its clock pin (kit inverter) on DIV8, then Icarus through d_cosim
 xck ckin DIV8 VDD 0 sg13g2_inv_1
 vhalf vhalf 0 {vdd/2}
-* tester: 50 MHz clock with 0.5 ns edges through 50 Ohm, RST_N rising at 20 ns
+* tester: 50 MHz clock with 0.5 ns edges through 50 Ohm; RST_N idles high, falls at 1 ns (the
+* reset asserted while VDD ramps) and rises at 20 ns. The falling edge matters: the logic in
+* d_cosim sees a level that is low from t = 0 as no event, and the DIV8 domain, whose reset
+* synchroniser also takes DIV8 edges, would then start unknown if DIV8 first rises after 20 ns
 vclk clks 0 pulse(0 {vdd} 5n 0.5n 0.5n 9.5n 20n)
 rclk clks clk50 50
-vrst rsts 0 pwl(0 0 20n 0 20.5n {vdd})
+vrst rsts 0 pwl(0 {vdd} 1n {vdd} 1.5n 0 20n 0 20.5n {vdd})
 rrst rsts rstn 50
 aadc [clk50 rstn ckin] [clk50_d rstn_d ckin_d] adc_thr
 .model adc_thr adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)

@@ -89,6 +89,14 @@ schematic runs at the named corner unless stated.
   common-source stages at cold. Not fixed yet; the rows that the sweep serves stand in
   signoff/pending for the slow corner. The benches that start from a VDD ramp need no operating
   point and run at slow.
+- **The counter read 0 at fast.** In the whole bench at fast every CODE bit came out unknown
+  (the dac_bridge's mid level) although the VCO, buffer and divider ran (DIV8 at f0 / 8; first
+  rise of the counter's clock pin at 26.5 ns). Cause: RST_N was low from t = 0, which the logic in
+  d_cosim sees as no event, so the DIV8 domain was never reset: its reset synchroniser resets also
+  on a DIV8 edge while RST_N is low, and at typical and slow such an edge came before RST_N rose at
+  20 ns, at fast not. Fix in the bench: RST_N idles high and falls at 1 ns, a real assertion edge,
+  then rises at 20 ns. The counter's reset is asserted by a level in silicon; the edge is what the
+  simulation needs.
 - **Repeated time points.** ngspice can write one time twice at a breakpoint, which the waveform
   reader rightly refuses. Fix: the start-up and sweep benches put their waveforms on a uniform
   5 ps grid (linearize) before writing them.
