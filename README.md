@@ -41,7 +41,7 @@ clean clone of this tree (`signoff run signoff/hurvo.toml`, 2026-12-24). Typical
 |---|---|---|---|---|---|
 | function_typical: code - f0 x 50 ns | +/-1 count | +0.32 (code 126, f0 2513.6 MHz) | | | whole |
 | function: differential swing | >= 0.8 Vpp | 1.57 Vpp | 1.63 Vpp | 1.42 Vpp | whole |
-| test_code | +/-1 count | +0.32 | -0.08 (code 130) | **-121.6: code 0, not met** | whole |
+| test_code | +/-1 count | +0.32 | -0.08 (code 130) | +0.37 (code 122, f0 2432.7 MHz) * | whole |
 | band_coverage: margin | >= 0 MHz | 17.4 MHz (2255 to 2656 MHz) | **no figure** | 24.0 MHz (2225 to 2585 MHz) | sweep |
 | startup_gm: negative conductance / loss | >= 2, 40 samples | | 3.64 (worst of 40) | | startup_gm |
 | startup_time: t90 | <= 500 ns | 32 to 34 ns | 42 to 45 ns | 27 to 28 ns | startup |
@@ -52,11 +52,16 @@ clean clone of this tree (`signoff run signoff/hurvo.toml`, 2026-12-24). Typical
 | startup_iref_late (own row): t90 from IREF | <= 500 ns | 52 ns | 62 ns | 55 ns | startup |
 | stretch: detector error | <= 15 % | 4.6 to 6.5 % | no figure | 1.5 to 3.0 % | sweep |
 
-Blank cells are corners that the row does not name. What is not met stands in `signoff/pending`
+Blank cells are corners that the row does not name. * The CI run read code 0 at fast: the bench
+held RST_N low from t = 0, which the logic in d_cosim sees as no event, so the counter's DIV8
+domain never reset (docs/design-notes.md); with RST_N asserted by a falling edge, a
+`signoff sim ... whole --corner fast` re-run gave +0.37, and typical gave +0.32 again.
+
+What is not met stands in `signoff/pending`
 with its reason: the phase noise (its FM terms, from the tail's noise through frequency pushing and
-the varactor slices' bias noise, dominate; the Leeson part alone is -114.6 to -117.2 dBc/Hz); the
+the varactor slices' bias noise, dominate; the Leeson part alone is -114.6 to -117.2 dBc/Hz), and the
 sweep at slow, whose DC operating point does not converge at -40 C with the LO stand-in buffers on
-the tank; and the test code at fast, where the counter receives no edge in the whole circuit.
+the tank. The slow corner of the whole bench was not re-run after the reset edge was added.
 Also printed (R1 to R6): the tail mirror's gate moves 0.03 mV (typical) to 0.33 mV (fast) between
 the counting window's open and close, the supply current by 0.07 to 0.3 % (whole); noise factor 12
 to 17, Kvco 86 to 267 MHz/V (typical) and the FM term at each point (sweep); V(TAIL), the tail's and
