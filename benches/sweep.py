@@ -25,6 +25,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.constants import Boltzmann as K_B
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import macro  # noqa: E402
@@ -232,7 +233,7 @@ def main():
             s_f = r["s_fv"] + r["k_push"] ** 2 * r["sin_tail_df"] ** 2
             s_act = r["sin_tank"] ** 2 + K_TAIL_2F0 * r["sin_tail_2f0"] ** 2
             pn = phase_noise(r["f0"], OFFSET_HZ, r["q"], r["rp"], r["amp"] / 2,
-                             max(s_act - 4 * 1.380649e-23 * temp_k / r["rp"], 0.0), s_f, temp_k)
+                             max(s_act - 4 * K_B * temp_k / r["rp"], 0.0), s_f, temp_k)
             pn_all.append(pn.total_dbc)
             lines.append(f"* band {b} VTUNE {v:.3f} V: f0 {r['f0'] / 1e9:.4f} GHz, "
                          f"{r['amp']:.3f} Vpp, Rp {r['rp']:.0f} Ohm, Q {r['q']:.2f}, F {pn.noise_factor:.2f}, "

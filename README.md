@@ -33,7 +33,9 @@ divide-by-8 feeds a SystemVerilog test counter whose code is the frequency times
 ## Results
 
 All figures are from the schematic (no layout is drawn yet), from one whole run of `.ci/run` on a
-clean clone of this tree (`signoff run signoff/hurvo.toml`, 2026-12-24). Typical is tt, 1.2 V,
+clean clone of an earlier commit of this tree (`signoff run signoff/hurvo.toml`, 2026-12-24), made
+before the whole bench's reset edge and the command benches' stop at their first failed point;
+the final tree has not had a whole run. Typical is tt, 1.2 V,
 27 C; slow ss, 1.08 V, -40 C, wcs; fast ff, 1.32 V, 105 C, bcs. The phase noise is an estimate
 (Leeson's formula with the FM terms), not a simulation.
 
