@@ -34,9 +34,10 @@ $(BUILD)/rtl/hurvo_test.vvp: rtl/hurvo_test.sv
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# The check that CI runs: build from source, the measurement code's tests, then the sign-off of
-# every configuration, whole. Only a last line of SIGNOFF PASS is signed off.
-test: netlist rtl
+# The check that CI runs: build from source (leaf netlists, the counter, the drawn core's GDS and its
+# LVS reference), the measurement code's tests, then the sign-off of every configuration, whole.
+# Only a last line of SIGNOFF PASS is signed off.
+test: netlist rtl $(BUILD)/extracted/hurvo_core.merged.spice
 	$(PYTHON) -m pytest -q tests
 	@echo "== signoff/pending (figures not yet met, parts not yet built) =="
 	@cat signoff/pending
@@ -50,8 +51,49 @@ typical: netlist rtl
 	signoff sim signoff/hurvo.toml whole --corner typical
 	signoff sim signoff/hurvo.toml sweep --corner typical
 
+# The drawn core (layout/hurvo_core.tcl). LVS reference: the core's leaf netlists and its level,
+# without wire loads. `make layout` draws it in Magic and runs its sign-off (DRC, LVS, extraction
+# and its own row); `make pex` writes Magic's capacitance-only extraction of it.
+MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_LEAVES := hurvo_gm hurvo_var hurvo_bandbit hurvo_tail hurvo_turbo
+
+$(BUILD)/hurvo_core.spice: $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CORE_LEAVES))) spice/hurvo_core.spice
+	cat $^ > $@
+
+$(BUILD)/layout/hurvo_core.gds: layout/hurvo_core.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hurvo_core.tcl > $(BUILD)/layout/draw.log 2>&1 || { tail -20 $(BUILD)/layout/draw.log; exit 1; }
+	$${PYTHON_EXE:-python3} layout/extblock.py $@
+
+layout: netlist $(BUILD)/extracted/hurvo_core.merged.spice
+	set -o pipefail; signoff run signoff/hurvo_core.toml 2>&1 | tee $(BUILD)/hurvo_core.signoff.log
+
+# Magic's extraction (capacitance only) through the sign-off, then each device's fingers as one
+# device: the netlist that every bench simulates.
+$(BUILD)/extracted/hurvo_core.merged.spice: $(BUILD)/hurvo_core.spice $(BUILD)/layout/hurvo_core.gds layout/merge_fingers.py
+	signoff extract layout/extract.toml hurvo_core
+	$(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/hurvo_core.spice $@
+
+pex: netlist $(BUILD)/extracted/hurvo_core.merged.spice
+	@echo "capacitance-only extraction: build/extracted/hurvo_core.spice, fingers merged: build/extracted/hurvo_core.merged.spice"
+
+# Outside CI, recorded in docs/: each block's shortest bench at the crossings of the specification's
+# ranges (benches/crossings.toml, nominal, one corner at a time), and the start-up margin over its 40
+# fixed-seed mismatch samples at the slow corner.
+CROSS_BENCHES := startup_gm testpath det startup
+CROSS_CORNERS := ss_cold_hi ff_hot_lo ss_pass_bcs ff_pass_wcs
+
+corners: netlist rtl
+	@set -o pipefail; : > $(BUILD)/corners.log; for b in $(CROSS_BENCHES); do for c in $(CROSS_CORNERS); do \
+	  echo "== signoff sim benches/crossings.toml $$b --corner $$c --samples 0" | tee -a $(BUILD)/corners.log; \
+	  signoff sim benches/crossings.toml $$b --corner $$c --samples 0 2>&1 | tee -a $(BUILD)/corners.log || exit 1; \
+	done; done
+
+startup-mc: netlist rtl
+	@set -o pipefail; signoff sim signoff/hurvo.toml startup_gm --corner slow 2>&1 | tee $(BUILD)/startup-mc.log
+
 # Parts of the specification that are not built yet: each fails with its reason.
-corners startup-mc layout pex model testmode datasheet:
+model testmode datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

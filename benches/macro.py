@@ -13,8 +13,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-WORKERS = 2            # ngspice runs at once (one thread each)
-TIMEOUT_S = 900        # one point (under 5 min seen in CI); a point that times out fails the bench
+# ngspice runs at once (one thread each): the sign-off runs the three corners side by side, so each
+# corner's bench takes a third of the machine's cores (3 on 8 cores, 1 on 2).
+WORKERS = max(1, round((os.cpu_count() or 1) / 3))
+TIMEOUT_S = 600        # one point (about 100 s at typical, one thread); a time-out fails the bench
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -28,7 +30,6 @@ osdi {pdk}/libs.tech/ngspice/osdi/mosvar.osdi
 INCLUDES = """.include {header}
 .include {netlist}
 .include {root}/spice/wireloads.spice
-.include {root}/spice/hurvo_core.spice
 .include {root}/spice/hurvo_div8.spice
 .include {root}/spice/hurvo.spice
 .include {root}/benches/loads.spice
@@ -59,6 +60,22 @@ def includes(env):
     return INCLUDES.format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], root=ROOT)
 
 
+def core_is_flat(env):
+    """True where the sign-off gives the core as one flat (extracted) subcircuit: its inner nets are
+    then named x1_n for the schematic's x1.n. False where hurvo_core still instantiates its leaves."""
+    text = Path(env["SIGNOFF_NETLIST"]).read_text()
+    m = re.search(r"^\.subckt\s+hurvo_core\b(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        return False        # no core in the netlist: a deck that brings its own, with its leaves
+    return not re.search(r"^x\S*\s.*\bhurvo_var\s*$", m.group(1), re.M | re.I)
+
+
+def core_net(env, path):
+    """The bench's name for a net inside the core: 'xdut.xcore.' + path, with the leaf's dot as an
+    underscore where the core is extracted (xvar.gp1 -> xvar_gp1)."""
+    return "xdut.xcore." + (path.replace(".", "_") if core_is_flat(env) else path)
+
+
 def band_bits(band):
     """(BAND1, BAND0) of a band code 0..3."""
     return (band >> 1) & 1, band & 1
@@ -78,9 +95,10 @@ def run_all(jobs, fn):
     return res
 
 
-def run_deck(workdir, name, deck, required):
-    """Run one deck; return its 'name = value' lines as floats. Any ngspice error, a missing or a
-    non-finite required value fails (a check that cannot run is never a pass)."""
+def run_deck(workdir, name, deck, required, with_text=False):
+    """Run one deck; return its 'name = value' lines as floats (and its output text, with_text).
+    Any ngspice error, a missing or a non-finite required value fails (a check that cannot run is
+    never a pass)."""
     (workdir / f"{name}.sp").write_text(deck)
     proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, capture_output=True,
                           text=True, timeout=TIMEOUT_S)
@@ -88,6 +106,9 @@ def run_deck(workdir, name, deck, required):
     (workdir / f"{name}.log").write_text(text)
     if proc.returncode != 0 or re.search(r"^\s*Error", text, re.M):
         raise RuntimeError(f"ngspice failed on {name} (see {name}.log)")
+    if "Transient op started" in text:
+        # gmin and source stepping found no operating point: a circuit without a defined DC state
+        raise RuntimeError(f"{name}: no DC operating point (transient op fallback; see {name}.log)")
     vals = {}
     for ln in proc.stdout.splitlines():
         m = LINE.match(ln)
@@ -96,4 +117,4 @@ def run_deck(workdir, name, deck, required):
     missing = [k for k in required if k not in vals or vals[k] != vals[k]]
     if missing:
         raise RuntimeError(f"{name}: no value for {', '.join(missing)} (see {name}.log)")
-    return vals
+    return (vals, proc.stdout) if with_text else vals

@@ -5,7 +5,6 @@ Hurvo power: supply power at the lowest band and lowest tuning voltage, test pat
 * averaged from 300 to 400 ns, after the bias and the amplitude have settled (start-up bench).
 * The counter's own power comes from the OpenROAD flow, not from here (d_cosim draws none).
 .include "$ROOT/spice/wireloads.spice"
-.include "$ROOT/spice/hurvo_core.spice"
 .include "$ROOT/spice/hurvo_div8.spice"
 .include "$ROOT/spice/hurvo.spice"
 .include "$ROOT/benches/loads.spice"

@@ -24,7 +24,8 @@ import macro  # noqa: E402
 sys.path.insert(0, str(macro.ROOT / "python"))
 from hurvo import figure_line, read_wrdata, startup_t90, worst_index  # noqa: E402
 
-T_RUN = 200e-9
+T_RUN = 300e-9        # covers the power-on settle (hurvo_seq: PON2 ends about 280 ns after VDD at typical),
+                      # so the settled amplitude (last fifth) is read with the filter holding the mirror gate
 T_LATE = 1.0e-6        # IREF arrives this long after VDD in the late run
 SETTINGS = [(0, v) for v in (0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50, 0.90)] + [(3, 0.20), (3, 0.90)]
 

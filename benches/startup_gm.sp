@@ -2,7 +2,8 @@ Hurvo startup_gm: negative conductance of the gain cell against the tank loss, b
 * The core and coil at one band and tuning setting: .op, then .ac with a differential current injected
 * into the tank; Y = I / (V(LOP) - V(LON)). The oscillation frequency f0 is where Im(Y) crosses zero with
 * the gain cell on (IREF = 50 uA): there G_on = Re(Y) is the tank loss less the cell's negative conductance.
-* The same .op and .ac with the reference off (IREF = 0: tail, turbo and gain cell off) give the tank loss
+* The same .op and .ac with the reference all but off (IREF 1 nA: a 40 nA tail, no gain in the cell,
+* while every bias node keeps a defined DC state, which at IREF = 0 rests on leakage) give the tank loss
 * G_off at that f0. Ratio = (G_off - G_on) / G_off = negative conductance / tank loss.
 * Settings (R6): band 0 over VTUNE 0.20 to 0.90 V on a 0.05 V grid (through the turbo's transition),
 * and the ends of band 3 (0.20 V, 0.90 V). Prints the weakest ratio once, its setting, and the R5 headroom
@@ -10,8 +11,6 @@ Hurvo startup_gm: negative conductance of the gain cell against the tank loss, b
 * Only bench sources are varied (VTUNE, BAND pins, IREF). One run is one mismatch sample.
 * Tank loads: 80 fF per node to VSS stand in for the buffer, the radio's LO buffer and the detector.
 
-.include "$ROOT/spice/wireloads.spice"
-.include "$ROOT/spice/hurvo_core.spice"
 .include "$ROOT/models/coil.spice"
 
 vdd VDD 0 dc {vdd}
@@ -21,7 +20,8 @@ rvt vts VTUNE 2k
 cvt VTUNE 0 20p
 vb1 BAND1 0 dc 0
 vb0 BAND0 0 dc 0
-xcore LOP LON VTUNE BAND1 BAND0 IREF VDD 0 hurvo_core
+* PON1, PON2 (power-on settle phases) tied to VSS: the settled state
+xcore LOP LON VTUNE BAND1 BAND0 IREF 0 0 VDD 0 hurvo_core
 xcoil LOP LON hurvo_coil
 cl1 LOP 0 80f
 cl2 LON 0 80f
@@ -93,7 +93,7 @@ foreach s 0.20 0.25 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 
   let jm = jz - 1
   set jms = "$&jm"
   set us = "$&u"
-  alter iref dc = 0
+  alter iref dc = 1n
   op
   ac lin 461 1.5e9 3.8e9
   let yd = 1/(v(lop) - v(lon))

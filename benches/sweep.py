@@ -2,23 +2,26 @@
 """Sweep bench of Hurvo at one corner: 4 bands x 5 tuning voltages.
 
 Run by the sign-off once for each corner and sample (command bench): it writes one ngspice deck a
-point from $SIGNOFF_HEADER (corner, seed) and $SIGNOFF_NETLIST (the leaf cells), runs them, and
-prints its figures as "name = value" lines.
+point from $SIGNOFF_HEADER (corner, seed) and $SIGNOFF_NETLIST (the cells), runs them, and prints
+its figures as "name = value" lines.
 
 Each point, on the whole macro with its bench loads (LO stand-ins, tester loads, VTUNE network):
-  1. transient of 60 ns from the settled operating point, started by a 1 ns kick current across
-     the tank plus the tank's own noise current (seeded trrandom): frequency and differential
-     amplitude over the last 25 ns, detector reading at the end;
-  2. .noise at the mid-swing (DC) operating point with the gain cell on: the noise current at the
-     tank at f0 (all devices, referred to a differential current across LOP-LON), the tail node's
-     noise current at 2 f0 and at the offset, and the FM noise of the Kvco-weighted sum of the
-     varactor slices' control voltages at the offset;
-  3. .ac of the active circuit at that operating point: its resonance moved by 20 uA more into
-     the tail node (frequency pushing) and by each varactor slice's tuning voltage alone (that
-     slice's share of Kvco);
-  4. .ac of the tank with the gain cell off (IREF = 0): parallel loss Rp and Q at resonance.
-The Leeson estimate (python/hurvo) combines them; Kvco is the local slope between neighbouring
-tuning points of the same band. Figures are from the schematic until the core is drawn.
+  1. transient of 56 ns from the settled operating point, started by a 1 ns kick current across
+     the tank plus the tank's own noise current (seeded trrandom): frequency, differential
+     amplitude and detector reading over 22 to 36 ns; at 36 ns a step of 100 uA more into the tail
+     node, and the frequency again over 44 to 56 ns: frequency pushing from the large-signal
+     frequency, df0 / dI_tail;
+  2. .noise at the mid-swing (DC) operating point with the gain cell on, one vector a device:
+     at the tank at f0 (the noise factor F, and the budget by block); at the tail node at 2 f0 and
+     at the offset (tail and turbo noise); and at the offset on the Kvco-weighted sum of the
+     varactor slices' tuning voltages (the FM budget: VTUNE source, taps, slice resistors);
+  3. .ac of the active circuit at that operating point: the resonance moved by each varactor
+     slice's tuning voltage alone (each slice's share of Kvco), and the tail node's admittance at
+     2 f0 (the share of the tail's 2 f0 noise that enters the pair);
+  4. .ac of the tank with the gain cell off (IREF 1 nA): parallel loss Rp and Q at resonance.
+The Leeson estimate (python/hurvo) combines them. Kvco at a point is the large-signal slope between
+neighbouring tuning points of the same band; the slices' small-signal weights give only its shares.
+Figures are from the netlists that the sign-off gives (schematic until the core is extracted).
 """
 import math
 import sys
@@ -34,20 +37,47 @@ sys.path.insert(0, str(macro.ROOT / "python"))
 
 from hurvo import (amplitude_vpp, det_err_pct, figure_line, flatness_db, kvco,  # noqa: E402
                    phase_noise, read_wrdata, worst, zero_cross_frequency)
-from hurvo.leeson import fm_density_csd  # noqa: E402
+from hurvo.budget import by_block, entering_fraction, read_device_noise, fm_bound  # noqa: E402
+from hurvo.leeson import fm_dbc  # noqa: E402
 from hurvo.tank import cover_margin_hz, peak_frequency, tank_rp_q  # noqa: E402
 
 BANDS = (0, 1, 2, 3)
 VTUNES = (0.2, 0.375, 0.55, 0.725, 0.9)
 OFFSET_HZ = 1e6
-T_RUN = 60e-9           # transient length of a point (the kick starts it near its amplitude)
-T_MEAS = 25e-9          # frequency and amplitude over the last 25 ns
+T_RUN = 56e-9           # transient length of a point (the kick starts it near its amplitude)
+W1 = (22e-9, 36e-9)     # frequency, amplitude and detector window
+T_STEP = 36e-9          # tail current step
+DI_PUSH = 100e-6        # its size (5 % of the tail)
+W2 = (44e-9, 56e-9)     # frequency window after the step
 
-# Nets of the core that the estimate reads (see the header of spice/hurvo_core.spice).
+# Nets of the core that the estimate reads (see the header of spice/hurvo_core.spice): the tail
+# node, and the gates of each slice, LOP half and LON half (the control node of every slice is
+# VTUNE); macro.core_net names them for the schematic or the extracted core.
 CORE = "xdut.xcore"
 TAIL_NODE = f"{CORE}.tail"
-# The gates of each slice, LOP half and LON half (the control node of every slice is VTUNE).
-SLICES = [(f"{CORE}.xvar.gp{h}", f"{CORE}.xvar.gn{h}") for h in (1, 2, 3)]
+SLICE_GATES = [(f"xvar.gp{h}", f"xvar.gn{h}") for h in (1, 2, 3)]
+
+# Blocks of the budget at f0 (instance paths inside the bench).
+BLOCKS_F0 = [("gain cell", [f"{CORE}.xgm"]),
+             ("tail and turbo", [f"{CORE}.xtail", f"{CORE}.xturbo"]),
+             ("varactors and bias", [f"{CORE}.xvar"]),
+             ("band bank", [f"{CORE}.xbb"]),
+             ("core, extracted", [f"{CORE}."]),
+             ("coil", ["xdut.xcoil"]),
+             ("test buffer and divider", ["xdut.xbuf", "xdut.xdiv"]),
+             ("detector", ["xdut.xdet"]),
+             ("sequencer", ["xdut.xseq"]),
+             ("LO stand-ins", ["xld.xlop", "xld.xlon"]),
+             ("VTUNE source", ["xld.rvt"])]
+# Blocks of the FM budget at the offset, on the weighted sum of the slices' tuning voltages.
+BLOCKS_FM = [("VTUNE source", ["xld.rvt"]),
+             ("taps", [f"{CORE}.xvar.xrl", f"{CORE}.xvar.xrt"]),
+             ("slice resistors", [f"{CORE}.xvar.xrp", f"{CORE}.xvar.xrn"]),
+             ("tail and turbo", [f"{CORE}.xtail", f"{CORE}.xturbo"]),
+             ("gain cell", [f"{CORE}.xgm"])]
+# Blocks of the tail node's noise (2 f0 into F, the offset through pushing).
+BLOCKS_TAIL = [("tail", [f"{CORE}.xtail"]), ("turbo", [f"{CORE}.xturbo"]),
+               ("gain cell", [f"{CORE}.xgm"])]
 
 DECK = """* hurvo sweep point: band {band}, VTUNE {vt} V
 {includes}.param vt={vt} b1={b1} b0={b0}
@@ -65,10 +95,10 @@ rte TEST_EN 0 1k
 * (20 ps steps: sigma = sqrt(4kT/Rp / (2 x 20 ps)) = 1.17 uA)
 ikick LOP LON pulse(0 0.6m 0.2n 0.1n 0.1n 1n 1)
 inz LOP LON trrandom(2 20p 0 1.17u 0)
-* small-signal probes (0 A DC): differential current across the tank, current into the tail node,
-* and currents into each varactor slice's gates (both halves), which move that slice alone
+* small-signal probes (0 A DC): differential current across the tank; current into the tail node,
+* which in the transient steps by {di} at {tstep} (pushing); currents into each slice's gates
 iac LOP LON dc 0 ac 1
-itp 0 {tail} dc 0 ac 1
+itp 0 {tail} dc 0 ac 1 pwl(0 0 {tstep} 0 {tstep2} {di})
 {slice_probes}
 * each varactor slice's tuning voltage, both halves summed: u_h = sum (V(gate) - V(VTUNE))
 {slice_sums}
@@ -82,10 +112,8 @@ let rdg = v(det) - v(detref)
 linearize vd rdg
 wrdata {out}.tran vd rdg
 setplot tran1
-* every later analysis saves all its outputs
-delete all
-meas tran ta when vd=0 rise=1 from={tm0}
-meas tran tb when vd=0 rise=21 from={tm0}
+meas tran ta when vd=0 rise=1 from={w1a}
+meas tran tb when vd=0 rise=21 from={w1a}
 let ff = 20/(tb-ta)
 * analysis frequencies live in the const plot, which every later plot sees
 setplot const
@@ -96,19 +124,23 @@ let fb = 1.3*f0
 let fc = 0.95*f0
 let fd = 1.05*f0
 echo "f0_hz = $&f0"
+delete all
 op
-{noise_runs}
-ac lin 601 $&fa $&fb
-let z = mag(v(lop)-v(lon))
-wrdata {out}.ac0 z
-alter itp dc=20u
-op
-ac lin 601 $&fa $&fb
-let z = mag(v(lop)-v(lon))
-wrdata {out}.acp z
-alter itp dc=0
 {slice_runs}
-alter iref dc=0
+* the tail node's admittance at 2 f0 (only the tail probe drives)
+alter iac acmag=0
+ac lin 1 $&f2 $&f2
+let yt = 1/v({tail})
+let ytr = real(yt)
+let yti = imag(yt)
+echo "ytail_re = $&ytr"
+echo "ytail_im = $&yti"
+alter iac acmag=1
+{noise_runs}
+* the gain cell off: IREF 1 nA (40 nA of tail) leaves it without gain while every bias node keeps
+* a defined DC state (at IREF = 0 the reference diode, the mirror gate and the sequencer rest on
+* leakage, and the operating point at slow failed)
+alter iref dc=1n
 op
 ac lin 601 $&fa $&fb
 let z = mag(v(lop)-v(lon))
@@ -117,31 +149,27 @@ wrdata {out}.ac z
 .end
 """
 
-
-# Tail noise converted to a noise current into the tank: at 2 f0 the switching pair mixes the
-# tail current with its fundamental (a square wave's 4/pi), so a tail component at 2 f0 + df lands
-# at f0 + df with an amplitude of 2/pi of itself, of which half is phase modulation:
-# S_i,tank = (2/pi)^2 / 2 x S_tail(2 f0).
-K_TAIL_2F0 = (2 / math.pi) ** 2 / 2
-# Tail noise at the offset moves f0 through frequency pushing: K_I = df0/dItail from two .ac
-# resonances of the active circuit at the operating point, with 20 uA more into the tail node the
-# second time; its FM density K_I^2 S_tail(df) adds to the varactors' as a power (independent).
-DI_PUSH = 20e-6
+NOISE_RUN = """* noise run {name}
+noise {out} {src} lin 1 {f} {f} 1
+echo "noise_run = {name}"
+print all
+echo "noise_end = {name}"
+destroy"""
 
 
 def run_point(band, vt, workdir, env):
     b1, b0 = macro.band_bits(band)
     name = f"b{band}_v{int(round(vt * 1000)):03d}"
     out = workdir / name
-    nsl = len(SLICES)
     probes, sums, slice_runs = [], [], []
-    for h, (gp, gn) in enumerate(SLICES, 1):
+    for h, (gp, gn) in enumerate(SLICE_GATES, 1):
+        gp, gn = macro.core_net(env, gp), macro.core_net(env, gn)
         probes.append(f"ipa{h} 0 {gp} dc 0\nipb{h} 0 {gn} dc 0")
         sums.append(f"bu{h} u{h} 0 v = (v({gp})-v(vtune)) + (v({gn})-v(vtune))")
         runs_h = []
         for sign, tag in (("", "p"), ("-", "m")):
-            runs_h.append(f"""alter ipa{h} dc={sign}2u
-alter ipb{h} dc={sign}2u
+            runs_h.append(f"""alter ipa{h} dc={sign}50n
+alter ipb{h} dc={sign}50n
 op
 let t = v(u{h})
 echo "u{h}_{tag} = $&t"
@@ -149,60 +177,29 @@ ac lin 801 $&fc $&fd
 let z = mag(v(lop)-v(lon))
 wrdata {out}.k{h}{tag} z""")
         slice_runs.append("\n".join(runs_h) + f"\nalter ipa{h} dc=0\nalter ipb{h} dc=0")
-    # .noise runs: (name, output, input source, frequency, which spectrum)
-    runs = [("sin_tank", "v(lop,lon)", "iac", "$&f0", "inoise"),
-            ("sin_tail_2f0", f"v({TAIL_NODE})", "itp", "$&f2", "inoise"),
-            ("sin_tail_df", f"v({TAIL_NODE})", "itp", f"{OFFSET_HZ:.4g}", "inoise")]
-    outs = [(f"su{i}", f"v(u{i})") for i in range(1, nsl + 1)]
-    for i in range(1, nsl + 1):
-        for j in range(i + 1, nsl + 1):
-            probes.append(f"bs{i}{j} s{i}{j} 0 v = v(u{i}) + v(u{j})")
-            outs.append((f"su{i}{j}", f"v(s{i}{j})"))
-    runs += [(n, o, "iac", f"{OFFSET_HZ:.4g}", "onoise") for n, o in outs]
-    noise_runs = "\n".join(f"""noise {o} {src} lin 1 {f} {f}
-let s = {kind}_spectrum
-echo "{n} = $&s"
-destroy""" for n, o, src, f, kind in runs)
+    n = len(SLICE_GATES)
+    runs = [("tank_f0", "v(lop,lon)", "iac", "$&f0"),
+            ("tail_2f0", f"v({TAIL_NODE})", "itp", "$&f2"),
+            ("tail_df", f"v({TAIL_NODE})", "itp", f"{OFFSET_HZ:.4g}")]
+    runs += [(f"u{h}", f"v(u{h})", "iac", f"{OFFSET_HZ:.4g}") for h in range(1, n + 1)]
+    noise_runs = "\n".join(NOISE_RUN.format(name=a, out=o, src=s, f=f) for a, o, s, f in runs)
     deck = DECK.format(band=band, vt=vt, b1=b1, b0=b0, includes=macro.includes(env),
-                       macro=macro.MACRO, tail=TAIL_NODE,
+                       macro=macro.MACRO, tail=TAIL_NODE, di=f"{DI_PUSH:.4g}",
+                       tstep=f"{T_STEP:.4g}", tstep2=f"{T_STEP + 0.2e-9:.4g}",
                        slice_probes="\n".join(probes), slice_sums="\n".join(sums),
                        noise_runs=noise_runs, slice_runs="\n".join(slice_runs),
-                       trun=f"{T_RUN:.4g}", tm0=f"{T_RUN - T_MEAS:.4g}", df=f"{OFFSET_HZ:.4g}",
-                       out=out)
-    keys = ["f0_hz", "sin_tank", "sin_tail_2f0", "sin_tail_df"]
-    keys += [f"u{h}_{w}" for h in range(1, nsl + 1) for w in ("p", "m")]
-    keys += [n for n, *_ in runs]
-    vals = macro.run_deck(workdir, name, deck, keys)
-    return name, out, vals
-
-
-def point_figures(name, out, vals, temp_k):
-    """Frequency, amplitude, detector reading, tank Rp and Q, pushing and slice weights of a point."""
-    t, y = read_wrdata(f"{out}.tran")
-    vd, rdg = y[0], y[1]
-    t0 = T_RUN - T_MEAS
-    f0 = zero_cross_frequency(t, vd, t_start=t0)
-    amp = amplitude_vpp(t, vd, t_start=t0)
-    fa, za = read_wrdata(f"{out}.ac")
-    fres, rp, q = tank_rp_q(fa, za[0])
-    f_on = [peak_frequency(*_ac(f"{out}.{x}")) for x in ("ac0", "acp")]
-    k_push = (f_on[1] - f_on[0]) / DI_PUSH
-    # each slice's weight: Hz per volt of one half's tuning voltage, from the resonance of the active
-    # circuit at its operating point moved by that slice alone, +/-2 uA into both its gates (a
-    # central difference of about +/-30 mV a half; per half it is df / du, u the halves' sum)
-    n = len(SLICES)
-    k_half = np.array([(peak_frequency(*_ac(f"{out}.k{h}p")) - peak_frequency(*_ac(f"{out}.k{h}m")))
-                       / (vals[f"u{h}_p"] - vals[f"u{h}_m"]) for h in range(1, n + 1)])
-    # cross-spectral densities of the slices' u_h (V^2/Hz) from the densities of u_i and u_i + u_j
-    c = np.zeros((n, n))
-    for i in range(n):
-        c[i, i] = vals[f"su{i + 1}"] ** 2
-    for i in range(n):
-        for j in range(i + 1, n):
-            c[i, j] = c[j, i] = (vals[f"su{i + 1}{j + 1}"] ** 2 - c[i, i] - c[j, j]) / 2
-    s_fv = fm_density_csd(k_half, c)
-    return dict(f0=f0, amp=amp, rdg=float(rdg[-1]), rp=rp, q=q, fres=fres, k_push=k_push,
-                k_half=k_half, s_fv=s_fv, **vals)
+                       trun=f"{T_RUN:.4g}", w1a=f"{W1[0]:.4g}", out=out)
+    keys = ["f0_hz", "ytail_re", "ytail_im"]
+    keys += [f"u{h}_{w}" for h in range(1, n + 1) for w in ("p", "m")]
+    vals, text = macro.run_deck(workdir, name, deck, keys, with_text=True)
+    noise = {}
+    for a, *_ in runs:
+        try:
+            block = text.split(f"noise_run = {a}\n", 1)[1].split(f"noise_end = {a}", 1)[0]
+        except IndexError:
+            raise RuntimeError(f"{name}: noise run {a} printed nothing (see {name}.log)") from None
+        noise[a] = read_device_noise(block.splitlines())
+    return name, out, vals, noise
 
 
 def _ac(path):
@@ -210,51 +207,130 @@ def _ac(path):
     return f, z[0]
 
 
+def point_figures(name, out, vals, noise):
+    """Frequency, amplitude, pushing, detector reading, tank Rp and Q, slice weights and the noise
+    densities of a point (all before Kvco, which needs the neighbouring points)."""
+    t, y = read_wrdata(f"{out}.tran")
+    vd, rdg = y[0], y[1]
+    f0 = zero_cross_frequency(t, vd, t_start=W1[0], t_stop=W1[1])
+    f_step = zero_cross_frequency(t, vd, t_start=W2[0], t_stop=W2[1])
+    amp = amplitude_vpp(t, vd, t_start=W1[0], t_stop=W1[1])
+    rdg_w1 = float(np.mean(rdg[(t >= W1[1] - 2e-9) & (t <= W1[1])]))
+    fa, za = read_wrdata(f"{out}.ac")
+    fres, rp, q = tank_rp_q(fa, za[0])
+    k_push = (f_step - f0) / DI_PUSH
+    # each slice's small-signal weight: Hz per volt of its u_h, from the resonance of the active
+    # circuit moved by that slice alone (+/-50 nA into both its gates, about +/-30 mV on its filtered
+    # tap: a central difference)
+    n = len(SLICE_GATES)
+    k_ss = np.array([(peak_frequency(*_ac(f"{out}.k{h}p")) - peak_frequency(*_ac(f"{out}.k{h}m")))
+                     / (vals[f"u{h}_p"] - vals[f"u{h}_m"]) for h in range(1, n + 1)])
+    return dict(f0=f0, amp=amp, rdg=rdg_w1, rp=rp, q=q, fres=fres, k_push=k_push, k_ss=k_ss,
+                noise=noise, **vals)
+
+
+def fm_parts(r, k_tran):
+    """FM densities (Hz^2/Hz) by block at the offset: the varactor slices' tuning voltages through
+    Kvco (the largest over the slices' unknown shares, hurvo.budget.fm_bound), and the tail node's
+    noise through pushing. Also the slices' small-signal Kvco, -2 sum(k_ss), printed beside the transient Kvco:
+    the .ac at the DC point sees no C-V slope where the bias lies outside a slice's transition
+    (VTUNE 0.9 V gave 0.4 against 88 MHz/V), so the small-signal shares do not weight the noise."""
+    n = len(SLICE_GATES)
+    k_ss_total = -2.0 * float(np.sum(r["k_ss"]))
+    fm_dev, _ = fm_bound(k_tran, [r["noise"][f"u{h}"].devices for h in range(1, n + 1)])
+    parts = by_block(fm_dev, BLOCKS_FM)
+    tail_df = r["noise"]["tail_df"]
+    pushed = by_block(tail_df.devices, BLOCKS_TAIL, scale=(r["k_push"] / tail_df.gain) ** 2)
+    for name in ("tail", "turbo", "gain cell", "other"):
+        parts[f"pushing: {name}"] = pushed[name]
+    return parts, k_ss_total
+
+
 def main():
     env, workdir = macro.environment()
     temp_k = float(env["SIGNOFF_TEMP"]) + 273.15
-
     points = [(b, v) for b in BANDS for v in VTUNES]
-    res = {job: point_figures(*out, temp_k)
-           for job, out in macro.run_all(points, lambda b, v: run_point(b, v, workdir, env)).items()}
+    res = {job: point_figures(*out) for job, out in
+           macro.run_all(points, lambda b, v: run_point(b, v, workdir, env)).items()}
+    print(report(res, temp_k))
 
-    lines = ["* sweep figures (schematic; phase noise is an estimate from Leeson's formula)"]
-    in_band = []
-    ranges = []
-    pn_all = []
+
+def report(res, temp_k):
+    lines = ["* sweep figures (from the netlists the sign-off gives: schematic, or the extracted core;",
+             "* phase noise is an ESTIMATE from Leeson's formula plus FM terms, not a simulation)"]
+    in_band, ranges, pn_all, worst_pt = [], [], [], None
     for b in BANDS:
         f = [res[(b, v)]["f0"] for v in VTUNES]
         ranges.append((min(f), max(f)))
         kv = kvco(VTUNES, f)
         for v, k in zip(VTUNES, kv):
             r = res[(b, v)]
-            # Hz^2/Hz (ngspice's noise spectra are densities per root hertz): the varactor slices'
-            # weighted sum, and the tail current's noise at the offset through frequency pushing
-            s_f = r["s_fv"] + r["k_push"] ** 2 * r["sin_tail_df"] ** 2
-            s_act = r["sin_tank"] ** 2 + K_TAIL_2F0 * r["sin_tail_2f0"] ** 2
-            pn = phase_noise(r["f0"], OFFSET_HZ, r["q"], r["rp"], r["amp"] / 2,
-                             max(s_act - 4 * K_B * temp_k / r["rp"], 0.0), s_f, temp_k)
+            kt = 4 * K_B * temp_k
+            tank = r["noise"]["tank_f0"]
+            # A^2/Hz into the tank at f0, by block (output noise over the tank's transimpedance)
+            f0_blocks = by_block(tank.devices, BLOCKS_F0, scale=1 / tank.gain ** 2)
+            tail2 = r["noise"]["tail_2f0"]
+            share = entering_fraction(r["ytail_re"], r["ytail_im"])
+            # A^2/Hz entering the pair at 2 f0, by block
+            t2 = by_block(tail2.devices, BLOCKS_TAIL, scale=(share / tail2.gain) ** 2)
+            # at 2 f0 the tail's and the turbo's noise counts (the pair's own is in f0's); devices
+            # that no block claims (an extracted core's) count too, which can only over-read
+            s_2f0 = K_TAIL_2F0 * (t2["tail"] + t2["turbo"] + t2["other"])
+            s_tank = sum(f0_blocks.values())
+            s_act = max(s_tank + s_2f0 - kt / r["rp"], 0.0)
+            parts, k_ss_total = fm_parts(r, k)
+            s_f = sum(parts.values())
+            pn = phase_noise(r["f0"], OFFSET_HZ, r["q"], r["rp"], r["amp"] / 2, s_act, s_f, temp_k)
             pn_all.append(pn.total_dbc)
+            if worst_pt is None or pn.total_dbc > worst_pt[0]:
+                worst_pt = (pn.total_dbc, b, v, r, pn, f0_blocks, s_2f0, parts, k, k_ss_total)
             lines.append(f"* band {b} VTUNE {v:.3f} V: f0 {r['f0'] / 1e9:.4f} GHz, "
                          f"{r['amp']:.3f} Vpp, Rp {r['rp']:.0f} Ohm, Q {r['q']:.2f}, F {pn.noise_factor:.2f}, "
-                         f"Kvco {k / 1e6:.0f} MHz/V, pushing {r['k_push'] / 1e9:.2f} MHz/mA, Leeson {pn.leeson_dbc:.1f}, FM {pn.fm_dbc:.1f}, "
-                         f"total {pn.total_dbc:.1f} dBc/Hz")
+                         f"Kvco {k / 1e6:.0f} MHz/V (slices' small-signal sum {k_ss_total / 1e6:.0f}), "
+                         f"pushing {r['k_push'] / 1e9:.2f} MHz/mA (transient), Leeson {pn.leeson_dbc:.1f}, "
+                         f"FM {pn.fm_dbc:.1f}, total {pn.total_dbc:.1f} dBc/Hz (estimate)")
             lines.append(figure_line("amp_vpp", r["amp"]))
             lines.append(figure_line("pn_dbc", pn.total_dbc))
             lines.append(figure_line("pn_fm_dbc", pn.fm_dbc))
             lines.append(figure_line("noise_factor", pn.noise_factor))
             lines.append(figure_line("kvco_mhz_v", k / 1e6))
-            lines.append(figure_line("kvco_slices_mhz_v", -2 * float(np.sum(r["k_half"])) / 1e6))
+            lines.append(figure_line("kvco_slices_mhz_v", k_ss_total / 1e6))
+            lines.append(figure_line("push_mhz_ma", r["k_push"] / 1e9))
             lines.append(figure_line("f0_mhz", r["f0"] / 1e6))
             lines.append(figure_line("det_err_pct", abs(det_err_pct(r["rdg"], r["amp"]))))
             if 2.400e9 <= r["f0"] <= 2.497e9:
                 in_band.append(r["amp"])
+    lines += budget_lines(worst_pt, temp_k)
     lines.append(figure_line("cover_margin_mhz", cover_margin_hz(ranges, 2.400e9, 2.497e9) / 1e6))
     if len(in_band) < 2:
         raise SystemExit("sweep: fewer than two settings land in 2.400-2.497 GHz: flatness undefined")
     lines.append(figure_line("flat_db", flatness_db(in_band)))
     lines.append(figure_line("pn_worst_dbc", worst(pn_all, "max")))
-    print("\n".join(lines))
+    return "\n".join(lines)
+
+
+def budget_lines(wp, temp_k):
+    """The noise budget at the worst phase-noise point, as comment lines."""
+    total, b, v, r, pn, f0_blocks, s_2f0, parts, k, k_ss_total = wp
+    kt = 4 * K_B * temp_k
+    out = [f"* budget at the worst point, band {b} VTUNE {v:.3f} V (estimate): F {pn.noise_factor:.2f}, "
+           f"Leeson {pn.leeson_dbc:.1f} dBc/Hz, FM {pn.fm_dbc:.1f} dBc/Hz, total {total:.1f} dBc/Hz;",
+           f"*   pushing {r['k_push'] / 1e9:.2f} MHz/mA from the transient step, Kvco {k / 1e6:.0f} MHz/V",
+           f"*   noise at f0 into the tank, by block, as a share of 4kT/Rp = {kt / r['rp']:.3g} A^2/Hz:"]
+    for name, s in f0_blocks.items():
+        out.append(f"*     {name:26s} {s / (kt / r['rp']):8.3f}")
+    out.append(f"*     {'tail and turbo at 2 f0':26s} {s_2f0 / (kt / r['rp']):8.3f}")
+    out.append("*   FM parts at 1 MHz, dBc/Hz:")
+    for name, s in parts.items():
+        out.append(f"*     {name:26s} {fm_dbc(s, OFFSET_HZ):8.1f}")
+    return out
+
+
+# Tail noise converted to a noise current into the tank: at 2 f0 the switching pair mixes the
+# tail current with its fundamental (a square wave's 4/pi), so a tail component at 2 f0 + df lands
+# at f0 + df with an amplitude of 2/pi of itself, of which half is phase modulation:
+# S_i,tank = (2/pi)^2 / 2 x S_tail(2 f0), S_tail being the current that enters the pair.
+K_TAIL_2F0 = (2 / math.pi) ** 2 / 2
 
 
 if __name__ == "__main__":

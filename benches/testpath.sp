@@ -29,7 +29,7 @@ CTANK lop cm {ctank}
 
 * test path
 XBUF lop bout ten vddb 0 hurvo_buf
-XDIV bout div8 vddd 0 hurvo_div8
+XDIV bout div8 ten vddd 0 hurvo_div8
 XCK ckin div8 vddl 0 sg13g2_inv_1
 
 * tester: 50 MHz clock with 0.5 ns edges (rising at 5 ns + k x 20 ns), RST_N released at 50 ns

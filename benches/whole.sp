@@ -10,7 +10,6 @@ Hurvo whole circuit: VCO, test buffer, divide-by-8 and the test counter in d_cos
 * zero crossings inside the window), code_err_counts = code - f0 x 50 ns, swing_vpp (differential
 * peak to peak inside the window), and the tail bias at window open and close (R1).
 .include "$ROOT/spice/wireloads.spice"
-.include "$ROOT/spice/hurvo_core.spice"
 .include "$ROOT/spice/hurvo_div8.spice"
 .include "$ROOT/spice/hurvo.spice"
 .include "$ROOT/benches/loads.spice"

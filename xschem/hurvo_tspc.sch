@@ -80,7 +80,16 @@ C {lab_pin.sym} 620 -30 0 1 {name=l41 lab=Q}
 C {lab_pin.sym} 620 30 0 1 {name=l42 lab=VSS}
 C {lab_pin.sym} 580 0 0 0 {name=l43 lab=QB}
 C {lab_pin.sym} 620 0 0 1 {name=l44 lab=VSS}
+T {MS: 0.3 um, presets QB high while TEN = 0 (test path off, CLK held low by hurvo_buf):
+QB then has no other DC path, and the divider's operating point would rest on leakage alone;
+off (Vgs = 0) while the divider runs. Adds about 0.3 fF to QB.} 440 -420 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -360 0 0 {name=MS l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 -390 0 1 {name=l90 lab=VDD}
+C {lab_pin.sym} 580 -330 0 1 {name=l91 lab=QB}
+C {lab_pin.sym} 540 -360 0 0 {name=l92 lab=TEN}
+C {lab_pin.sym} 580 -360 0 1 {name=l93 lab=VDD}
 C {ipin.sym} -300 -420 0 0 {name=p1 lab=CLK}
 C {opin.sym} -200 -420 0 0 {name=p2 lab=Q}
 C {iopin.sym} -300 -380 0 0 {name=p3 lab=VDD}
 C {iopin.sym} -300 -350 0 0 {name=p4 lab=VSS}
+C {ipin.sym} -300 -320 0 0 {name=p5 lab=TEN}

@@ -80,7 +80,7 @@ point (15 minutes at most a point).
 Set up (Debian; the EDA tools ngspice, xschem, Icarus, Yosys and the kit under `$PDK_ROOT` are
 expected on the machine, and `signoff` on PATH):
 
-    python3 -m pip install numpy scipy pytest
+    python3 -m pip install numpy scipy pytest klayout
 
 Run the main job, the whole circuit and the sweep at the typical corner, with their figures:
 

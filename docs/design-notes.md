@@ -34,6 +34,25 @@ schematic runs at the named corner unless stated.
   from 1 to 0.5 um, giving a duty of 0.44 to 0.57 over the corners.
 - **The buffer input loaded the tank.** A 10 kOhm feedback rppd gave 145 uS of input conductance.
   Fix: about 31 kOhm; the input now shows 43 to 72 uS and 7.8 to 9.6 fF.
+- **The divider has no DC state while its clock is held (the sweep's operating point at slow).** The
+  sweep's deck (test path off, TEST_EN low) found no operating point at slow: gmin and source
+  stepping failed and ngspice went on to a transient operating point. Cause: with CLK held low
+  (hurvo_buf's MC holds OUT at VSS) each TSPC stage's QB is driven by no device, MP4 off under the
+  precharged PC and MN4 off under CLK, so QB, and with it the next stage's clock, rests on
+  sub-threshold leakage alone, a node that gmin and source stepping did not settle at -40 C. The LO
+  stand-ins were not the cause: in .op decks of the macro with its bench loads at slow (schematic,
+  band 0, VTUNE 0.2 V), the macro without its divider converged with and without the stand-ins, and
+  the macro with the divider failed with and without them; on a tank stand-in (each node at 0.55 V
+  through 50 Ohm), the divider with its CLK tied to 0 V beside the two stand-ins failed with no
+  hurvo_buf of the macro present, while each alone converged. hurvo_buf itself is a feed-forward
+  chain and converged alone at slow. Fix, not yet in the cells: in each TSPC stage a 0.3 um PMOS
+  from VDD to QB with its gate on TEST_EN (a TEN pin on hurvo_tspc and hurvo_div8), which presets QB
+  high while the test path is off and is off (Vgs = 0) while it runs. With it, the same .op decks
+  converged by gmin stepping, no transient operating point, at slow for bands 0 and 3 at VTUNE 0.2,
+  0.55 and 0.9 V, and at typical and fast (bands 0 and 3, 0.55 V); benches/testpath.sp run with that
+  divider (schematic) read code 122 at 2.44 GHz (error +0.00002 counts) at slow and at fast, and at
+  slow code 110 at 2.2 GHz (-0.00002) and 137 at 2.75 GHz (-0.5). With the test path on, a held
+  clock still leaves the dynamic nodes to leakage: benches that turn it on start from a supply ramp.
 
 ## Core (hurvo_gm, hurvo_var, hurvo_bandbit, hurvo_tail, hurvo_turbo)
 
@@ -78,6 +97,63 @@ schematic runs at the named corner unless stated.
   the sweep bench, which starts from .op with a kick, reads amplitudes a few % high (band 0,
   VTUNE 0.2 V, typical: 1.58 Vpp in the sweep against 1.54 Vpp from a VDD ramp).
 
+- **The gain cell was sized as a capacitor, and pushed the frequency.** NMOS 200/0.25 um and PMOS
+  400/0.2 um carried about 0.9 pF of bias-dependent capacitance on the tank: 100 uA more into the
+  tail node moved f0 by -75 MHz/mA (transient, band 0, VTUNE 0.2 V, typical; a scratch deck of the
+  core, coil and 80 fF loads), the largest FM term. Fix: the cell sized for start-up alone, NMOS
+  120/0.25 um (48 fingers) and PMOS 240/0.2 um (60 fingers), and the capacitance it no longer
+  brings put in cap_cmim (hurvo_var CF1, CF2 grown from 6.66 to 13.56 um).
+- **A start-up margin read at the wrong frequency.** The cell was first cut to 80/160 um on a
+  start-up margin of 2.34 at slow, read with the cell alone shrunk, before its capacitance went
+  back as cap_cmim: the tank then ran near 2.7 GHz, where the coil's Rp is (2.7 / 2.2)^2 = 1.5 x
+  higher. With the cap_cmim in place the same cell gave 1.69 to 1.72 over the 40 slow samples
+  (`make startup-mc`, schematic), under the 2 x row. Cause also: at ss, 1.08 V, -40 C the stack
+  leaves the weak-inversion tail 20 to 50 mV, so the tail runs in triode and the cell's width sets
+  the current that flows. Fix: 120/240 um, 2.43 at slow (nominal, startup_gm's deck); 140/280 um gave
+  2.76 and 160/320 um 3.08, each with more pushing. Tried and not taken: the NMOS at L = 0.5 um
+  (same margin, 6 mV more tail headroom), the PMOS at 240/0.3 um for less flicker (-80 MHz/mA at
+  band 3, VTUNE 0.55 V: its gate capacitance pushes harder than its flicker falls), the PMOS wells
+  on VDD in place of TAIL (-87 against -83 MHz/mA at band 3, VTUNE 0.55 V, 120/240 um).
+- **Pushing is largest in the top band.** With the cell resized, the sweep (typical, old tail)
+  reads -32 to -41 MHz/mA in band 0 and -48 to -62 MHz/mA in band 3, where the fixed capacitance is
+  least and the cell's share of the tank largest; a PMOS half or twice as wide as the NMOS changed it
+  by under 10 %. Open: in band 3 the gain cell's own flicker noise at the tail node, through pushing,
+  is the largest FM part (about -115 dBc/Hz at VTUNE 0.55 V, typical).
+- **The varactor taps passed their noise at the offset.** Each tap was decoupled by 3 pF on about
+  5.9 kOhm (corner 9 MHz), so a tap's noise, common to both halves of a slice, reached the slice
+  whole at 1 MHz. Fix: each slice takes its tap through RT (rhigh, about 0.9 MOhm) into CD
+  (cap_cmim 70 x 70 um, 7.4 pF): corner 24 kHz, 2.9 nV/rtHz at 1 MHz; a transmission gate across
+  each RT, closed by PON2, charges the filtered taps at power-up (RT x CD alone is 6.6 us).
+- **Small-signal slice weights do not weight the FM noise.** The resonance of the active circuit at
+  its DC point, moved by one slice's bias, gives that slice's share of Kvco only where the DC bias
+  lies inside the slice's C-V transition: at VTUNE 0.9 V the three shares summed to 0.4 MHz/V against
+  a large-signal Kvco of 88 MHz/V (sweep, band 0, typical), since the swing, not the DC point, sweeps
+  the varactors. Scaling such shares to the transient Kvco blew the FM term up by 46 dB. Fix: the
+  sweep takes the large-signal Kvco and the largest FM density over every split of it between the
+  slices, which lies at the whole Kvco through one slice (python/hurvo/budget.py fm_bound): exact
+  for the VTUNE source, a bound for taps and slice resistors. A first bound taken device by device
+  (each device through the slice it moves most) read the slice resistors 4.8 dB higher than this
+  one (typical, band 3). The small-signal sum is still printed (kvco_slices_mhz_v).
+- **The slow corner lost the top of each band.** With a resistor ladder the taps follow VDD down at
+  slow (tap1 0.45 V) while the NMOS threshold rises, so the slices' transitions fell below the tuning
+  range: Kvco 40 to 70 MHz/V at VTUNE 0.9 V, and a 7.8 MHz hole between bands 1 and 2 (sweep, slow,
+  cover_margin_mhz -3.9). Fix: the ladder's foot is a diode-connected NMOS of the varactors' length
+  (hurvo_var MDL), so tap1 sits at 0.56 V at every corner: cover_margin_mhz +4.0 at slow, 13.2 at
+  typical (sweep, schematic).
+- **Attempts on the phase noise in the top band** (the estimate's worst point, band 3, VTUNE 0.55 V):
+  1. gain cell 80/160 um with 0.63 pF of cap_cmim in place of 200/400 um: pushing -61 against about
+     -100 MHz/mA there, the estimate from about -105 to -110.6 dBc/Hz at typical;
+  2. tap filter 0.9 MOhm / 7.4 pF (corner 24 kHz) in place of 0.3 MOhm: the taps' FM part from
+     -115.6 to about -120 dBc/Hz at fast; the ladder's diode foot (slow coverage);
+  3. looked for a cause of the larger pushing in band 3 in the switched-off band bits (their
+     junctions swing with the tank): the switch at half its width left the pushing as it was
+     (-59 against -57.5 MHz/mA, scratch deck), so band 3 pushes harder only because its total
+     capacitance is least; the PMOS at 240/0.3 um for less flicker pushed harder (-80 MHz/mA).
+  What is left at that point (typical, schematic, the tail before its quieter filter): Leeson
+  -119.8, the gain cell's own flicker at the tail node through pushing -115.0, the tail -118.1, the
+  VTUNE source -120.3 (the bench's 2 kOhm, fixed), the slice resistors -122.7 dBc/Hz: -111.3 in all,
+  inside the -110 limit and not the -115 stretch.
+
 ## Benches
 
 - **Open: the sweep's operating point fails at slow.** At ss, -40 C, 1.08 V the DC operating point
@@ -85,10 +161,16 @@ schematic runs at the named corner unless stated.
   stepping all fail, and ngspice goes on from NaN), so the sweep gives no figure at slow. Without
   the two LO stand-in buffers the same operating point converges in 1 s, and an operating point
   alone converged at reltol = 1e-3 through source stepping; the sweep's full deck at reltol = 1e-3
-  still failed. Cause, as far as it is known: the stand-ins' DC-coupled, self-biased
-  common-source stages at cold. Not fixed yet; the rows that the sweep serves stand in
+  still failed. Cause: the divider's held clock, not the stand-ins (see "The divider has no DC
+  state" under Test buffer and divider). Not fixed yet; the rows that the sweep serves stand in
   signoff/pending for the slow corner. The benches that start from a VDD ramp need no operating
   point and run at slow.
+- **No operating point with the reference off.** The sweep measures the tank's loss with the gain
+  cell off, and turned it off with IREF = 0: at slow that operating point failed gmin and source
+  stepping and went on as a transient one (band 0, VTUNE 0.2 V), since with no reference current
+  the reference diode, the mirror gate and the sequencer's sensing nodes rest on leakage. Fix in the
+  bench: IREF 1 nA (a 40 nA tail, no gain in the cell, V(TAIL) 0.52 V at slow), which converged by
+  ordinary stepping; and the bench now fails a point whose log shows a transient operating point.
 - **The counter read 0 at fast.** In the whole bench at fast every CODE bit came out unknown
   (the dac_bridge's mid level) although the VCO, buffer and divider ran (DIV8 at f0 / 8; first
   rise of the counter's clock pin at 26.5 ns). Cause: RST_N was low from t = 0, which the logic in
@@ -104,3 +186,120 @@ schematic runs at the named corner unless stated.
   noise source in 20 ps steps (frequency within 0.1 %); a 10 ps step moved the frequency by 0.3 %
   under the gear method. The sweep and start-up benches use 5 ps, the whole bench 10 ps (its code is
   compared with the frequency of the same run).
+
+## Core layout
+
+The core is drawn by layout/hurvo_core.tcl (Magic, the kit's generators) and judged by
+`signoff run signoff/hurvo_core.toml` (KLayout DRC, Magic extraction and netgen LVS, the core_gm row
+on the capacitance-only extraction).
+
+- **Fingers eight times too wide.** The kit's MOS generator takes w per finger; the first script gave
+  it the device's total width, so the poly of the small devices ran into the guard rings, where Magic
+  composed varactor layers that came out as ThickGateOx and nBuLay in the GDS. Fix: w = w/ng.
+- **Stale cells.** `load` took cells left on disk by the previous run, so a changed table drew the old
+  devices. Fix: the script deletes build/layout/*.mag and *.ext before drawing.
+- **MIM plates floating.** A MIM's Metal4 stub ended in a Via4 instead of a Via3 on its Metal3 track.
+- **LOP shorted to LON.** The pads' Metal5 risers crossed the other Metal5 buses. Fix: LOP and LON are
+  the top two buses and each TopMetal2 pad stands on its own bus.
+- **Metal1 notch (M1.b, 23 places)** between a guard ring's side and the landing of its via. Fix: the
+  via sits on the ring's corner.
+- **Tank wiring far above its estimate.** The first floorplan put about 480 fF of wiring on each tank
+  node against the 25 fF estimate (core_gm's f0 2127 to 2197 MHz over the corners and 1.58 at slow,
+  where the schematic of that moment gave 2314 to 2395 MHz and 1.80). Causes: the leaves stood on one
+  baseline, so the short tank cells reached the buses above the tall tail through 180 um Metal4
+  risers at a 1 um pitch; drain and source Metal2 ran side by side over
+  the gain cell's fingers; the 70 um decoupling MIMs sat inside the tank's span. Fix: the leaves' tops
+  line up under the buses, drains leave upwards and sources downwards from vias at the ends of their
+  contacts, the bias ladder and its MIMs moved out of the tank: about 250 fF a node with the
+  80/160 um gain cell, of which 108 fF is the gain cell's own finger metal (drain strips beside
+  source strips and gates), 32 fF a varactor half, 15 fF the trim cell, 8 fF a band bit and about
+  70 fF the top cell's buses and pads; about 290 fF with the 120/240 um gain cell (84 fF between LOP
+  and LON). Left open: with it, core_gm's f0 is 2245, 2219 and 2277 MHz (typical, slow, fast)
+  against 2348, 2324 and 2381 MHz on the same schematic, 4 to 4.5 % lower, which the band plan's
+  25 fF a node did not foresee.
+- **The extracted core had no operating point at slow.** gmin and source stepping failed and
+  ngspice's transient op stopped long before the tail filter (RF into MCF1 to MCF5, 50 000 um2
+  of MOS gate) settled: V(PG) 0.85 V, the tail off, core_gm -0.18. The same netlist with the filter's
+  500 capacitor fingers merged into five devices converged. Fix: rshunt in the core's sign-off
+  options, 100 GOhm (1 TOhm converged once, then failed again when RF was cut into 12 segments);
+  V(PG) is then 0.57059 V against 0.57112 V on the schematic.
+- **Vias lost to the grid.** Rows started at y values off the 5 nm grid (a finger width of
+  530/256 um), and snapping each edge of a 0.2 um via apart made some 0.195 um: Magic wrote no cut
+  there (4 problems in its GDS output) and three MIM bottom plates floated. Fix: rows start on the
+  grid and vias snap their centre, then take their exact size.
+
+## Tail and sequencer (hurvo_tail, hurvo_seq)
+
+Figures are from the schematic; each names its run. Noise: `.noise` at the DC operating point of
+hurvo_core with the coil (gain cell on, band 0, IREF 50 uA, PON1 = PON2 = 0), a 0 A current
+source into the tail node, input-referred current at 1 MHz, by device (scratch deck, not a bench).
+
+- **The sequencer sat inside the tail cell (L7).** About forty devices of power-on logic made the
+  mirror unreadable. Fix: hurvo_seq is its own leaf cell, instantiated in hurvo.spice outside the
+  drawn core (`hurvo_seq IREF PON1 PON2 VDD VSS`); the core takes PON1 and PON2 as pins. Its VDD
+  and IREF detectors mirror IREF with their own devices (MC1, MC4, MND2), so the tail's reference
+  chain no longer carries a detector's load. Its logic is feed-forward (no latch): with the
+  reference flowing, PON1 = PON2 = 0 is its only DC state.
+- **L5, the operating point with the sequencer.** An `.op` of hurvo_core + hurvo_seq (coil, VTUNE
+  0.2 V, band 0) converges by dynamic gmin stepping at ss, -40 C, 1.08 V and at ff, 105 C, 1.32 V
+  with no "Transient op started"; started from a wrong guess (PON1, PON2, okb high, C1, C2 empty,
+  PG at 0.3 V) it lands on the same state; five mismatch samples at slow (seeds 2 to 6) converge
+  the same way. Scratch deck, not a bench; the 40-sample startup_gm run at slow was not repeated.
+- **The tail node's noise at 1 MHz was 91 pA/rtHz (L1).** Budget: the tail's FM term
+  10 log10[(Kpush i_n)^2 / (2 df^2)] <= -120 dBc/Hz at 1 MHz needs Kpush i_n <= 1.4 Hz/rtHz, so
+  <= 35 pA/rtHz at 35 to 40 MHz/mA. Cause: the gate filter's corner (60 kOhm, about 55 pF: 80 kHz)
+  passed 8 % of the reference chain's noise at 1 MHz and its resistor's own noise current (63 pA at
+  the tail). Fix: RF 120 kOhm (rppd 0.5 x 230 um) and a dedicated 160 pF capacitor on PG (five
+  1000 um / 10 um PMOS, source, drain and well on PG, gate on VDD): corner 6.6 to 7.8 kHz (.ac,
+  slow to fast). Tail block now (gain cell 120/240 um; typical, VTUNE 0.2 / 0.55 V): 30.0 / 29.0
+  pA, of which MT 28.1 / 27.2 pA, RF 9.3 / 8.8 pA, the reference chain about 5 pA (MC4 and MND2
+  most); slow 27.7 / 26.7 pA; fast 32.8 / 31.6 pA (first cut at typical: 82 pA). MT itself is at
+  its shot-noise floor in weak inversion (2qI at 2.2 mA: 27 pA); a lower figure needs a tail
+  outside weak inversion, which the headroom at slow (R5: MT's Vsd is 35 mV at this DC point) does
+  not allow. With the tail block alone the FM term is -121.4 dBc/Hz at 40 MHz/mA (typical, 0.2 V).
+  Not met, kept open: the whole tail node, 51.0 / 48.6 pA (typical), 37.9 / 36.9 (slow),
+  54.2 / 51.6 (fast), because the gain cell's own noise into the tail node is 38.9 to 43.1 pA at
+  typical and fast (26 pA at slow) at the DC point (a DC-point figure only; the cell is not
+  oscillating there).
+- **Why not a larger RF, or a MOS capacitor in inversion.** MT's gate current in the kit's model
+  (about 15 nA at ff, 105 C; 5 nA at typical) flows through RF and lifts PG by I x R: 1.8 mV at fast
+  with 120 kOhm (4 % of the tail) before the switch dummies were added; MPDP's own gate current
+  now takes most of it back (PG - RB in DC: +0.5 mV typical, -0.1 mV fast). A PMOS capacitor in inversion (gate on PG) gives 10 fF/um2
+  but leaks 1 to 3 pA/um2 (160 pF: another 20 to 45 nA); with its gate on VDD (the well on PG) it
+  gives 3.2 fF/um2 and no gate current, so that is the one used (about 50000 um2; cap_cmim would
+  take twice the area).
+- **The replica could not slew 210 pF.** With the larger capacitor, the 10-unit replica (0.5 mA)
+  needed about 250 ns to bring PG down from VDD. Fix: a 40-unit replica (2 mA, 60 to 70 ns of slew)
+  as a diode at its own node y, reaching PG through a switch.
+- **The off switch leaked into PG.** With y near VDD after the first phase, a single pass switch
+  (PMOS 80 um, 0.13 um) leaked about 190 nA into PG at ff, 105 C: PG 23 mV above RB in the DC
+  operating point. Fix: a T switch (y - m - PG) whose middle m is tied to RB when off (MPK), so the
+  switch beside PG sees only RF's drop; the other switch's leakage (0.9 uA at fast) goes into RB,
+  which moves the tail 1.5 % at fast in DC (kept; it is 0.1 % at typical).
+- **The switches were too weak at slow.** At ss, -40 C, 1.08 V, PG ended the first phase 43 mV
+  above the replica (T switch about 500 Ohm near 0.57 V). Fix: PMOS wells on y and m (lower
+  threshold), 960 um PMOS and 240 um NMOS per switch; bypass switches 60 um with MBP's well on RB.
+- **The wide switches left charge on PG.** Opening them lifted PG 2 to 4 mV, which the bypass phase
+  (time constant about 280 ns at typical: 210 pF over RB's gm) only partly removed. Fix: half-size
+  dummies (MPDP, MPDN) on PG switched by the opposite edges, slow switch edges (0.25 um inverters),
+  and the replica's footer held on through PON2 (MNF2), so y does not rise while a switch is still
+  opening (that had pushed RB and PG up 3 mV through MPK).
+- **Settle (scratch deck: core and sequencer, the coil replaced by its 3.83 Ohm, VDD ramp 20 ns,
+  VTUNE 0.2 V).** PG against its DC value, 150 / 300 / 650 ns after VDD at 90 %: typical +1.7 /
+  +1.1 / +1.1 mV, slow +0.9 / +1.2 / +1.0 mV, fast -1.3 / -1.4 / -1.4 mV (the DC value holds MT's
+  gate-current offset, which RF's 26 us time constant then adds); IREF 1 us late (typical) +2.2 /
+  +1.3 / +1.3 mV from IREF. About 1 mV is 3 % of the tail current. At 100 ns the slow corner is
+  still 14 mV high (the 0.5 V slew at 2 mA): "every bias within about 100 ns" holds at typical and
+  fast only; PG is within 2 mV of the replica from 108 ns (fast), 116 ns (typical), 155 ns (slow).
+  The replica is a diode clamp, not an amplifier loop: in its phase PG and y approach their end
+  value with no overshoot (below 0.04 mV) at all three corners. At slow PON1 also pulses to about
+  0.7 V for 8 ns while VDD ramps through 0.7 to 1.0 V, before the detector settles (harmless: the
+  replica starts again with the real phase).
+- **Phases.** PON1 about 130 ns (typical; R1 165 kOhm into 1 pF), PON2 to about 280 ns after okb
+  (R2 240 kOhm into 1.5 pF): the start-up bench now runs 300 ns so that its settled amplitude is
+  read after the bypass opens.
+- **Start-up with the settle (command bench, schematic, 300 ns runs).** `signoff sim
+  signoff/hurvo.toml startup --corner slow`: t90 99 to 109 ns, IREF late 145 ns; `--corner fast`:
+  63 to 68 ns, late 99 ns; typical (run before the varactor cell took PON2): 74 to 80 ns, late
+  104 ns; limit 500 ns. It was 27 to 45 ns with the 55 pF gate: the tail now conducts only once the
+  replica has brought PG down from VDD.
