@@ -2,9 +2,11 @@ Hurvo startup_gm: negative conductance of the gain cell against the tank loss, b
 * The core and coil at one band and tuning setting: .op, then .ac with a differential current injected
 * into the tank; Y = I / (V(LOP) - V(LON)). The oscillation frequency f0 is where Im(Y) crosses zero with
 * the gain cell on (IREF = 50 uA): there G_on = Re(Y) is the tank loss less the cell's negative conductance.
-* The same .op and .ac with the reference all but off (IREF 1 nA: a 40 nA tail, no gain in the cell,
-* while every bias node keeps a defined DC state, which at IREF = 0 rests on leakage) give the tank loss
-* G_off at that f0. Ratio = (G_off - G_on) / G_off = negative conductance / tank loss.
+* The same .op and .ac with the reference all but off (IREF 10 nA: a 0.4 uA tail, next to no gain in the
+* cell, while every bias node keeps a defined DC state, which at IREF = 0 rests on leakage) give the tank
+* loss G_off at that f0. At 1 nA one slow sample's operating point (seed 25, band 0, VTUNE 0.55 V) was
+* found only by the transient fallback; the 0.4 uA tail's residual gm reads G_off about 0.3 % low, so
+* the ratio about 0.2 % high (that point: 2.4638 against 2.4593 at 1 nA). Ratio = (G_off - G_on) / G_off = negative conductance / tank loss.
 * Settings (R6): band 0 over VTUNE 0.20 to 0.90 V on a 0.05 V grid (through the turbo's transition),
 * and the ends of band 3 (0.20 V, 0.90 V). Prints the weakest ratio once, its setting, and the R5 headroom
 * at that operating point: V(TAIL), the tail mirror's Vsd and the turbo tails' Vsd (the smaller of two).
@@ -93,7 +95,7 @@ foreach s 0.20 0.25 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 
   let jm = jz - 1
   set jms = "$&jm"
   set us = "$&u"
-  alter iref dc = 1n
+  alter iref dc = 10n
   op
   ac lin 461 1.5e9 3.8e9
   let yd = 1/(v(lop) - v(lon))

@@ -18,7 +18,7 @@ Each point, on the whole macro with its bench loads (LO stand-ins, tester loads,
   3. .ac of the active circuit at that operating point: the resonance moved by each varactor
      slice's tuning voltage alone (each slice's share of Kvco), and the tail node's admittance at
      2 f0 (the share of the tail's 2 f0 noise that enters the pair);
-  4. .ac of the tank with the gain cell off (IREF 1 nA): parallel loss Rp and Q at resonance.
+  4. .ac of the tank with the gain cell off (IREF 10 nA): parallel loss Rp and Q at resonance.
 The Leeson estimate (python/hurvo) combines them. Kvco at a point is the large-signal slope between
 neighbouring tuning points of the same band; the slices' small-signal weights give only its shares.
 Figures are from the netlists that the sign-off gives (schematic until the core is extracted).
@@ -137,10 +137,10 @@ echo "ytail_re = $&ytr"
 echo "ytail_im = $&yti"
 alter iac acmag=1
 {noise_runs}
-* the gain cell off: IREF 1 nA (40 nA of tail) leaves it without gain while every bias node keeps
-* a defined DC state (at IREF = 0 the reference diode, the mirror gate and the sequencer rest on
-* leakage, and the operating point at slow failed)
-alter iref dc=1n
+* the gain cell off: IREF 10 nA (0.4 uA of tail) leaves it next to no gain while every bias node
+* keeps a defined DC state (at IREF = 0 the reference diode, the mirror gate and the sequencer rest on
+* leakage, and the operating point at slow failed; at 1 nA one slow mismatch sample of startup_gm did)
+alter iref dc=10n
 op
 ac lin 601 $&fa $&fb
 let z = mag(v(lop)-v(lon))

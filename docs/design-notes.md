@@ -220,13 +220,27 @@ on the capacitance-only extraction).
 - **The extracted core had no operating point at slow.** gmin and source stepping failed and
   ngspice's transient op stopped long before the tail filter (RF into MCF1 to MCF5, 50 000 um2
   of MOS gate) settled: V(PG) 0.85 V, the tail off, core_gm -0.18. The same netlist with the filter's
-  500 capacitor fingers merged into five devices converged. Fix: rshunt in the core's sign-off
-  options, 100 GOhm (1 TOhm converged once, then failed again when RF was cut into 12 segments);
-  V(PG) is then 0.57059 V against 0.57112 V on the schematic.
+  500 capacitor fingers merged into five devices converged. Fix: the extraction's MOS fingers are
+  merged back into one device each (layout/merge_fingers.py: same terminals, model and length; total
+  width and finger count added; 2926 fingers to 83 devices), a step of `make pex` that every bench's
+  netlist goes through. No solver option is used: a first fix with rshunt (100 GOhm) in the core's
+  options converged but hid the cause, and was dropped. With the fingers merged, V(PG) at slow is
+  0.5709 V against 0.5711 V on the schematic; `make startup-mc` on it gives 2.336 to 2.424 over the
+  40 mismatch samples at slow (extracted core).
 - **Vias lost to the grid.** Rows started at y values off the 5 nm grid (a finger width of
   530/256 um), and snapping each edge of a 0.2 um via apart made some 0.195 um: Magic wrote no cut
   there (4 problems in its GDS output) and three MIM bottom plates floated. Fix: rows start on the
   grid and vias snap their centre, then take their exact size.
+- **Planted fault: a missing via in the mirror's reference.** tests/faults/mirror_ref_missing_via.patch,
+  applied to a copy by the [[fault]] of signoff/hurvo_core.toml and redrawn there with
+  `make build/layout/hurvo_core.gds`, leaves out the Via1 cut (both pads kept) under the gate of the
+  first of MR's two drawn units, so 5 of the reference diode's 10 fingers have their gate floating on
+  its Metal1 bar. DRC still passes; LVS catches it. `signoff run signoff/hurvo_core.toml` (faults: 1
+  of 1 caught by lvs:hurvo_core) reports 34 PMOS devices in the layout against 33 in the schematic
+  (parallel ones counted as one), 53 nets against 52, and an unmatched net of the layout at
+  (129.79, 405.94) um with one PMOS gate. netgen run separately on Magic's extraction of the patched
+  GDS finds the same: the Metal1 net in hurvo_tail with one PMOS gate has no match, and IREF has two
+  PMOS sources/drains against the schematic's one (MR split into two devices).
 
 ## Tail and sequencer (hurvo_tail, hurvo_seq)
 
