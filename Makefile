@@ -69,10 +69,11 @@ layout: netlist $(BUILD)/extracted/hurvo_core.merged.spice
 	set -o pipefail; signoff run signoff/hurvo_core.toml 2>&1 | tee $(BUILD)/hurvo_core.signoff.log
 
 # Magic's extraction (capacitance only) through the sign-off, then each device's fingers as one
-# device: the netlist that every bench simulates.
+# device, named after the schematic device it realises (for the noise budget by block): the netlist
+# that every bench simulates.
 $(BUILD)/extracted/hurvo_core.merged.spice: $(BUILD)/hurvo_core.spice $(BUILD)/layout/hurvo_core.gds layout/merge_fingers.py
 	signoff extract layout/extract.toml hurvo_core
-	$(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/hurvo_core.spice $@
+	$(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/hurvo_core.spice $@ $(BUILD)/hurvo_core.spice
 
 pex: netlist $(BUILD)/extracted/hurvo_core.merged.spice
 	@echo "capacitance-only extraction: build/extracted/hurvo_core.spice, fingers merged: build/extracted/hurvo_core.merged.spice"
@@ -83,11 +84,17 @@ pex: netlist $(BUILD)/extracted/hurvo_core.merged.spice
 CROSS_BENCHES := startup_gm testpath det startup
 CROSS_CORNERS := ss_cold_hi ff_hot_lo ss_pass_bcs ff_pass_wcs
 
+# Every bench runs at every corner even after a failure; a run that fails is logged and the target
+# fails at its end. The log's first line holds the date and the commit (and whether the tree was clean).
 corners: netlist rtl
-	@set -o pipefail; : > $(BUILD)/corners.log; for b in $(CROSS_BENCHES); do for c in $(CROSS_CORNERS); do \
+	@set -o pipefail; fail=0; \
+	echo "== make corners, $$(date -u '+%Y-%m-%d %H:%M UTC'), commit $$(git log -1 --format=%h 2>/dev/null || echo unknown)$$(git status --porcelain 2>/dev/null | grep -q . && echo ' with uncommitted changes')" \
+	  | tee $(BUILD)/corners.log; \
+	for b in $(CROSS_BENCHES); do for c in $(CROSS_CORNERS); do \
 	  echo "== signoff sim benches/crossings.toml $$b --corner $$c --samples 0" | tee -a $(BUILD)/corners.log; \
-	  signoff sim benches/crossings.toml $$b --corner $$c --samples 0 2>&1 | tee -a $(BUILD)/corners.log || exit 1; \
-	done; done
+	  signoff sim benches/crossings.toml $$b --corner $$c --samples 0 2>&1 | tee -a $(BUILD)/corners.log \
+	    || { echo "== FAILED: $$b at $$c did not run to its end" | tee -a $(BUILD)/corners.log; fail=1; }; \
+	done; done; exit $$fail
 
 startup-mc: netlist rtl
 	@set -o pipefail; signoff sim signoff/hurvo.toml startup_gm --corner slow 2>&1 | tee $(BUILD)/startup-mc.log

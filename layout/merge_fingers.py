@@ -8,7 +8,16 @@ become one line with the widths added, ng = the number of fingers, and the drain
 junction areas and perimeters added side by side. Every other line (MIM, resistors, the wiring
 capacitors) is copied unchanged. Electrically it is the circuit the extraction describes.
 
-    python3 layout/merge_fingers.py IN.spice OUT.spice
+With the LVS reference (the schematic netlist of the core and its leaves) as a third argument, each
+device is also named after the schematic device that it realises, as INSTANCE_DEVICE_N (xgm_xmn1_35,
+xvar_xrt1_137): Magic numbers the devices of a flat extraction, and the noise budget of the benches
+sorts devices into blocks by their names. A device is matched on its model, its length (MOS) and the
+nets that the extraction names (the signoff's match gives them the schematic's names, x1/n as x1_n);
+a device whose nets are all unnamed takes the block of the devices that share its unnamed nets (the
+segments of a resistor, the switch of a band bit). One that neither step places (the layout's
+dummies, every terminal on a rail) is named xlayout_N. Names change nothing electrical.
+
+    python3 layout/merge_fingers.py IN.spice OUT.spice [REFERENCE.spice]
 """
 import re
 import sys
@@ -67,12 +76,121 @@ def merge(lines):
     return text
 
 
+DEVICE = re.compile(r"^(X\S+)\s+(.*)$", re.I)
+KINDS = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rhigh", "rsil", "cap_cmim")
+
+
+def parse_device(line):
+    """(name, nets, model, params) of a kit device line of a netlist, or None."""
+    m = DEVICE.match(line)
+    if not m:
+        return None
+    words = m.group(2).split()
+    for i, w in enumerate(words):
+        if w.lower() in KINDS:
+            return m.group(1), [n.lower() for n in words[:i]], w.lower(), dict(PARAM.findall(" ".join(words[i + 1:])))
+    return None
+
+
+def reference_devices(path, top="hurvo_core"):
+    """The core's schematic devices, flat: [(instance, device, nets, model, l, w)]; a leaf's own net n
+    of instance x is x_n, a net of the core's own level keeps its name."""
+    subckts, cur = {}, None
+    for line in open(path).read().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            cur = words[1].lower()
+            subckts[cur] = ([w.lower() for w in words[2:]], [])
+        elif words[0].lower() == ".ends":
+            cur = None
+        elif cur is not None:
+            subckts[cur][1].append(line)
+    if top not in subckts:
+        raise ValueError(f"{path}: no .subckt {top}")
+    out = []
+    for line in subckts[top][1]:
+        words = line.split()
+        inst, cell = words[0].lower(), words[-1].lower()
+        if cell not in subckts:
+            continue
+        ports, body = subckts[cell]
+        conn = dict(zip(ports, [w.lower() for w in words[1:-1]]))
+        for dline in body:
+            dev = parse_device(dline)
+            if dev is None:
+                continue
+            name, nets, model, p = dev
+            flat = [conn.get(n, f"{inst}_{n}") for n in nets]
+            out.append((inst, name.lower(), flat, model, p.get("l"), p.get("w")))
+    return out
+
+
+def block(inst):
+    """The three band-bit instances are one block."""
+    return "xbb" if inst.startswith("xbb") else inst
+
+
+def same(a, b):
+    try:
+        return a is not None and b is not None and abs(value(a) - value(b)) <= 0.01 * abs(value(b))
+    except ValueError:
+        return a == b
+
+
+def name_devices(lines, ref):
+    """Rename each kit device line after the schematic device that it realises (see the docstring)."""
+    devs = []
+    for i, line in enumerate(lines):
+        d = parse_device(line)
+        if d is not None:
+            devs.append((i, d))
+    named = lambda n: not n.startswith("net_")  # noqa: E731
+    place = {}
+    for i, (name, nets, model, p) in devs:
+        want = {n for n in nets if named(n)}
+        cands = [r for r in ref if r[3] == model and want <= set(r[2])
+                 and (not model.startswith("sg13") or same(p.get("l"), r[4]))]
+        if not cands or not any(not named(n) for n in nets) and want <= {"vdd", "vss"}:
+            continue
+        if len({block(r[0]) for r in cands}) > 1:
+            fit = [r for r in cands if same(p.get("w"), r[5])]
+            cands = fit if fit and len({block(r[0]) for r in fit}) == 1 else []
+        if cands:
+            place[i] = cands[0]
+    # devices on unnamed nets only: the block of the placed devices on those nets
+    for _ in range(20):
+        grown = False
+        for i, (name, nets, model, p) in devs:
+            if i in place:
+                continue
+            near = [place[j] for j, (_, n2, _, _) in devs if j in place
+                    and any(not named(n) and n in n2 for n in nets)]
+            blocks = {block(r[0]) for r in near}
+            if len(blocks) == 1:
+                same_kind = [r for r in near if r[3] == model] or near
+                place[i] = same_kind[0]
+                grown = True
+        if not grown:
+            break
+    out = list(lines)
+    for i, (name, nets, model, p) in devs:
+        base = f"{place[i][0]}_{place[i][1]}" if i in place else "xlayout"
+        num = re.sub(r"\D", "", name) or str(i)
+        out[i] = re.sub(r"^X\S+", f"{base}_{num}", lines[i], count=1)
+    return out, sum(1 for i, _ in devs if i not in place)
+
+
 def main():
-    if len(sys.argv) != 3:
+    if len(sys.argv) not in (3, 4):
         sys.exit(__doc__)
     with open(sys.argv[1]) as f:
         lines = f.read().splitlines()
     merged = merge(lines)
+    if len(sys.argv) == 4:
+        merged, left = name_devices(merged, reference_devices(sys.argv[3]))
+        print(f"{sys.argv[2]}: devices named after the schematic; {left} left as xlayout_N")
     with open(sys.argv[2], "w") as f:
         f.write("\n".join(merged) + "\n")
     print(f"{sys.argv[2]}: {sum(1 for x in lines if MOS.match(x))} MOS fingers -> "

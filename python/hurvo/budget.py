@@ -88,9 +88,11 @@ def block_of(device, blocks):
     d = device.lower()
     # ngspice names a device by its card letter and its path: r.xdut.xcore.xvar.xrl1.rppd, or
     # n.xdut.xcore.xgm.xmn1.nsg13_lv_nmos for an OSDI device; match the path after the letter.
-    path = d.split(".", 1)[1] if "." in d else d
+    # An extracted core names its devices INSTANCE_DEVICE_N (layout/merge_fingers.py): a dot and an
+    # underscore count alike, so xcore.xvar.xrt matches xcore.xvar_xrt1_137 too.
+    path = (d.split(".", 1)[1] if "." in d else d).replace(".", "_")
     for name, prefixes in blocks:
-        if any(path.startswith(p.lower()) for p in prefixes):
+        if any(path.startswith(p.lower().replace(".", "_")) for p in prefixes):
             return name
     return "other"
 

@@ -1,0 +1,50 @@
+"""layout/merge_fingers.py: fingers merged into one device, and devices named after the schematic."""
+
+import importlib.util
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("merge_fingers", ROOT / "layout" / "merge_fingers.py")
+mf = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(mf)
+
+REFERENCE = """\
+.subckt leaf A B VSS
+XM1 A B VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+XR1 B n1 VSS rppd w=0.5e-6 l=20e-6 m=1 b=0
+XR2 n1 VSS VSS rppd w=0.5e-6 l=20e-6 m=1 b=0
+.ends
+.subckt top P Q VSS
+xa P Q VSS leaf
+.ends
+"""
+
+EXTRACTED = [
+    ".subckt top P Q VSS",
+    "X0 p q VSS VSS sg13_lv_nmos ad=1p pd=1u as=1p ps=1u w=2u l=0.13u",
+    "X1 VSS q p VSS sg13_lv_nmos ad=1p pd=1u as=1p ps=1u w=2u l=0.13u",
+    "X2 q net_1_2 VSS rppd l=10u w=0.5u",
+    "X3 net_1_2 xa_n1 VSS rppd l=10u w=0.5u",
+    "X4 VSS VSS VSS VSS sg13_lv_nmos ad=1p pd=1u as=1p ps=1u w=1u l=0.13u",
+    ".ends",
+]
+
+
+def test_fingers_merge_into_one_device():
+    out = mf.merge(EXTRACTED)
+    mos = [ln for ln in out if "sg13_lv_nmos" in ln]
+    assert len(mos) == 2
+    assert "w=4e-06" in mos[0] and "ng=2" in mos[0]
+
+
+def test_devices_named_after_the_schematic(tmp_path):
+    ref = tmp_path / "ref.spice"
+    ref.write_text(REFERENCE)
+    out, left = mf.name_devices(mf.merge(EXTRACTED), mf.reference_devices(ref, top="top"))
+    names = [ln.split()[0] for ln in out if ln.startswith("x")]
+    assert names[0].startswith("xa_xm1_")
+    # a resistor segment between two unnamed nets takes the block of its neighbour
+    assert any(n.startswith("xa_xr") for n in names[1:3])
+    assert sum(n.startswith("xa_xr") for n in names) == 2
+    # the dummy on the rail matches nothing
+    assert names[-1].startswith("xlayout_") and left == 1
