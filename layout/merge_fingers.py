@@ -8,6 +8,15 @@ become one line with the widths added, ng = the number of fingers, and the drain
 junction areas and perimeters added side by side. Every other line (MIM, resistors, the wiring
 capacitors) is copied unchanged. Electrically it is the circuit the extraction describes.
 
+Magic also cuts a bent resistor into one device a straight run, joined at unnamed nets. Segments of
+one model, width and body in series, with nothing else on the net between them but wiring
+capacitance, become one resistor of their summed length, as the schematic draws it; the capacitance
+of each inner net moves to the nearer end of the chain (half of the chain's nets to each end), and
+the sign-off's 1e15 Ohm ties on those nets (Rfloat) go with them. With 12 segments in series the
+tail's gate-filter resistor made the operating point with the reference all but off (the loss run
+of startup_gm and the sweep) fail gmin and source stepping in some slow mismatch samples, with
+ngspice pointing at the inner nets; as one device it converges.
+
 With the LVS reference (the schematic netlist of the core and its leaves) as a third argument, each
 device is also named after the schematic device that it realises, as INSTANCE_DEVICE_N (xgm_xmn1_35,
 xvar_xrt1_137): Magic numbers the devices of a flat extraction, and the noise budget of the benches
@@ -74,6 +83,91 @@ def merge(lines):
         text.append(f"{grp['name']} {d} {g} {s} {b} {model} w={value(w) * n:.6g} l={l} ng={n} "
                     f"ad={grp['a1']:.6g} as={grp['a2']:.6g} pd={grp['p1']:.6g} ps={grp['p2']:.6g} {others}".rstrip())
     return text
+
+
+RES = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(rppd|rhigh|rsil)\s+(.*)$", re.I)
+CAP = re.compile(r"^(C\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+TIE = re.compile(r"^(Rfloat\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+
+
+def merge_series(lines):
+    """Join resistor segments in series through unnamed inner nets (see the docstring)."""
+    res = {}
+    for i, ln in enumerate(lines):
+        m = RES.match(ln)
+        if m:
+            name, a, b, body, model, rest = m.groups()
+            p = dict(PARAM.findall(rest))
+            res[i] = dict(a=a, b=b, body=body, model=model.lower(), l=value(p["l"].rstrip("u") + "u")
+                          if p["l"].endswith("u") else value(p["l"]), w=p["w"], name=name)
+    use = {}
+    for ln in lines:
+        words = ln.split()
+        if not words or words[0].startswith(("*", ".")) or CAP.match(ln) or TIE.match(ln):
+            continue
+        m = RES.match(ln)
+        nets = [m.group(2), m.group(3), m.group(4)] if m else words[1:5]
+        for n in nets:
+            use[n] = use.get(n, 0) + 1
+    ends = {}
+    for i, r in res.items():
+        for n in (r["a"], r["b"]):
+            ends.setdefault(n, []).append(i)
+    inner = {n for n, idx in ends.items() if n.startswith("net_") and len(idx) == 2 and use.get(n) == 2
+             and len({(res[j]["model"], res[j]["w"], res[j]["body"]) for j in idx}) == 1}
+    seen, chains = set(), []
+    for i in res:
+        if i in seen:
+            continue
+        # walk to one end of the chain, then along it
+        start, came = i, None
+        while True:
+            r = res[start]
+            nxt = [n for n in (r["a"], r["b"]) if n in inner and n != came]
+            if not nxt:
+                break
+            other = [j for j in ends[nxt[0]] if j != start][0]
+            if other == i:
+                break
+            came, start = nxt[0], other
+        chain, nets, cur, came = [start], [], start, None
+        outer = [n for n in (res[start]["a"], res[start]["b"]) if n not in inner or n == came]
+        while True:
+            r = res[cur]
+            nxt = [n for n in (r["a"], r["b"]) if n in inner and n not in nets]
+            if not nxt:
+                break
+            nets.append(nxt[0])
+            cur = [j for j in ends[nxt[0]] if j != cur][0]
+            chain.append(cur)
+        seen.update(chain)
+        if len(chain) > 1:
+            a = [n for n in (res[chain[0]]["a"], res[chain[0]]["b"]) if n not in inner][0]
+            b = [n for n in (res[chain[-1]]["a"], res[chain[-1]]["b"]) if n not in inner][0]
+            chains.append((chain, nets, a, b))
+    drop, moved, out = set(), {}, list(lines)
+    for chain, nets, a, b in chains:
+        first = res[chain[0]]
+        total = sum(res[j]["l"] for j in chain)
+        out[chain[0]] = f"{first['name']} {a} {b} {first['body']} {first['model']} l={total * 1e6:.6g}u w={first['w']}"
+        drop.update(chain[1:])
+        for k, n in enumerate(nets):
+            moved[n] = a if k < len(nets) / 2 else b
+    result = []
+    for i, ln in enumerate(out):
+        if i in drop:
+            continue
+        m = TIE.match(ln)
+        if m and (m.group(2) in moved or m.group(3) in moved):
+            continue
+        m = CAP.match(ln)
+        if m and (m.group(2) in moved or m.group(3) in moved):
+            n1, n2 = moved.get(m.group(2), m.group(2)), moved.get(m.group(3), m.group(3))
+            if n1 == n2:
+                continue
+            ln = f"{m.group(1)} {n1} {n2} {m.group(4)}"
+        result.append(ln)
+    return result, len(chains), sum(len(c[0]) for c in chains)
 
 
 DEVICE = re.compile(r"^(X\S+)\s+(.*)$", re.I)
@@ -187,7 +281,8 @@ def main():
         sys.exit(__doc__)
     with open(sys.argv[1]) as f:
         lines = f.read().splitlines()
-    merged = merge(lines)
+    merged, nchains, nseg = merge_series(merge(lines))
+    print(f"{sys.argv[2]}: {nseg} resistor segments -> {nchains} resistors")
     if len(sys.argv) == 4:
         merged, left = name_devices(merged, reference_devices(sys.argv[3]))
         print(f"{sys.argv[2]}: devices named after the schematic; {left} left as xlayout_N")

@@ -48,3 +48,24 @@ def test_devices_named_after_the_schematic(tmp_path):
     assert sum(n.startswith("xa_xr") for n in names) == 2
     # the dummy on the rail matches nothing
     assert names[-1].startswith("xlayout_") and left == 1
+
+
+def test_resistor_segments_in_series_become_one():
+    lines = [".subckt top P Q VSS",
+             "X5 p net_1 VSS rppd l=10u w=0.5u",
+             "X6 net_1 net_2 VSS rppd l=10u w=0.5u",
+             "X7 net_2 q VSS rppd l=5u w=0.5u",
+             "X8 q net_3 VSS rppd l=5u w=1u",        # another width: not joined
+             "X9 net_3 VSS VSS sg13_lv_nmos ad=1p pd=1u as=1p ps=1u w=1u l=0.13u",
+             "Cw1 net_1 VSS 1e-15",
+             "Cw2 net_2 VSS 2e-15",
+             "Rfloat0 net_2 0 1e15",
+             ".ends"]
+    out, chains, segments = mf.merge_series(lines)
+    res = [ln for ln in out if "rppd" in ln]
+    assert chains == 1 and segments == 3 and len(res) == 2
+    assert set(res[0].split()[1:3]) == {"p", "q"} and "l=25u" in res[0]
+    # the inner nets' capacitance moves to the chain's ends, the ties on them go
+    assert "Cw1 p VSS 1e-15" in out and "Cw2 q VSS 2e-15" in out
+    assert not any(ln.startswith("Rfloat") for ln in out)
+    assert not any("net_1" in ln or "net_2" in ln for ln in out)

@@ -317,3 +317,29 @@ source into the tail node, input-referred current at 1 MHz, by device (scratch d
   63 to 68 ns, late 99 ns; typical (run before the varactor cell took PON2): 74 to 80 ns, late
   104 ns; limit 500 ns. It was 27 to 45 ns with the 55 pF gate: the tail now conducts only once the
   replica has brought PG down from VDD.
+
+## Start-up of the self-biased blocks (benches/selfbias.sp)
+
+- **A 2.4 GHz transient is too long for a bias bench.** The bench's first deck ran the macro as the
+  chip has it, oscillating: 500 ns at typical took 17 minutes on one core. Fix: 30 Ohm across the
+  tank holds the VCO off (10 x the loaded tank's loss; the runs show under 1 uV of differential
+  swing at all three corners), so each bias is seen alone; both runs (IREF from t = 0, IREF 300 ns late) take about 2 minutes a
+  corner. The oscillating start-up stays with the startup and whole benches.
+- **No macro .op at slow to compare with.** A .op of the macro in this bench (band 2, VTUNE 0.55 V,
+  TEST_EN high, LO stand-ins, extracted core) fails gmin and source stepping at slow, and ngspice's
+  transient fallback takes the supply's value at t = 0, so every "DC" figure read 0. In scratch
+  decks the core with the coil and the bench's surroundings, PON1 = PON2 = 0, failed the same way,
+  while startup_gm's deck (plain supply, 80 fF loads) converged; the cause was not found (review
+  item L5). Fix in the bench: the DC reference of hurvo_buf and hurvo_det is a copy of each on a
+  steady supply, solved in the transient's initial point (both take the tank through cap_cmim, so
+  the core does not set their DC state); at typical the copies agree with the macro's .op within
+  0.12 % (the package's 0.2 Ohm drop).
+- **The tail drifts after the settle at fast (open, in hurvo_tail).** `signoff sim
+  signoff/hurvo.toml selfbias --corner fast`: V(PG) - V(RB) is -3.7 mV at 600 ns (typical -1.2,
+  slow +0.4). Cause, shown in a scratch copy of that run with an ammeter added on MPK: when PON2
+  ends the replica's footers open and y rises to 1.28 V; the open switch MPSP then leaks 0.9 uA,
+  rising to 1.35 uA, from y through m and MPK into RB (2.7 % of RB's 50 uA), which lifts RB by
+  4.4 mV after PG was trimmed to it (during PON2 y sits at RB's level and nothing leaks). The tail
+  leaves the settle at 40 x IREF and then falls about 2.7 % over the gate filter's 25 us. Kept as
+  the row tail_gate_offset (within +/-5 mV); a fix would keep y near RB once the switch is open or
+  send that leakage somewhere other than RB.

@@ -3,7 +3,10 @@
 The plan was reviewed before any circuit was drawn (findings R1 to R8), and a second reading of the
 plan and the specification raised three more cases (S1 to S3). Each row names the bench, figure or
 test that shows the finding handled, or says plainly that it is not shown yet and why. Figures name
-their run; all are from the schematic (no layout is drawn yet).
+their run. Rows R1 to S3 carry figures from the schematic (before the core was drawn); rows L1 to L8
+and items 5 and 9, from a reading of the first landing, carry figures from the extracted drawn core
+(`signoff sim signoff/hurvo.toml BENCH --corner C`, one bench at one corner, on commit 346f370 or
+the commit named), unless a row says otherwise.
 
 | id | finding | handled by | shown by | status |
 |---|---|---|---|---|
@@ -18,3 +21,18 @@ their run; all are from the schematic (no layout is drawn yet).
 | S1 | A weak-inversion tail mirror is too large for IREF alone to settle in 100 ns. | During the power-on pulse a replica stage drives the mirror gate from a low-impedance copy of the reference voltage. | startup bench t90_ns at each corner (slow is where the gate charge is largest). | shown: t90 at most 45 ns at slow, where the gate charge is largest (startup) |
 | S2 | If IREF arrives after VDD, a pulse started by VDD alone has gone. | The power-on sequence starts only when both VDD and the reference branch current are up. | startup bench: a run with IREF switched on 1 us after VDD, t90_late_ns, held to 500 ns by the project's own row startup_iref_late. | shown: t90_late_ns 52 ns (typical), 62 ns (slow), 55 ns (fast) from IREF |
 | S3 | The phase-noise estimate counted VTUNE noise shared by both halves at half its power. | The FM term takes the cross-spectral density of the slices' tuning voltages (from the .noise densities of each and of each pair's sum) and weights it with each slice's own share of Kvco, so that noise common to slices adds as amplitudes. | tests/test_leeson.py: a source common to two halves comes out 3.01 dB above the power sum; sweep prints pn_fm_dbc. | shown (test) |
+
+## Review of the first landing (L1 to L8) and the two further items
+
+| id | finding | handled by | shown by | status |
+|---|---|---|---|---|
+| L1 | Pushing through the tail node's noise was the largest phase-noise term, and pushing was read from an .ac at the DC point. | The sweep takes pushing from the transient: +100 uA into the tail node at 36 ns, the frequency in a second window (44 to 56 ns) against the first (22 to 36 ns). The tail node made quieter: gate filter RF 120 kOhm into 160 pF of dedicated MOS capacitance (corner 6.6 to 7.8 kHz), and the gain cell cut to its start-up size (L2), which lowered the pushing. | sweep prints push_mhz_ma at every point and the FM parts "pushing: tail", "pushing: turbo", "pushing: gain cell" at the worst point. | pushing from transients: -41.5 to -75.4 MHz/mA (typical), -38.7 to -77.5 (slow), -38.8 to -68.2 (fast), against -76 at band 0, VTUNE 0.2 V before; the tail block's own noise at the tail node 30 pA/rtHz against 91 (typical, schematic, design notes); the tail's FM part at the worst point is in the README's budget (CI run) |
+| L2 | The gain cell was sized as a capacitor, and F over-read. | Gain cell NMOS 120/0.25 um, PMOS 240/0.2 um (from 200/400 um), sized on startup_gm at slow; the missing capacitance in cap_cmim (hurvo_var CF1, CF2). F counts at 2 f0 only the share of the tail noise current that enters the pair (the tail node's admittance at 2 f0, hurvo.budget.entering_fraction). | `make startup-mc` (40 samples, slow, extracted core); sweep's noise_factor. | startup_gm 2.336 to 2.424 over the 40 slow samples (extracted core, docs/startup-mc.md); F 5.4 to 6.8 (typical), 4.1 to 5.2 (slow), 5.4 to 6.7 (fast), against 12 to 17 |
+| L3 | The varactor taps' decoupling corner sat at 9 MHz. | Each slice's tap through RT (rhigh, about 0.9 MOhm) into CD (cap_cmim 7.4 pF): corner 24 kHz; a transmission gate across RT closed during PON2 charges the filtered taps at power-up. | sweep's FM part "taps" at the worst point. | shown in the README's budget (CI run); the schematic gave -127 dBc/Hz for the taps at band 3, VTUNE 0.55 V, typical |
+| L4 | The slices' small-signal weights summed to up to 2 x the large-signal Kvco. | The FM term takes the transient Kvco and the largest density over every split of it between the slices (hurvo.budget.fm_bound: the whole Kvco through one slice), exact for the VTUNE source and a bound for taps and slice resistors. | sweep prints kvco_mhz_v (transient) and kvco_slices_mhz_v (small-signal sum) at every point; tests/test_budget.py. | both printed; the small-signal sum is 10 to 228 MHz/V against 88 to 228 from the transient (typical): it is not used to weight the noise (design notes) |
+| L5 | No robust operating point at slow. | Causes found and mended: the divider's held clock left a TSPC node floating (a keeper PMOS gated by TEST_EN), the power-on logic moved into hurvo_seq with no latch, the reference all but off at 10 nA in place of 0 for the loss runs, and the extracted core's 2,900 MOS fingers merged back into one device each (layout/merge_fingers.py). Every command bench fails a point whose log shows ngspice's transient operating point; a point runs at most 10 minutes. | sweep at slow; startup_gm's 40 samples. | the sweep gives every figure at slow in 20 minutes (no point used the fallback); `make startup-mc` after the 10 nA change: see docs/startup-mc.md (one sample of 40 had used the fallback at 1 nA) |
+| L6 | Kvco peaked at 267 MHz/V, 1.9 x the band average. | The tap ladder's foot a diode (taps follow the varactors' threshold), slices re-spread on the filtered taps. | sweep prints kvco_mhz_v. | met at typical (peak 228 MHz/V, 1.19 x band 3's average) and fast (204 MHz/V, 1.22 x); not met at slow: 253 MHz/V, 1.40 x band 3's average (the plan's figure, not a row of the specification) |
+| L7 | The power-on sequencer sat inside hurvo_tail. | hurvo_seq is its own leaf cell (xschem/hurvo_seq.sch), outside the drawn core; the core takes PON1 and PON2 as pins. | the xschem/ tree; spice/hurvo.spice. | shown |
+| L8 | CI time. | Sweep points of one 56 ns transient each (pushing inside it), one noise run a source, workers = cores / 3 against the sign-off's three corners at once. | CI's wall time, printed by .ci/run and recorded in the README. | see item 9 |
+| 5 | A noise budget by block. | The sweep prints, at every point, Leeson's part, F, the FM part and pushing; at the worst point of each corner, the noise at f0 by block (gain cell, tail and turbo at 2 f0, varactors and their bias, band bank, test buffer, detector, LO stand-ins, coil) and the FM parts at 1 MHz (VTUNE source, taps, slice resistors, tail, turbo and gain cell through pushing). The extracted core's devices are named after the schematic devices they realise (layout/merge_fingers.py), so the blocks hold on the drawn core too. | sweep; tests/test_budget.py, tests/test_merge_fingers.py. | printed; the README shows it for each corner's worst point (CI run) |
+| 9 | CI time, aim 30 minutes on 8 cores. | As L8. | .ci/run prints its wall time. | see the README (CI run) |
