@@ -16,7 +16,6 @@ ROOT = Path(__file__).resolve().parent.parent
 # ngspice runs at once (one thread each): the sign-off runs the three corners side by side, so each
 # corner's bench takes a third of the machine's cores (3 on 8 cores, 1 on 2).
 WORKERS = max(1, round((os.cpu_count() or 1) / 3))
-TIMEOUT_S = 600        # one point (about 100 s at typical, one thread); a time-out fails the bench
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -100,21 +99,39 @@ def run_deck(workdir, name, deck, required, with_text=False):
     Any ngspice error, a missing or a non-finite required value fails (a check that cannot run is
     never a pass)."""
     (workdir / f"{name}.sp").write_text(deck)
-    proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, capture_output=True,
-                          text=True, timeout=TIMEOUT_S)
-    text = proc.stdout + proc.stderr
+    # No wall-clock limit: ngspice bounds its own work by counts (Newton iterations, gmin and source
+    # steps, time points). A point whose operating point needs ngspice's transient fallback is
+    # stopped the moment the fallback starts (gmin and source stepping found no DC state), so a
+    # circuit without an operating point fails at once, whatever the machine's speed.
+    with open(workdir / f"{name}.err", "w+") as err:
+        proc = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=workdir, stdout=subprocess.PIPE,
+                                stderr=err, text=True)
+        lines, fallback = [], False
+        for ln in proc.stdout:          # ngspice writes its notes on stdout
+            lines.append(ln)
+            if "Transient op started" in ln:
+                fallback = True
+                proc.kill()
+                break
+        proc.stdout.close()
+        code = proc.wait()
+        err.seek(0)
+        errtext = err.read()
+    (workdir / f"{name}.err").unlink()
+    stdout = "".join(lines)
+    text = stdout + errtext
     (workdir / f"{name}.log").write_text(text)
-    if proc.returncode != 0 or re.search(r"^\s*Error", text, re.M):
+    if fallback:
+        raise RuntimeError(f"{name}: no DC operating point (gmin and source stepping failed; stopped at "
+                           f"ngspice's transient op fallback; see {name}.log)")
+    if code != 0 or re.search(r"^\s*Error", text, re.M):
         raise RuntimeError(f"ngspice failed on {name} (see {name}.log)")
-    if "Transient op started" in text:
-        # gmin and source stepping found no operating point: a circuit without a defined DC state
-        raise RuntimeError(f"{name}: no DC operating point (transient op fallback; see {name}.log)")
     vals = {}
-    for ln in proc.stdout.splitlines():
+    for ln in stdout.splitlines():
         m = LINE.match(ln)
         if m:
             vals[m.group(1)] = float(m.group(2))
     missing = [k for k in required if k not in vals or vals[k] != vals[k]]
     if missing:
         raise RuntimeError(f"{name}: no value for {', '.join(missing)} (see {name}.log)")
-    return (vals, proc.stdout) if with_text else vals
+    return (vals, stdout) if with_text else vals

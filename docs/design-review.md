@@ -30,7 +30,7 @@ the commit named), unless a row says otherwise.
 | L2 | The gain cell was sized as a capacitor, and F over-read. | Gain cell NMOS 120/0.25 um, PMOS 240/0.2 um (from 200/400 um), sized on startup_gm at slow; the missing capacitance in cap_cmim (hurvo_var CF1, CF2). F counts at 2 f0 only the share of the tail noise current that enters the pair (the tail node's admittance at 2 f0, hurvo.budget.entering_fraction). | `make startup-mc` (40 samples, slow, extracted core); sweep's noise_factor. | startup_gm 2.336 to 2.424 over the 40 slow samples (extracted core, docs/startup-mc.md); F 5.4 to 6.8 (typical), 4.1 to 5.2 (slow), 5.4 to 6.7 (fast), against 12 to 17 |
 | L3 | The varactor taps' decoupling corner sat at 9 MHz. | Each slice's tap through RT (rhigh, about 0.9 MOhm) into CD (cap_cmim 7.4 pF): corner 24 kHz; a transmission gate across RT closed during PON2 charges the filtered taps at power-up. | sweep's FM part "taps" at the worst point. | shown in the README's budget (CI run); the schematic gave -127 dBc/Hz for the taps at band 3, VTUNE 0.55 V, typical |
 | L4 | The slices' small-signal weights summed to up to 2 x the large-signal Kvco. | The FM term takes the transient Kvco and the largest density over every split of it between the slices (hurvo.budget.fm_bound: the whole Kvco through one slice), exact for the VTUNE source and a bound for taps and slice resistors. | sweep prints kvco_mhz_v (transient) and kvco_slices_mhz_v (small-signal sum) at every point; tests/test_budget.py. | both printed; the small-signal sum is 10 to 228 MHz/V against 88 to 228 from the transient (typical): it is not used to weight the noise (design notes) |
-| L5 | No robust operating point at slow. | Causes found and mended: the divider's held clock left a TSPC node floating (a keeper PMOS gated by TEST_EN), the power-on logic moved into hurvo_seq with no latch, the reference all but off at 10 nA in place of 0 for the loss runs, and the extracted core's 2,900 MOS fingers merged back into one device each (layout/merge_fingers.py). Every command bench fails a point whose log shows ngspice's transient operating point; a point runs at most 10 minutes. | sweep at slow; startup_gm's 40 samples. | the sweep gives every figure at slow in 20 minutes (no point used the fallback); `make startup-mc` after the 10 nA change: see docs/startup-mc.md (one sample of 40 had used the fallback at 1 nA) |
+| L5 | No robust operating point at slow. | Causes found and mended: the divider's held clock left a TSPC node floating (a keeper PMOS gated by TEST_EN), the power-on logic moved into hurvo_seq with no latch, the reference all but off at 10 nA in place of 0 for the loss runs, and the extracted core's 2,900 MOS fingers merged back into one device each (layout/merge_fingers.py). The command benches stop a point the moment ngspice starts its transient operating point (gmin and source stepping failed) and fail it; no wall-clock limit, ngspice's own work is bounded by counts. | sweep at slow; startup_gm's 40 samples. | the sweep gives every figure at slow in 20 minutes (no point used the fallback); `make startup-mc` after the 10 nA change: see docs/startup-mc.md (one sample of 40 had used the fallback at 1 nA) |
 | L6 | Kvco peaked at 267 MHz/V, 1.9 x the band average. | The tap ladder's foot a diode (taps follow the varactors' threshold), slices re-spread on the filtered taps. | sweep prints kvco_mhz_v. | met at typical (peak 228 MHz/V, 1.19 x band 3's average) and fast (204 MHz/V, 1.22 x); not met at slow: 253 MHz/V, 1.40 x band 3's average (the plan's figure, not a row of the specification) |
 | L7 | The power-on sequencer sat inside hurvo_tail. | hurvo_seq is its own leaf cell (xschem/hurvo_seq.sch), outside the drawn core; the core takes PON1 and PON2 as pins. | the xschem/ tree; spice/hurvo.spice. | shown |
 | L8 | CI time. | Sweep points of one 56 ns transient each (pushing inside it), one noise run a source, workers = cores / 3 against the sign-off's three corners at once. | CI's wall time, printed by .ci/run and recorded in the README. | see item 9 |
