@@ -85,8 +85,9 @@ CROSS_BENCHES := startup_gm testpath det startup
 CROSS_CORNERS := ss_cold_hi ff_hot_lo ss_pass_bcs ff_pass_wcs
 
 # Every bench runs at every corner even after a failure; a run that fails is logged and the target
-# fails at its end. The log's first line holds the date and the commit (and whether the tree was clean).
-corners: netlist rtl
+# fails at its end. The log's first line holds the date and the commit (and whether the tree was clean);
+# each run's own output (every line the bench printed) is kept as build/corners/BENCH.CORNER.log.
+corners: netlist rtl $(BUILD)/extracted/hurvo_core.merged.spice
 	@set -o pipefail; fail=0; \
 	echo "== make corners, $$(date -u '+%Y-%m-%d %H:%M UTC'), commit $$(git log -1 --format=%h 2>/dev/null || echo unknown)$$(git status --porcelain 2>/dev/null | grep -q . && echo ' with uncommitted changes')" \
 	  | tee $(BUILD)/corners.log; \
@@ -94,6 +95,9 @@ corners: netlist rtl
 	  echo "== signoff sim benches/crossings.toml $$b --corner $$c --samples 0" | tee -a $(BUILD)/corners.log; \
 	  signoff sim benches/crossings.toml $$b --corner $$c --samples 0 2>&1 | tee -a $(BUILD)/corners.log \
 	    || { echo "== FAILED: $$b at $$c did not run to its end" | tee -a $(BUILD)/corners.log; fail=1; }; \
+	  mkdir -p $(BUILD)/corners; for f in run.log command.log; do \
+	    [ -f $(BUILD)/signoff/crossings.sim.$$b/spec/$$b/$$c/$$f ] && cp $(BUILD)/signoff/crossings.sim.$$b/spec/$$b/$$c/$$f $(BUILD)/corners/$$b.$$c.log; \
+	  done; true; \
 	done; done; exit $$fail
 
 startup-mc: netlist rtl

@@ -107,8 +107,8 @@ def test_fm_bound():
 def test_extracted_names_take_their_block():
     # the extracted core's devices are named INSTANCE_DEVICE_N (layout/merge_fingers.py)
     blocks = [("taps", ["xdut.xcore.xvar.xrt"]), ("gain cell", ["xdut.xcore.xgm"]),
-              ("core: layout dummies, unplaced", ["xdut.xcore."])]
+              ("core: dummies, unplaced", ["xdut.xcore."])]
     assert block_of("n.xdut.xcore.xvar_xrt1_137.nrhigh", blocks) == "taps"
     assert block_of("n.xdut.xcore.xgm_xmn1_35.nsg13_lv_nmos", blocks) == "gain cell"
-    assert block_of("n.xdut.xcore.xlayout_82.nsg13_lv_nmos", blocks) == "core: layout dummies, unplaced"
-    assert block_of("n.xdut.xcore.xvar_xrp1_12.nrppd", blocks) == "core: layout dummies, unplaced"
+    assert block_of("n.xdut.xcore.xlayout_82.nsg13_lv_nmos", blocks) == "core: dummies, unplaced"
+    assert block_of("n.xdut.xcore.xvar_xrp1_12.nrppd", blocks) == "core: dummies, unplaced"

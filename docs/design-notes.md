@@ -187,6 +187,26 @@ schematic runs at the named corner unless stated.
   under the gear method. The sweep and start-up benches use 5 ps, the whole bench 10 ps (its code is
   compared with the frequency of the same run).
 
+- **The loss run's operating point fell back on the extracted core.** startup_gm reads the tank
+  loss with the reference all but off. On the extracted core, one of the 40 slow samples (seed 25,
+  band 0, VTUNE 0.55 V) found that operating point only by ngspice's transient fallback at IREF 1 nA,
+  and three samples did at 10 nA (`make startup-mc`); ngspice named inner nets of the tail's gate
+  filter resistor, which the extraction cut into 12 rppd segments in series. Fix: the extraction's
+  resistor segments are joined back into one resistor each (layout/merge_fingers.py, as the
+  schematic draws them; the inner nets' capacitance moves to the ends). With that and IREF 10 nA,
+  all 40 x 34 operating points converge by dynamic gmin stepping (docs/startup-mc.md). The 10 nA
+  leaves a 0.4 uA tail whose gm reads the loss about 0.3 % low (ratio about 0.2 % high).
+- **A wall-clock limit on a point.** The command benches killed a point after 600 s; under load, and
+  at the crossings, a start-up point took longer and failed for time alone (`make corners`,
+  ss_cold_hi). Fix: no wall-clock limit; ngspice bounds its own work by counts, and a point is
+  stopped the moment ngspice starts its transient operating point (gmin and source stepping found
+  no DC state), so a circuit without an operating point still fails at once.
+- **The budget by block was blind on the extracted core.** Magic numbers the devices of a flat
+  extraction, so every device of the core fell in one lump. Fix: layout/merge_fingers.py names each
+  device after the schematic device that it realises (by model, length and the nets that the
+  sign-off's match names), and the budget matches a dot and an underscore alike. The 10 devices it
+  cannot place are the layout's dummies, every terminal on a rail.
+
 ## Core layout
 
 The core is drawn by layout/hurvo_core.tcl (Magic, the kit's generators) and judged by

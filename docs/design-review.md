@@ -20,9 +20,9 @@ the commit named), unless a row says otherwise.
 | R8 | CI time as planned was far over its aim. | Short start-up runs (250 ns), sweep points of 60 ns from a kick, a 5 ps step with the noise in 20 ps steps, points run two at a time. | CI's measured wall time, recorded in the README. | CI wall time recorded in the README; above the 30 minute aim, under the 120 minute cap |
 | S1 | A weak-inversion tail mirror is too large for IREF alone to settle in 100 ns. | During the power-on pulse a replica stage drives the mirror gate from a low-impedance copy of the reference voltage. | startup bench t90_ns at each corner (slow is where the gate charge is largest). | shown: t90 at most 45 ns at slow, where the gate charge is largest (startup) |
 | S2 | If IREF arrives after VDD, a pulse started by VDD alone has gone. | The power-on sequence starts only when both VDD and the reference branch current are up. | startup bench: a run with IREF switched on 1 us after VDD, t90_late_ns, held to 500 ns by the project's own row startup_iref_late. | shown: t90_late_ns 52 ns (typical), 62 ns (slow), 55 ns (fast) from IREF |
-| S3 | The phase-noise estimate counted VTUNE noise shared by both halves at half its power. | The FM term takes the cross-spectral density of the slices' tuning voltages (from the .noise densities of each and of each pair's sum) and weights it with each slice's own share of Kvco, so that noise common to slices adds as amplitudes. | tests/test_leeson.py: a source common to two halves comes out 3.01 dB above the power sum; sweep prints pn_fm_dbc. | shown (test) |
+| S3 | The phase-noise estimate counted VTUNE noise shared by both halves at half its power. | Each slice's tuning voltage is read by .noise as one output with both halves summed, u_h = (V(gp_h) - VTUNE) + (V(gn_h) - VTUNE), so a source common to the halves adds as an amplitude inside ngspice; across the slices the FM term takes the whole large-signal Kvco through the slice that gives the most noise (hurvo.budget.fm_bound), which bounds every split of Kvco and is exact for the VTUNE source, common to all slices. | tests/test_budget.py (test_fm_bound: the VTUNE source exact, the bound above every split); tests/test_leeson.py (a source common to two halves 3.01 dB above the power sum); sweep prints pn_fm_dbc. | shown (tests); the cross-spectral method of the first landing was replaced by this bound (design notes) |
 
-## Review of the first landing (L1 to L8) and the two further items
+## Review of the first landing (L1 to L8), the two further items and the checks the review asked for
 
 | id | finding | handled by | shown by | status |
 |---|---|---|---|---|
@@ -36,3 +36,9 @@ the commit named), unless a row says otherwise.
 | L8 | CI time. | Sweep points of one 56 ns transient each (pushing inside it), one noise run a source, workers = cores / 3 against the sign-off's three corners at once. | CI's wall time, printed by .ci/run and recorded in the README. | see item 9 |
 | 5 | A noise budget by block. | The sweep prints, at every point, Leeson's part, F, the FM part and pushing; at the worst point of each corner, the noise at f0 by block (gain cell, tail and turbo at 2 f0, varactors and their bias, band bank, test buffer, detector, LO stand-ins, coil) and the FM parts at 1 MHz (VTUNE source, taps, slice resistors, tail, turbo and gain cell through pushing). The extracted core's devices are named after the schematic devices they realise (layout/merge_fingers.py), so the blocks hold on the drawn core too. | sweep; tests/test_budget.py, tests/test_merge_fingers.py. | printed; the README shows it for each corner's worst point (CI run) |
 | 9 | CI time, aim 30 minutes on 8 cores. | As L8. | .ci/run prints its wall time. | see the README (CI run) |
+| P1 | Each self-biased block's start-up from a VDD ramp, at every corner. | benches/selfbias.sp: VDD 0 to VDD in 20 ns, IREF from t = 0 and 300 ns late, the tank damped (30 Ohm) so that the bias networks are seen alone; each block's current against a copy of it on a steady supply. | rows seq_*, buf_*, det_*, detref_settle of signoff/hurvo.toml (selfbias bench, three corners). | shown (schematic blocks, extracted core; `signoff sim signoff/hurvo.toml selfbias --corner C`): PON2 ends at 301 / 359 / 252 ns (typical / slow / fast), one pulse each and off to within 0.02 mV; the buffer's current within 2 % of its DC value from 93 / 120 / 104 ns, the detector's from 163 / 195 / 104 ns, DETREF within 2 mV from 249 / 381 / 170 ns |
+| P2 | The tail's settle drive: a loop? | It is not an amplifier loop: the replica is a diode joined to the mirror gate through switches (real poles only); stability shown by the mirror gate's step response. | rows tail_settle_overshoot, tail_settle_time, tail_gate_offset (selfbias bench). | shown: undershoot 0.13 / 0.06 / 0.26 %, within 1 mV from 165 / 203 / 139 ns (typical / slow / fast). Not met: R1's "every bias within 100 ns" for the tail (gate within 1 mV at 147 / 185 / 121 ns from VDD at 90 %); and at fast the tail drifts about 2.7 % over the gate filter's 25 us after the settle, from the open replica switch's leakage into RB (design notes); the row's 5 mV bound is met with 1.3 mV to spare |
+| P3 | The crossings of the specification's ranges. | `make corners`: startup_gm, testpath, det and startup at ss -40 C 1.32 V, ff 105 C 1.08 V, ss with res/cap bcs, ff with res/cap wcs. | docs/corners.md | see docs/corners.md |
+| P4 | The start-up margin over its 40 mismatch samples. | `make startup-mc` | docs/startup-mc.md | shown: 2.3605 to 2.4203 at slow (extracted core), every operating point by gmin stepping |
+| F1 | A layout slip is caught. | tests/faults/mirror_ref_missing_via.patch: one unit of the reference device MR loses its gate via. | signoff/hurvo_core.toml [[fault]], caught by LVS. | shown (`signoff run signoff/hurvo_core.toml`: faults 1 of 1) |
+| F2 | A circuit slip is caught by a row of a short bench. | tests/faults/seq_c2_digits_swapped.patch: the sequencer's second timer capacitor entered as 13.6 x 13.6 um in place of 31.6 x 31.6 um; PON2 never rises. | signoff/hurvo.toml [[fault]], row seq_pon2_width (selfbias bench). | shown by the selfbias bench on a patched copy at the three corners (seq_pon2_width 0 ns against at least 80); the sign-off's faults check runs it in CI |
