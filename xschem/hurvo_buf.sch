@@ -25,12 +25,14 @@ T {M1, M2: 4 um, 2 fingers, with RL1, RL2
 1 x 7 um (about 1.9 kOhm): 140 to 320 uA
 each (ss to ff), drains at 0.68 to 0.73 V;
 gain about 2 each at 2.75 GHz at ss} 200 60 0 0 0.15 0.15 {}
-T {M3: 2 um with RL3 0.5 x 7 um (about 3.7 kOhm):
-half the current (70 to 160 uA) at the same drain level;
-swings X3 from about 0.15 V to VDDI} 580 60 0 0 0.15 0.15 {}
+T {M3: 3 um with RL3 0.5 x 7 um (about 3.7 kOhm):
+pulls X3 to 0.07 to 0.11 V (2 um left 0.19 V at ss,
+-40 C, 1.08 V, res bcs: Y then missed VDDI and the
+divider stopped); 3/4 of M1's current} 580 60 0 0 0.15 0.15 {}
 T {MP1 2 um, MN1 0.5 um: trip point raised
 to the middle of X3's swing, for a clock
-duty of 0.45 to 0.57 over the corners} 760 -200 0 0 0.15 0.15 {}
+duty of 0.37 to 0.57 over the corners and
+crossings (2.2 to 2.75 GHz, 0.2 to 0.8 V peak)} 760 -200 0 0 0.15 0.15 {}
 T {MP2 2 um, MN2 1 um: drives the
 first divider stage's four clock
 gates (2.4 um) in about 30 ps} 960 -200 0 0 0.15 0.15 {}
@@ -76,7 +78,7 @@ C {lab_pin.sym} 420 0 0 1 {name=l28 lab=VSS}
 C {sg13g2_pr/rppd.sym} 500 -100 0 0 {name=RL2 w=1e-6 l=7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 -130 0 1 {name=l29 lab=VDDI}
 C {lab_pin.sym} 500 -70 0 1 {name=l30 lab=D2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l31 lab=X3}
 C {lab_pin.sym} 620 30 0 1 {name=l32 lab=VSS}
 C {lab_pin.sym} 580 0 0 0 {name=l33 lab=D2}
