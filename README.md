@@ -43,7 +43,67 @@ spacing) at 0 (`signoff run signoff/hurvo_core.toml`).
 
 ## Results
 
-RESULTS_PLACEHOLDER
+Figures come from runs of `signoff sim` (one bench, the named corners) on the drawn core's
+capacitance-only extraction, while the tree was at commits 346f370 to d9762dd (2026-12-24), and from
+the one whole CI run (`.ci/run` on a clean clone of commit 724a9ee), as the last column names.
+The blocks outside the core (sequencer, buffer, divider, detector) are schematics. Typical is tt,
+1.2 V, 27 C; slow ss, 1.08 V, -40 C, wcs; fast ff, 1.32 V, 105 C, bcs. The phase noise is an
+**estimate** (Leeson's formula with F from .noise at the mid-swing operating point, the tail's noise
+at 2 f0, plus the FM terms at 1 MHz), not a simulation of phase noise.
+
+| row | limit | typical | slow | fast | bench, run |
+|---|---|---|---|---|---|
+| function_typical: code - f0 x 50 ns | +/-1 count | -0.69 (code 123, f0 2473.8 MHz) | | | whole, signoff sim (d9762dd) |
+| function: differential swing | >= 0.8 Vpp | 1.66 Vpp | 1.65 Vpp | 1.57 Vpp | whole, signoff sim (d9762dd) |
+| test_code | +/-1 count | -0.69 | -0.31 (code 124, 2486.2 MHz) | +0.76 (code 124, 2464.8 MHz) | whole, signoff sim (d9762dd) |
+| band_coverage: margin | >= 0 MHz | 17.6 MHz (2240 to 2602 MHz) | 10.2 MHz (2226 to 2605 MHz) | 20.3 MHz (2258 to 2594 MHz) | sweep, signoff sim |
+| startup_gm: negative conductance / loss | >= 2, 40 samples | | 2.3605 (worst of 40) | | startup_gm, `make startup-mc` |
+| startup_time: t90 | <= 500 ns | CI_T90_TYP | CI_T90_SLOW | CI_T90_FAST | startup, CI run |
+| amplitude | >= 0.8 Vpp | 1.551 to 1.748 Vpp | 1.568 to 1.792 Vpp | 1.451 to 1.628 Vpp | sweep, signoff sim |
+| flatness | <= 2 dB | 0.73 dB | | | sweep, signoff sim |
+| phase_noise at 1 MHz (estimate) | <= -110 dBc/Hz | -113.96 to -110.07 | -117.39 to -112.48 | -113.70 to -110.10 | sweep, signoff sim |
+| power: band 0, VTUNE 0.2 V, test path on | <= 8 mW | CI_POWER | | | power, CI run |
+| startup_iref_late (own row): t90 from IREF | <= 500 ns | CI_LATE_TYP | CI_LATE_SLOW | CI_LATE_FAST | startup, CI run |
+| stretch: phase noise (estimate) | <= -115 dBc/Hz | not met (-110.07) | not met (-112.48) | not met (-110.10) | sweep, signoff sim |
+| stretch: detector error | <= 15 % | 0.8 to 2.6 % | 2.7 to 6.6 % | 4.2 to 5.4 % | sweep, signoff sim |
+| core_gm (signoff/hurvo_core.toml): core's net negative conductance / coil loss | >= 2 | CI_CGM | | | core_gm, CI run |
+
+Blank cells are corners that the row does not name. The phase noise meets its limit with little to
+spare at typical and fast (0.07 and 0.10 dB at band 3): the FM terms set it, not Leeson's part. The
+project's own rows of the selfbias bench (sequencer, buffer, detector and tail settle from a VDD ramp)
+are met at the three corners (docs/design-review.md, P1 and P2).
+
+Noise budget at the worst phase-noise point of each corner (sweep, estimate; F and the noise at f0
+by block are shares of the tank's 4kT/Rp; the FM parts are dBc/Hz at 1 MHz, pushing from the
+transient step of 100 uA into the tail node):
+
+| part | typical: band 3, VTUNE 0.55 V | slow | fast |
+|---|---|---|---|
+| F | 6.73 | CI_B | CI_B |
+| Leeson part | -119.3 dBc/Hz | CI_B | CI_B |
+| noise at f0: gain cell / varactors and bias / band bank / coil / tail at 2 f0 | 5.33 / 0.27 / 0.013 / 0.96 / 0.14 | CI_B | CI_B |
+| noise at f0: test buffer, detector, LO stand-ins (each) | 0.004 to 0.005 | CI_B | CI_B |
+| pushing (transient) | -73.6 MHz/mA | CI_B | CI_B |
+| FM: VTUNE source | -121.3 | CI_B | CI_B |
+| FM: taps | -129.4 | CI_B | CI_B |
+| FM: slice resistors | -123.4 | CI_B | CI_B |
+| FM: tail through pushing | -114.9 | CI_B | CI_B |
+| FM: turbo through pushing | -153.6 | CI_B | CI_B |
+| FM: gain cell through pushing (its noise at the tail node) | -113.8 | CI_B | CI_B |
+| FM in all | -110.6 dBc/Hz | CI_B | CI_B |
+| total (estimate) | -110.1 dBc/Hz | CI_B | CI_B |
+
+The typical column is from `signoff sim signoff/hurvo.toml sweep --corner typical` on commit d9762dd's
+netlists (extracted core, devices named by block); the slow and fast columns come from the CI run.
+
+What is not met, or not built yet, stands in `signoff/pending` with its reason: the Verilog-A model,
+the counter's own bench, reset test and OpenROAD flow, the model's and the logic's planted faults, the
+datasheet; the kit deck's LU.b cases ('tool:'); two cases of the crossings. Kvco peaks at 253 MHz/V
+(1.40 x band 3's average) at slow, above the plan's 230 MHz/V and 1.3 x (not a row of the
+specification); the tail settles within 1 mV in 121 to 185 ns from VDD at 90 %, not the plan's
+100 ns (docs/design-review.md).
+
+CI time: CI_TIME_TEXT
 
 ## Use
 

@@ -363,3 +363,20 @@ source into the tail node, input-referred current at 1 MHz, by device (scratch d
   leaves the settle at 40 x IREF and then falls about 2.7 % over the gate filter's 25 us. Kept as
   the row tail_gate_offset (within +/-5 mV); a fix would keep y near RB once the switch is open or
   send that leakage somewhere other than RB.
+
+## At the crossings (`make corners`, benches/crossings.toml)
+
+- **The test path stopped at ss, -40 C, 1.08 V with res and cap bcs (ss_pass_bcs).** testpath found
+  no DIV8 edge (its measure t_a, t_b found nothing); the slow corner (the same with res and cap wcs)
+  divided. Scratch deck (hurvo_buf, hurvo_div8 and the counter's inverter, 2.44 GHz, 0.7 V peak,
+  schematic): X3 fell only to 0.194 V, since M3 (2 um, in triode) divides VDDI against RL3, which
+  bcs makes 10 % lower; MP1 then lifted Y to 0.740 V of VDDI's 0.985 V within X3's low phase, and
+  OUT stayed between 0.760 and 1.060 V. At slow Y reached 0.926 V (OUT duty 0.625): little margin
+  there too. Budget served: OUT rail to rail with each phase >= 70 ps (duty 0.26 to 0.74 at 2.75 GHz)
+  for 2.2 to 2.75 GHz and 0.2 to 0.8 V peak at every corner and crossing; buffer current within its
+  0.8 mA share at typical. Fix: M3 2 to 3 um (RL3 kept), so X3 falls to 0.07 to 0.11 V. Scratch
+  deck: OUT duty 0.37 to 0.57 over the three corners and four crossings at 2.44 GHz, 0.7 V peak and
+  at the four slow and fast ones at 2.2 and 2.75 GHz, 0.2 and 0.8 V peak (Y high at least 0.925 V
+  of 0.978 V, ss_pass_bcs, 2.75 GHz, 0.8 V peak). testpath (schematic) now reads code 122 at
+  2.44 GHz (error within 0.00002 counts) at ss_pass_bcs and at the other crossings, typical, slow
+  and fast; buffer current 0.71 mA at typical (0.53 slow, 0.90 fast).
