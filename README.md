@@ -56,16 +56,16 @@ at 2 f0, plus the FM terms at 1 MHz), not a simulation of phase noise.
 | function_typical: code - f0 x 50 ns | +/-1 count | -0.69 (code 123, f0 2473.8 MHz) | | | whole, signoff sim (d9762dd) |
 | function: differential swing | >= 0.8 Vpp | 1.66 Vpp | 1.65 Vpp | 1.57 Vpp | whole, signoff sim (d9762dd) |
 | test_code | +/-1 count | -0.69 | -0.31 (code 124, 2486.2 MHz) | +0.76 (code 124, 2464.8 MHz) | whole, signoff sim (d9762dd) |
-| band_coverage: margin | >= 0 MHz | 17.6 MHz (2240 to 2602 MHz) | 10.2 MHz (2226 to 2605 MHz) | 20.3 MHz (2258 to 2594 MHz) | sweep, signoff sim |
+| band_coverage: margin | >= 0 MHz | 17.6 MHz (2240 to 2602 MHz) | 10.3 MHz (2226 to 2604 MHz) | 20.4 MHz (2258 to 2593 MHz) | sweep, CI run |
 | startup_gm: negative conductance / loss | >= 2, 40 samples | | 2.3605 (worst of 40) | | startup_gm, `make startup-mc` |
 | startup_time: t90 | <= 500 ns | CI_T90_TYP | CI_T90_SLOW | CI_T90_FAST | startup, CI run |
-| amplitude | >= 0.8 Vpp | 1.551 to 1.748 Vpp | 1.568 to 1.792 Vpp | 1.451 to 1.628 Vpp | sweep, signoff sim |
-| flatness | <= 2 dB | 0.73 dB | | | sweep, signoff sim |
-| phase_noise at 1 MHz (estimate) | <= -110 dBc/Hz | -113.96 to -110.07 | -117.39 to -112.48 | -113.70 to -110.10 | sweep, signoff sim |
+| amplitude | >= 0.8 Vpp | 1.551 to 1.748 Vpp | 1.567 to 1.793 Vpp | 1.451 to 1.628 Vpp | sweep, CI run |
+| flatness | <= 2 dB | 0.73 dB | | | sweep, CI run |
+| phase_noise at 1 MHz (estimate) | <= -110 dBc/Hz | -114.0 to -110.07 | -117.4 to -112.48 | -113.7 to -110.10 | sweep, CI run |
 | power: band 0, VTUNE 0.2 V, test path on | <= 8 mW | CI_POWER | | | power, CI run |
 | startup_iref_late (own row): t90 from IREF | <= 500 ns | CI_LATE_TYP | CI_LATE_SLOW | CI_LATE_FAST | startup, CI run |
-| stretch: phase noise (estimate) | <= -115 dBc/Hz | not met (-110.07) | not met (-112.48) | not met (-110.10) | sweep, signoff sim |
-| stretch: detector error | <= 15 % | 0.8 to 2.6 % | 2.7 to 6.6 % | 4.2 to 5.4 % | sweep, signoff sim |
+| stretch: phase noise (estimate) | <= -115 dBc/Hz | not met (-110.07) | not met (-112.48) | not met (-110.10) | sweep, CI run |
+| stretch: detector error | <= 15 % | 0.8 to 2.6 % | 2.7 to 6.6 % | 4.2 to 5.4 % | sweep, CI run |
 | core_gm (signoff/hurvo_core.toml): core's net negative conductance / coil loss | >= 2 | CI_CGM | | | core_gm, CI run |
 
 Blank cells are corners that the row does not name. The phase noise meets its limit with little to
@@ -77,24 +77,26 @@ Noise budget at the worst phase-noise point of each corner (sweep, estimate; F a
 by block are shares of the tank's 4kT/Rp; the FM parts are dBc/Hz at 1 MHz, pushing from the
 transient step of 100 uA into the tail node):
 
-| part | typical: band 3, VTUNE 0.55 V | slow | fast |
+| part | typical: band 3, VTUNE 0.55 V | slow: band 3, VTUNE 0.55 V | fast: band 3, VTUNE 0.90 V |
 |---|---|---|---|
-| F | 6.73 | CI_B | CI_B |
-| Leeson part | -119.3 dBc/Hz | CI_B | CI_B |
-| noise at f0: gain cell / varactors and bias / band bank / coil / tail at 2 f0 | 5.33 / 0.27 / 0.013 / 0.96 / 0.14 | CI_B | CI_B |
-| noise at f0: test buffer, detector, LO stand-ins (each) | 0.004 to 0.005 | CI_B | CI_B |
-| pushing (transient) | -73.6 MHz/mA | CI_B | CI_B |
-| FM: VTUNE source | -121.3 | CI_B | CI_B |
-| FM: taps | -129.4 | CI_B | CI_B |
-| FM: slice resistors | -123.4 | CI_B | CI_B |
-| FM: tail through pushing | -114.9 | CI_B | CI_B |
-| FM: turbo through pushing | -153.6 | CI_B | CI_B |
-| FM: gain cell through pushing (its noise at the tail node) | -113.8 | CI_B | CI_B |
-| FM in all | -110.6 dBc/Hz | CI_B | CI_B |
-| total (estimate) | -110.1 dBc/Hz | CI_B | CI_B |
+| F | 6.73 | 5.23 | 6.69 |
+| Leeson part | -119.3 dBc/Hz | -121.8 dBc/Hz | -117.5 dBc/Hz |
+| noise at f0: gain cell / varactors and bias / band bank / coil / tail and turbo at 2 f0 | 5.33 / 0.27 / 0.013 / 0.96 / 0.14 | 3.94 / 0.24 / 0.013 / 0.94 / 0.09 | 5.24 / 0.30 / 0.015 / 0.96 / 0.15 |
+| noise at f0: test buffer and divider / detector / LO stand-ins | 0.004 / 0.005 / 0.005 | 0.004 / 0.005 / 0.004 | 0.005 / 0.006 / 0.005 |
+| pushing (transient step) | -73.6 MHz/mA | -77.5 MHz/mA | -68.2 MHz/mA |
+| Kvco (transient) | 219 MHz/V | 200 MHz/V | 166 MHz/V |
+| FM: VTUNE source | -121.3 | -123.2 | -122.7 |
+| FM: taps | -129.4 | -133.7 | -127.9 |
+| FM: slice resistors | -123.4 | -124.9 | -125.2 |
+| FM: tail through pushing | -114.9 | -116.6 | -115.0 |
+| FM: turbo through pushing | -153.6 | -169.7 | -161.9 |
+| FM: gain cell through pushing (its noise at the tail node) | -113.8 | -117.1 | -114.1 |
+| FM in all | -110.6 dBc/Hz | -113.0 dBc/Hz | -111.0 dBc/Hz |
+| total (estimate) | -110.1 dBc/Hz | -112.5 dBc/Hz | -110.1 dBc/Hz |
 
-The typical column is from `signoff sim signoff/hurvo.toml sweep --corner typical` on commit d9762dd's
-netlists (extracted core, devices named by block); the slow and fast columns come from the CI run.
+All three columns are from the CI run's sweep (extracted core, devices named by block). The two
+pushing terms, the tail's own noise and the gain cell's noise at the tail node, set the figure; the
+tail block alone is at its shot-noise floor in weak inversion (design notes).
 
 What is not met, or not built yet, stands in `signoff/pending` with its reason: the Verilog-A model,
 the counter's own bench, reset test and OpenROAD flow, the model's and the logic's planted faults, the

@@ -207,6 +207,13 @@ schematic runs at the named corner unless stated.
   sign-off's match names), and the budget matches a dot and an underscore alike. The 10 devices it
   cannot place are the layout's dummies, every terminal on a rail.
 
+- **CI's machine oversubscribed.** In the CI run the sign-off started every bench and corner at once
+  (the 40 startup_gm samples, three whole runs, three sweeps and the start-up bench), and each command
+  bench ran three ngspice workers of its own (benches/macro.py: cores / 3): about 21 ngspice
+  processes on 8 cores (load 20), so the whole bench, about 55 minutes on one core, was slowed about
+  2.5 x. Open: size the command benches' workers from the cores the sign-off leaves them, and shorten
+  the whole bench (1.1 us at the counter's fixed wait and window).
+
 ## Core layout
 
 The core is drawn by layout/hurvo_core.tcl (Magic, the kit's generators) and judged by

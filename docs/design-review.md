@@ -26,9 +26,9 @@ the commit named), unless a row says otherwise.
 
 | id | finding | handled by | shown by | status |
 |---|---|---|---|---|
-| L1 | Pushing through the tail node's noise was the largest phase-noise term, and pushing was read from an .ac at the DC point. | The sweep takes pushing from the transient: +100 uA into the tail node at 36 ns, the frequency in a second window (44 to 56 ns) against the first (22 to 36 ns). The tail node made quieter: gate filter RF 120 kOhm into 160 pF of dedicated MOS capacitance (corner 6.6 to 7.8 kHz), and the gain cell cut to its start-up size (L2), which lowered the pushing. | sweep prints push_mhz_ma at every point and the FM parts "pushing: tail", "pushing: turbo", "pushing: gain cell" at the worst point. | pushing from transients: -41.5 to -75.4 MHz/mA (typical), -38.7 to -77.5 (slow), -38.8 to -68.2 (fast), against -76 at band 0, VTUNE 0.2 V before; the tail block's own noise at the tail node 30 pA/rtHz against 91 (typical, schematic, design notes); the tail's FM part at the worst point is in the README's budget (CI run) |
+| L1 | Pushing through the tail node's noise was the largest phase-noise term, and pushing was read from an .ac at the DC point. | The sweep takes pushing from the transient: +100 uA into the tail node at 36 ns, the frequency in a second window (44 to 56 ns) against the first (22 to 36 ns). The tail node made quieter: gate filter RF 120 kOhm into 160 pF of dedicated MOS capacitance (corner 6.6 to 7.8 kHz), and the gain cell cut to its start-up size (L2), which lowered the pushing. | sweep prints push_mhz_ma at every point and the FM parts "pushing: tail", "pushing: turbo", "pushing: gain cell" at the worst point. | pushing from transients: -41.5 to -75.4 MHz/mA (typical), -38.7 to -77.5 (slow), -38.8 to -68.2 (fast), against -76 at band 0, VTUNE 0.2 V before; the tail block's own noise at the tail node 30 pA/rtHz against 91 (typical, schematic, design notes); the tail's FM part at each corner's worst point is -114.9 (typical), -116.6 (slow), -115.0 dBc/Hz (fast) (CI run): better than -106, not the aim of -120; the gain cell's own noise at the tail node through pushing is as large (-113.8, -117.1, -114.1) |
 | L2 | The gain cell was sized as a capacitor, and F over-read. | Gain cell NMOS 120/0.25 um, PMOS 240/0.2 um (from 200/400 um), sized on startup_gm at slow; the missing capacitance in cap_cmim (hurvo_var CF1, CF2). F counts at 2 f0 only the share of the tail noise current that enters the pair (the tail node's admittance at 2 f0, hurvo.budget.entering_fraction). | `make startup-mc` (40 samples, slow, extracted core); sweep's noise_factor. | startup_gm 2.336 to 2.424 over the 40 slow samples (extracted core, docs/startup-mc.md); F 5.4 to 6.8 (typical), 4.1 to 5.2 (slow), 5.4 to 6.7 (fast), against 12 to 17 |
-| L3 | The varactor taps' decoupling corner sat at 9 MHz. | Each slice's tap through RT (rhigh, about 0.9 MOhm) into CD (cap_cmim 7.4 pF): corner 24 kHz; a transmission gate across RT closed during PON2 charges the filtered taps at power-up. | sweep's FM part "taps" at the worst point. | shown in the README's budget (CI run); the schematic gave -127 dBc/Hz for the taps at band 3, VTUNE 0.55 V, typical |
+| L3 | The varactor taps' decoupling corner sat at 9 MHz. | Each slice's tap through RT (rhigh, about 0.9 MOhm) into CD (cap_cmim 7.4 pF): corner 24 kHz; a transmission gate across RT closed during PON2 charges the filtered taps at power-up. | sweep's FM part "taps" at the worst point. | shown: the taps' FM part at each corner's worst point is -129.4 (typical), -133.7 (slow), -127.9 dBc/Hz (fast) (CI run, extracted core), against the review's 9.8 nV/rtHz passing whole |
 | L4 | The slices' small-signal weights summed to up to 2 x the large-signal Kvco. | The FM term takes the transient Kvco and the largest density over every split of it between the slices (hurvo.budget.fm_bound: the whole Kvco through one slice), exact for the VTUNE source and a bound for taps and slice resistors. | sweep prints kvco_mhz_v (transient) and kvco_slices_mhz_v (small-signal sum) at every point; tests/test_budget.py. | both printed; the small-signal sum is 10 to 228 MHz/V against 88 to 228 from the transient (typical): it is not used to weight the noise (design notes) |
 | L5 | No robust operating point at slow. | Causes found and mended: the divider's held clock left a TSPC node floating (a keeper PMOS gated by TEST_EN), the power-on logic moved into hurvo_seq with no latch, the reference all but off at 10 nA in place of 0 for the loss runs, and the extracted core's 2,900 MOS fingers merged back into one device each (layout/merge_fingers.py). The command benches stop a point the moment ngspice starts its transient operating point (gmin and source stepping failed) and fail it; no wall-clock limit, ngspice's own work is bounded by counts. | sweep at slow; startup_gm's 40 samples. | the sweep gives every figure at slow in 20 minutes (no point used the fallback); `make startup-mc` after the 10 nA change: see docs/startup-mc.md (one sample of 40 had used the fallback at 1 nA) |
 | L6 | Kvco peaked at 267 MHz/V, 1.9 x the band average. | The tap ladder's foot a diode (taps follow the varactors' threshold), slices re-spread on the filtered taps. | sweep prints kvco_mhz_v. | met at typical (peak 228 MHz/V, 1.19 x band 3's average) and fast (204 MHz/V, 1.22 x); not met at slow: 253 MHz/V, 1.40 x band 3's average (the plan's figure, not a row of the specification) |

@@ -1,0 +1,131 @@
+# Hurvo at the crossings of its ranges
+
+Each block's shortest bench, run once, outside CI, at the crossings that the specification's ranges
+allow and that the three corners of signoff/hurvo.toml (typical; slow: ss, 1.08 V, -40 C, res/cap
+wcs; fast: ff, 1.32 V, 105 C, res/cap bcs) do not reach. The configuration is benches/crossings.toml
+(kind models, no rows, not run by CI); the figures are printed, and judged here by hand against the
+specification.
+
+| crossing | MOS | VDD | temp | res, cap, hbt |
+|---|---|---|---|---|
+| ss_cold_hi | ss | 1.32 V | -40 C | wcs |
+| ff_hot_lo | ff | 1.08 V | 105 C | bcs |
+| ss_pass_bcs | ss | 1.08 V | -40 C | bcs |
+| ff_pass_wcs | ff | 1.32 V | 105 C | wcs |
+
+## How the figures were made
+
+`make corners` runs, for each bench and crossing,
+`signoff sim benches/crossings.toml BENCH --corner CROSSING --samples 0` (nominal: no mismatch),
+into build/corners.log, and keeps each run's own output as build/corners/BENCH.CROSSING.log.
+
+| bench | what it simulates | netlists |
+|---|---|---|
+| startup_gm (benches/startup_gm.sp) | core and coil, 80 fF per tank node; .op and .ac, band 0 over VTUNE 0.20 to 0.90 V in 0.05 V steps and band 3 at 0.20 and 0.90 V; weakest negative conductance over tank loss | drawn core, extracted (capacitance only, fingers merged: build/extracted/hurvo_core.merged.spice) |
+| testpath (benches/testpath.sp) | hurvo_buf, hurvo_div8 (3 x hurvo_tspc), the counter's clock inverter, hurvo_test in d_cosim; a 2.44 GHz, 0.7 V peak tank-node stand-in (300 Ohm, resonant at 2.44 GHz) | schematics; no core |
+| det (benches/det.sp) | hurvo_det from a differential 2.45 GHz sine through 300 Ohm per side, 0.6 / 1.0 / 1.4 / 1.6 Vpp, 10 pF tester loads; then a 0 to 1.4 Vpp step | schematic; no core |
+| startup (benches/startup.py) | the whole macro with its bench loads from a 20 ns VDD ramp, started by the tank's own noise; band 0 at VTUNE 0.20 to 0.50 V in 0.05 V steps and 0.90 V, band 3 at 0.20 and 0.90 V; and IREF arriving 1 us after VDD | drawn core, extracted; hurvo_seq, hurvo_buf, hurvo_tspc, hurvo_det as schematics |
+
+Runs. The first `make corners` ran on 2026-12-24 from 06:21 to 08:30 UTC, begun on commit daa9a24
+with uncommitted work in the tree (benches/layout_rules.py, signoff/hurvo_core.toml and the Makefile's
+`corners` target); commits landed while it ran, and the extracted core was rebuilt at 07:27 (devices
+named after their schematic devices, resistor segments joined). It failed: testpath at ss_pass_bcs
+(below) and startup at ss_cold_hi (a 600 s limit a point, since removed from the bench). After the
+buffer was mended, the benches whose inputs had changed since were run again, one at a time, with
+the same command, on the sources of commit 724a9ee (2026-12-24, 08:46 to 11:00 UTC; the tree's
+uncommitted work then: benches/crossings.toml's start-up bound and this page):
+
+- testpath at all four crossings and, through a scratch copy of benches/crossings.toml holding the
+  three main corners, at typical, slow and fast (hurvo_buf's M3 at 3 um);
+- startup_gm at all four crossings (the bench's IREF-off reference current went from 1 to 10 nA, and
+  the extraction was rebuilt, after the first run);
+- startup at ss_cold_hi (not run to its end the first time) and at ff_hot_lo (first run on the
+  extraction before 07:27).
+
+det was not run again: hurvo_det, its bench and its models have not changed since the first run.
+startup at ss_pass_bcs and ff_pass_wcs was not run again: those runs used the current extraction; the
+test path is off in that bench, and the LO stand-ins' hurvo_buf differs only in its third stage
+(M3), which the tank does not see (the input stage is unchanged).
+
+## Figures
+
+Limits are the specification's: start-up margin >= 2 (its row is 40 mismatch samples at slow; here
+nominal, at each crossing), t90 <= 500 ns at every corner (and the project's own row on the late
+IREF, t90_late_ns <= 500 ns), test code within 1 count of f0 x 50 ns at every corner, detector
+reading within 15 % of the amplitude (stretch). The tail headroom (>= 0.13 V at 1.08 V, -40 C) is
+the architecture's budget R5, not a row of the specification. A range a..b is the least and
+largest value the bench printed over its steps.
+
+### startup_gm (extracted core)
+
+Run: `signoff sim benches/crossings.toml startup_gm --corner CROSSING --samples 0` (second run,
+commit 724a9ee's sources). Limit: gm_ratio >= 2.
+
+| crossing | gm_ratio | weakest at | V(TAIL) | tail Vsd (R5 budget >= 0.13 V) | turbo tail Vsd | judged |
+|---|---|---|---|---|---|---|
+| ss_cold_hi | 3.680 | band 0, 0.55 V | 1.123 V | 0.197 V | 0.379 V | pass |
+| ff_hot_lo | 2.999 | band 0, 0.50 V | 0.784 V | 0.296 V | 0.410 V | pass |
+| ss_pass_bcs | 2.625 | band 0, 0.20 V | 1.045 V | **0.035 V** | 0.417 V | pass; tail headroom under budget |
+| ff_pass_wcs | 2.954 | band 0, 0.60 V | 0.803 V | 0.517 V | 0.555 V | pass |
+
+The first run (old extraction, IREF-off reference 1 nA) gave 3.682, 3.000, 2.625 and 2.955 at the same
+settings. At ss_pass_bcs the gain cell needs 1.045 V of the 1.08 V supply at the 2.2 mA tail (band 0,
+VTUNE 0.2 V, turbo full on), so the tail mirror is left 35 mV, as at slow (0.05 to 0.06 V over 40
+samples, docs/design-review.md R5): the mirror is out of saturation there and its current is set by
+the cell's stack, not by IREF. Start-up still holds (2.6 against 2). The cause lies in the core (the
+complementary stack's Vgs_n + Vsg_p at -40 C), not in the crossing's passives: the low rppd of res bcs
+shifts it by under 10 mV.
+
+### testpath (schematic)
+
+Run: `signoff sim benches/crossings.toml testpath --corner CROSSING --samples 0`, and at the main
+corners `signoff sim /tmp/run_crossings/main_corners.toml testpath --corner CORNER --samples 0` (a
+scratch copy of benches/crossings.toml with the three corners of signoff/hurvo.toml), hurvo_buf's M3
+at 3 um. The input is 2.44 GHz, so f0 x 50 ns = 122.0. Limit: |code_err_counts| <= 1.
+
+| corner | done_flag | code | f_mhz | code_err_counts | ibuf_ma | idiv_ma | judged |
+|---|---|---|---|---|---|---|---|
+| ss_cold_hi | 1 | 122 | 2440 | -0.00002 | 0.747 | 0.049 | pass |
+| ff_hot_lo | 1 | 122 | 2440 | +0.00002 | 0.680 | 0.041 | pass |
+| ss_pass_bcs | 1 | 122 | 2440 | +0.00002 | 0.587 | 0.039 | pass (failed before the mend) |
+| ff_pass_wcs | 1 | 122 | 2440 | +0.00002 | 0.784 | 0.052 | pass |
+| typical | 1 | 122 | 2440 | -0.00002 | 0.713 | 0.045 | pass |
+| slow | 1 | 122 | 2440 | +0.00002 | 0.531 | 0.039 | pass |
+| fast | 1 | 122 | 2440 | -0.00002 | 0.897 | 0.052 | pass |
+
+First run (M3 at 2 um): code 122, error +0.00002 counts at ss_cold_hi (ibuf 0.735 mA), ff_hot_lo
+(0.665 mA) and ff_pass_wcs (0.770 mA); at **ss_pass_bcs the divider never toggled** ("the measure
+t_a, t_b found nothing"): the buffer's third stage pulled X3 only to 0.19 V against its rppd load,
+which res bcs makes 10 % lower, so its inverter lifted Y to 0.74 V of 0.985 V and OUT stayed between
+0.76 and 1.06 V. Mended: M3 2 to 3 um (docs/design-notes.md, "At the crossings"). A scratch deck of
+the buffer, divider and clock inverter (schematic) then showed OUT's duty at 0.37 to 0.57 over the
+three corners and four crossings at 2.44 GHz, 0.7 V peak, and at ss_pass_bcs, slow, fast and
+ff_pass_wcs at 2.2 and 2.75 GHz with 0.2 and 0.8 V peak; the divider divided at every one of them.
+That sweep is a scratch run, not a bench: testpath itself runs 2.44 GHz, 0.7 V peak only.
+
+### det (schematic)
+
+Run: `signoff sim benches/crossings.toml det --corner CROSSING --samples 0` (first run; hurvo_det and
+benches/det.sp unchanged since). Reading converted by the fixed Vpp = 6.55 x (V(DET) - V(DETREF) +
+0.037 V). Limit (stretch): det_err_pct <= 15. Ranges over 0.6, 1.0, 1.4 and 1.6 Vpp.
+
+| crossing | det_vpp_in (V) | det_reading_v (V) | det_vpp_est (V) | det_err_pct | det_idd_ua | det_settle_ns | judged |
+|---|---|---|---|---|---|---|---|
+| ss_cold_hi | 0.595..1.588 | 0.0631..0.2250 | 0.656..1.716 | 7.8..10.2 | 91.9..95.4 | 22.4 | pass (stretch) |
+| ff_hot_lo | 0.595..1.586 | 0.0473..0.1873 | 0.552..1.469 | 7.2..8.5 | 113.5..115.5 | 37.6 | pass (stretch) |
+| ss_pass_bcs | 0.595..1.586 | 0.0605..0.2126 | 0.638..1.635 | 3.1..7.3 | 75.6..77.3 | 42.0 | pass (stretch) |
+| ff_pass_wcs | 0.596..1.588 | 0.0508..0.2006 | 0.575..1.556 | 2.0..4.0 | 126.6..129.7 | 24.0 | pass (stretch) |
+
+The detector reads high at ss_cold_hi (estimate 1.716 V for 1.588 Vpp) and low at ff_hot_lo (1.469 V
+for 1.586 Vpp): the fixed conversion's spread over the crossings is 10 % at most, inside the 15 %
+stretch. The bench's source is a sine from an ideal source through 300 Ohm, not the tank: the
+stretch row's own figure (against the extracted amplitude in the macro) is the sweep's, which does not
+run at the crossings. The settle time (22 to 42 ns) has no row.
+
+### startup (extracted core, schematic periphery)
+
+RESULT_STARTUP
+
+## Verdict
+
+RESULT_VERDICT
