@@ -73,8 +73,9 @@ settings. At ss_pass_bcs the gain cell needs 1.045 V of the 1.08 V supply at the
 VTUNE 0.2 V, turbo full on), so the tail mirror is left 35 mV, as at slow (0.05 to 0.06 V over 40
 samples, docs/design-review.md R5): the mirror is out of saturation there and its current is set by
 the cell's stack, not by IREF. Start-up still holds (2.6 against 2). The cause lies in the core (the
-complementary stack's Vgs_n + Vsg_p at -40 C), not in the crossing's passives: the low rppd of res bcs
-shifts it by under 10 mV.
+complementary stack's Vgs_n + Vsg_p at -40 C), not in the crossing's passives: at slow (res/cap wcs;
+`signoff sim /tmp/run_crossings/main_corners.toml startup_gm --corner slow --samples 0`) the same
+setting gives V(TAIL) 1.0455 V, tail Vsd 0.035 V and gm_ratio 2.391.
 
 ### testpath (schematic)
 
@@ -124,8 +125,38 @@ run at the crossings. The settle time (22 to 42 ns) has no row.
 
 ### startup (extracted core, schematic periphery)
 
-RESULT_STARTUP
+Run: `signoff sim benches/crossings.toml startup --corner CROSSING --samples 0`. Limits: t90_ns <= 500
+(every setting), t90_late_ns <= 500 (the project's row startup_iref_late).
+
+| crossing | run | t90_ns (10 settings) | worst at | t90_late_ns | judged |
+|---|---|---|---|---|---|
+| ss_cold_hi | second | 92.4..103.0 | band 0, 0.90 V | 119.0 | pass |
+| ff_hot_lo | second | 89.0..97.0 | band 0, 0.90 V | 125.0 | pass |
+| ss_pass_bcs | first (07:36 on, current extraction) | 105.0..112.8 | band 0, 0.90 V | 138.8 | pass |
+| ff_pass_wcs | first (current extraction) | 85.1..93.4 | band 0, 0.90 V | 122.7 | pass |
+
+ss_cold_hi, setting by setting (band 0 at VTUNE 0.20 to 0.50 V, 0.90 V; band 3 at 0.20, 0.90 V):
+94.8, 95.4, 96.7, 98.0, 98.7, 99.5, 100.9, 103.0; 92.4, 100.6 ns. In the first `make corners` this
+bench **did not run to its end** at ss_cold_hi: its first point (band 0, 0.20 V) passed the bench's
+600 s limit a point then in force (that point takes about 670 s of one core at this crossing, the
+slowest of all: a scratch run of its deck took 11 min 13 s and gave t90 94.8 ns, as the second run
+did). The bench has no wall-clock limit a point now; benches/crossings.toml bounds the whole bench at
+150 minutes. The first run at ff_hot_lo (older extraction) gave 88.9..96.9 ns, late 125.9 ns. The
+start-up bench's own printed label says "schematic"; the core in it is the extracted one.
 
 ## Verdict
 
-RESULT_VERDICT
+- **Pass at every crossing:** startup_gm (2.63 least, ss_pass_bcs), testpath (code 122, within
+  0.00002 counts, after the mend), det (10.2 % worst, stretch), startup (t90 112.8 ns worst,
+  ss_pass_bcs; late IREF 138.8 ns).
+- **Failed and mended:** testpath at ss_pass_bcs (MOS ss, -40 C, 1.08 V, res/cap bcs): the divider
+  never toggled with hurvo_buf's M3 at 2 um; M3 is now 3 um and the test path reads 122 there and at
+  every other crossing and main corner. The crossings are not corners of signoff/hurvo.toml, so CI
+  does not run this case again; it stands in signoff/pending.
+- **Did not run, then passed:** startup at ss_cold_hi stopped at the bench's former 600 s limit a
+  point in the first run; run again with no limit a point, it passes (103.0 ns worst).
+- **Budget not met (no row):** the tail mirror keeps 35 mV at ss_pass_bcs (and at slow) against the
+  0.13 V of R5; start-up margin still holds (2.63). A property of the core, left as it is.
+- Not run here: the sweep (band coverage, amplitude, phase noise, the detector's stretch against the
+  extracted amplitude) and the whole-circuit bench, which are not among the blocks' shortest benches;
+  tt with cap bcs and cap wcs, which the architecture's list of crossings also names.
