@@ -58,17 +58,17 @@ at 2 f0, plus the FM terms at 1 MHz), not a simulation of phase noise.
 | test_code | +/-1 count | -0.69 | -0.31 (code 124, 2486.2 MHz) | +0.76 (code 124, 2464.8 MHz) | whole, signoff sim (d9762dd) |
 | band_coverage: margin | >= 0 MHz | 17.6 MHz (2240 to 2602 MHz) | 10.3 MHz (2226 to 2604 MHz) | 20.4 MHz (2258 to 2593 MHz) | sweep, CI run |
 | startup_gm: negative conductance / loss | >= 2, 40 samples | | 2.3605 (worst of 40) | | startup_gm, `make startup-mc` |
-| startup_time: t90 | <= 500 ns | CI_T90_TYP | CI_T90_SLOW | CI_T90_FAST | startup, CI run |
+| startup_time: t90 | <= 500 ns | 90 to 100 ns | 122 to 136 ns | not read yet * | startup, CI run |
 | amplitude | >= 0.8 Vpp | 1.551 to 1.748 Vpp | 1.567 to 1.793 Vpp | 1.451 to 1.628 Vpp | sweep, CI run |
 | flatness | <= 2 dB | 0.73 dB | | | sweep, CI run |
 | phase_noise at 1 MHz (estimate) | <= -110 dBc/Hz | -114.0 to -110.07 | -117.4 to -112.48 | -113.7 to -110.10 | sweep, CI run |
-| power: band 0, VTUNE 0.2 V, test path on | <= 8 mW | CI_POWER | | | power, CI run |
-| startup_iref_late (own row): t90 from IREF | <= 500 ns | CI_LATE_TYP | CI_LATE_SLOW | CI_LATE_FAST | startup, CI run |
+| power: band 0, VTUNE 0.2 V, test path on | <= 8 mW | not read yet * | | | power, CI run |
+| startup_iref_late (own row): t90 from IREF | <= 500 ns | 123 ns | 142 ns | not read yet * | startup, CI run |
 | stretch: phase noise (estimate) | <= -115 dBc/Hz | not met (-110.07) | not met (-112.48) | not met (-110.10) | sweep, CI run |
 | stretch: detector error | <= 15 % | 0.8 to 2.6 % | 2.7 to 6.6 % | 4.2 to 5.4 % | sweep, CI run |
-| core_gm (signoff/hurvo_core.toml): core's net negative conductance / coil loss | >= 2 | CI_CGM | | | core_gm, CI run |
+| core_gm (signoff/hurvo_core.toml): core's net negative conductance / coil loss | >= 2 | 2.76 (worst of the three corners) | | | core_gm, `signoff run signoff/hurvo_core.toml` on the tree of commit daa9a24 |
 
-Blank cells are corners that the row does not name. The phase noise meets its limit with little to
+Blank cells are corners that the row does not name. * Not read yet: the CI run had not reached these benches' end when this README was last written. The phase noise meets its limit with little to
 spare at typical and fast (0.07 and 0.10 dB at band 3): the FM terms set it, not Leeson's part. The
 project's own rows of the selfbias bench (sequencer, buffer, detector and tail settle from a VDD ramp)
 are met at the three corners (docs/design-review.md, P1 and P2).
@@ -105,7 +105,7 @@ datasheet; the kit deck's LU.b cases ('tool:'); two cases of the crossings. Kvco
 specification); the tail settles within 1 mV in 121 to 185 ns from VDD at 90 %, not the plan's
 100 ns (docs/design-review.md).
 
-CI time: CI_TIME_TEXT
+CI time: the CI run of commit 724a9ee (clean clone, 8 cores, started 09:10 UTC) had run for more than 110 minutes when this README was last written and had not ended; its wall time and verdicts are not recorded here. The aim is 30 minutes: not met (docs/design-notes.md, "CI's machine oversubscribed").
 
 ## Use
 

@@ -32,8 +32,8 @@ with uncommitted work in the tree (benches/layout_rules.py, signoff/hurvo_core.t
 named after their schematic devices, resistor segments joined). It failed: testpath at ss_pass_bcs
 (below) and startup at ss_cold_hi (a 600 s limit a point, since removed from the bench). After the
 buffer was mended, the benches whose inputs had changed since were run again, one at a time, with
-the same command, on the sources of commit 724a9ee (2026-12-24, 08:46 to 11:00 UTC; the tree's
-uncommitted work then: benches/crossings.toml's start-up bound and this page):
+the same command, on the sources of commit 724a9ee (2026-12-24, 08:46 to 10:45 UTC; uncommitted in
+the tree then, committed since: benches/crossings.toml's start-up bound, the design note and this page):
 
 - testpath at all four crossings and, through a scratch copy of benches/crossings.toml holding the
   three main corners, at typical, slow and fast (hurvo_buf's M3 at 3 um);
