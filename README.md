@@ -43,9 +43,8 @@ spacing) at 0 (`signoff run signoff/hurvo_core.toml`).
 
 ## Results
 
-Figures come from runs of `signoff sim` (one bench, the named corners) on the drawn core's
-capacitance-only extraction, while the tree was at commits 346f370 to d9762dd (2026-12-24), and from
-the one whole CI run (`.ci/run` on a clean clone of commit 724a9ee), as the last column names.
+Figures come from the one whole CI run (`.ci/run` on a clean clone of commit 724a9ee, 2026-12-24),
+on the drawn core's capacitance-only extraction, unless the last column names another run.
 The blocks outside the core (sequencer, buffer, divider, detector) are schematics. Typical is tt,
 1.2 V, 27 C; slow ss, 1.08 V, -40 C, wcs; fast ff, 1.32 V, 105 C, bcs. The phase noise is an
 **estimate** (Leeson's formula with F from .noise at the mid-swing operating point, the tail's noise
@@ -53,22 +52,22 @@ at 2 f0, plus the FM terms at 1 MHz), not a simulation of phase noise.
 
 | row | limit | typical | slow | fast | bench, run |
 |---|---|---|---|---|---|
-| function_typical: code - f0 x 50 ns | +/-1 count | -0.69 (code 123, f0 2473.8 MHz) | | | whole, signoff sim (d9762dd) |
-| function: differential swing | >= 0.8 Vpp | 1.66 Vpp | 1.65 Vpp | 1.57 Vpp | whole, signoff sim (d9762dd) |
-| test_code | +/-1 count | -0.69 | -0.31 (code 124, 2486.2 MHz) | +0.76 (code 124, 2464.8 MHz) | whole, signoff sim (d9762dd) |
+| function_typical: code - f0 x 50 ns | +/-1 count | +0.31 (code 124, f0 2473.8 MHz) | | | whole, CI run |
+| function: differential swing | >= 0.8 Vpp | 1.66 Vpp | 1.65 Vpp | 1.57 Vpp | whole, CI run |
+| test_code | +/-1 count | +0.31 | +0.69 (code 125, 2486.2 MHz) | +0.76 (code 124, 2464.8 MHz) | whole, CI run |
 | band_coverage: margin | >= 0 MHz | 17.6 MHz (2240 to 2602 MHz) | 10.3 MHz (2226 to 2604 MHz) | 20.4 MHz (2258 to 2593 MHz) | sweep, CI run |
 | startup_gm: negative conductance / loss | >= 2, 40 samples | | 2.3605 (worst of 40) | | startup_gm, `make startup-mc` |
-| startup_time: t90 | <= 500 ns | 90 to 100 ns | 122 to 136 ns | not read yet * | startup, CI run |
+| startup_time: t90 | <= 500 ns | 90 to 100 ns | 122 to 136 ns | 79 to 85 ns | startup, CI run |
 | amplitude | >= 0.8 Vpp | 1.551 to 1.748 Vpp | 1.567 to 1.793 Vpp | 1.451 to 1.628 Vpp | sweep, CI run |
 | flatness | <= 2 dB | 0.73 dB | | | sweep, CI run |
 | phase_noise at 1 MHz (estimate) | <= -110 dBc/Hz | -114.0 to -110.07 | -117.4 to -112.48 | -113.7 to -110.10 | sweep, CI run |
-| power: band 0, VTUNE 0.2 V, test path on | <= 8 mW | not read yet * | | | power, CI run |
-| startup_iref_late (own row): t90 from IREF | <= 500 ns | 123 ns | 142 ns | not read yet * | startup, CI run |
+| power: band 0, VTUNE 0.2 V, test path on | <= 8 mW | **no figure**: the bench was stopped by the sign-off's 30-minute time-out | | | power, CI run |
+| startup_iref_late (own row): t90 from IREF | <= 500 ns | 123 ns | 142 ns | 120 ns | startup, CI run |
 | stretch: phase noise (estimate) | <= -115 dBc/Hz | not met (-110.07) | not met (-112.48) | not met (-110.10) | sweep, CI run |
 | stretch: detector error | <= 15 % | 0.8 to 2.6 % | 2.7 to 6.6 % | 4.2 to 5.4 % | sweep, CI run |
 | core_gm (signoff/hurvo_core.toml): core's net negative conductance / coil loss | >= 2 | 2.76 (worst of the three corners) | | | core_gm, `signoff run signoff/hurvo_core.toml` on the tree of commit daa9a24 |
 
-Blank cells are corners that the row does not name. * Not read yet: the CI run had not reached these benches' end when this README was last written. The phase noise meets its limit with little to
+Blank cells are corners that the row does not name. The phase noise meets its limit with little to
 spare at typical and fast (0.07 and 0.10 dB at band 3): the FM terms set it, not Leeson's part. The
 project's own rows of the selfbias bench (sequencer, buffer, detector and tail settle from a VDD ramp)
 are met at the three corners (docs/design-review.md, P1 and P2).
@@ -105,7 +104,17 @@ datasheet; the kit deck's LU.b cases ('tool:'); two cases of the crossings. Kvco
 specification); the tail settles within 1 mV in 121 to 185 ns from VDD at 90 %, not the plan's
 100 ns (docs/design-review.md).
 
-CI time: the CI run of commit 724a9ee (clean clone, 8 cores, started 09:10 UTC) had run for more than 110 minutes when this README was last written and had not ended; its wall time and verdicts are not recorded here. The aim is 30 minutes: not met (docs/design-notes.md, "CI's machine oversubscribed").
+CI: the one whole run (`.ci/run` on a clean clone of commit 724a9ee, 8 cores, 2026-12-24) ended
+**SIGNOFF FAIL** for signoff/hurvo.toml: every row that ran was met, but the power bench gave no
+figure, stopped by the sign-off's 30-minute time-out (default bound, patience 3), and `make test`
+stopped there, so signoff/hurvo_core.toml did not run in CI (it passes alone: `signoff run
+signoff/hurvo_core.toml`, SIGNOFF PASS, on the tree of commit 915eda3; its pex and spec
+checks passed again after the resistor merge of d9762dd). The spec check alone took
+7864 s (131 minutes) against the 30-minute aim; .ci/run printed no wall time, since it stops at the
+failure. Cause: the sign-off starts every bench and corner at once and each command bench ran three
+ngspice workers of its own, about 21 processes on 8 cores (docs/design-notes.md). The commit after
+the run gives the command benches one worker each and the power bench a bound from its run time;
+that tree has had no whole CI run.
 
 ## Use
 

@@ -35,7 +35,7 @@ the commit named), unless a row says otherwise.
 | L7 | The power-on sequencer sat inside hurvo_tail. | hurvo_seq is its own leaf cell (xschem/hurvo_seq.sch), outside the drawn core; the core takes PON1 and PON2 as pins. | the xschem/ tree; spice/hurvo.spice. | shown |
 | L8 | CI time. | Sweep points of one 56 ns transient each (pushing inside it), one noise run a source, workers = cores / 3 against the sign-off's three corners at once. | CI's wall time, printed by .ci/run and recorded in the README. | see item 9 |
 | 5 | A noise budget by block. | The sweep prints, at every point, Leeson's part, F, the FM part and pushing; at the worst point of each corner, the noise at f0 by block (gain cell, tail and turbo at 2 f0, varactors and their bias, band bank, test buffer, detector, LO stand-ins, coil) and the FM parts at 1 MHz (VTUNE source, taps, slice resistors, tail, turbo and gain cell through pushing). The extracted core's devices are named after the schematic devices they realise (layout/merge_fingers.py), so the blocks hold on the drawn core too. | sweep; tests/test_budget.py, tests/test_merge_fingers.py. | printed; the README shows it for each corner's worst point (CI run) |
-| 9 | CI time, aim 30 minutes on 8 cores. | As L8. | .ci/run prints its wall time. | see the README (CI run) |
+| 9 | CI time, aim 30 minutes on 8 cores. | As L8. | .ci/run prints its wall time. | not met: the CI run of 724a9ee took 131 minutes in the spec check and ended SIGNOFF FAIL on the power bench's time-out (about 21 ngspice processes on 8 cores); one worker a command bench since, not yet run in CI (README) |
 | P1 | Each self-biased block's start-up from a VDD ramp, at every corner. | benches/selfbias.sp: VDD 0 to VDD in 20 ns, IREF from t = 0 and 300 ns late, the tank damped (30 Ohm) so that the bias networks are seen alone; each block's current against a copy of it on a steady supply. | rows seq_*, buf_*, det_*, detref_settle of signoff/hurvo.toml (selfbias bench, three corners). | shown (schematic blocks, extracted core; `signoff sim signoff/hurvo.toml selfbias --corner C`): PON2 ends at 301 / 359 / 252 ns (typical / slow / fast), one pulse each and off to within 0.02 mV; the buffer's current within 2 % of its DC value from 93 / 120 / 104 ns, the detector's from 163 / 195 / 104 ns, DETREF within 2 mV from 249 / 381 / 170 ns |
 | P2 | The tail's settle drive: a loop? | It is not an amplifier loop: the replica is a diode joined to the mirror gate through switches (real poles only); stability shown by the mirror gate's step response. | rows tail_settle_overshoot, tail_settle_time, tail_gate_offset (selfbias bench). | shown: undershoot 0.13 / 0.06 / 0.26 %, within 1 mV from 165 / 203 / 139 ns (typical / slow / fast). Not met: R1's "every bias within 100 ns" for the tail (gate within 1 mV at 147 / 185 / 121 ns from VDD at 90 %); and at fast the tail drifts about 2.7 % over the gate filter's 25 us after the settle, from the open replica switch's leakage into RB (design notes); the row's 5 mV bound is met with 1.3 mV to spare |
 | P3 | The crossings of the specification's ranges. | `make corners`: startup_gm, testpath, det and startup at ss -40 C 1.32 V, ff 105 C 1.08 V, ss with res/cap bcs, ff with res/cap wcs. | docs/corners.md | see docs/corners.md |
