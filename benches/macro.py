@@ -13,9 +13,11 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-# ngspice runs at once (one thread each): the sign-off runs the three corners side by side, so each
-# corner's bench takes a third of the machine's cores (3 on 8 cores, 1 on 2).
-WORKERS = max(1, round((os.cpu_count() or 1) / 3))
+# ngspice runs at once (one thread each): one. The sign-off already runs every bench at every corner
+# side by side (about seven ngspice runs at once on a whole run), so a worker more in each command
+# bench only oversubscribes the cores: the CI run of 724a9ee ran about 21 at once on 8 cores and the
+# power bench ran out of its bound.
+WORKERS = 1
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck

@@ -211,8 +211,10 @@ schematic runs at the named corner unless stated.
   (the 40 startup_gm samples, three whole runs, three sweeps and the start-up bench), and each command
   bench ran three ngspice workers of its own (benches/macro.py: cores / 3): about 21 ngspice
   processes on 8 cores (load 20), so the whole bench, about 55 minutes on one core, was slowed about
-  2.5 x. Open: size the command benches' workers from the cores the sign-off leaves them, and shorten
-  the whole bench (1.1 us at the counter's fixed wait and window).
+  2.5 x, and the power bench (400 ns of the macro, bound 30 minutes) gave no value. Fix: one ngspice
+  worker a command bench (benches/macro.py), since the sign-off itself runs the benches side by side,
+  and a 60 minute bound on the power bench from its pace. Still open: the whole bench's 1.1 us (the
+  counter's fixed wait and window) keeps CI well over its 30 minute aim.
 
 ## Core layout
 
