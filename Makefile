@@ -35,16 +35,17 @@ $(BUILD)/rtl/hurvo_test.vvp: rtl/hurvo_test.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # The check that CI runs: build from source (leaf netlists, the counter, the drawn core's GDS and its
-# LVS reference), the measurement code's tests, then the sign-off of every configuration, whole.
+# LVS reference), the measurement code's tests, then the sign-off of every configuration, whole (each
+# configuration runs even when one before it fails; the target fails if any does).
 # Only a last line of SIGNOFF PASS is signed off.
 test: netlist rtl $(BUILD)/extracted/hurvo_core.merged.spice
 	$(PYTHON) -m pytest -q tests
 	@echo "== signoff/pending (figures not yet met, parts not yet built) =="
 	@cat signoff/pending
-	@set -o pipefail; for c in $(CONFIGS); do \
+	@set -o pipefail; rc=0; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c =="; \
-	  signoff run $$c 2>&1 | tee $(BUILD)/$$(basename $$c .toml).signoff.log || exit 1; \
-	done
+	  signoff run $$c 2>&1 | tee $(BUILD)/$$(basename $$c .toml).signoff.log || rc=1; \
+	done; exit $$rc
 
 # The main job: the whole circuit and the sweep at the typical corner, with the results table.
 typical: netlist rtl
