@@ -1,0 +1,393 @@
+#!/usr/bin/env python3
+"""Write Hurvo's datasheet (datasheet/hurvo.md) and its plots from the last sign-off run.
+
+Usage: python3 datasheet/make_datasheet.py [RUN_DIR] [OUT_DIR]
+       (defaults: build/signoff/hurvo and datasheet; `make datasheet` calls it)
+
+Everything printed comes from the run's folder: report.json (verdict, each row's worst figure) and
+the benches' own outputs under RUN_DIR/spec/BENCH/CORNER/ (sweep and startup: command.log and the
+start-up waveforms; whole and power: run.log; model and flow: command.log). Nothing is simulated
+here. A bench output that is missing or cannot be read stops the script with an error: the
+datasheet is never written from part of a run. The core's layout plot is drawn from the GDS by
+layout/plot_core.py.
+"""
+import datetime
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("typical", "slow", "fast")
+CORNER_TEXT = {"typical": "tt, 1.2 V, 27 C", "slow": "ss, 1.08 V, -40 C, wcs",
+               "fast": "ff, 1.32 V, 105 C, bcs"}
+STYLE = {"typical": "-", "slow": "--", "fast": ":"}
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+POINT = re.compile(r"^\* band (\d) VTUNE ([0-9.]+) V: f0 ")
+
+
+class RunError(Exception):
+    """A bench output that the datasheet needs is missing or garbled."""
+
+
+def read_text(path):
+    p = Path(path)
+    if not p.is_file():
+        raise RunError(f"missing bench output: {p}")
+    return p.read_text(errors="replace")
+
+
+def number(text, where):
+    try:
+        v = float(text)
+    except ValueError:
+        raise RunError(f"{where}: '{text}' is not a number") from None
+    if v != v:
+        raise RunError(f"{where}: NaN")
+    return v
+
+
+def figures(text, where):
+    """The 'name = value' lines of a bench output, in order, as (name, value)."""
+    out = []
+    for line in text.splitlines():
+        m = FIGURE.match(line)
+        if m:
+            out.append((m.group(1), number(m.group(2), f"{where}: {m.group(1)}")))
+    return out
+
+
+def last(figs, name, where):
+    vals = [v for n, v in figs if n == name]
+    if not vals:
+        raise RunError(f"{where}: no figure '{name}'")
+    return vals[-1]
+
+
+def sweep_points(text, where):
+    """The sweep's points: one dict a '* band B VTUNE V: f0 ...' header with the figures under it."""
+    points, cur = [], None
+    for line in text.splitlines():
+        m = POINT.match(line)
+        if m:
+            cur = {"band": int(m.group(1)), "vtune": float(m.group(2))}
+            points.append(cur)
+            continue
+        f = FIGURE.match(line)
+        if f and cur is not None and f.group(1) not in cur:
+            cur[f.group(1)] = number(f.group(2), f"{where}: {f.group(1)}")
+    need = ("f0_mhz", "amp_vpp", "pn_dbc", "pn_fm_dbc", "noise_factor", "kvco_mhz_v", "push_mhz_ma")
+    for p in points:
+        for n in need:
+            if n not in p:
+                raise RunError(f"{where}: band {p['band']} VTUNE {p['vtune']}: no '{n}'")
+    if len(points) != 20 or {(p["band"], p["vtune"]) for p in points} != {
+            (b, v) for b in range(4) for v in (0.2, 0.375, 0.55, 0.725, 0.9)}:
+        raise RunError(f"{where}: {len(points)} points, not the 4 bands x 5 tuning voltages")
+    return points
+
+
+def budget_block(text, where):
+    """The sweep's comment lines of the noise budget at its worst point, as printed."""
+    lines = text.splitlines()
+    for i, line in enumerate(lines):
+        if line.startswith("* budget at the worst point"):
+            block = [line]
+            for rest in lines[i + 1:]:
+                if not rest.startswith("*  "):
+                    break
+                block.append(rest)
+            if len(block) < 5:
+                raise RunError(f"{where}: budget block cut short")
+            return block
+    raise RunError(f"{where}: no noise budget block")
+
+
+def fm_parts(block, where):
+    """{part: dBc/Hz} of the budget's 'FM parts at 1 MHz' list."""
+    out, inside = {}, False
+    for line in block:
+        if "FM parts at 1 MHz" in line:
+            inside = True
+            continue
+        if inside:
+            m = re.match(r"^\*\s+(.+?)\s+(-?[0-9.]+)\s*$", line)
+            if not m:
+                raise RunError(f"{where}: unreadable FM part line '{line}'")
+            out[m.group(1)] = float(m.group(2))
+    if not out:
+        raise RunError(f"{where}: no FM parts in the budget")
+    return out
+
+
+def startup_wave(path):
+    """(t_ns, vdd, vdiff) from a start-up bench's wrdata file (t, V(VDD), t, V(LOP) - V(LON))."""
+    t, vdd, vd = [], [], []
+    for n, line in enumerate(read_text(path).splitlines()):
+        cols = line.split()
+        if not cols:
+            continue
+        if len(cols) != 4:
+            raise RunError(f"{path}:{n + 1}: {len(cols)} columns, not 4")
+        t.append(number(cols[0], path) * 1e9)
+        vdd.append(number(cols[1], path))
+        vd.append(number(cols[3], path))
+    if len(t) < 100:
+        raise RunError(f"{path}: {len(t)} samples")
+    return t, vdd, vd
+
+
+def spec_items(report):
+    """{row: text} of the spec check in report.json."""
+    for name, check in report.get("checks", []):
+        if name == "spec":
+            return {it["name"]: it["text"] for it in check.get("items", [])}
+    raise RunError("report.json has no spec check")
+
+
+def run_name(run_dir, report):
+    """Which run the figures come from: the folder, the report's time and the tree's commit."""
+    stamp = datetime.datetime.fromtimestamp(
+        os.path.getmtime(run_dir / "report.json"), datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                              text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+        tree = f"commit {head}" + (" with local changes" if dirty else "")
+    except (OSError, subprocess.CalledProcessError):
+        tree = "a tree outside git"
+    return f"`signoff run signoff/hurvo.toml` ({report.get('verdict', '?')}), report of {stamp}, {tree}"
+
+
+def collect(run_dir):
+    run_dir = Path(run_dir)
+    report = json.loads(read_text(run_dir / "report.json"))
+    spec = run_dir / "spec"
+    data = {"report": report, "items": spec_items(report), "run": run_name(run_dir, report),
+            "sweep": {}, "budget": {}, "whole": {}, "power": {}, "startup": {}, "wave": {}}
+    for c in CORNERS:
+        where = f"sweep at {c}"
+        text = read_text(spec / "sweep" / c / "command.log")
+        data["sweep"][c] = sweep_points(text, where)
+        data["budget"][c] = budget_block(text, where)
+        w = figures(read_text(spec / "whole" / c / "run.log"), f"whole at {c}")
+        data["whole"][c] = {n: last(w, n, f"whole at {c}") for n in
+                            ("code", "f0_mhz", "code_err_counts", "swing_vpp")}
+        s = figures(read_text(spec / "startup" / c / "command.log"), f"startup at {c}")
+        data["startup"][c] = {"t90": [v for n, v in s if n == "t90_ns"],
+                              "late": last(s, "t90_late_ns", f"startup at {c}")}
+        if not data["startup"][c]["t90"]:
+            raise RunError(f"startup at {c}: no t90_ns")
+        data["wave"][c] = startup_wave(spec / "startup" / c / "su_b0_v200.txt")
+    p = figures(read_text(spec / "power" / "typical" / "run.log"), "power at typical")
+    data["power"] = {n: last(p, n, "power at typical") for n in ("p_mw", "idd_ma")}
+    for bench in ("model", "flow"):
+        data[bench] = {}
+        for c in CORNERS if bench == "model" else ("typical",):
+            log = spec / bench / c / "command.log"
+            data[bench][c] = dict(figures(read_text(log), f"{bench} at {c}"))
+    return data
+
+
+# ---------------------------------------------------------------- plots
+
+def plot_frequency(data, out):
+    fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    colours = ("C0", "C1", "C2", "C3")
+    for c in CORNERS:
+        for b in range(4):
+            pts = sorted((p["vtune"], p["f0_mhz"]) for p in data["sweep"][c] if p["band"] == b)
+            ax.plot([v for v, _ in pts], [f for _, f in pts], STYLE[c], color=colours[b], marker=".",
+                    label=f"band {b}" if c == "typical" else None)
+    ax.axhspan(2400, 2497, color="0.9", zorder=0)
+    ax.set_xlabel("VTUNE (V)")
+    ax.set_ylabel("f0 (MHz)")
+    ax.set_title("Frequency against VTUNE (extracted core; solid typical, dashed slow, dotted fast)",
+                 fontsize=8)
+    ax.legend(fontsize=7)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out / "frequency.png")
+    plt.close(fig)
+
+
+def plot_amplitude_noise(data, out):
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6.4, 5.0), dpi=100, sharex=True)
+    for c in CORNERS:
+        pts = sorted(data["sweep"][c], key=lambda p: p["f0_mhz"])
+        f = [p["f0_mhz"] for p in pts]
+        a1.plot(f, [p["amp_vpp"] for p in pts], STYLE[c], marker=".", label=c)
+        a2.plot(f, [p["pn_dbc"] for p in pts], STYLE[c], marker=".", label=c)
+    a1.axhline(0.8, color="r", lw=0.8)
+    a1.set_ylabel("swing (Vpp diff.)")
+    a1.set_title("Amplitude and phase-noise ESTIMATE at 1 MHz against f0 (extracted core)", fontsize=8)
+    a2.axhline(-110, color="r", lw=0.8)
+    a2.axhline(-115, color="r", lw=0.8, ls="--")
+    a2.set_ylabel("L(1 MHz), estimate (dBc/Hz)")
+    a2.set_xlabel("f0 (MHz)")
+    for a in (a1, a2):
+        a.grid(alpha=0.3)
+        a.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(out / "amplitude_noise.png")
+    plt.close(fig)
+
+
+def plot_budget(data, corner, out):
+    parts = fm_parts(data["budget"][corner], f"sweep at {corner}")
+    names = list(parts)
+    fig, ax = plt.subplots(figsize=(6.4, 3.4), dpi=100)
+    ax.barh(names, [p + 180 for p in parts.values()], left=-180)
+    ax.invert_yaxis()
+    ax.axvline(-110, color="r", lw=0.8)
+    ax.set_xlim(-180, -100)
+    ax.set_xlabel("dBc/Hz at 1 MHz (estimate)")
+    ax.set_title(f"FM parts at the worst phase-noise point, {corner} (extracted core, estimate)",
+                 fontsize=8)
+    ax.tick_params(labelsize=7)
+    fig.tight_layout()
+    fig.savefig(out / "noise_budget.png")
+    plt.close(fig)
+
+
+def plot_startup(data, out):
+    fig, ax = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    for c in CORNERS:
+        t, vdd, vd = data["wave"][c]
+        ax.plot(t, vd, lw=0.3, label=f"V(LOP) - V(LON), {c}")
+        ax.plot(t, vdd, STYLE[c], color="k", lw=0.8, label=f"VDD, {c}")
+    ax.set_xlabel("time from the start of the VDD ramp (ns)")
+    ax.set_ylabel("V")
+    ax.set_title("Start-up from a VDD ramp, band 0, VTUNE 0.2 V (extracted core)", fontsize=8)
+    ax.legend(fontsize=6, ncol=2)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out / "startup.png")
+    plt.close(fig)
+
+
+# ---------------------------------------------------------------- text
+
+def rng(values, fmt="{:.1f}"):
+    lo, hi = min(values), max(values)
+    return fmt.format(lo) if fmt.format(lo) == fmt.format(hi) else f"{fmt.format(lo)} to {fmt.format(hi)}"
+
+
+def by_corner(data, fn, fmt="{:.1f}"):
+    return " | ".join(rng(fn(c), fmt) for c in CORNERS)
+
+
+def write_markdown(data, out, layout_png):
+    sw = data["sweep"]
+    worst_c = max(CORNERS, key=lambda c: max(p["pn_dbc"] for p in sw[c]))
+    model = data["model"]
+    flow = data["flow"]["typical"]
+    L = []
+    L += ["# Hurvo: 2.4 GHz LC VCO hard macro, IHP SG13G2 — datasheet", "",
+          "Generated by datasheet/make_datasheet.py (`make datasheet`) from the run named below; do "
+          "not edit by hand.", "",
+          f"Run: {data['run']}. Core figures are from the drawn core's capacitance-only extraction "
+          "(\"extracted\"); the sequencer, test buffer, divider and detector are schematics; the model "
+          "rows are the Verilog-A model. Phase noise is an **estimate** (Leeson's formula with F from "
+          ".noise at the mid-swing operating point, the tail's noise at 2 f0 and the FM terms at "
+          "1 MHz), not a phase-noise simulation.", "",
+          "Corners: " + "; ".join(f"{c}: {CORNER_TEXT[c]}" for c in CORNERS) + ".", "",
+          "## Pins", "",
+          "| pin | kind | function |", "|---|---|---|",
+          "| VDD, VSS | supply | 1.2 V +/- 10 %, -40 to 105 C |",
+          "| IREF | analog in | 50 uA reference current into the tail mirror |",
+          "| VTUNE | analog in | tuning voltage, 0.2 to 0.9 V |",
+          "| BAND1, BAND0 | static CMOS in | band code 0 to 3 (0 lowest frequency) |",
+          "| LOP, LON | analog out | tank nodes to the LO buffers; the coil attaches here |",
+          "| DET, DETREF | analog out | amplitude detector and its reference (test pin) |",
+          "| TEST_EN | static CMOS in | powers the test buffer and divider |",
+          "| DIV8 | CMOS out | f0 / 8 to the test counter |",
+          "| CLK50, RST_N | CMOS in | test counter: 50 MHz bench clock, asynchronous reset (low) |",
+          "| CODE[7:0], DONE | CMOS out | test counter: f0 x 50 ns, and its ready flag |", "",
+          "## Electrical characteristics", "",
+          "Over the 4 bands x 5 tuning voltages of the sweep bench unless named; min to max at each "
+          "corner.", "",
+          "| parameter | limit | typical | slow | fast | source |", "|---|---|---|---|---|---|"]
+    for b in range(4):
+        L.append(f"| f0, band {b}, VTUNE 0.2 to 0.9 V (MHz) | | " + by_corner(
+            data, lambda c, b=b: [p["f0_mhz"] for p in sw[c] if p["band"] == b], "{:.0f}")
+            + " | sweep, extracted |")
+    L += ["| band coverage margin over 2.400 to 2.497 GHz | >= 0 MHz | "
+          + " | ".join(data["items"].get("band_coverage", "not in the report").split(";")[0]
+                       if c == "typical" else "" for c in CORNERS) + " | sweep, extracted |",
+          "| Kvco, large signal (MHz/V) | | " + by_corner(data, lambda c: [p["kvco_mhz_v"] for p in sw[c]],
+                                                           "{:.0f}") + " | sweep, extracted |",
+          "| pushing, tail current step (MHz/mA) | | " + by_corner(
+              data, lambda c: [p["push_mhz_ma"] for p in sw[c]]) + " | sweep, extracted |",
+          "| differential swing (Vpp) | >= 0.8 | " + by_corner(
+              data, lambda c: [p["amp_vpp"] for p in sw[c]], "{:.2f}") + " | sweep, extracted |",
+          "| phase noise at 1 MHz, estimate (dBc/Hz) | <= -110 | " + by_corner(
+              data, lambda c: [p["pn_dbc"] for p in sw[c]]) + " | sweep, extracted |",
+          "| noise factor F at mid-swing | | " + by_corner(
+              data, lambda c: [p["noise_factor"] for p in sw[c]], "{:.2f}") + " | sweep, extracted |",
+          "| start-up t90 from VDD at 90 % (ns) | <= 500 | " + by_corner(
+              data, lambda c: data["startup"][c]["t90"], "{:.0f}") + " | startup, extracted |",
+          "| start-up t90 from a late IREF (ns) | <= 500 | " + by_corner(
+              data, lambda c: [data["startup"][c]["late"]], "{:.0f}") + " | startup, extracted |",
+          "| test code - f0 x 50 ns, centre setting (counts) | +/- 1 | " + by_corner(
+              data, lambda c: [data["whole"][c]["code_err_counts"]], "{:+.2f}") + " | whole, extracted |",
+          "| swing in the whole circuit (Vpp) | >= 0.8 | " + by_corner(
+              data, lambda c: [data["whole"][c]["swing_vpp"]], "{:.2f}") + " | whole, extracted |",
+          f"| supply power, band 0, VTUNE 0.2 V, test path on (mW) | <= 8 | {data['power']['p_mw']:.2f} "
+          f"({data['power']['idd_ma']:.2f} mA) | | | power, extracted |",
+          "| model frequency against the transistors (%) | <= 1 | " + " | ".join(
+              f"{model[c]['freq_err_pct']:.2f}" for c in CORNERS) + " | model bench, model |"]
+    for row in ("startup_gm", "flatness"):
+        if row in data["items"]:
+            L.append(f"| {row} (report) | | {data['items'][row]} | | | report.json |")
+    L += ["", "![frequency](frequency.png)", "", "![amplitude and noise](amplitude_noise.png)", "",
+          f"## Noise budget at the worst point ({worst_c}, estimate)", "", "```"]
+    L += [line.lstrip("* ").rstrip() if line.startswith("* budget") else line[1:].rstrip()
+          for line in data["budget"][worst_c]]
+    L += ["```", "", "![noise budget](noise_budget.png)", "",
+          "## Start-up", "", "![start-up](startup.png)", "",
+          "## Test mode timing", "",
+          "| event | time | note |", "|---|---|---|",
+          "| RST_N low | any | both clock domains reset asynchronously; CODE = 0, DONE = 0 |",
+          "| RST_N rises | t = 0 | each domain releases through two flip-flops of its own clock |",
+          "| window opens | 26 CLK50 cycles (520 ns) | after the 500 ns start-up limit |",
+          "| window | 20 CLK50 cycles (400 ns) | enable synchronised into the DIV8 domain (2 flip-flops) |",
+          "| DONE rises | about 4 CLK50 cycles after the window | done flag back through 2 flip-flops; "
+          "8 cycles by time-out when DIV8 is stopped (CODE 0) |",
+          "| CODE[7:0] | held while DONE is high | round(f0 x 50 ns) within 1 count, saturating at 255 |",
+          "", "## Test counter (OpenROAD, sg13g2_stdcell)", "",
+          "| figure | value |", "|---|---|"]
+    L += [f"| {n} | {v:g} |" for n, v in flow.items()]
+    L += ["", "## Core layout", "", f"![core layout]({layout_png})", ""]
+    (out / "hurvo.md").write_text("\n".join(L) + "\n")
+
+
+def main(argv):
+    run_dir = Path(argv[1]) if len(argv) > 1 else ROOT / "build/signoff/hurvo"
+    out = Path(argv[2]) if len(argv) > 2 else ROOT / "datasheet"
+    try:
+        data = collect(run_dir)
+    except (RunError, json.JSONDecodeError) as e:
+        print(f"datasheet: {e}", file=sys.stderr)
+        return 1
+    out.mkdir(parents=True, exist_ok=True)
+    worst_c = max(CORNERS, key=lambda c: max(p["pn_dbc"] for p in data["sweep"][c]))
+    plot_frequency(data, out)
+    plot_amplitude_noise(data, out)
+    plot_budget(data, worst_c, out)
+    plot_startup(data, out)
+    write_markdown(data, out, "core_layout.png")
+    print(f"datasheet: {out / 'hurvo.md'} from {run_dir}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,56 @@
+"""Writes the sweep-log cases in tests/cases/datasheet/ (this script generated every file there).
+
+    sweep_good.log   the sweep bench's printed lines for 4 bands x 5 tuning voltages, with
+                     f0_mhz = 2200 + 100 band + 100 VTUNE, pn_dbc = -120 + band, and a budget block
+    sweep_cut.log    the same with the pn_dbc line of band 2, VTUNE 0.550 V left out
+    sweep_short.log  the same with band 3 left out
+    sweep_garbled.log  the same with one amp_vpp value that is not a number
+Run: python3 tests/cases/make_datasheet_cases.py
+"""
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent / "datasheet"
+VTUNES = (0.2, 0.375, 0.55, 0.725, 0.9)
+BUDGET = """* budget at the worst point, band 3 VTUNE 0.550 V (estimate): F 5.00, Leeson -121.8 dBc/Hz, FM -113.0 dBc/Hz, total -112.5 dBc/Hz;
+*   pushing -77.48 MHz/mA from the transient step, Kvco 201 MHz/V
+*   noise at f0 into the tank, by block, as a share of 4kT/Rp = 3.2e-23 A^2/Hz:
+*     gain cell                     3.931
+*     tail and turbo at 2 f0        0.091
+*   FM parts at 1 MHz, dBc/Hz:
+*     VTUNE source                 -123.1
+*     pushing: tail                -116.6
+cover_margin_mhz = 10.2
+"""
+
+
+def point(b, v, skip=None, garble=None):
+    out = [f"* band {b} VTUNE {v:.3f} V: f0 {(2200 + 100 * b + 100 * v) / 1e3:.4f} GHz, (estimate)"]
+    figs = {"amp_vpp": 1.5 + 0.01 * b, "pn_dbc": -120.0 + b, "pn_fm_dbc": -121.0 + b,
+            "noise_factor": 4.0, "kvco_mhz_v": 150.0, "kvco_slices_mhz_v": 140.0,
+            "push_mhz_ma": -40.0, "f0_mhz": 2200 + 100 * b + 100 * v, "det_err_pct": 3.0}
+    for n, x in figs.items():
+        if n == skip:
+            continue
+        out.append(f"{n} = {'1.5e-0x' if n == garble else repr(round(x, 6))}")
+    return out
+
+
+def log(cut=None, bands=4, garble=None):
+    lines = ["* sweep figures (test case)"]
+    for b in range(bands):
+        for v in VTUNES:
+            here = (b, v) == (2, 0.55)
+            lines += point(b, v, skip=cut if here else None, garble=garble if here else None)
+    return "\n".join(lines) + "\n" + BUDGET
+
+
+def main():
+    HERE.mkdir(exist_ok=True)
+    (HERE / "sweep_good.log").write_text(log())
+    (HERE / "sweep_cut.log").write_text(log(cut="pn_dbc"))
+    (HERE / "sweep_short.log").write_text(log(bands=3))
+    (HERE / "sweep_garbled.log").write_text(log(garble="amp_vpp"))
+
+
+if __name__ == "__main__":
+    main()
