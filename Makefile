@@ -104,8 +104,13 @@ corners: netlist rtl $(BUILD)/extracted/hurvo_core.merged.spice
 startup-mc: netlist rtl
 	@set -o pipefail; signoff sim signoff/hurvo.toml startup_gm --corner slow 2>&1 | tee $(BUILD)/startup-mc.log
 
+# The test counter through the kit's stock OpenROAD flow (flow/config.mk, flow/hurvo_test.sdc): routed on
+# one thread, timed at the slow and fast Liberty corners; prints its figures (the sign-off's bench flow).
+testmode:
+	bash flow/run.sh
+
 # Parts of the specification that are not built yet: each fails with its reason.
-model testmode datasheet:
+model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

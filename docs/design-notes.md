@@ -389,3 +389,13 @@ source into the tail node, input-referred current at 1 MHz, by device (scratch d
   of 0.978 V, ss_pass_bcs, 2.75 GHz, 0.8 V peak). testpath (schematic) now reads code 122 at
   2.44 GHz (error within 0.00002 counts) at ss_pass_bcs and at the other crossings, typical, slow
   and fast; buffer current 0.71 mA at typical (0.53 slow, 0.90 fast).
+
+## Test counter through the OpenROAD flow (flow/)
+
+- **The timing report crashed on its fanout count.** flow/sta.tcl first counted Liberty's slew,
+  capacitance and fanout violators with OpenSTA's `sta::max_fanout_violation_count` and its siblings;
+  on the routed counter read fresh from 6_final.odb (slow Liberty alone) OpenROAD stopped with
+  signal 11 inside `CheckFanouts::check`. Cause: the tool (OpenROAD 26Q2 as installed), not the
+  design. Fix: the report prints `report_check_types -max_slew -max_capacitance -max_fanout
+  -violators` and python/hurvo/flow_report.py counts its "(VIOLATED)" lines
+  (electrical_violations_CORNER, 0 at slow, fast and typ).
