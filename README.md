@@ -98,11 +98,43 @@ pushing terms, the tail's own noise and the gain cell's noise at the tail node, 
 tail block alone is at its shot-noise floor in weak inversion (design notes).
 
 What is not met, or not built yet, stands in `signoff/pending` with its reason: the Verilog-A model,
-the counter's own bench, reset test and OpenROAD flow, the model's and the logic's planted faults, the
+the counter's own bench and reset test, the model's and the logic's planted faults, the
 datasheet; the kit deck's LU.b cases ('tool:'); two cases of the crossings. Kvco peaks at 253 MHz/V
 (1.40 x band 3's average) at slow, above the plan's 230 MHz/V and 1.3 x (not a row of the
 specification); the tail settles within 1 mV in 121 to 185 ns from VDD at 90 %, not the plan's
 100 ns (docs/design-review.md).
+
+### Test counter through the OpenROAD flow
+
+![Routed test counter](docs/hurvo_test_layout.png)
+
+`make testmode` (flow/run.sh, also the sign-off's command bench `flow`) takes rtl/hurvo_test.sv
+through the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2, flow/config.mk) on one thread, from a
+clean build/flow/: Yosys's slang frontend, floorplan, placement, clock tree, global and detailed
+routing, fill and OpenRCX extraction, with the slow and fast Liberty (1.08 V, 125 C and 1.32 V, -40 C)
+in every step. flow/sta.tcl then times the routed counter in one OpenROAD session a Liberty corner
+(the flow's nominal extraction, clocks propagated). The SDC (flow/hurvo_test.sdc): CLK50 at 20 ns;
+DIV8 as its own clock at 2.8 ns (357 MHz, against 325.5 MHz = 2604 MHz / 8, the highest f0 of the CI
+run of 724a9ee, at slow); a 5 % derate, early and late; RST_N launched 1 to 4 ns after CLK50, CODE and
+DONE strobed by the tester with 5 ns set-up and no hold; no clock groups, and the five crossings named
+one by one with a bound and no hold check (RST_N into each reset synchroniser, the window enable into
+DIV8, the done flag into CLK50, CODE loaded from the frozen count), each with the reason it is safe.
+
+| figure | value | row limit |
+|---|---|---|
+| route_violations (detailed routing + antenna nets) | 0 (0 + 0) | 0 |
+| setup_slack_slow_ns | 1.020 (en_d2 to count[6], DIV8) | >= 0 |
+| hold_slack_slow_ns | 0.243 | >= 0 |
+| setup_slack_fast_ns | 2.011 | >= 0 |
+| hold_slack_fast_ns | 0.074 (rst50_q1 to rst50_n, CLK50) | >= 0 |
+| cells, area | 34 registers, 2600 um2 of cells, 33 % of a 124.5 x 124.5 um die | |
+| power, typical Liberty (1.2 V, 25 C) | 421 uW, both clocks running, OpenSTA's default activity | |
+
+Figures from the routed and extracted layout, `signoff sim signoff/hurvo.toml flow --corner typical`
+on the tree of commit bdcd11d (the bench has no corners: the flow times its two Liberty corners
+itself); the flow ran in 69 s alone on this machine, the whole bench in about 75 s. The slow corner's
+setup slack leaves DIV8 room up to about 560 MHz (f0 up to 4.5 GHz). The plot is of that run's GDS
+(flow/plot_layout.py).
 
 CI: the one whole run (`.ci/run` on a clean clone of commit 724a9ee, 8 cores, 2026-12-24) ended
 **SIGNOFF FAIL** for signoff/hurvo.toml: every row that ran was met, but the power bench gave no
@@ -146,7 +178,8 @@ Other targets:
 | `make pex` | Magic's capacitance-only extraction of the core, fingers merged: build/extracted/hurvo_core.merged.spice |
 | `make corners` | each block's shortest bench at the crossings of the specification's ranges, outside CI (docs/corners.md) |
 | `make startup-mc` | the start-up margin over its 40 mismatch samples at slow (docs/startup-mc.md) |
-| `make model`, `make testmode`, `make datasheet` | not built yet: each fails with its reason (signoff/pending) |
+| `make testmode` | the test counter through the kit's stock OpenROAD flow (flow/run.sh): routed, timed at the slow and fast Liberty; prints its figures |
+| `make model`, `make datasheet` | not built yet: each fails with its reason (signoff/pending) |
 
 ## Layout of the tree
 
@@ -157,8 +190,9 @@ Other targets:
 | layout/ | hurvo_core.tcl (Magic: draws the core from the kit's devices), extblock.py (adds the resistor marker layer to the GDS), merge_fingers.py (the extraction's fingers and resistor segments joined, devices named after the schematic), plot_core.py (the layout plot), extract.toml (configuration of `signoff extract`) |
 | models/coil.spice | the lumped tank coil (the kit has no inductor model) |
 | rtl/hurvo_test.sv | the test counter |
+| flow/ | the counter's OpenROAD flow: config.mk (ORFS), hurvo_test.sdc (constraints and crossings), run.sh (`make testmode`), sta.tcl (timing by Liberty corner), make_tracks.tcl and fastroute.tcl (tracks on the cells' grid), plot_layout.py (docs/hurvo_test_layout.png) |
 | benches/ | the sign-off's benches: whole, startup_gm, power, selfbias, core_gm (plain ngspice decks); sweep, startup (command benches on benches/macro.py); layout_rules.py (LU.b and wide-line spacing on the GDS); det.sp and testpath.sp (the detector's and the test path's block decks) and crossings.toml (`make corners`), outside CI's configurations |
-| python/hurvo/ | measurement code: waveforms, zero-crossing frequency, amplitude, t90, Kvco, Leeson estimate, tank Rp and Q, noise budget by block, layout rules |
+| python/hurvo/ | measurement code: waveforms, zero-crossing frequency, amplitude, t90, Kvco, Leeson estimate, tank Rp and Q, noise budget by block, layout rules, the OpenROAD flow's reports (flow_report) |
 | tests/ | pytest tests; tests/cases/ holds the inputs the project writes; tests/faults/ the planted faults (patches) |
 | signoff/ | hurvo.toml (kind models), hurvo_core.toml (kind analog, the drawn core), hurvo.limits.toml (the specification's limits, a locked copy), pending |
 | docs/ | design-review.md (each review finding and what shows it handled), design-notes.md (design failures, cause and fix), corners.md, startup-mc.md (recorded runs), hurvo_core_layout.png |
