@@ -22,7 +22,7 @@ rm -rf "$work"
 mkdir -p "$work/sta"
 start=$(date +%s)
 orfs=(make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=1)
-if ! nice -n 19 "${orfs[@]}" finish > "$work/flow.log" 2>&1; then
+if ! "${orfs[@]}" finish > "$work/flow.log" 2>&1; then
   tail -n 40 "$work/flow.log"
   echo "flow: the OpenROAD flow failed (build/flow/flow.log)" >&2
   exit 1
@@ -36,7 +36,7 @@ for corner in slow fast typ; do
     typ)  liberty=$lib/sg13g2_stdcell_typ_1p20V_25C.lib ;;
   esac
   if ! HURVO_CORNER=$corner HURVO_LIB=$liberty HURVO_RESULTS=$results HURVO_SDC=$root/flow/hurvo_test.sdc \
-       nice -n 19 openroad -exit -no_splash -threads 1 "$root/flow/sta.tcl" > "$work/sta/$corner.rpt" 2>&1; then
+       openroad -exit -no_splash -threads 1 "$root/flow/sta.tcl" > "$work/sta/$corner.rpt" 2>&1; then
     tail -n 20 "$work/sta/$corner.rpt"
     echo "flow: timing report at $corner failed (build/flow/sta/$corner.rpt)" >&2
     exit 1
