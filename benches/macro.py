@@ -13,11 +13,12 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-# ngspice runs at once (one thread each): one. The sign-off already runs every bench at every corner
-# side by side (about seven ngspice runs at once on a whole run), so a worker more in each command
-# bench only oversubscribes the cores: the CI run of 724a9ee ran about 21 at once on 8 cores and the
-# power bench ran out of its bound.
-WORKERS = 1
+# ngspice runs at once (one thread each). The sign-off runs bench jobs side by side (eight at once
+# on this 8-core machine; the rest queued), so a command bench takes a quarter of the cores: 2 on 8
+# cores, 1 on 2. With three workers a bench the CI run of 724a9ee ran about 21 ngspice at once on
+# 8 cores and the power bench ran out of its bound; with one, the CI run of af28325 left the last
+# start-up corner, queued behind the others, to run its eleven points alone on one core.
+WORKERS = max(1, (os.cpu_count() or 1) // 4)
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
