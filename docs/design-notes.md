@@ -215,6 +215,13 @@ schematic runs at the named corner unless stated.
   worker a command bench (benches/macro.py), since the sign-off itself runs the benches side by side,
   and a 60 minute bound on the power bench from its pace. Still open: the whole bench's 1.1 us (the
   counter's fixed wait and window) keeps CI well over its 30 minute aim.
+- **One worker a command bench starves the queued corners.** The CI run of af28325 (one worker a
+  command bench) showed that the sign-off runs eight bench jobs at once on this machine and queues
+  the rest: the start-up bench's slow and typical corners ran their eleven points one after the
+  other at about 8.5 minutes a point under a load of 9, heading past their 90 minute bound, and its
+  fast corner waited for a slot. That run was stopped by hand after 66 minutes, with no verdict.
+  Fix: a command bench takes a quarter of the cores (2 workers on 8 cores, 1 on 2;
+  benches/macro.py), so at most about 13 ngspice run at once.
 
 ## Core layout
 
