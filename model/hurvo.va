@@ -6,7 +6,8 @@
 // varactors fall from CV to 0 along a tanh C-V law centred at VC with width VW.
 // The amplitude, the tank's loss and noise give Leeson's estimate at 1 MHz (OFFSET) and its FM
 // terms (tuning-path noise through Kvco, tail noise through pushing). Parameters come from the
-// model bench's fit at one corner (benches/model.py); the defaults are the typical corner's.
+// model bench's fit at one corner (benches/model.py); the defaults are its fit at the typical corner
+// (tt, 1.2 V, 27 C, extracted core).
 //
 // Use (ngspice 45): `pre_osdi build/model/hurvo.osdi` in .control, `.model hurvo_vco_m hurvo_vco
 // [PARAM=value ...]` and `N1 vtune band1 band0 lop lon div8 vdd vss hurvo_vco_m`; figures are read
@@ -25,33 +26,33 @@ module hurvo_vco(VTUNE, BAND1, BAND0, LOP, LON, DIV8, VDD, VSS);
     electrical dphi;    // phase deviation from FREF t, in cycles
 
     // ---- tank (differential values across the coil) ----
-    parameter real L    = 2.5e-9   from (0:inf);   // coil inductance (models/coil.spice)
-    parameter real C0   = 1.45e-12 from (0:inf);   // fixed capacitance: gain cell, wiring, trim MIM, band bits removed
-    parameter real CB0  = 0.11e-12 from [0:inf);   // band bit 0: on minus off
-    parameter real CB1  = 0.22e-12 from [0:inf);   // band bit 1: on minus off (two units)
-    parameter real CV   = 0.26e-12 from [0:inf);   // varactor swing from low to high VTUNE
-    parameter real VC   = 0.55     from (-inf:inf); // centre of the varactors' C-V transition
-    parameter real VW   = 0.35     from (0:inf);   // width of the C-V transition (tanh)
+    parameter real L      = 2.5e-9      from (0:inf);     // coil inductance (models/coil.spice)
+    parameter real C0     = 1.476e-12   from (0:inf);     // fixed capacitance: gain cell, wiring, trim MIM, band bits removed
+    parameter real CB0    = 0.1165e-12  from [0:inf);     // band bit 0: on minus off
+    parameter real CB1    = 0.2352e-12  from [0:inf);     // band bit 1: on minus off (two units)
+    parameter real CV     = 0.2761e-12  from [0:inf);     // varactor swing from low to high VTUNE
+    parameter real VC     = 0.390       from (-inf:inf);  // centre of the varactors' C-V transition
+    parameter real VW     = 0.434       from (0:inf);     // width of the C-V transition (tanh)
     // ---- amplitude ----
-    parameter real A0   = 0.82     from [0:inf);   // differential peak amplitude at VC (V)
-    parameter real A1   = 0.0      from (-inf:inf); // its slope against VTUNE (V/V)
-    parameter real VCM  = 0.55     from [0:inf);   // tank common mode above VSS (V)
+    parameter real A0     = 0.821       from [0:inf);     // differential peak amplitude at VC (V)
+    parameter real A1     = -0.0144     from (-inf:inf);  // its slope against VTUNE (V/V)
+    parameter real VCM    = 0.398       from [0:inf);     // tank common mode above VSS (V)
     // ---- Leeson parameters ----
-    parameter real Q    = 8.0      from (0:inf);   // loaded tank quality factor
-    parameter real RP   = 300.0    from (0:inf);   // tank parallel loss resistance (Ohm)
-    parameter real F    = 6.7      from [1:inf);   // noise factor of the active part at mid-swing
-    parameter real SVT  = 7.4e-9   from [0:inf);   // tuning-path noise at the varactors at OFFSET (V/rtHz)
-    parameter real KPUSH = -70e9   from (-inf:inf); // pushing df0/dItail (Hz/A)
-    parameter real ITN  = 50e-12   from [0:inf);   // tail current noise at OFFSET (A/rtHz)
-    parameter real OFFSET = 1e6    from (0:inf);   // offset of the phase-noise estimate (Hz)
+    parameter real Q      = 8.55        from (0:inf);     // loaded tank quality factor
+    parameter real RP     = 339.0       from (0:inf);     // tank parallel loss resistance (Ohm)
+    parameter real F      = 5.78        from [1:inf);     // noise factor of the active part at mid-swing
+    parameter real SVT    = 7.37e-9     from [0:inf);     // tuning-path noise at the varactors at OFFSET (V/rtHz)
+    parameter real KPUSH  = -57.3e9     from (-inf:inf);  // pushing df0/dItail (Hz/A)
+    parameter real ITN    = 52.2e-12    from [0:inf);     // tail current noise at OFFSET (A/rtHz)
+    parameter real OFFSET = 1e6         from (0:inf);     // offset of the phase-noise estimate (Hz)
     // ---- phase, supply and logic levels ----
-    parameter real FREF = 2.45e9   from (0:inf);   // reference frequency of the phase integral
-    parameter real VON  = 0.60     from (0:inf);   // supply at which the oscillation is half on
-    parameter real VONW = 0.03     from (0:inf);   // width of the supply's on/off law
-    parameter real VBW  = 0.05     from (0:inf);   // width of the band pins' logic threshold
-    parameter real KDIV = 40.0     from (0:inf);   // edge sharpness of DIV8 (tanh gain: about 30 ps edges)
-    parameter real ROUT = 50.0     from (0:inf);   // output resistance of LOP, LON and DIV8
-    parameter real COUT = 20e-15   from (0:inf);   // output capacitance of LOP, LON and DIV8
+    parameter real FREF   = 2.45e9      from (0:inf);     // reference frequency of the phase integral
+    parameter real VON    = 0.60        from (0:inf);     // supply at which the oscillation is half on
+    parameter real VONW   = 0.03        from (0:inf);     // width of the supply's on/off law
+    parameter real VBW    = 0.05        from (0:inf);     // width of the band pins' logic threshold
+    parameter real KDIV   = 40.0        from (0:inf);     // edge sharpness of DIV8 (tanh gain: about 30 ps edges)
+    parameter real ROUT   = 50.0        from (0:inf);     // output resistance of LOP, LON and DIV8
+    parameter real COUT   = 20e-15      from (0:inf);     // output capacitance of LOP, LON and DIV8
 
     // operating-point outputs (ngspice: @instance[name])
     (*desc="oscillation frequency", units="Hz"*)          real f0;

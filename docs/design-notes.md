@@ -389,3 +389,20 @@ source into the tail node, input-referred current at 1 MHz, by device (scratch d
   of 0.978 V, ss_pass_bcs, 2.75 GHz, 0.8 V peak). testpath (schematic) now reads code 122 at
   2.44 GHz (error within 0.00002 counts) at ss_pass_bcs and at the other crossings, typical, slow
   and fast; buffer current 0.71 mA at typical (0.53 slow, 0.90 fast).
+
+## Verilog-A model (model/hurvo.va, benches/model.py)
+
+- **The first choice of fit points could not tell the band bank from the C-V law.** Band 0 and
+  band 3 were both fitted at VTUNE 0.2 and 0.9 V: those four points give CB0 + CB1 twice and no
+  C0 apart from the law's shape, so the six tank parameters had a direction with no data (the fit's
+  Jacobian had a condition number of 3e10; a fit of exact synthetic data returned parameters 10 %
+  off while meeting every point). Found by the test that fits exact data (tests/test_model.py).
+  Fix: six fit points at five distinct tuning voltages over the four bands (condition number 262);
+  on the sweep's 20 points of the slow corner the law so fitted is within 0.09 % at the 14 points
+  it was not fitted on (from the sweep's waveforms of a finished run, not a model bench run).
+- **The transient points gave no common mode.** The bench read `vcm_mean` from ngspice's `meas`
+  line, which carries `from= ... to= ...` after the value, so the bench's reader (one name, one
+  number) did not take it and the run failed at its first point. Fix: the value is echoed alone.
+- **The model's transient wrote nothing.** `linearize` takes vectors, not expressions
+  (v(lop0)-v(lon0)): ngspice stopped with 'no such vector'. Fix: each difference is a `let` vector
+  first.
