@@ -116,6 +116,51 @@ ngspice workers of its own, about 21 processes on 8 cores (docs/design-notes.md)
 the run gives the command benches one worker each and the power bench a bound from its run time;
 that tree has had no whole CI run.
 
+## Verilog-A model
+
+model/hurvo.va (module `hurvo_vco`, ports VTUNE, BAND1, BAND0, LOP, LON, DIV8, VDD, VSS; `make
+model` compiles it with OpenVAF for ngspice's OSDI: `pre_osdi build/model/hurvo.osdi` in .control
+and `.model NAME hurvo_vco PARAM=value ...`) carries the macro for benches too long for the
+transistors. Its frequency is the tank's resonance, f0 = 1 / (2 pi sqrt(L C)), with C = C0 +
+CB0 (1 - b0) + CB1 (1 - b1) + CV/2 (1 - tanh((VTUNE - VC) / VW)): the fixed capacitance, the two
+band bits (a 1 removes its capacitor; the pins are read as levels through tanh) and the varactors'
+large-signal C-V law; Kvco is that law's slope. The amplitude is a line in VTUNE (A0, A1) about
+the common mode VCM; with VDD below about 0.6 V the oscillation goes smoothly to zero and DIV8
+rests at VSS. The phase is integrated on an internal node as its deviation from a reference
+frequency FREF, and FREF t is added from the simulator's time, so the node stays small over
+microseconds (tests/test_model.py: no cycle lost over 1 us, under 0.01 cycle against f0 t). LOP
+and LON are VCM +/- A/2 sin(phase), DIV8 a tanh of sin(phase / 8) between the rails (edges of
+about 30 ps). The model prints its own phase-noise estimate at 1 MHz (operating-point outputs f0,
+kvco, a, pn, pn_leeson, pn_fm): Leeson's formula with Q, RP and F, plus the FM terms Kvco^2 SVT^2
+(the tuning path's noise at the varactors) and (KPUSH ITN)^2 (the tail's noise through pushing),
+each over 2 df^2.
+
+Its parameters come from the model bench (benches/model.py, CI's bench `model`) at each corner:
+eight transistor points on the macro with the extracted core, six fitted (band 0 at VTUNE 0.2,
+0.55, 0.9 V; band 1 at 0.35 V; band 2 at 0.75 V; band 3 at 0.9 V) and two held out (band 1 at
+0.55 V and band 3 at 0.2 V). The six tank parameters are fitted for the coil's L = 2.5 nH
+(python/hurvo/vcomodel.py); Q, RP, F, KPUSH, ITN and SVT come from the sweep's full point at band 1,
+VTUNE 0.55 V (the tank's .ac with the gain cell off, .noise at the mid-swing operating point, the
+pushing step). The model then runs in ngspice at all eight points; the specification's row
+model_frequency takes the worst error at the held-out points, and the project's row
+model_band_coverage the model's own coverage of 2.400 to 2.497 GHz (a .dc sweep of VTUNE in each
+band of the model, by the sweep's margin measure). The defaults in model/hurvo.va are the fit at
+typical.
+
+| figure (model bench, extracted core) | typical | slow | fast |
+|---|---|---|---|
+| model_frequency: worst error at the held-out points | 0.150 % | 0.144 % | 0.097 % |
+| model_band_coverage: margin of the model's bands | 19.1 MHz | 10.8 MHz | 21.0 MHz |
+| model's phase-noise estimate at band 1, VTUNE 0.55 V (estimate) | -112.0 dBc/Hz | -114.9 dBc/Hz | -111.6 dBc/Hz |
+| run time of the bench (one core, machine loaded) | 8.0 min | 10.2 min | 8.6 min |
+
+Figures from `signoff sim signoff/hurvo.toml model --corner CORNER`, one corner at a time, on the
+bench of commit 72051cb (typical, slow) and c6888fb (fast; it changes only the model's defaults,
+which the bench overrides), not from a CI run. The planted fault tests/faults/bandbit_unit_doubled.patch (the band unit's
+MIM capacitors at twice their area, schematic and layout alike) leaves model_frequency met (0.33 %)
+and takes model_band_coverage to -28.1 MHz at typical (a gap from 2389 to 2446 MHz), run by hand
+on a patched copy with its core drawn and extracted again.
+
 ## Use
 
 Set up (Debian; the EDA tools ngspice, xschem, Icarus, Yosys, Magic, Netgen and KLayout and the kit
@@ -146,7 +191,8 @@ Other targets:
 | `make pex` | Magic's capacitance-only extraction of the core, fingers merged: build/extracted/hurvo_core.merged.spice |
 | `make corners` | each block's shortest bench at the crossings of the specification's ranges, outside CI (docs/corners.md) |
 | `make startup-mc` | the start-up margin over its 40 mismatch samples at slow (docs/startup-mc.md) |
-| `make model`, `make testmode`, `make datasheet` | not built yet: each fails with its reason (signoff/pending) |
+| `make model` | compiles the Verilog-A model (model/hurvo.va) with OpenVAF into build/model/hurvo.osdi |
+| `make testmode`, `make datasheet` | not built yet: each fails with its reason (signoff/pending) |
 
 ## Layout of the tree
 
@@ -157,8 +203,9 @@ Other targets:
 | layout/ | hurvo_core.tcl (Magic: draws the core from the kit's devices), extblock.py (adds the resistor marker layer to the GDS), merge_fingers.py (the extraction's fingers and resistor segments joined, devices named after the schematic), plot_core.py (the layout plot), extract.toml (configuration of `signoff extract`) |
 | models/coil.spice | the lumped tank coil (the kit has no inductor model) |
 | rtl/hurvo_test.sv | the test counter |
-| benches/ | the sign-off's benches: whole, startup_gm, power, selfbias, core_gm (plain ngspice decks); sweep, startup (command benches on benches/macro.py); layout_rules.py (LU.b and wide-line spacing on the GDS); det.sp and testpath.sp (the detector's and the test path's block decks) and crossings.toml (`make corners`), outside CI's configurations |
-| python/hurvo/ | measurement code: waveforms, zero-crossing frequency, amplitude, t90, Kvco, Leeson estimate, tank Rp and Q, noise budget by block, layout rules |
+| benches/ | the sign-off's benches: whole, startup_gm, power, selfbias, core_gm (plain ngspice decks); sweep, startup, model (command benches on benches/macro.py); layout_rules.py (LU.b and wide-line spacing on the GDS); det.sp and testpath.sp (the detector's and the test path's block decks) and crossings.toml (`make corners`), outside CI's configurations |
+| model/hurvo.va | the Verilog-A model of the macro (OpenVAF, `make model`) |
+| python/hurvo/ | measurement code: waveforms, zero-crossing frequency, amplitude, t90, Kvco, Leeson estimate, tank Rp and Q, noise budget by block, layout rules, the model's tank law and its fit |
 | tests/ | pytest tests; tests/cases/ holds the inputs the project writes; tests/faults/ the planted faults (patches) |
 | signoff/ | hurvo.toml (kind models), hurvo_core.toml (kind analog, the drawn core), hurvo.limits.toml (the specification's limits, a locked copy), pending |
 | docs/ | design-review.md (each review finding and what shows it handled), design-notes.md (design failures, cause and fix), corners.md, startup-mc.md (recorded runs), hurvo_core_layout.png |
