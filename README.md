@@ -156,10 +156,11 @@ typical.
 
 Figures from `signoff sim signoff/hurvo.toml model --corner CORNER`, one corner at a time, on the
 bench of commit 72051cb (typical, slow) and c6888fb (fast; it changes only the model's defaults,
-which the bench overrides), not from a CI run. The planted fault tests/faults/bandbit_unit_doubled.patch (the band unit's
-MIM capacitors at twice their area, schematic and layout alike) leaves model_frequency met (0.33 %)
-and takes model_band_coverage to -28.1 MHz at typical (a gap from 2389 to 2446 MHz), run by hand
-on a patched copy with its core drawn and extracted again.
+which the bench overrides), not from a CI run. The planted fault
+tests/faults/bandbit_unit_doubled.patch (the band unit's MIM capacitors at twice their area,
+schematic and layout alike) leaves model_frequency met (0.33 %) and takes model_band_coverage to
+-28.1 MHz at typical (a gap from 2389 to 2446 MHz), run by hand on a patched copy with its core
+drawn and extracted again.
 
 ## Use
 
