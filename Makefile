@@ -38,7 +38,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # LVS reference), the measurement code's tests, then the sign-off of every configuration, whole (each
 # configuration runs even when one before it fails; the target fails if any does).
 # Only a last line of SIGNOFF PASS is signed off.
-test: netlist rtl $(BUILD)/extracted/hurvo_core.merged.spice
+test: netlist rtl model $(BUILD)/extracted/hurvo_core.merged.spice
 	$(PYTHON) -m pytest -q tests
 	@echo "== signoff/pending (figures not yet met, parts not yet built) =="
 	@cat signoff/pending
@@ -109,8 +109,16 @@ startup-mc: netlist rtl
 testmode:
 	bash flow/run.sh
 
+# The Verilog-A model of the macro (model/hurvo.va), compiled by OpenVAF for ngspice's OSDI
+# (`pre_osdi build/model/hurvo.osdi` in a deck's .control, `.model NAME hurvo_vco`).
+model: $(BUILD)/model/hurvo.osdi
+
+$(BUILD)/model/hurvo.osdi: model/hurvo.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
 # Parts of the specification that are not built yet: each fails with its reason.
-model datasheet:
+datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:
