@@ -25,12 +25,22 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	  -o $(abspath $(@D)) -N $(notdir $@) $< >$(BUILD)/xschem/$*.log 2>&1 || { cat $(BUILD)/xschem/$*.log; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; exit 1; }
 
-# The test counter, compiled for d_cosim (Icarus) inside the whole-circuit ngspice run.
-rtl: $(BUILD)/rtl/hurvo_test.vvp
+# The test counter, compiled for d_cosim (Icarus) inside the ngspice runs (whole circuit, logic
+# bench), and its reset test with the counter (benches/hurvo_test_reset_tb.sv, run by the logic bench).
+rtl: $(BUILD)/rtl/hurvo_test.vvp $(BUILD)/rtl/hurvo_test_reset.vvp
 
 $(BUILD)/rtl/hurvo_test.vvp: rtl/hurvo_test.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+$(BUILD)/rtl/hurvo_test_reset.vvp: benches/hurvo_test_reset_tb.sv rtl/hurvo_test.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s hurvo_test_reset_tb -o $@ $^
+
+# The VCO model (model/hurvo.va), compiled by OpenVAF for ngspice: the logic bench's DIV8 source.
+$(BUILD)/model/hurvo.osdi: model/hurvo.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -38,7 +48,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # LVS reference), the measurement code's tests, then the sign-off of every configuration, whole (each
 # configuration runs even when one before it fails; the target fails if any does).
 # Only a last line of SIGNOFF PASS is signed off.
-test: netlist rtl $(BUILD)/extracted/hurvo_core.merged.spice
+test: netlist rtl $(BUILD)/model/hurvo.osdi $(BUILD)/extracted/hurvo_core.merged.spice
 	$(PYTHON) -m pytest -q tests
 	@echo "== signoff/pending (figures not yet met, parts not yet built) =="
 	@cat signoff/pending
