@@ -18,8 +18,9 @@ sign-off. Two parts, one after the other, each one process on one thread:
    first window would have ended, and the later code is right); the VCO started 280 ns after the
    reset's release; and two codes near saturation, the coil inductance L of the model scaled so
    that f0 is about 5.25 GHz (code 255: saturates, no wrap) and about 5.06 GHz (253). While each
-   reset is held, every output must read 0 (a failure otherwise). d_cosim passes X and Z out of
-   Icarus as 0, so unknown bits are judged in part 2 only.
+   reset is held, every output must read 0 (a failure otherwise). d_cosim passes an output out of
+   Icarus only when it changes, so a bit unknown from power-up reads 0 here (one that turns unknown
+   later reads VDD/2 and fails the case): unknown bits are counted in part 2.
 2. The reset test and code check in Icarus (benches/hurvo_test_reset_tb.sv, compiled into
    build/rtl/hurvo_test_reset.vvp by `make rtl`): RST_N asserted from time 0 and at odd times
    with DIV8 running, stopped or starting late; every output bit checked for X and Z from the
@@ -199,8 +200,8 @@ def run_ngspice(workdir, name, text):
 def judge(case, vals):
     """(failed, comment) of one ngspice case."""
     why = []
-    # while each reset is held every output reads 0 (d_cosim passes X and Z out of Icarus as 0, so
-    # unknown bits are judged by the Icarus reset test, not here)
+    # while each reset is held every output reads 0 (d_cosim passes an output only when it changes in
+    # Icarus, so a bit unknown from power-up reads 0 here: the Icarus reset test counts unknown bits)
     for i in range(len(case.resets)):
         for key in [f"h{i}_{b}" for b in range(8)] + [f"h{i}_done"]:
             try:

@@ -116,6 +116,27 @@ ngspice workers of its own, about 21 processes on 8 cores (docs/design-notes.md)
 the run gives the command benches one worker each and the power bench a bound from its run time;
 that tree has had no whole CI run.
 
+## Test counter's bench (logic)
+
+`benches/logic.py` (command bench `logic`, no corners; rows logic_bench and logic_reset) checks the
+counter against the VCO model. In ngspice the model (model/hurvo.va, compiled by OpenVAF into
+build/model/hurvo.osdi) drives DIV8 through an adc_bridge (10 ps) into hurvo_test in d_cosim, with
+CLK50 (50 MHz) and RST_N given 0.5 ns edges through 50 Ohm. Thirteen runs of 1.2 us (1.8 us with a
+second reset), one at a time: VTUNE 0.2 and 0.9 V in each band; the VCO stopped (the model's VDD at
+0.3 V: DONE by the time-out, CODE 0); RST_N again in mid-window; the VCO started 280 ns after RST_N's
+release; and the model's coil scaled for f0 of 5.25 and 5.06 GHz (code 255 saturating, no wrap;
+code 253). The expected code is the model's own frequency x 50 ns, f0 taken from 64 DIV8 periods
+timed inside the window of the same run; each code must lie within 1 count, DONE must be high, and
+every output must read 0 while RST_N is held. Then Icarus runs benches/hurvo_test_reset_tb.sv: 19
+counters from power-up, RST_N from time 0 or at odd times, once or twice, with DIV8 running, stopped
+from time 0, starting late or stopping under reset, every output bit checked for X and Z from the
+first assertion on (reset_unknown), and codes of RTL clocks from 2.2 to 5.3 GHz. `failures` adds up
+the failing cases of both parts; a case line names each case with its expected and got values.
+Figures (`signoff sim signoff/hurvo.toml logic --corner typical`, model at its default parameters,
+2026-12-24): failures 0 of 32 cases, reset_unknown 0, 42 s on one core. The planted logic fault
+(tests/faults/window_close_late.patch: the window closes one CLK50 cycle late) gives failures 24
+(11 model cases and 13 Icarus code cases read about 6 counts high), patched copy, same bench.
+
 ## Use
 
 Set up (Debian; the EDA tools ngspice, xschem, Icarus, Yosys, Magic, Netgen and KLayout and the kit
@@ -157,8 +178,8 @@ Other targets:
 | layout/ | hurvo_core.tcl (Magic: draws the core from the kit's devices), extblock.py (adds the resistor marker layer to the GDS), merge_fingers.py (the extraction's fingers and resistor segments joined, devices named after the schematic), plot_core.py (the layout plot), extract.toml (configuration of `signoff extract`) |
 | models/coil.spice | the lumped tank coil (the kit has no inductor model) |
 | rtl/hurvo_test.sv | the test counter |
-| benches/ | the sign-off's benches: whole, startup_gm, power, selfbias, core_gm (plain ngspice decks); sweep, startup (command benches on benches/macro.py); layout_rules.py (LU.b and wide-line spacing on the GDS); det.sp and testpath.sp (the detector's and the test path's block decks) and crossings.toml (`make corners`), outside CI's configurations |
-| python/hurvo/ | measurement code: waveforms, zero-crossing frequency, amplitude, t90, Kvco, Leeson estimate, tank Rp and Q, noise budget by block, layout rules |
+| benches/ | the sign-off's benches: whole, startup_gm, power, selfbias, core_gm (plain ngspice decks); sweep, startup (command benches on benches/macro.py); logic.py (the counter against the VCO model, command bench) with hurvo_test_reset_tb.sv (its Icarus reset test); layout_rules.py (LU.b and wide-line spacing on the GDS); det.sp and testpath.sp (the detector's and the test path's block decks) and crossings.toml (`make corners`), outside CI's configurations |
+| python/hurvo/ | measurement code: waveforms, zero-crossing frequency, amplitude, t90, Kvco, Leeson estimate, tank Rp and Q, noise budget by block, layout rules, the test counter's readings (code from its bits, expected code) |
 | tests/ | pytest tests; tests/cases/ holds the inputs the project writes; tests/faults/ the planted faults (patches) |
 | signoff/ | hurvo.toml (kind models), hurvo_core.toml (kind analog, the drawn core), hurvo.limits.toml (the specification's limits, a locked copy), pending |
 | docs/ | design-review.md (each review finding and what shows it handled), design-notes.md (design failures, cause and fix), corners.md, startup-mc.md (recorded runs), hurvo_core_layout.png |

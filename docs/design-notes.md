@@ -389,3 +389,29 @@ source into the tail node, input-referred current at 1 MHz, by device (scratch d
   of 0.978 V, ss_pass_bcs, 2.75 GHz, 0.8 V peak). testpath (schematic) now reads code 122 at
   2.44 GHz (error within 0.00002 counts) at ss_pass_bcs and at the other crossings, typical, slow
   and fast; buffer current 0.71 mA at typical (0.53 slow, 0.90 fast).
+
+## Test counter's bench (hurvo_test, benches/logic.py)
+
+Figures from the logic bench on the VCO model at its default parameters (typical, 1.2 V) and from
+Icarus; scratch copies of the counter named where used.
+
+- **The model's coil is not an instance parameter.** The near-saturation cases first set L on the
+  instance line; ngspice stopped with "unknown parameter (l)": an OSDI module's parameters are
+  model parameters unless declared for the instance. Fix: each such case writes L on its own
+  .model card (f0 scales as 1 / sqrt(L), from the model's default L and f0 at band 3, VTUNE 0.9 V).
+- **A max measure had no plain value.** `meas ... max` prints the time beside the value
+  ("div8_max = 6.2e-10 at= 4.2e-08"), which the strict reader of "name = value" lines skipped, and
+  the stopped-VCO case failed for a missing reading. Fix: the value is echoed alone.
+- **An output unknown from power-up reads 0 through d_cosim.** With the CODE reset removed (scratch
+  copy) Icarus saw 152 unknown output bits, while the ngspice cases read 0 V on every bit under
+  reset; with the count's reset removed, CODE turned unknown at DONE and read VDD/2 there. Cause:
+  d_cosim passes an output out of Icarus only when it changes. So the unknown-bit count is the
+  Icarus reset test's (reset_unknown); the ngspice cases only require 0 under reset and a known code.
+- **The unsynchronised window enable is invisible to RTL simulation.** Counting on win_en in place
+  of en_d2 (scratch copy) left every Icarus code within 1 count: zero-delay flip-flops never go
+  metastable. That slip belongs to a clock-domain check of the flow's netlist, not to this bench;
+  the planted logic fault is the window's length instead (tests/faults/window_close_late.patch:
+  '>' for '==' at the close, 21 cycles), which the bench catches in 24 of 32 cases (patched copy:
+  codes about 6 counts high; the saturating and stopped cases still pass).
+- No fault was found in the counter: every case passed, including reset asserted from time 0
+  with DIV8 never toggling (DONE by the time-out, CODE 0) and resets in mid-window.
