@@ -37,18 +37,13 @@ $(BUILD)/rtl/hurvo_test_reset.vvp: benches/hurvo_test_reset_tb.sv rtl/hurvo_test
 	@mkdir -p $(@D)
 	iverilog -g2012 -s hurvo_test_reset_tb -o $@ $^
 
-# The VCO model (model/hurvo.va), compiled by OpenVAF for ngspice: the logic bench's DIV8 source.
-$(BUILD)/model/hurvo.osdi: model/hurvo.va
-	@mkdir -p $(@D)
-	openvaf $< -o $@
-
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # The check that CI runs: build from source (leaf netlists, the counter, the drawn core's GDS and its
 # LVS reference), the measurement code's tests, then the sign-off of every configuration, whole (each
 # configuration runs even when one before it fails; the target fails if any does).
 # Only a last line of SIGNOFF PASS is signed off.
-test: netlist rtl $(BUILD)/model/hurvo.osdi $(BUILD)/extracted/hurvo_core.merged.spice
+test: netlist rtl model $(BUILD)/extracted/hurvo_core.merged.spice
 	$(PYTHON) -m pytest -q tests
 	@echo "== signoff/pending (figures not yet met, parts not yet built) =="
 	@cat signoff/pending
@@ -114,8 +109,16 @@ corners: netlist rtl $(BUILD)/extracted/hurvo_core.merged.spice
 startup-mc: netlist rtl
 	@set -o pipefail; signoff sim signoff/hurvo.toml startup_gm --corner slow 2>&1 | tee $(BUILD)/startup-mc.log
 
+# The Verilog-A model of the macro (model/hurvo.va), compiled by OpenVAF for ngspice's OSDI
+# (`pre_osdi build/model/hurvo.osdi` in a deck's .control, `.model NAME hurvo_vco`).
+model: $(BUILD)/model/hurvo.osdi
+
+$(BUILD)/model/hurvo.osdi: model/hurvo.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
 # Parts of the specification that are not built yet: each fails with its reason.
-model testmode datasheet:
+testmode datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:
