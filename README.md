@@ -132,10 +132,12 @@ counters from power-up, RST_N from time 0 or at odd times, once or twice, with D
 from time 0, starting late or stopping under reset, every output bit checked for X and Z from the
 first assertion on (reset_unknown), and codes of RTL clocks from 2.2 to 5.3 GHz. `failures` adds up
 the failing cases of both parts; a case line names each case with its expected and got values.
-Figures (`signoff sim signoff/hurvo.toml logic --corner typical`, model at its default parameters,
-2026-12-24): failures 0 of 32 cases, reset_unknown 0, 42 s on one core. The planted logic fault
-(tests/faults/window_close_late.patch: the window closes one CLK50 cycle late) gives failures 24
-(11 model cases and 13 Icarus code cases read about 6 counts high), patched copy, same bench.
+Figures (`signoff sim signoff/hurvo.toml logic --corner typical`, the model at its default
+parameters, 2026-12-24): failures 0 of 32 cases, reset_unknown 0, 44 s on one core; codes 112 to
+131 across the bands (f0 2245.7 to 2615.6 MHz from DIV8), 255 at 5250 MHz and 253 at 5060 MHz.
+The planted logic fault (tests/faults/window_close_late.patch: the window closes one CLK50 cycle
+late) is caught by the sign-off's fault check, spec:logic_bench at 24 (11 model cases and 13 Icarus
+code cases read about 6 counts high; the stopped and saturating cases still pass).
 
 ## Use
 
