@@ -25,12 +25,17 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	  -o $(abspath $(@D)) -N $(notdir $@) $< >$(BUILD)/xschem/$*.log 2>&1 || { cat $(BUILD)/xschem/$*.log; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; exit 1; }
 
-# The test counter, compiled for d_cosim (Icarus) inside the whole-circuit ngspice run.
-rtl: $(BUILD)/rtl/hurvo_test.vvp
+# The test counter, compiled for d_cosim (Icarus) inside the ngspice runs (whole circuit, logic
+# bench), and its reset test with the counter (benches/hurvo_test_reset_tb.sv, run by the logic bench).
+rtl: $(BUILD)/rtl/hurvo_test.vvp $(BUILD)/rtl/hurvo_test_reset.vvp
 
 $(BUILD)/rtl/hurvo_test.vvp: rtl/hurvo_test.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+$(BUILD)/rtl/hurvo_test_reset.vvp: benches/hurvo_test_reset_tb.sv rtl/hurvo_test.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s hurvo_test_reset_tb -o $@ $^
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -117,9 +122,12 @@ $(BUILD)/model/hurvo.osdi: model/hurvo.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
 
-# Parts of the specification that are not built yet: each fails with its reason.
-datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+# The datasheet (datasheet/hurvo.md and its plots) from the last sign-off run of signoff/hurvo.toml
+# (build/signoff/hurvo: report.json and the benches' outputs; run `make test` first), and the
+# core's layout plot from its GDS. It simulates nothing; a missing or unreadable output stops it.
+datasheet: $(BUILD)/layout/hurvo_core.gds
+	$(PYTHON) datasheet/make_datasheet.py $(BUILD)/signoff/hurvo datasheet
+	$${PYTHON_EXE:-python3} layout/plot_core.py $(BUILD)/layout/hurvo_core.gds datasheet/core_layout.png
 
 clean:
 	rm -rf $(BUILD)

@@ -194,12 +194,35 @@ schematic and layout alike) leaves model_frequency met (0.33 %) and takes model_
 -28.1 MHz at typical (a gap from 2389 to 2446 MHz), run by hand on a patched copy with its core
 drawn and extracted again.
 
+## Test counter's bench (logic)
+
+`benches/logic.py` (command bench `logic`, no corners; rows logic_bench and logic_reset) checks the
+counter against the VCO model. In ngspice the model (model/hurvo.va, compiled by OpenVAF into
+build/model/hurvo.osdi) drives DIV8 through an adc_bridge (10 ps) into hurvo_test in d_cosim, with
+CLK50 (50 MHz) and RST_N given 0.5 ns edges through 50 Ohm. Thirteen runs of 1.2 us (1.8 us with a
+second reset), one at a time: VTUNE 0.2 and 0.9 V in each band; the VCO stopped (the model's VDD at
+0.3 V: DONE by the time-out, CODE 0); RST_N again in mid-window; the VCO started 280 ns after RST_N's
+release; and the model's coil scaled for f0 of 5.25 and 5.06 GHz (code 255 saturating, no wrap;
+code 253). The expected code is the model's own frequency x 50 ns, f0 taken from 64 DIV8 periods
+timed inside the window of the same run; each code must lie within 1 count, DONE must be high, and
+every output must read 0 while RST_N is held. Then Icarus runs benches/hurvo_test_reset_tb.sv: 19
+counters from power-up, RST_N from time 0 or at odd times, once or twice, with DIV8 running, stopped
+from time 0, starting late or stopping under reset, every output bit checked for X and Z from the
+first assertion on (reset_unknown), and codes of RTL clocks from 2.2 to 5.3 GHz. `failures` adds up
+the failing cases of both parts; a case line names each case with its expected and got values.
+Figures (`signoff sim signoff/hurvo.toml logic --corner typical`, the model at its default
+parameters, 2026-12-24): failures 0 of 32 cases, reset_unknown 0, 44 s on one core; codes 112 to
+131 across the bands (f0 2245.7 to 2615.6 MHz from DIV8), 255 at 5250 MHz and 253 at 5060 MHz.
+The planted logic fault (tests/faults/window_close_late.patch: the window closes one CLK50 cycle
+late) is caught by the sign-off's fault check, spec:logic_bench at 24 (11 model cases and 13 Icarus
+code cases read about 6 counts high; the stopped and saturating cases still pass).
+
 ## Use
 
 Set up (Debian; the EDA tools ngspice, xschem, Icarus, Yosys, Magic, Netgen and KLayout and the kit
 under `$PDK_ROOT` are expected on the machine, and `signoff` on PATH):
 
-    python3 -m pip install numpy scipy pytest klayout
+    python3 -m pip install numpy scipy pytest klayout matplotlib
 
 Run the tests, which CI runs (`.ci/run` installs what they use, then calls this):
 
@@ -226,7 +249,7 @@ Other targets:
 | `make startup-mc` | the start-up margin over its 40 mismatch samples at slow (docs/startup-mc.md) |
 | `make testmode` | the test counter through the kit's stock OpenROAD flow (flow/run.sh): routed, timed at the slow and fast Liberty; prints its figures |
 | `make model` | compiles the Verilog-A model (model/hurvo.va) with OpenVAF into build/model/hurvo.osdi |
-| `make datasheet` | not built yet: fails with its reason (signoff/pending) |
+| `make datasheet` | datasheet/hurvo.md and its plots from the last sign-off run of signoff/hurvo.toml (build/signoff/hurvo), by datasheet/make_datasheet.py |
 
 ## Layout of the tree
 
@@ -238,9 +261,9 @@ Other targets:
 | models/coil.spice | the lumped tank coil (the kit has no inductor model) |
 | rtl/hurvo_test.sv | the test counter |
 | flow/ | the counter's OpenROAD flow: config.mk (ORFS), hurvo_test.sdc (constraints and crossings), run.sh (`make testmode`), sta.tcl (timing by Liberty corner), make_tracks.tcl and fastroute.tcl (tracks on the cells' grid), plot_layout.py (docs/hurvo_test_layout.png) |
-| benches/ | the sign-off's benches: whole, startup_gm, power, selfbias, core_gm (plain ngspice decks); sweep, startup, model (command benches on benches/macro.py); layout_rules.py (LU.b and wide-line spacing on the GDS); det.sp and testpath.sp (the detector's and the test path's block decks) and crossings.toml (`make corners`), outside CI's configurations |
+| benches/ | the sign-off's benches: whole, startup_gm, power, selfbias, core_gm (plain ngspice decks); sweep, startup, model (command benches on benches/macro.py); logic.py (the counter against the VCO model, command bench) with hurvo_test_reset_tb.sv (its Icarus reset test); layout_rules.py (LU.b and wide-line spacing on the GDS); det.sp and testpath.sp (the detector's and the test path's block decks) and crossings.toml (`make corners`), outside CI's configurations |
 | model/hurvo.va | the Verilog-A model of the macro (OpenVAF, `make model`) |
-| python/hurvo/ | measurement code: waveforms, zero-crossing frequency, amplitude, t90, Kvco, Leeson estimate, tank Rp and Q, noise budget by block, layout rules, the OpenROAD flow's reports (flow_report), the model's tank law and its fit |
+| python/hurvo/ | measurement code: waveforms, zero-crossing frequency, amplitude, t90, Kvco, Leeson estimate, tank Rp and Q, noise budget by block, layout rules, the OpenROAD flow's reports (flow_report), the model's tank law and its fit, the test counter's readings (code from its bits, expected code) |
 | tests/ | pytest tests; tests/cases/ holds the inputs the project writes; tests/faults/ the planted faults (patches) |
 | signoff/ | hurvo.toml (kind models), hurvo_core.toml (kind analog, the drawn core), hurvo.limits.toml (the specification's limits, a locked copy), pending |
 | docs/ | design-review.md (each review finding and what shows it handled), design-notes.md (design failures, cause and fix), corners.md, startup-mc.md (recorded runs), hurvo_core_layout.png |
