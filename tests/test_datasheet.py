@@ -52,3 +52,12 @@ def test_startup_wave_columns():
 def test_missing_report_fails(tmp_path):
     assert ds.main(["make_datasheet.py", str(tmp_path / "none"), str(tmp_path / "out")]) == 1
     assert not (tmp_path / "out" / "hurvo.md").exists()
+
+
+def test_model_card():
+    card = ds.model_card((CASES / "datasheet" / "model_good.log").read_text(), "case")
+    assert card["L"] == pytest.approx(2.5e-9) and card["Q"] == pytest.approx(8.5)
+    assert card["C0"] == pytest.approx(1.5e-12)
+    assert "freq_err_pct" not in card          # figures are not parameters
+    with pytest.raises(ds.RunError):
+        ds.model_card((CASES / "datasheet" / "model_nocard.log").read_text(), "case")

@@ -5,6 +5,8 @@
     sweep_cut.log    the same with the pn_dbc line of band 2, VTUNE 0.550 V left out
     sweep_short.log  the same with band 3 left out
     sweep_garbled.log  the same with one amp_vpp value that is not a number
+    model_good.log   the model bench's printed card and figures (L 2.5 nH, C0 1.5 pF, Q 8.5 ...)
+    model_nocard.log the same with the line of Q left out
 Run: python3 tests/cases/make_datasheet_cases.py
 """
 from pathlib import Path
@@ -44,12 +46,26 @@ def log(cut=None, bands=4, garble=None):
     return "\n".join(lines) + "\n" + BUDGET
 
 
+CARD = {"L": "2.5e-09", "C0": "1.5e-12", "CB0": "1.1e-13", "CB1": "2.1e-13", "CV": "2.2e-13",
+        "VC": "0.52", "VW": "0.35", "A0": "0.76", "Q": "8.5", "RP": "348", "F": "5.7"}
+
+
+def model_log(skip=None):
+    lines = ["* model bench (test case)", "* fitted parameters (model card):"]
+    lines += [f"*   {n} = {v}" for n, v in CARD.items() if n != skip]
+    lines += ["freq_err_pct = 0.15", "cover_margin_mhz = 19.1", "pn_model_dbc = -112.0",
+              "kvco_model_mhz_v = 206.6"]
+    return "\n".join(lines) + "\n"
+
+
 def main():
     HERE.mkdir(exist_ok=True)
     (HERE / "sweep_good.log").write_text(log())
     (HERE / "sweep_cut.log").write_text(log(cut="pn_dbc"))
     (HERE / "sweep_short.log").write_text(log(bands=3))
     (HERE / "sweep_garbled.log").write_text(log(garble="amp_vpp"))
+    (HERE / "model_good.log").write_text(model_log())
+    (HERE / "model_nocard.log").write_text(model_log(skip="Q"))
 
 
 if __name__ == "__main__":
