@@ -221,7 +221,9 @@ schematic runs at the named corner unless stated.
   other at about 8.5 minutes a point under a load of 9, heading past their 90 minute bound, and its
   fast corner waited for a slot. That run was stopped by hand after 66 minutes, with no verdict.
   Fix: a command bench takes a quarter of the cores (2 workers on 8 cores, 1 on 2;
-  benches/macro.py), so at most about 13 ngspice run at once.
+  benches/macro.py), so at most about 13 ngspice run at once. The CI run of 3cdd00a (two workers) was stopped by hand
+  after 22 minutes, with no verdict, to run the tree that adds the model and the counter's bench in
+  its place (CI run of d85a3c5).
 
 ## Core layout
 
