@@ -146,23 +146,25 @@ def startup_wave(path):
 
 def spec_items(report):
     """{row: text} of the spec check in report.json."""
-    for name, check in report.get("checks", []):
-        if name == "spec":
-            return {it["name"]: it["text"] for it in check.get("items", [])}
-    raise RunError("report.json has no spec check")
+    check = report.get("checks", {}).get("spec") if isinstance(report.get("checks"), dict) else None
+    if not check or not check.get("items"):
+        raise RunError("report.json has no spec check with items")
+    return {it["name"]: it["text"] for it in check["items"]}
 
 
 def run_name(run_dir, report):
-    """Which run the figures come from: the folder, the report's time and the tree's commit."""
+    """Which run the figures come from: the report's time and the commit of the tree that made it
+    (the git tree holding RUN_DIR, i.e. RUN_DIR/../../.., not the tree of this script)."""
     stamp = datetime.datetime.fromtimestamp(
         os.path.getmtime(run_dir / "report.json"), datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+        tree_dir = Path(run_dir).resolve().parents[2]
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=tree_dir, capture_output=True,
                               text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=tree_dir,
                                capture_output=True, text=True, check=True).stdout.strip()
         tree = f"commit {head}" + (" with local changes" if dirty else "")
-    except (OSError, subprocess.CalledProcessError):
+    except (OSError, IndexError, subprocess.CalledProcessError):
         tree = "a tree outside git"
     return f"`signoff run signoff/hurvo.toml` ({report.get('verdict', '?')}), report of {stamp}, {tree}"
 
@@ -177,6 +179,7 @@ def collect(run_dir):
         where = f"sweep at {c}"
         text = read_text(spec / "sweep" / c / "command.log")
         data["sweep"][c] = sweep_points(text, where)
+        data.setdefault("cover", {})[c] = last(figures(text, where), "cover_margin_mhz", where)
         data["budget"][c] = budget_block(text, where)
         w = figures(read_text(spec / "whole" / c / "run.log"), f"whole at {c}")
         data["whole"][c] = {n: last(w, n, f"whole at {c}") for n in
@@ -214,6 +217,9 @@ FLOW_FIGURES = {"route_violations": "routing and antenna violations",
                 "cell_area_um2": "cell area (um2)",
                 "die_area_um2": "die area (um2)",
                 "power_typ_uw": "power at the typical Liberty, default activity (uW)"}
+CARD_UNIT = {"L": "H", "C0": "F", "CB0": "F", "CB1": "F", "CV": "F", "VC": "V", "VW": "V", "A0": "V",
+             "A1": "V/V", "VCM": "V", "Q": "1", "RP": "Ohm", "F": "1", "KPUSH": "Hz/A", "ITN": "A/rtHz",
+             "SVT": "V/rtHz", "OFFSET": "Hz"}
 CARD = re.compile(r"^\*\s+([A-Z][A-Z0-9]*) = (\S+)\s*$")
 
 
@@ -245,7 +251,7 @@ def plot_frequency(data, out):
     ax.legend(fontsize=7)
     ax.grid(alpha=0.3)
     fig.tight_layout()
-    fig.savefig(out / "frequency.png")
+    fig.savefig(dpi=80, fname=out / "frequency.png")
     plt.close(fig)
 
 
@@ -267,7 +273,7 @@ def plot_amplitude_noise(data, out):
         a.grid(alpha=0.3)
         a.legend(fontsize=7)
     fig.tight_layout()
-    fig.savefig(out / "amplitude_noise.png")
+    fig.savefig(dpi=80, fname=out / "amplitude_noise.png")
     plt.close(fig)
 
 
@@ -284,23 +290,35 @@ def plot_budget(data, corner, out):
                  fontsize=8)
     ax.tick_params(labelsize=7)
     fig.tight_layout()
-    fig.savefig(out / "noise_budget.png")
+    fig.savefig(dpi=80, fname=out / "noise_budget.png")
     plt.close(fig)
+
+
+def envelope(t, v, step_ns=1.0):
+    """Peak |v| in each step_ns bin of time: the oscillation's envelope, (bin start, peak)."""
+    bins = {}
+    for ti, vi in zip(t, v):
+        k = int(ti // step_ns)
+        bins[k] = max(bins.get(k, 0.0), abs(vi))
+    ks = sorted(bins)
+    return [k * step_ns for k in ks], [bins[k] for k in ks]
 
 
 def plot_startup(data, out):
     fig, ax = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    for c in CORNERS:
+    for i, c in enumerate(CORNERS):
         t, vdd, vd = data["wave"][c]
-        ax.plot(t, vd, lw=0.3, label=f"V(LOP) - V(LON), {c}")
-        ax.plot(t, vdd, STYLE[c], color="k", lw=0.8, label=f"VDD, {c}")
+        te, pk = envelope(t, vd)
+        ax.plot(te, pk, STYLE[c], color=f"C{i}", label=f"peak of V(LOP) - V(LON), {c}")
+        ax.plot(t, vdd, STYLE[c], color="k", lw=0.6, label=f"VDD, {c}")
     ax.set_xlabel("time from the start of the VDD ramp (ns)")
     ax.set_ylabel("V")
-    ax.set_title("Start-up from a VDD ramp, band 0, VTUNE 0.2 V (extracted core)", fontsize=8)
+    ax.set_title("Start-up from a VDD ramp, band 0, VTUNE 0.2 V (extracted core): envelope, 1 ns bins",
+                 fontsize=8)
     ax.legend(fontsize=6, ncol=2)
     ax.grid(alpha=0.3)
     fig.tight_layout()
-    fig.savefig(out / "startup.png")
+    fig.savefig(dpi=80, fname=out / "startup.png")
     plt.close(fig)
 
 
@@ -350,9 +368,8 @@ def write_markdown(data, out, layout_png):
         L.append(f"| f0, band {b}, VTUNE 0.2 to 0.9 V (MHz) | | " + by_corner(
             data, lambda c, b=b: [p["f0_mhz"] for p in sw[c] if p["band"] == b], "{:.0f}")
             + " | sweep, extracted |")
-    L += ["| band coverage margin over 2.400 to 2.497 GHz | >= 0 MHz | "
-          + " | ".join(data["items"].get("band_coverage", "not in the report").split(";")[0]
-                       if c == "typical" else "" for c in CORNERS) + " | sweep, extracted |",
+    L += ["| band coverage margin over 2.400 to 2.497 GHz (MHz) | >= 0 | " + by_corner(
+              data, lambda c: [data["cover"][c]]) + " | sweep, extracted |",
           "| Kvco, large signal (MHz/V) | | " + by_corner(data, lambda c: [p["kvco_mhz_v"] for p in sw[c]],
                                                            "{:.0f}") + " | sweep, extracted |",
           "| pushing, tail current step (MHz/mA) | | " + by_corner(
@@ -390,7 +407,7 @@ def write_markdown(data, out, layout_png):
           "| RST_N rises | t = 0 | each domain releases through two flip-flops of its own clock |",
           "| window opens | 26 CLK50 cycles (520 ns) | after the 500 ns start-up limit |",
           "| window | 20 CLK50 cycles (400 ns) | enable synchronised into the DIV8 domain (2 flip-flops) |",
-          "| DONE rises | about 4 CLK50 cycles after the window | done flag back through 2 flip-flops; "
+          "| DONE rises | 3 CLK50 cycles (60 ns) after the window closes | done flag back through 2 flip-flops; "
           "8 cycles by time-out when DIV8 is stopped (CODE 0) |",
           "| CODE[7:0] | held while DONE is high | round(f0 x 50 ns) within 1 count, saturating at 255 |",
           "", "## Verilog-A model (model/hurvo.va)", "",
@@ -405,7 +422,7 @@ def write_markdown(data, out, layout_png):
           "| model's phase noise at 1 MHz, band 1, VTUNE 0.55 V (dBc/Hz, estimate) | | " + " | ".join(
               f"{model[c]['pn_model_dbc']:.1f}" for c in CORNERS) + " |"]
     names = list(data["model_card"]["typical"])
-    L += [f"| {n} | | " + " | ".join(f"{data['model_card'][c].get(n, float('nan')):.4g}" for c in CORNERS)
+    L += [f"| {n} ({CARD_UNIT.get(n, '')}) | | " + " | ".join(f"{data['model_card'][c].get(n, float('nan')):.4g}" for c in CORNERS)
           + " |" for n in names]
     L += ["", "## Test counter (OpenROAD, sg13g2_stdcell)", "",
           "Routed by the kit's stock flow (flow/run.sh) in the same run (bench flow).", "",

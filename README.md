@@ -43,8 +43,10 @@ spacing) at 0 (`signoff run signoff/hurvo_core.toml`).
 
 ## Results
 
-Figures come from the one whole CI run (`.ci/run` on a clean clone of commit 724a9ee, 2026-12-24),
-on the drawn core's capacitance-only extraction, unless the last column names another run.
+Figures come from the CI run of commit d85a3c5 (`.ci/run` on a clean clone, 2026-12-24, 17:09 UTC
+on), on the drawn core's capacitance-only extraction, unless the last column names another run; the
+model's rows are the Verilog-A model fitted to that extraction, the logic's rows RTL in Icarus, the
+flow's rows the routed counter.
 The blocks outside the core (sequencer, buffer, divider, detector) are schematics. Typical is tt,
 1.2 V, 27 C; slow ss, 1.08 V, -40 C, wcs; fast ff, 1.32 V, 105 C, bcs. The phase noise is an
 **estimate** (Leeson's formula with F from .noise at the mid-swing operating point, the tail's noise
@@ -61,10 +63,17 @@ at 2 f0, plus the FM terms at 1 MHz), not a simulation of phase noise.
 | amplitude | >= 0.8 Vpp | 1.551 to 1.748 Vpp | 1.567 to 1.793 Vpp | 1.451 to 1.628 Vpp | sweep, CI run |
 | flatness | <= 2 dB | 0.73 dB | | | sweep, CI run |
 | phase_noise at 1 MHz (estimate) | <= -110 dBc/Hz | -114.0 to -110.07 | -117.4 to -112.48 | -113.7 to -110.10 | sweep, CI run |
-| power: band 0, VTUNE 0.2 V, test path on | <= 8 mW | **no figure**: the bench was stopped by the sign-off's 30-minute time-out | | | power, CI run |
+| power: band 0, VTUNE 0.2 V, test path on | <= 8 mW | 4.82 mW (4.02 mA) | | | power, CI run |
 | startup_iref_late (own row): t90 from IREF | <= 500 ns | 123 ns | 142 ns | 120 ns | startup, CI run |
 | stretch: phase noise (estimate) | <= -115 dBc/Hz | not met (-110.07) | not met (-112.48) | not met (-110.10) | sweep, CI run |
 | stretch: detector error | <= 15 % | 0.8 to 2.6 % | 2.7 to 6.6 % | 4.2 to 5.4 % | sweep, CI run |
+| model_frequency: model against transistors at held-out settings | <= 1 % | 0.150 % | 0.144 % | 0.097 % | model, CI run (model) |
+| model_band_coverage (own row): the model's band margin | >= 0 MHz | 19.1 MHz | 10.8 MHz | 21.0 MHz | model, CI run (model) |
+| logic_bench: failing cases of the counter around the model | 0 | 0 (of 32) | | | logic, CI run (RTL) |
+| logic_reset: unknown output bits after reset | 0 | 0 | | | logic, CI run (RTL) |
+| flow_routing: routing and antenna violations | 0 | 0 | | | flow, CI run (routed counter) |
+| flow_setup_slow / flow_hold_slow (5 % derate) | >= 0 ns | 1.020 / 0.243 ns | | | flow, CI run (slow Liberty) |
+| flow_setup_fast / flow_hold_fast (5 % derate) | >= 0 ns | 2.011 / 0.074 ns | | | flow, CI run (fast Liberty) |
 | core_gm (signoff/hurvo_core.toml): core's net negative conductance / coil loss | >= 2 | 2.76 (worst of the three corners) | | | core_gm, `signoff run signoff/hurvo_core.toml` on the tree of commit daa9a24 |
 
 Blank cells are corners that the row does not name. The phase noise meets its limit with little to
@@ -97,12 +106,11 @@ All three columns are from the CI run's sweep (extracted core, devices named by 
 pushing terms, the tail's own noise and the gain cell's noise at the tail node, set the figure; the
 tail block alone is at its shot-noise floor in weak inversion (design notes).
 
-What is not met, or not built yet, stands in `signoff/pending` with its reason: the Verilog-A model,
-the counter's own bench and reset test, the model's and the logic's planted faults, the
-datasheet; the kit deck's LU.b cases ('tool:'); two cases of the crossings. Kvco peaks at 253 MHz/V
-(1.40 x band 3's average) at slow, above the plan's 230 MHz/V and 1.3 x (not a row of the
-specification); the tail settles within 1 mV in 121 to 185 ns from VDD at 90 %, not the plan's
-100 ns (docs/design-review.md).
+What is not met stands in `signoff/pending` with its reason: the kit deck's LU.b cases ('tool:'),
+and the test path's crossing at MOS ss with res/cap bcs, mended and passed in `make corners` but not a
+corner that CI runs. Not rows of the specification, and not met: Kvco peaks at 253 MHz/V (1.40 x band
+3's average) at slow, above the plan's 230 MHz/V and 1.3 x; the tail settles within 1 mV in 121 to
+185 ns from VDD at 90 %, not the plan's 100 ns; the stretch phase noise (docs/design-review.md).
 
 ### Test counter through the OpenROAD flow
 
@@ -219,8 +227,9 @@ code cases read about 6 counts high; the stopped and saturating cases still pass
 
 ## Use
 
-Set up (Debian; the EDA tools ngspice, xschem, Icarus, Yosys, Magic, Netgen and KLayout and the kit
-under `$PDK_ROOT` are expected on the machine, and `signoff` on PATH):
+Set up (Debian; the EDA tools ngspice, xschem, Icarus, OpenVAF, Yosys, OpenROAD with its flow
+scripts at `$FLOW_HOME`, Magic, Netgen and KLayout and the kit under `$PDK_ROOT` are expected on the
+machine, and `signoff` on PATH):
 
     python3 -m pip install numpy scipy pytest klayout matplotlib
 
@@ -228,11 +237,14 @@ Run the tests, which CI runs (`.ci/run` installs what they use, then calls this)
 
     make test
 
-`make test` netlists the xschem leaf cells, compiles the test counter, draws the core and extracts it
-(capacitance only), runs the measurement code's tests (pytest), prints `signoff/pending`, and runs
-`signoff run` on each configuration in `signoff/`: signoff/hurvo.toml (the macro's rows over the three
-corners and mismatch, on the extracted core) and signoff/hurvo_core.toml (the drawn core: DRC, LVS,
-extraction, its own rows, its planted layout fault).
+`make test` netlists the xschem leaf cells, compiles the test counter and its reset test (Icarus) and
+the Verilog-A model (OpenVAF), draws the core and extracts it (capacitance only), runs the measurement
+code's tests (pytest), prints `signoff/pending`, and runs `signoff run` on each configuration in
+`signoff/`: signoff/hurvo.toml (the macro's rows over the three corners and mismatch, on the
+extracted core; the model bench, the counter's bench and its OpenROAD flow; three planted faults) and
+signoff/hurvo_core.toml (the drawn core: DRC, LVS, extraction, its own rows, its planted layout
+fault). Every configuration runs even when one before it fails; `.ci/run` ends with its wall time
+and each configuration's verdict.
 
 The project needs the `signoff` command, the project's sign-off (`signoff help`). Its last line is
 the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed

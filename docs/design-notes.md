@@ -451,3 +451,15 @@ Icarus; scratch copies of the counter named where used.
   codes about 6 counts high; the saturating and stopped cases still pass).
 - No fault was found in the counter: every case passed, including reset asserted from time 0
   with DIV8 never toggling (DONE by the time-out, CODE 0) and resets in mid-window.
+
+## Datasheet (datasheet/make_datasheet.py)
+
+- **report.json's checks are a table by name, not a list of pairs.** `make datasheet` in the clone of
+  the CI run of d85a3c5, after that run, stopped with "too many values to unpack": the reader took
+  `checks` for a list of (name, check) pairs, as it had been printed from a hand-written sample. Fix:
+  the spec check is read by name, and a report with no spec items stops the script. The datasheet
+  in datasheet/ was then made by the mended generator from that run's folder (the figures are that
+  run's; the generator is of the commit that adds the datasheet).
+- **The start-up plot showed only the carrier.** 300 ns of a 2.4 GHz swing at three corners filled
+  the plot. Fix: the envelope (peak of |V(LOP) - V(LON)| in 1 ns bins).
+
