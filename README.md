@@ -43,6 +43,9 @@ spacing) at 0 (`signoff run signoff/hurvo_core.toml`).
 
 ## Results
 
+The datasheet, made from the CI run below: [datasheet/hurvo.md](datasheet/hurvo.md) (pins, electrical
+characteristics over corners, curves, noise budget, start-up, test-mode timing, model, counter).
+
 Figures come from the CI run of commit d85a3c5 (`.ci/run` on a clean clone, 2026-12-24, 17:09 UTC
 on), on the drawn core's capacitance-only extraction, unless the last column names another run; the
 model's rows are the Verilog-A model fitted to that extraction, the logic's rows RTL in Icarus, the
@@ -58,7 +61,7 @@ at 2 f0, plus the FM terms at 1 MHz), not a simulation of phase noise.
 | function: differential swing | >= 0.8 Vpp | 1.66 Vpp | 1.65 Vpp | 1.57 Vpp | whole, CI run |
 | test_code | +/-1 count | +0.31 | +0.69 (code 125, 2486.2 MHz) | +0.76 (code 124, 2464.8 MHz) | whole, CI run |
 | band_coverage: margin | >= 0 MHz | 17.6 MHz (2240 to 2602 MHz) | 10.3 MHz (2226 to 2604 MHz) | 20.4 MHz (2258 to 2593 MHz) | sweep, CI run |
-| startup_gm: negative conductance / loss | >= 2, 40 samples | | 2.3605 (worst of 40) | | startup_gm, `make startup-mc` |
+| startup_gm: negative conductance / loss | >= 2, 40 samples | | 2.3605 (worst of 40, sample 30; greatest 2.4203) | | startup_gm, CI run |
 | startup_time: t90 | <= 500 ns | 90 to 100 ns | 122 to 136 ns | 79 to 85 ns | startup, CI run |
 | amplitude | >= 0.8 Vpp | 1.551 to 1.748 Vpp | 1.567 to 1.793 Vpp | 1.451 to 1.628 Vpp | sweep, CI run |
 | flatness | <= 2 dB | 0.73 dB | | | sweep, CI run |
@@ -74,7 +77,7 @@ at 2 f0, plus the FM terms at 1 MHz), not a simulation of phase noise.
 | flow_routing: routing and antenna violations | 0 | 0 | | | flow, CI run (routed counter) |
 | flow_setup_slow / flow_hold_slow (5 % derate) | >= 0 ns | 1.020 / 0.243 ns | | | flow, CI run (slow Liberty) |
 | flow_setup_fast / flow_hold_fast (5 % derate) | >= 0 ns | 2.011 / 0.074 ns | | | flow, CI run (fast Liberty) |
-| core_gm (signoff/hurvo_core.toml): core's net negative conductance / coil loss | >= 2 | 2.76 (worst of the three corners) | | | core_gm, `signoff run signoff/hurvo_core.toml` on the tree of commit daa9a24 |
+| core_gm (signoff/hurvo_core.toml): core's net negative conductance / coil loss | >= 2 | 2.76 (worst of the three corners, at slow; 2.76 to 3.83) | | | core_gm, CI run |
 
 Blank cells are corners that the row does not name. The phase noise meets its limit with little to
 spare at typical and fast (0.07 and 0.10 dB at band 3): the FM terms set it, not Leeson's part. The
@@ -138,23 +141,27 @@ DIV8, the done flag into CLK50, CODE loaded from the frozen count), each with th
 | cells, area | 34 registers, 2600 um2 of cells, 33 % of a 124.5 x 124.5 um die | |
 | power, typical Liberty (1.2 V, 25 C) | 421 uW, both clocks running, OpenSTA's default activity | |
 
-Figures from the routed and extracted layout, `signoff sim signoff/hurvo.toml flow --corner typical`
-on the tree of commit bdcd11d (the bench has no corners: the flow times its two Liberty corners
-itself); the flow ran in 69 s alone on this machine, the whole bench in about 75 s. The slow corner's
-setup slack leaves DIV8 room up to about 560 MHz (f0 up to 4.5 GHz). The plot is of that run's GDS
-(flow/plot_layout.py).
+Figures from the CI run of d85a3c5 (bench flow, the routed and extracted counter; the bench has no
+corners: the flow times its two Liberty corners itself), the same as the first runs of the bench on
+the tree of bdcd11d, where the flow ran in 69 s alone on this machine. The slow corner's setup slack
+leaves DIV8 room up to about 560 MHz (f0 up to 4.5 GHz). The plot is of the GDS of a run of the flow
+on the tree of bdcd11d (flow/plot_layout.py).
 
-CI: the one whole run (`.ci/run` on a clean clone of commit 724a9ee, 8 cores, 2026-12-24) ended
-**SIGNOFF FAIL** for signoff/hurvo.toml: every row that ran was met, but the power bench gave no
-figure, stopped by the sign-off's 30-minute time-out (default bound, patience 3), and `make test`
-stopped there, so signoff/hurvo_core.toml did not run in CI (it passes alone: `signoff run
-signoff/hurvo_core.toml`, SIGNOFF PASS, on the tree of commit 915eda3; its pex and spec
-checks passed again after the resistor merge of d9762dd). The spec check alone took
-7864 s (131 minutes) against the 30-minute aim; .ci/run printed no wall time, since it stops at the
-failure. Cause: the sign-off starts every bench and corner at once and each command bench ran three
-ngspice workers of its own, about 21 processes on 8 cores (docs/design-notes.md). The commit after
-the run gives the command benches one worker each and the power bench a bound from its run time;
-that tree has had no whole CI run.
+### CI
+
+The CI run of d85a3c5 (`.ci/run` on a clean clone, 8 cores, empty HOME, 2026-12-24 from 17:09 UTC)
+ended **SIGNOFF PASS** for both configurations: signoff/hurvo.toml (spec 38 of 38 items in 5906 s;
+faults 3 of 3 in 1173 s: the logic fault caught by logic_bench at 24, the sequencer's timer
+capacitor by seq_pon2_width at 0 ns, the doubled band unit by model_band_coverage at -43.2 MHz at
+slow and -21.5 MHz at best) and signoff/hurvo_core.toml (DRC, LVS, extraction, its four rows, its
+layout fault caught). **CI wall time: 7194 s (120 minutes)**, printed by .ci/run, against the
+30-minute aim: not met. The whole-circuit bench (1.1 us of the macro at each corner, about 95
+minutes each under the run's load) and the start-up bench (eleven 300 ns runs and one 1.3 us run a
+corner, about 15 minutes a run under load) set it; the sign-off runs eight bench jobs at once and
+queues the rest. Earlier runs: 724a9ee ended SIGNOFF FAIL (the power bench ran out of its bound
+with about 21 ngspice on 8 cores); af28325 and 3cdd00a were stopped by hand with no verdict
+(docs/design-notes.md). The datasheet (datasheet/hurvo.md, `make datasheet`) is made from the run
+of d85a3c5.
 
 ## Verilog-A model
 
@@ -195,12 +202,11 @@ typical.
 | run time of the bench (one core, machine loaded) | 8.0 min | 10.2 min | 8.6 min |
 
 Figures from `signoff sim signoff/hurvo.toml model --corner CORNER`, one corner at a time, on the
-bench of commit 72051cb (typical, slow) and c6888fb (fast; it changes only the model's defaults,
-which the bench overrides), not from a CI run. The planted fault
-tests/faults/bandbit_unit_doubled.patch (the band unit's MIM capacitors at twice their area,
-schematic and layout alike) leaves model_frequency met (0.33 %) and takes model_band_coverage to
--28.1 MHz at typical (a gap from 2389 to 2446 MHz), run by hand on a patched copy with its core
-drawn and extracted again.
+bench of commit 72051cb (typical, slow) and c6888fb (fast), and again, the same to the digits shown,
+in the CI run of d85a3c5. The planted fault tests/faults/bandbit_unit_doubled.patch (the band unit's
+MIM capacitors at twice their area, schematic and layout alike) leaves model_frequency met (0.33 %
+at typical, by hand) and takes model_band_coverage to -28.1 MHz at typical by hand on a patched
+copy, and to -21.5 to -43.2 MHz over the three corners in the CI run's fault check (caught).
 
 ## Test counter's bench (logic)
 
@@ -221,6 +227,7 @@ the failing cases of both parts; a case line names each case with its expected a
 Figures (`signoff sim signoff/hurvo.toml logic --corner typical`, the model at its default
 parameters, 2026-12-24): failures 0 of 32 cases, reset_unknown 0, 44 s on one core; codes 112 to
 131 across the bands (f0 2245.7 to 2615.6 MHz from DIV8), 255 at 5250 MHz and 253 at 5060 MHz.
+The CI run of d85a3c5 gave failures 0 and reset_unknown 0 again.
 The planted logic fault (tests/faults/window_close_late.patch: the window closes one CLK50 cycle
 late) is caught by the sign-off's fault check, spec:logic_bench at 24 (11 model cases and 13 Icarus
 code cases read about 6 counts high; the stopped and saturating cases still pass).
