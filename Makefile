@@ -127,7 +127,7 @@ $(BUILD)/model/hurvo.osdi: model/hurvo.va
 # core's layout plot from its GDS. It simulates nothing; a missing or unreadable output stops it.
 datasheet: $(BUILD)/layout/hurvo_core.gds
 	$(PYTHON) datasheet/make_datasheet.py $(BUILD)/signoff/hurvo datasheet
-	$${PYTHON_EXE:-python3} layout/plot_core.py $(BUILD)/layout/hurvo_core.gds datasheet/core_layout.png
+	$${PYTHON_EXE:-python3} layout/plot_gds.py $(BUILD)/layout/hurvo_core.gds datasheet/core_layout.png
 
 clean:
 	rm -rf $(BUILD)

@@ -9,7 +9,7 @@ the benches' own outputs under RUN_DIR/spec/BENCH/CORNER/ (sweep and startup: co
 start-up waveforms; whole and power: run.log; model and flow: command.log). Nothing is simulated
 here. A bench output that is missing or cannot be read stops the script with an error: the
 datasheet is never written from part of a run. The core's layout plot is drawn from the GDS by
-layout/plot_core.py.
+layout/plot_gds.py.
 """
 import datetime
 import json

@@ -37,7 +37,7 @@ divider, detector and the test counter are schematics (the counter is RTL in d_c
 
 ![Hurvo core layout](docs/hurvo_core_layout.png)
 
-The core's layout (`make layout`, plotted by layout/plot_core.py from the GDS): 4.94e5 um2; DRC clean
+The core's layout (`make layout`, plotted by layout/plot_gds.py from the GDS): 4.94e5 um2; DRC clean
 with the kit's KLayout deck, LVS match with netgen, the two own rule measurements (LU.b, wide-line
 spacing) at 0 (`signoff run signoff/hurvo_core.toml`).
 
@@ -145,7 +145,7 @@ Figures from the CI run of d85a3c5 (bench flow, the routed and extracted counter
 corners: the flow times its two Liberty corners itself), the same as the first runs of the bench on
 the tree of bdcd11d, where the flow ran in 69 s alone on this machine. The slow corner's setup slack
 leaves DIV8 room up to about 560 MHz (f0 up to 4.5 GHz). The plot is of the GDS of a run of the flow
-on the tree of bdcd11d (flow/plot_layout.py).
+on the tree of bdcd11d (layout/plot_gds.py with the flow platform's layer colours).
 
 ### CI
 
@@ -276,10 +276,10 @@ Other targets:
 |---|---|
 | xschem/ | leaf cells, hand-written xschem schematics: hurvo_gm, hurvo_var, hurvo_bandbit, hurvo_tail, hurvo_turbo (the core), hurvo_seq, hurvo_buf, hurvo_tspc, hurvo_det |
 | spice/ | hand-written SPICE above them: hurvo_core (the core's level, the LVS reference with its leaves), hurvo_div8, hurvo; wireloads.spice (estimated wires of the top level outside the core) |
-| layout/ | hurvo_core.tcl (Magic: draws the core from the kit's devices), extblock.py (adds the resistor marker layer to the GDS), merge_fingers.py (the extraction's fingers and resistor segments joined, devices named after the schematic), plot_core.py (the layout plot), extract.toml (configuration of `signoff extract`) |
+| layout/ | hurvo_core.tcl (Magic: draws the core from the kit's devices), extblock.py (adds the resistor marker layer to the GDS), merge_fingers.py (the extraction's fingers and resistor segments joined, devices named after the schematic), plot_gds.py (the layout plots of the core and of the routed counter), extract.toml (configuration of `signoff extract`) |
 | models/coil.spice | the lumped tank coil (the kit has no inductor model) |
 | rtl/hurvo_test.sv | the test counter |
-| flow/ | the counter's OpenROAD flow: config.mk (ORFS), hurvo_test.sdc (constraints and crossings), run.sh (`make testmode`), sta.tcl (timing by Liberty corner), make_tracks.tcl and fastroute.tcl (tracks on the cells' grid), plot_layout.py (docs/hurvo_test_layout.png) |
+| flow/ | the counter's OpenROAD flow: config.mk (ORFS), hurvo_test.sdc (constraints and crossings), run.sh (`make testmode`), sta.tcl (timing by Liberty corner), make_tracks.tcl and fastroute.tcl (tracks on the cells' grid) |
 | benches/ | the sign-off's benches: whole, startup_gm, power, selfbias, core_gm (plain ngspice decks); sweep, startup, model (command benches on benches/macro.py); logic.py (the counter against the VCO model, command bench) with hurvo_test_reset_tb.sv (its Icarus reset test); layout_rules.py (LU.b and wide-line spacing on the GDS); det.sp and testpath.sp (the detector's and the test path's block decks) and crossings.toml (`make corners`), outside CI's configurations |
 | model/hurvo.va | the Verilog-A model of the macro (OpenVAF, `make model`) |
 | python/hurvo/ | measurement code: waveforms, zero-crossing frequency, amplitude, t90, Kvco, Leeson estimate, tank Rp and Q, noise budget by block, layout rules, the OpenROAD flow's reports (flow_report), the model's tank law and its fit, the test counter's readings (code from its bits, expected code) |
