@@ -25,11 +25,12 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+from hurvo.report import parse_figure_line  # noqa: E402
 CORNERS = ("typical", "slow", "fast")
 CORNER_TEXT = {"typical": "tt, 1.2 V, 27 C", "slow": "ss, 1.08 V, -40 C, wcs",
                "fast": "ff, 1.32 V, 105 C, bcs"}
 STYLE = {"typical": "-", "slow": "--", "fast": ":"}
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 POINT = re.compile(r"^\* band (\d) VTUNE ([0-9.]+) V: f0 ")
 
 
@@ -54,14 +55,17 @@ def number(text, where):
     return v
 
 
+def figure(line, where):
+    """(name, value) of a figure line, None for another line (python/hurvo/report.py)."""
+    try:
+        return parse_figure_line(line)
+    except ValueError as e:
+        raise RunError(f"{where}: {e}") from None
+
+
 def figures(text, where):
     """The 'name = value' lines of a bench output, in order, as (name, value)."""
-    out = []
-    for line in text.splitlines():
-        m = FIGURE.match(line)
-        if m:
-            out.append((m.group(1), number(m.group(2), f"{where}: {m.group(1)}")))
-    return out
+    return [f for f in (figure(line, where) for line in text.splitlines()) if f]
 
 
 def last(figs, name, where):
@@ -80,9 +84,9 @@ def sweep_points(text, where):
             cur = {"band": int(m.group(1)), "vtune": float(m.group(2))}
             points.append(cur)
             continue
-        f = FIGURE.match(line)
-        if f and cur is not None and f.group(1) not in cur:
-            cur[f.group(1)] = number(f.group(2), f"{where}: {f.group(1)}")
+        f = figure(line, where)
+        if f and cur is not None and f[0] not in cur:
+            cur[f[0]] = f[1]
     need = ("f0_mhz", "amp_vpp", "pn_dbc", "pn_fm_dbc", "noise_factor", "kvco_mhz_v", "push_mhz_ma")
     for p in points:
         for n in need:

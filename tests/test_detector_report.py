@@ -27,3 +27,14 @@ def test_figure_line():
         figure_line("amp vpp", 1.0)
     with pytest.raises(ValueError):
         figure_line("t90_ns", float("nan"))
+
+
+def test_parse_figure_line():
+    from hurvo.report import parse_figure_line
+    assert parse_figure_line(figure_line("pn_dbc", -117.04)) == ("pn_dbc", -117.04)
+    assert parse_figure_line("* band 0 VTUNE 0.200 V: f0 2.2 GHz") is None
+    assert parse_figure_line("t90_ns = 9.5e1") == ("t90_ns", 95.0)
+    for bad in ("amp_vpp = 1.5e-0x", "amp_vpp = nan", "amp_vpp = inf"):
+        with pytest.raises(ValueError):
+            parse_figure_line(bad)
+
