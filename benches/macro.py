@@ -43,6 +43,20 @@ xld LOP LON DET DETREF VTUNE VTSRC VDDLO 0 hurvo_bench_loads
 xck ckin DIV8 VDD 0 sg13g2_inv_1
 """
 
+# The bench's pins around the macro, settled DC from t = 0 (the operating point starts the transient):
+# supply, the LO stand-ins' own supply, IREF, the VTUNE source behind the loads' filter, the band bits
+# and TEST_EN low through 1 kOhm (a tester's drive). The deck defines .param vt, b1, b0 (and vdd).
+PINS = """vsup VDD 0 {vdd}
+vlo VDDLO 0 {vdd}
+iref IREF 0 dc 50u
+vts VTSRC 0 {vt}
+vb1 b1s 0 {b1*vdd}
+rb1 b1s BAND1 1k
+vb0 b0s 0 {b0*vdd}
+rb0 b0s BAND0 1k
+rte TEST_EN 0 1k
+"""
+
 LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 

@@ -60,16 +60,7 @@ OSDI = macro.ROOT / "build" / "model" / "hurvo.osdi"
 
 DECK = """* hurvo model bench transistor point: band {band}, VTUNE {vt} V
 {includes}.param vt={vt} b1={b1} b0={b0}
-vsup VDD 0 {{vdd}}
-vlo VDDLO 0 {{vdd}}
-iref IREF 0 dc 50u
-vts VTSRC 0 {{vt}}
-vb1 b1s 0 {{b1*vdd}}
-rb1 b1s BAND1 1k
-vb0 b0s 0 {{b0*vdd}}
-rb0 b0s BAND0 1k
-rte TEST_EN 0 1k
-{macro}* start: a 1 ns kick across the tank from the settled operating point
+{pins}{macro}* start: a 1 ns kick across the tank from the settled operating point
 ikick LOP LON pulse(0 0.6m 0.2n 0.1n 0.1n 1n 1)
 .control
 set num_threads=1
@@ -122,7 +113,8 @@ def run_tran_point(band, vt, workdir, env):
     b1, b0 = macro.band_bits(band)
     name = "m_" + point_name(band, vt)
     out = workdir / name
-    deck = DECK.format(band=band, vt=vt, b1=b1, b0=b0, includes=macro.includes(env), macro=macro.MACRO,
+    deck = DECK.format(band=band, vt=vt, b1=b1, b0=b0, includes=macro.includes(env), pins=macro.PINS,
+                       macro=macro.MACRO,
                        trun=f"{T_RUN:.4g}", out=out, wa=f"{W[0]:.4g}", wb=f"{W[1]:.4g}")
     vals = macro.run_deck(workdir, name, deck, ["vcm_mean"])
     return transient_figures(f"{out}.tran", vals["vcm_mean"])

@@ -82,16 +82,7 @@ BLOCKS_TAIL = [("tail", [f"{CORE}.xtail"]), ("turbo", [f"{CORE}.xturbo"]),
 DECK = """* hurvo sweep point: band {band}, VTUNE {vt} V
 {includes}.param vt={vt} b1={b1} b0={b0}
 * supplies and bench pins: settled DC (the operating point is the start of the transient)
-vsup VDD 0 {{vdd}}
-vlo VDDLO 0 {{vdd}}
-iref IREF 0 dc 50u
-vts VTSRC 0 {{vt}}
-vb1 b1s 0 {{b1*vdd}}
-rb1 b1s BAND1 1k
-vb0 b0s 0 {{b0*vdd}}
-rb0 b0s BAND0 1k
-rte TEST_EN 0 1k
-{macro}* start: a 1 ns kick across the tank, and the tank's own noise current, 4kT/Rp at Rp = 300 Ohm
+{pins}{macro}* start: a 1 ns kick across the tank, and the tank's own noise current, 4kT/Rp at Rp = 300 Ohm
 * (20 ps steps: sigma = sqrt(4kT/Rp / (2 x 20 ps)) = 1.17 uA)
 ikick LOP LON pulse(0 0.6m 0.2n 0.1n 0.1n 1n 1)
 inz LOP LON trrandom(2 20p 0 1.17u 0)
@@ -183,7 +174,7 @@ wrdata {out}.k{h}{tag} z""")
             ("tail_df", f"v({TAIL_NODE})", "itp", f"{OFFSET_HZ:.4g}")]
     runs += [(f"u{h}", f"v(u{h})", "iac", f"{OFFSET_HZ:.4g}") for h in range(1, n + 1)]
     noise_runs = "\n".join(NOISE_RUN.format(name=a, out=o, src=s, f=f) for a, o, s, f in runs)
-    deck = DECK.format(band=band, vt=vt, b1=b1, b0=b0, includes=macro.includes(env),
+    deck = DECK.format(band=band, vt=vt, b1=b1, b0=b0, includes=macro.includes(env), pins=macro.PINS,
                        macro=macro.MACRO, tail=TAIL_NODE, di=f"{DI_PUSH:.4g}",
                        tstep=f"{T_STEP:.4g}", tstep2=f"{T_STEP + 0.2e-9:.4g}",
                        slice_probes="\n".join(probes), slice_sums="\n".join(sums),
