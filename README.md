@@ -105,7 +105,7 @@ transient step of 100 uA into the tail node):
 | FM in all | -110.6 dBc/Hz | -113.0 dBc/Hz | -111.0 dBc/Hz |
 | total (estimate) | -110.1 dBc/Hz | -112.5 dBc/Hz | -110.1 dBc/Hz |
 
-All three columns are from the CI run's sweep (extracted core, devices named by block). The two
+All three columns are from the sweep of the CI run of d85a3c5 (extracted core, devices named by block). The two
 pushing terms, the tail's own noise and the gain cell's noise at the tail node, set the figure; the
 tail block alone is at its shot-noise floor in weak inversion (design notes).
 
