@@ -26,7 +26,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
-from hurvo.report import parse_figure_line  # noqa: E402
+from hurvo.report import finite_number, parse_figure_line, report_text  # noqa: E402
 CORNERS = ("typical", "slow", "fast")
 CORNER_TEXT = {"typical": "tt, 1.2 V, 27 C", "slow": "ss, 1.08 V, -40 C, wcs",
                "fast": "ff, 1.32 V, 105 C, bcs"}
@@ -39,20 +39,11 @@ class RunError(Exception):
 
 
 def read_text(path):
-    p = Path(path)
-    if not p.is_file():
-        raise RunError(f"missing bench output: {p}")
-    return p.read_text(errors="replace")
+    return report_text(path, RunError, "missing bench output")
 
 
 def number(text, where):
-    try:
-        v = float(text)
-    except ValueError:
-        raise RunError(f"{where}: '{text}' is not a number") from None
-    if v != v:
-        raise RunError(f"{where}: NaN")
-    return v
+    return finite_number(text, where, RunError)
 
 
 def figure(line, where):

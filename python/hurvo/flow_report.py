@@ -10,12 +10,11 @@ Usage: python3 -m hurvo.flow_report ROUTE_LOG DRC_RPT slow=STA_RPT fast=STA_RPT 
 
 from __future__ import annotations
 
-import math
 import re
 import sys
 from pathlib import Path
 
-from .report import figure_line
+from .report import figure_line, finite_number, report_text
 
 CORNERS = ("slow", "fast")
 
@@ -25,10 +24,7 @@ class FlowReportError(ValueError):
 
 
 def read_text(path):
-    p = Path(path)
-    if not p.is_file():
-        raise FlowReportError(f"{path}: no such report")
-    return p.read_text(errors="replace")
+    return report_text(path, FlowReportError, "no such report")
 
 
 def section(text, name):
@@ -46,13 +42,7 @@ def section(text, name):
 
 
 def _number(text, what):
-    try:
-        x = float(text)
-    except ValueError:
-        raise FlowReportError(f"{what}: {text!r} is not a number") from None
-    if not math.isfinite(x):
-        raise FlowReportError(f"{what}: {text!r} is not finite (no constrained path?)")
-    return x
+    return finite_number(text, f"{what} (no constrained path?)", FlowReportError)
 
 
 def _one(pattern, text, what):

@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import math
 import re
+from pathlib import Path
 
 _NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_.]*$")
 
@@ -25,18 +26,31 @@ def figure_line(name, value):
 _LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)\s*$")
 
 
+def finite_number(text, what, error=ValueError):
+    """float(text), raising error(...) where it is not a number or not finite (NaN, inf)."""
+    try:
+        x = float(text)
+    except ValueError:
+        raise error(f"{what}: {text!r} is not a number") from None
+    if not math.isfinite(x):
+        raise error(f"{what}: {text!r} is not finite")
+    return x
+
+
+def report_text(path, error=ValueError, missing="no such file"):
+    """The text of a report or bench output, raising error(...) where the file is not there."""
+    p = Path(path)
+    if not p.is_file():
+        raise error(f"{missing}: {path}")
+    return p.read_text(errors="replace")
+
+
 def parse_figure_line(line):
     """(name, value) of a 'name = value' line as figure_line writes it, or None for any other line;
     raises ValueError where the value is not a finite number."""
     m = _LINE.match(line)
     if not m:
         return None
-    name, raw = m.group(1), m.group(2)
-    try:
-        x = float(raw)
-    except ValueError:
-        raise ValueError(f"figure {name}: {raw!r} is not a number") from None
-    if not math.isfinite(x):
-        raise ValueError(f"figure {name} is not finite: {raw!r}")
-    return name, x
+    name = m.group(1)
+    return name, finite_number(m.group(2), f"figure {name}")
 

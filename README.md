@@ -109,9 +109,9 @@ All three columns are from the sweep of the CI run of d85a3c5 (extracted core, d
 pushing terms, the tail's own noise and the gain cell's noise at the tail node, set the figure; the
 tail block alone is at its shot-noise floor in weak inversion (design notes).
 
-What is not met stands in `signoff/pending` with its reason: the kit deck's LU.b cases ('tool:'),
-and the test path's crossing at MOS ss with res/cap bcs, mended and passed in `make corners` but not a
-corner that CI runs. Not rows of the specification, and not met: Kvco peaks at 253 MHz/V (1.40 x band
+What is not met stands in `signoff/pending` with its reason: the kit deck's LU.b cases ('tool:').
+The test path's crossing at MOS ss with res/cap bcs, which failed in `make corners` and was mended,
+is a row that CI runs (signoff/hurvo_crossing.toml). Not rows of the specification, and not met: Kvco peaks at 253 MHz/V (1.40 x band
 3's average) at slow, above the plan's 230 MHz/V and 1.3 x; the tail settles within 1 mV in 121 to
 185 ns from VDD at 90 %, not the plan's 100 ns; the stretch phase noise (docs/design-review.md).
 
@@ -250,7 +250,8 @@ code's tests (pytest), prints `signoff/pending`, and runs `signoff run` on each 
 `signoff/`: signoff/hurvo.toml (the macro's rows over the three corners and mismatch, on the
 extracted core; the model bench, the counter's bench and its OpenROAD flow; three planted faults) and
 signoff/hurvo_core.toml (the drawn core: DRC, LVS, extraction, its own rows, its planted layout
-fault). Every configuration runs even when one before it fails; `.ci/run` ends with its wall time
+fault) and signoff/hurvo_crossing.toml (the test path at MOS ss, 1.08 V, -40 C with res/cap bcs, the
+crossing where it once failed). Every configuration runs even when one before it fails; `.ci/run` ends with its wall time
 and each configuration's verdict.
 
 The project needs the `signoff` command, the project's sign-off (`signoff help`). Its last line is

@@ -3,7 +3,8 @@
 Each block's shortest bench, run once, outside CI, at the crossings that the specification's ranges
 allow and that the three corners of signoff/hurvo.toml (typical; slow: ss, 1.08 V, -40 C, res/cap
 wcs; fast: ff, 1.32 V, 105 C, res/cap bcs) do not reach. The configuration is benches/crossings.toml
-(kind models, no rows, not run by CI); the figures are printed, and judged here by hand against the
+(kind models, no rows, not run by CI; the one crossing where a block failed is also a configuration
+that CI runs, signoff/hurvo_crossing.toml, below); the figures are printed, and judged here by hand against the
 specification.
 
 | crossing | MOS | VDD | temp | res, cap, hbt |
@@ -103,6 +104,11 @@ the buffer, divider and clock inverter (schematic) then showed OUT's duty at 0.3
 three corners and four crossings at 2.44 GHz, 0.7 V peak, and at ss_pass_bcs, slow, fast and
 ff_pass_wcs at 2.2 and 2.75 GHz with 0.2 and 0.8 V peak; the divider divided at every one of them.
 That sweep is a scratch run, not a bench: testpath itself runs 2.44 GHz, 0.7 V peak only.
+
+The failed case is kept as rows that CI runs: signoff/hurvo_crossing.toml runs testpath at
+ss_pass_bcs alone (rows testpath_code_crossing, |code_err_counts| <= 1, and testpath_done_crossing,
+DONE high). Its first `signoff run signoff/hurvo_crossing.toml` (2026-12-24, 221 s of spec) read
+code 122, f_mhz 2440.0, code_err_counts +0.00002, ibuf_ma 0.587, idiv_ma 0.039: SIGNOFF PASS.
 
 ### det (schematic)
 

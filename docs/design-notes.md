@@ -398,6 +398,7 @@ source into the tail node, input-referred current at 1 MHz, by device (scratch d
   of 0.978 V, ss_pass_bcs, 2.75 GHz, 0.8 V peak). testpath (schematic) now reads code 122 at
   2.44 GHz (error within 0.00002 counts) at ss_pass_bcs and at the other crossings, typical, slow
   and fast; buffer current 0.71 mA at typical (0.53 slow, 0.90 fast).
+  The case is kept as rows that CI runs: signoff/hurvo_crossing.toml (testpath at ss_pass_bcs).
 
 ## Test counter through the OpenROAD flow (flow/)
 
