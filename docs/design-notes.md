@@ -224,6 +224,18 @@ schematic runs at the named corner unless stated.
   benches/macro.py), so at most about 13 ngspice run at once. The CI run of 3cdd00a (two workers) was stopped by hand
   after 22 minutes, with no verdict, to run the tree that adds the model and the counter's bench in
   its place (CI run of d85a3c5).
+- **CI over its 30-minute aim: the solver's accuracy looked at, kept.** Scratch runs of the whole
+  bench's own deck (typical, extracted core, cut to 200 ns, one thread each, 2026-12-24, commit
+  ce4cdab's sources) counted the solver's work: at reltol 1e-4 (the configuration's) 213,580
+  iterations, 68,077 accepted and 7,716 rejected points (about 2.9 ps a step: the divider's and
+  buffer's edges set it, not the 10 ps print step; a 25 ps maximum step and trtol 7 changed
+  nothing); at 3e-4, 174,117 iterations; at 1e-3, 139,902 (0.65 x), with f0 over 150 to 200 ns
+  0.047 % lower (2510.30 against 2511.49 MHz) and the swing 0.5 % lower. A third less work a macro run
+  would still leave CI well over the aim (the CI run of d85a3c5 took 120 minutes), at the cost of
+  the tolerance that helped the kit's MOS against 'timestep too small' (the tool notes) and of
+  accuracy in every frequency row; not taken. What sets CI's time is the simulated length: the counter's fixed
+  wait and 400 ns window (1.1 us a corner) and the start-up bench's eleven 300 ns settings and
+  its 1.3 us late run, each a run of the whole macro. The 30-minute aim stays unmet.
 
 ## Core layout
 
