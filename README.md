@@ -281,9 +281,9 @@ Other targets:
 | models/coil.spice | the lumped tank coil (the kit has no inductor model) |
 | rtl/hurvo_test.sv | the test counter |
 | flow/ | the counter's OpenROAD flow: config.mk (ORFS), hurvo_test.sdc (constraints and crossings), run.sh (`make testmode`), sta.tcl (timing by Liberty corner), make_tracks.tcl and fastroute.tcl (tracks on the cells' grid) |
-| benches/ | the sign-off's benches: whole, startup_gm, power, selfbias, core_gm (plain ngspice decks); sweep, startup, model (command benches on benches/macro.py); logic.py (the counter against the VCO model, command bench) with hurvo_test_reset_tb.sv (its Icarus reset test); layout_rules.py (LU.b and wide-line spacing on the GDS); det.sp and testpath.sp (the detector's and the test path's block decks) and crossings.toml (`make corners`), outside CI's configurations |
+| benches/ | the sign-off's benches: whole, startup_gm, power, selfbias, core_gm (plain ngspice decks); sweep, startup, model (command benches on benches/macro.py); logic.py (the counter against the VCO model, command bench) with hurvo_test_reset_tb.sv (its Icarus reset test); layout_rules.py (LU.b and wide-line spacing on the GDS); det.sp and testpath.sp (the detector's and the test path's block decks) and crossings.toml (`make corners`, outside CI); testpath.sp also runs in signoff/hurvo_crossing.toml |
 | model/hurvo.va | the Verilog-A model of the macro (OpenVAF, `make model`) |
 | python/hurvo/ | measurement code: waveforms, zero-crossing frequency, amplitude, t90, Kvco, Leeson estimate, tank Rp and Q, noise budget by block, layout rules, the OpenROAD flow's reports (flow_report), the model's tank law and its fit, the test counter's readings (code from its bits, expected code) |
 | tests/ | pytest tests; tests/cases/ holds the inputs the project writes; tests/faults/ the planted faults (patches) |
-| signoff/ | hurvo.toml (kind models), hurvo_core.toml (kind analog, the drawn core), hurvo.limits.toml (the specification's limits, a locked copy), pending |
+| signoff/ | hurvo.toml (kind models), hurvo_core.toml (kind analog, the drawn core), hurvo_crossing.toml (kind models, the test path at the crossing where it once failed), hurvo.limits.toml (the specification's limits, a locked copy), pending |
 | docs/ | design-review.md (each review finding and what shows it handled), design-notes.md (design failures, cause and fix), corners.md, startup-mc.md (recorded runs), hurvo_core_layout.png |
