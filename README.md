@@ -46,7 +46,7 @@ spacing) at 0 (`signoff run signoff/hurvo_core.toml`).
 The datasheet, made from the CI run below: [datasheet/hurvo.md](datasheet/hurvo.md) (pins, electrical
 characteristics over corners, curves, noise budget, start-up, test-mode timing, model, counter).
 
-Figures come from the CI run of commit d85a3c5 (`.ci/run` on a clean clone, 2026-12-24, 17:09 UTC
+Figures come from the CI run of commit 46d222a (`.ci/run` on a clean clone, 2026-12-24, 23:06 UTC
 on), on the drawn core's capacitance-only extraction, unless the last column names another run; the
 model's rows are the Verilog-A model fitted to that extraction, the logic's rows RTL in Icarus, the
 flow's rows the routed counter.
@@ -78,6 +78,7 @@ at 2 f0, plus the FM terms at 1 MHz), not a simulation of phase noise.
 | flow_setup_slow / flow_hold_slow (5 % derate) | >= 0 ns | 1.020 / 0.243 ns | | | flow, CI run (slow Liberty) |
 | flow_setup_fast / flow_hold_fast (5 % derate) | >= 0 ns | 2.011 / 0.074 ns | | | flow, CI run (fast Liberty) |
 | core_gm (signoff/hurvo_core.toml): core's net negative conductance / coil loss | >= 2 | 2.76 (worst of the three corners, at slow; 2.76 to 3.83) | | | core_gm, CI run |
+| testpath_code_crossing / testpath_done_crossing (signoff/hurvo_crossing.toml, own rows): test path at MOS ss, 1.08 V, -40 C, res/cap bcs | +/-1 count / DONE high | at the crossing, not typical: 0.00002 counts / high | | | testpath, CI run (schematic blocks) |
 
 Blank cells are corners that the row does not name. The phase noise meets its limit with little to
 spare at typical and fast (0.07 and 0.10 dB at band 3): the FM terms set it, not Leeson's part. The
@@ -105,7 +106,7 @@ transient step of 100 uA into the tail node):
 | FM in all | -110.6 dBc/Hz | -113.0 dBc/Hz | -111.0 dBc/Hz |
 | total (estimate) | -110.1 dBc/Hz | -112.5 dBc/Hz | -110.1 dBc/Hz |
 
-All three columns are from the sweep of the CI run of d85a3c5 (extracted core, devices named by block). The two
+All three columns are from the sweep of the CI run of 46d222a (extracted core, devices named by block). The two
 pushing terms, the tail's own noise and the gain cell's noise at the tail node, set the figure; the
 tail block alone is at its shot-noise floor in weak inversion (design notes).
 
@@ -141,7 +142,7 @@ DIV8, the done flag into CLK50, CODE loaded from the frozen count), each with th
 | cells, area | 34 registers, 2600 um2 of cells, 33 % of a 124.5 x 124.5 um die | |
 | power, typical Liberty (1.2 V, 25 C) | 421 uW, both clocks running, OpenSTA's default activity | |
 
-Figures from the CI run of d85a3c5 (bench flow, the routed and extracted counter; the bench has no
+Figures from the CI run of 46d222a (bench flow, the routed and extracted counter; the bench has no
 corners: the flow times its two Liberty corners itself), the same as the first runs of the bench on
 the tree of bdcd11d, where the flow ran in 69 s alone on this machine. The slow corner's setup slack
 leaves DIV8 room up to about 560 MHz (f0 up to 4.5 GHz). The plot is of the GDS of a run of the flow
@@ -149,19 +150,22 @@ on the tree of bdcd11d (layout/plot_gds.py with the flow platform's layer colour
 
 ### CI
 
-The CI run of d85a3c5 (`.ci/run` on a clean clone, 8 cores, empty HOME, 2026-12-24 from 17:09 UTC)
-ended **SIGNOFF PASS** for both configurations: signoff/hurvo.toml (spec 38 of 38 items in 5906 s;
-faults 3 of 3 in 1173 s: the logic fault caught by logic_bench at 24, the sequencer's timer
+The CI run of 46d222a (`.ci/run` on a clean clone, 8 cores, empty HOME, 2026-12-24 from 23:06 UTC)
+ended **SIGNOFF PASS** for all three configurations: signoff/hurvo.toml (spec 38 of 38 items in
+5511 s; faults 3 of 3 in 878 s: the logic fault caught by logic_bench at 24, the sequencer's timer
 capacitor by seq_pon2_width at 0 ns, the doubled band unit by model_band_coverage at -43.2 MHz at
-slow and -21.5 MHz at best) and signoff/hurvo_core.toml (DRC, LVS, extraction, its four rows, its
-layout fault caught). **CI wall time: 7194 s (120 minutes)**, printed by .ci/run, against the
-30-minute aim: not met. The whole-circuit bench (1.1 us of the macro at each corner, about 95
-minutes each under the run's load) and the start-up bench (eleven 300 ns runs and one 1.3 us run a
-corner, about 15 minutes a run under load) set it; the sign-off runs eight bench jobs at once and
-queues the rest. Earlier runs: 724a9ee ended SIGNOFF FAIL (the power bench ran out of its bound
-with about 21 ngspice on 8 cores); af28325 and 3cdd00a were stopped by hand with no verdict
-(docs/design-notes.md). The datasheet (datasheet/hurvo.md, `make datasheet`) is made from the run
-of d85a3c5.
+slow and -21.5 MHz at best), signoff/hurvo_core.toml (DRC, LVS, extraction, its four rows, its
+layout fault caught) and signoff/hurvo_crossing.toml (the test path at MOS ss, 1.08 V, -40 C with
+res/cap bcs: code error 0.00002 counts, DONE high; spec 2 of 2 in 249 s). The pytest suite passed
+163 tests. **CI wall time: 6739 s (112 minutes)**, printed by .ci/run, against the 30-minute aim:
+not met. The whole-circuit bench (1.1 us of the macro at each corner) and the start-up bench
+(eleven 300 ns runs and one 1.3 us run a corner) set it; the sign-off runs eight bench jobs at once
+and queues the rest (design notes: the solver's work in the whole bench at three tolerances). Every
+figure of the results table above came out the same, to the digits shown, as in the CI run of
+d85a3c5 (7194 s, SIGNOFF PASS for its two configurations). Earlier runs: 724a9ee ended SIGNOFF
+FAIL (the power bench ran out of its bound with about 21 ngspice on 8 cores); af28325 and 3cdd00a
+were stopped by hand with no verdict (docs/design-notes.md). The datasheet (datasheet/hurvo.md,
+`make datasheet`) is made from the run of 46d222a.
 
 ## Verilog-A model
 
@@ -203,7 +207,7 @@ typical.
 
 Figures from `signoff sim signoff/hurvo.toml model --corner CORNER`, one corner at a time, on the
 bench of commit 72051cb (typical, slow) and c6888fb (fast), and again, the same to the digits shown,
-in the CI run of d85a3c5. The planted fault tests/faults/bandbit_unit_doubled.patch (the band unit's
+in the CI run of 46d222a. The planted fault tests/faults/bandbit_unit_doubled.patch (the band unit's
 MIM capacitors at twice their area, schematic and layout alike) leaves model_frequency met (0.33 %
 at typical, by hand) and takes model_band_coverage to -28.1 MHz at typical by hand on a patched
 copy, and to -21.5 to -43.2 MHz over the three corners in the CI run's fault check (caught).
@@ -227,7 +231,7 @@ the failing cases of both parts; a case line names each case with its expected a
 Figures (`signoff sim signoff/hurvo.toml logic --corner typical`, the model at its default
 parameters, 2026-12-24): failures 0 of 32 cases, reset_unknown 0, 44 s on one core; codes 112 to
 131 across the bands (f0 2245.7 to 2615.6 MHz from DIV8), 255 at 5250 MHz and 253 at 5060 MHz.
-The CI run of d85a3c5 gave failures 0 and reset_unknown 0 again.
+The CI run of 46d222a gave failures 0 and reset_unknown 0 again.
 The planted logic fault (tests/faults/window_close_late.patch: the window closes one CLK50 cycle
 late) is caught by the sign-off's fault check, spec:logic_bench at 24 (11 model cases and 13 Icarus
 code cases read about 6 counts high; the stopped and saturating cases still pass).

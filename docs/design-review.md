@@ -35,18 +35,18 @@ the commit named), unless a row says otherwise.
 | L7 | The power-on sequencer sat inside hurvo_tail. | hurvo_seq is its own leaf cell (xschem/hurvo_seq.sch), outside the drawn core; the core takes PON1 and PON2 as pins. | the xschem/ tree; spice/hurvo.spice. | shown |
 | L8 | CI time. | Sweep points of one 56 ns transient each (pushing inside it), one noise run a source, workers = cores / 3 against the sign-off's three corners at once. | CI's wall time, printed by .ci/run and recorded in the README. | see item 9 |
 | 5 | A noise budget by block. | The sweep prints, at every point, Leeson's part, F, the FM part and pushing; at the worst point of each corner, the noise at f0 by block (gain cell, tail and turbo at 2 f0, varactors and their bias, band bank, test buffer, detector, LO stand-ins, coil) and the FM parts at 1 MHz (VTUNE source, taps, slice resistors, tail, turbo and gain cell through pushing). The extracted core's devices are named after the schematic devices they realise (layout/merge_fingers.py), so the blocks hold on the drawn core too. | sweep; tests/test_budget.py, tests/test_merge_fingers.py. | printed; the README shows it for each corner's worst point (CI run) |
-| 9 | CI time, aim 30 minutes on 8 cores. | As L8; one ngspice worker a quarter of the cores a command bench (benches/macro.py), a bound a bench from its measured pace. | .ci/run prints its wall time, pass or fail. | not met: the CI run of d85a3c5 took 7194 s (120 minutes), SIGNOFF PASS; the whole bench (1.1 us of the macro a corner) and the start-up bench set it (README, CI) |
+| 9 | CI time, aim 30 minutes on 8 cores. | As L8; one ngspice worker a quarter of the cores a command bench (benches/macro.py), a bound a bench from its measured pace. | .ci/run prints its wall time, pass or fail. | not met: the CI run of 46d222a took 6739 s (112 minutes), SIGNOFF PASS for its three configurations (that of d85a3c5 7194 s); the whole bench (1.1 us of the macro a corner) and the start-up bench set it (README, CI) |
 | P1 | Each self-biased block's start-up from a VDD ramp, at every corner. | benches/selfbias.sp: VDD 0 to VDD in 20 ns, IREF from t = 0 and 300 ns late, the tank damped (30 Ohm) so that the bias networks are seen alone; each block's current against a copy of it on a steady supply. | rows seq_*, buf_*, det_*, detref_settle of signoff/hurvo.toml (selfbias bench, three corners). | shown (schematic blocks, extracted core; `signoff sim signoff/hurvo.toml selfbias --corner C`): PON2 ends at 301 / 359 / 252 ns (typical / slow / fast), one pulse each and off to within 0.02 mV; the buffer's current within 2 % of its DC value from 93 / 120 / 104 ns, the detector's from 163 / 195 / 104 ns, DETREF within 2 mV from 249 / 381 / 170 ns |
 | P2 | The tail's settle drive: a loop? | It is not an amplifier loop: the replica is a diode joined to the mirror gate through switches (real poles only); stability shown by the mirror gate's step response. | rows tail_settle_overshoot, tail_settle_time, tail_gate_offset (selfbias bench). | shown: undershoot 0.13 / 0.06 / 0.26 %, within 1 mV from 165 / 203 / 139 ns (typical / slow / fast). Not met: R1's "every bias within 100 ns" for the tail (gate within 1 mV at 147 / 185 / 121 ns from VDD at 90 %); and at fast the tail drifts about 2.7 % over the gate filter's 25 us after the settle, from the open replica switch's leakage into RB (design notes); the row's 5 mV bound is met with 1.3 mV to spare |
-| P3 | The crossings of the specification's ranges. | `make corners`: startup_gm, testpath, det and startup at ss -40 C 1.32 V, ff 105 C 1.08 V, ss with res/cap bcs, ff with res/cap wcs. | docs/corners.md; the test path's failed crossing (MOS ss, 1.08 V, -40 C, res/cap bcs) kept as rows testpath_code_crossing and testpath_done_crossing of signoff/hurvo_crossing.toml, which CI runs | see docs/corners.md; the crossing's rows: code error +0.00002 counts, DONE high (signoff run signoff/hurvo_crossing.toml, 2026-12-24, sources of ce4cdab plus this configuration) |
+| P3 | The crossings of the specification's ranges. | `make corners`: startup_gm, testpath, det and startup at ss -40 C 1.32 V, ff 105 C 1.08 V, ss with res/cap bcs, ff with res/cap wcs. | docs/corners.md; the test path's failed crossing (MOS ss, 1.08 V, -40 C, res/cap bcs) kept as rows testpath_code_crossing and testpath_done_crossing of signoff/hurvo_crossing.toml, which CI runs | see docs/corners.md; the crossing's rows: code error +0.00002 counts, DONE high (signoff run signoff/hurvo_crossing.toml, 2026-12-24, sources of ce4cdab plus this configuration; the same in the CI run of 46d222a) |
 | P4 | The start-up margin over its 40 mismatch samples. | `make startup-mc` | docs/startup-mc.md | shown: 2.3605 to 2.4203 at slow (extracted core), every operating point by gmin stepping |
-| F1 | A layout slip is caught. | tests/faults/mirror_ref_missing_via.patch: one unit of the reference device MR loses its gate via. | signoff/hurvo_core.toml [[fault]], caught by LVS. | shown (CI run of d85a3c5: signoff/hurvo_core.toml faults 1 of 1) |
-| F2 | A circuit slip is caught by a row of a short bench. | tests/faults/seq_c2_digits_swapped.patch: the sequencer's second timer capacitor entered as 13.6 x 13.6 um in place of 31.6 x 31.6 um; PON2 never rises. | signoff/hurvo.toml [[fault]], row seq_pon2_width (selfbias bench). | shown by the selfbias bench on a patched copy at the three corners (seq_pon2_width 0 ns against at least 80), and caught in the CI run of d85a3c5 (faults 3 of 3) |
+| F1 | A layout slip is caught. | tests/faults/mirror_ref_missing_via.patch: one unit of the reference device MR loses its gate via. | signoff/hurvo_core.toml [[fault]], caught by LVS. | shown (CI run of 46d222a: signoff/hurvo_core.toml faults 1 of 1) |
+| F2 | A circuit slip is caught by a row of a short bench. | tests/faults/seq_c2_digits_swapped.patch: the sequencer's second timer capacitor entered as 13.6 x 13.6 um in place of 31.6 x 31.6 um; PON2 never rises. | signoff/hurvo.toml [[fault]], row seq_pon2_width (selfbias bench). | shown by the selfbias bench on a patched copy at the three corners (seq_pon2_width 0 ns against at least 80), and caught in the CI run of 46d222a (faults 3 of 3) |
 
 ## The model, the counter's own checks and the last faults
 
 Rows from the specification's requirements on the model and the test logic. Figures from the CI run
-of d85a3c5 (`.ci/run` on a clean clone, 2026-12-24) unless a row names another run.
+of 46d222a (`.ci/run` on a clean clone, 2026-12-24) unless a row names another run.
 
 | id | requirement | handled by | shown by | status |
 |---|---|---|---|---|
@@ -57,4 +57,4 @@ of d85a3c5 (`.ci/run` on a clean clone, 2026-12-24) unless a row names another r
 | T3 | The counter through the kit's stock OpenROAD flow with no violation and no negative slack at slow and fast with a 5 % derate; its crossings named. | flow/run.sh (`make testmode`), flow/config.mk, flow/hurvo_test.sdc (CLK50 20 ns, DIV8 2.8 ns against the sweep's highest f0 / 8, five crossings named). | rows flow_routing, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast (bench flow). | shown: 0 violations; setup / hold slack 1.020 / 0.243 ns at slow, 2.011 / 0.074 ns at fast |
 | F3 | A circuit slip that moves a figure of the model is caught. | tests/faults/bandbit_unit_doubled.patch: the band unit's MIM capacitors at twice their area (schematic and drawn core alike, LVS still matches). | signoff/hurvo.toml [[fault]], row model_band_coverage. | shown: caught, model_band_coverage -43.2 MHz at slow (-21.5 at best); model_frequency stays met under it (0.33 % at typical, by hand) |
 | F4 | A logic slip is caught. | tests/faults/window_close_late.patch: the window closes one CLK50 cycle late (21 cycles). | signoff/hurvo.toml [[fault]], row logic_bench. | shown: caught, logic_bench 24 failures |
-| D1 | A datasheet from CI's last run. | datasheet/make_datasheet.py (`make datasheet`): tables and plots from build/signoff/hurvo (report.json and the benches' outputs). | datasheet/hurvo.md and its PNGs, made after the CI run of d85a3c5 in its clone. | shown: datasheet/hurvo.md and five PNGs (the generator's report reader mended first: design notes) |
+| D1 | A datasheet from CI's last run. | datasheet/make_datasheet.py (`make datasheet`): tables and plots from build/signoff/hurvo (report.json and the benches' outputs). | datasheet/hurvo.md and its PNGs, made after the CI run of 46d222a in its clone. | shown: datasheet/hurvo.md and five PNGs (the generator's report reader mended first: design notes) |
