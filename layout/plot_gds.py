@@ -1,7 +1,7 @@
 """Draw a GDS as a small PNG for the docs (KLayout's layout view, with a layer-properties file).
 
 Usage: $PYTHON_EXE layout/plot_gds.py GDS PNG [WIDTH_PX [LYP]]
-  the drawn core:       layout/plot_gds.py build/layout/hurvo_core.gds docs/hurvo_core_layout.png
+  the drawn core:       layout/plot_gds.py build/layout/hurvo_core.gds datasheet/core_layout.png
   the routed counter:   layout/plot_gds.py build/flow/results/ihp-sg13g2/hurvo_test/base/6_final.gds
                         docs/hurvo_test_layout.png 800 $FLOW_HOME/platforms/ihp-sg13g2/sg13g2.lyp
 LYP defaults to the kit's KLayout layer colours. A missing GDS fails.

@@ -35,11 +35,11 @@ The core (gain cell, varactors and their taps, band bits, tail, turbo) is drawn 
 kit's devices; every bench simulates its capacitance-only extraction. The sequencer, test buffer,
 divider, detector and the test counter are schematics (the counter is RTL in d_cosim).
 
-![Hurvo core layout](docs/hurvo_core_layout.png)
+![Hurvo core layout](datasheet/core_layout.png)
 
 The core's layout (`make layout`, plotted by layout/plot_gds.py from the GDS): 4.94e5 um2; DRC clean
 with the kit's KLayout deck, LVS match with netgen, the two own rule measurements (LU.b, wide-line
-spacing) at 0 (`signoff run signoff/hurvo_core.toml`).
+spacing) at 0 (`signoff run signoff/hurvo_core.toml`, CI run of 46d222a; the plot is of that run's GDS).
 
 ## Results
 
@@ -290,4 +290,4 @@ Other targets:
 | python/hurvo/ | measurement code: waveforms, zero-crossing frequency, amplitude, t90, Kvco, Leeson estimate, tank Rp and Q, noise budget by block, layout rules, the OpenROAD flow's reports (flow_report), the model's tank law and its fit, the test counter's readings (code from its bits, expected code) |
 | tests/ | pytest tests; tests/cases/ holds the inputs the project writes; tests/faults/ the planted faults (patches) |
 | signoff/ | hurvo.toml (kind models), hurvo_core.toml (kind analog, the drawn core), hurvo_crossing.toml (kind models, the test path at the crossing where it once failed), hurvo.limits.toml (the specification's limits, a locked copy), pending |
-| docs/ | design-review.md (each review finding and what shows it handled), design-notes.md (design failures, cause and fix), corners.md, startup-mc.md (recorded runs), hurvo_core_layout.png |
+| docs/ | design-review.md (each review finding and what shows it handled), design-notes.md (design failures, cause and fix), corners.md, startup-mc.md (recorded runs), hurvo_test_layout.png (the routed counter) |
