@@ -19,10 +19,20 @@ xdut VDD 0 IREF VTUNE BAND1 BAND0 LOP LON DET DETREF TEST_EN DIV8 hurvo
 xld LOP LON DET DETREF VTUNE VTSRC VDDLO 0 hurvo_bench_loads
 xck ckin DIV8 VDDLO 0 sg13g2_inv_1
 inz LOP LON trrandom(2 20p 0 1.17u 0)
+* KLU: the sparse solver for this transient (no .noise here)
+.options klu
+
 .control
 set num_threads=1
 save v(lop) v(lon) v(vdd) i(vsup)
+* the noise current starts the VCO; at 250 ns, with the VCO long settled (start-up bench: t90 about
+* 100 ns at typical), it is switched off: its 20 ps steps are breakpoints that set a third of the
+* solver's points, and nothing after start-up depends on it
+stop when time > 250n
 tran 5p 400n 0 5p
+alter @inz[pwl] = [ 0 0 1 0 ]
+delete all
+resume
 let pw = -v(vdd)*i(vsup)
 meas tran pavg avg pw from=300n to=400n
 meas tran idd avg i(vsup) from=300n to=400n

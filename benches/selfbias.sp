@@ -87,6 +87,9 @@ xdetr cmr cmr detr detrr vddrd 0 hurvo_det
 cdr1 detr 0 10p
 cdr2 detrr 0 10p
 
+* KLU: the sparse solver for these transients (no .noise here)
+.options klu
+
 .control
 set num_threads=1
 save v(vsp) v(pon1) v(pon2) i(vabuf) i(vabufd) i(vadet) i(vrefb) i(vrefd) v(detref) v(detrr) v(xcore.pg) v(xcore.rb) v(vtune)
