@@ -196,6 +196,38 @@ schematic runs at the named corner unless stated.
   schematic draws them; the inner nets' capacitance moves to the ends). With that and IREF 10 nA,
   all 40 x 34 operating points converge by dynamic gmin stepping (docs/startup-mc.md). The 10 nA
   leaves a 0.4 uA tail whose gm reads the loss about 0.3 % low (ratio about 0.2 % high).
+- **The start-up margin benches left out the loads' loss.** startup_gm stood the test buffer, the
+  detector and the LO stand-ins in as a lossless 80 fF a tank node, and core_gm had no loads at all,
+  so neither counted the loads' loss against the margin. At f0 (core_gm's setting, band 0, VTUNE
+  0.55 V; `signoff sim signoff/hurvo_core.toml core_gm --corner CORNER -j 1`, extracted core,
+  schematic loads, 2026-12-25, commit ecc9d82) the real loads take 82.1 / 89.5 / 88.8 uS
+  differential at slow / typical / fast, 2.8 to 3.2 % of the coil's loss: the test buffer and its
+  dummy 35.1 / 38.4 / 37.6 uS with TEST_EN high and 10.5 / 11.0 / 11.6 uS with it low, the LO
+  stand-ins as much as the test pair with TEST_EN high, the detector with the tester's 10 pF
+  12.0 / 12.7 / 13.6 uS, the wires nothing. Fix: both benches load the tank with those blocks (the
+  sign-off's schematic cells in startup_gm; core_gm's configuration lists the core alone, so its
+  deck includes the leaf netlists from build/xschem/), with TEST_EN high, the larger loss, and print
+  each load's loss at f0 from V conj(I) behind a 0 V source (checked on the coil: 2.87924 mS both
+  ways at typical). core_gm at slow / typical / fast: 2.7596 / 3.8314 / 3.6409 before (commit
+  171671e), 2.7077 / 3.7649 / 3.5740 after (2.7180 / 3.7776 / 3.5867 with TEST_EN low). startup_gm
+  over the 40 slow samples (docs/startup-mc.md): 2.3605 (sample 30) to 2.4203 before, 2.3290
+  (sample 30) to 2.3880 after; at that point the negative conductance stays 8.591 mS, the loads add
+  82 uS of loss, and their smaller capacitance lifts f0 by 12 MHz, which takes about 33 uS off the
+  tank's own loss. Both rows still hold (limit 2). A sample takes about 1.4 to 1.7 x as long (about
+  27 s against 19 s with two at once), nearly all of it in the .ac.
+- **The divider has no operating point with TEST_EN high at slow.** The test path, hurvo_buf with
+  hurvo_div8 behind it and TEST_EN high, alone on a 0.55 V source at slow (scratch decks, schematic,
+  2026-12-25): gmin and source stepping failed and so did ngspice's transient operating point
+  ('timestep too small'); the divider alone with its clock held at 0 V failed the same way (at the
+  first stage's N1). At that corner the buffer's DC output sits high (1.02 V; low at typical and
+  fast), and with the preset off each TSPC has nodes that rest on leakage. At typical the divider
+  alone with its clock held low converged only by true gmin stepping, after dynamic gmin stepping
+  failed. Fix in the start-up benches: the divider is left out and its clock pin stands as 3.8 fF,
+  the largest .ac capacitance seen there (2.89 to 3.80 fF over the corners, clock held low or high,
+  where the operating point converged); at typical and fast, where buffer and divider converged, the
+  buffer's input conductance is the same to 5 digits with the divider as with its output wire alone.
+  The same may be what failed the macro's .op with TEST_EN high at slow in the self-bias bench
+  (below); that was not run again here.
 - **A wall-clock limit on a point.** The command benches killed a point after 600 s; under load, and
   at the crossings, a start-up point took longer and failed for time alone (`make corners`,
   ss_cold_hi). Fix: no wall-clock limit; ngspice bounds its own work by counts, and a point is
