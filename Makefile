@@ -38,18 +38,40 @@ $(BUILD)/rtl/hurvo_test_reset.vvp: benches/hurvo_test_reset_tb.sv rtl/hurvo_test
 	iverilog -g2012 -s hurvo_test_reset_tb -o $@ $^
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# The macro's configuration (the longest) and the short ones beside it (the drawn core, the crossing)
+MAIN_CONFIG := signoff/hurvo.toml
+SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+
+# The sign-off's core budget: this machine's cores (8 on CI's machine; 2 on a small one). The macro's
+# configuration runs SIGNOFF_J bench jobs at once (one core each); the short configurations share
+# one more core, one after the other, and give it to the pool when they are done; the pool
+# (build/cores: one token file a core, benches/macro.py) holds the rest, for the command benches'
+# further ngspice workers. So no more ngspice run at once than there are cores.
+CORES      := $(shell nproc 2>/dev/null || echo 1)
+SIGNOFF_J  := $(shell c=$(CORES); echo $$(( c > 3 ? c - 2 : 1 )))
+POOL_CORES := $(shell c=$(CORES); j=$(SIGNOFF_J); echo $$(( c - j - 1 > 0 ? c - j - 1 : 0 )))
 
 # The check that CI runs: build from source (leaf netlists, the counter, the drawn core's GDS and its
-# LVS reference), the measurement code's tests, then the sign-off of every configuration, whole (each
-# configuration runs even when one before it fails; the target fails if any does).
+# LVS reference), the measurement code's tests, then the sign-off of every configuration, whole, side
+# by side under the core budget above (each configuration runs even when another fails; the target
+# fails if any does). Each configuration's log is printed when all are done, with its wall time.
 # Only a last line of SIGNOFF PASS is signed off.
 test: netlist rtl model $(BUILD)/extracted/hurvo_core.merged.spice
 	$(PYTHON) -m pytest -q tests
 	@echo "== signoff/pending (figures not yet met, parts not yet built) =="
 	@cat signoff/pending
-	@set -o pipefail; rc=0; for c in $(CONFIGS); do \
-	  echo "== signoff run $$c =="; \
-	  signoff run $$c 2>&1 | tee $(BUILD)/$$(basename $$c .toml).signoff.log || rc=1; \
+	@echo "== sign-off on $(CORES) cores: $(MAIN_CONFIG) with $(SIGNOFF_J) bench jobs, $(SIDE_CONFIGS) on one core, $(POOL_CORES) in the pool =="
+	@rm -rf $(BUILD)/cores && mkdir -p $(BUILD)/cores && \
+	for i in $$(seq 1 $(POOL_CORES)); do : > $(BUILD)/cores/core_$$i; done; \
+	export HURVO_CORE_POOL=$(abspath $(BUILD)/cores); \
+	run() { n=$$(basename $$1 .toml); t0=$$(date +%s); \
+	  signoff run $$1 -j $$2 > $(BUILD)/$$n.signoff.log 2>&1; echo $$? > $(BUILD)/$$n.signoff.rc; \
+	  echo "$$(( $$(date +%s) - t0 ))" > $(BUILD)/$$n.signoff.seconds; }; \
+	run $(MAIN_CONFIG) $(SIGNOFF_J) & \
+	( for c in $(SIDE_CONFIGS); do run $$c 1; done; : > $(BUILD)/cores/core_side ) & \
+	wait; rc=0; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	  echo "== signoff run $$c ($$(cat $(BUILD)/$$n.signoff.seconds) s) =="; cat $(BUILD)/$$n.signoff.log; \
+	  [ "$$(cat $(BUILD)/$$n.signoff.rc)" = 0 ] || rc=1; \
 	done; exit $$rc
 
 # The main job: the whole circuit and the sweep at the typical corner, with the results table.

@@ -6,19 +6,27 @@ one ngspice deck in $SIGNOFF_DIR made of that header, the cells, the levels abov
 surroundings of benches/loads.spice, run on one thread; several points run at once.
 """
 import concurrent.futures as cf
+import contextlib
+import fcntl
 import os
 import re
 import subprocess
 import sys
+import threading
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-# ngspice runs at once (one thread each). The sign-off runs bench jobs side by side (eight at once
-# on this 8-core machine; the rest queued), so a command bench takes a quarter of the cores: 2 on 8
-# cores, 1 on 2. With three workers a bench the CI run of 724a9ee ran about 21 ngspice at once on
-# 8 cores and the power bench ran out of its bound; with one, the CI run of af28325 left the last
-# start-up corner, queued behind the others, to run its eleven points alone on one core.
-WORKERS = max(1, (os.cpu_count() or 1) // 4)
+CPUS = os.cpu_count() or 1
+# Cores. The sign-off runs its bench jobs side by side, one core a job (signoff -j). A command bench's
+# first ngspice runs in its own job's core; where `make test` shares out the machine's cores, each
+# further ngspice of a command bench takes a core from the pool HURVO_CORE_POOL (a folder of token
+# files, one a core, which every command bench of the run shares), so that no more ngspice run at
+# once than there are cores. Without a pool (`signoff sim` while designing) a bench runs a quarter of
+# the cores' worth of ngspice at once: 2 on 8 cores, 1 on 2. With three workers a bench and no pool,
+# the CI run of 724a9ee ran about 21 ngspice at once on 8 cores.
+POOL = os.environ.get("HURVO_CORE_POOL") or None
+WORKERS = max(1, CPUS // 2) if POOL else max(1, CPUS // 4)
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -97,6 +105,55 @@ def band_bits(band):
     return (band >> 1) & 1, band & 1
 
 
+class Cores:
+    """The cores that this bench's ngspice runs take: its own job's core and, with a pool, one token
+    of the pool for each further run at once. A token is a file held by an exclusive lock (flock) on
+    an open descriptor, so it comes back when its holder closes it or ends, however it ends."""
+
+    def __init__(self, pool):
+        self.pool = Path(pool) if pool else None
+        self.own = threading.Lock()
+
+    def _token(self):
+        for f in sorted(self.pool.glob("core_*")):
+            fd = os.open(f, os.O_RDONLY)
+            try:
+                fcntl.flock(fd, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                os.close(fd)
+                continue
+            return fd
+        return None
+
+    @contextlib.contextmanager
+    def core(self):
+        """Hold a core for one ngspice run: the bench's own when free, else a pool token, waiting
+        (in 0.2 s polls) until one comes free. Without a pool it holds nothing (WORKERS bounds it)."""
+        if self.pool is None:
+            yield
+            return
+        if not self.pool.is_dir():
+            raise RuntimeError(f"core pool {self.pool} (HURVO_CORE_POOL) is not a folder")
+        while True:
+            if self.own.acquire(blocking=False):
+                try:
+                    yield
+                finally:
+                    self.own.release()
+                return
+            fd = self._token()
+            if fd is not None:
+                try:
+                    yield
+                finally:
+                    os.close(fd)
+                return
+            time.sleep(0.2)
+
+
+CORES = Cores(POOL)
+
+
 def run_all(jobs, fn):
     """Run fn(*job) for every job, WORKERS at a time; returns {job: result}. The first failure
     cancels the jobs not yet started and is raised: a bench with a failed point gives no figure."""
@@ -120,7 +177,7 @@ def run_deck(workdir, name, deck, required, with_text=False):
     # steps, time points). A point whose operating point needs ngspice's transient fallback is
     # stopped the moment the fallback starts (gmin and source stepping found no DC state), so a
     # circuit without an operating point fails at once, whatever the machine's speed.
-    with open(workdir / f"{name}.err", "w+") as err:
+    with CORES.core(), open(workdir / f"{name}.err", "w+") as err:
         proc = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=workdir, stdout=subprocess.PIPE,
                                 stderr=err, text=True)
         lines, fallback = [], False

@@ -4,8 +4,9 @@ model run against the transistors at held-out points.
 
 Run by the sign-off once for each corner (command bench). Eight transistor points, on the whole
 macro with its bench loads (the extracted core, from $SIGNOFF_HEADER and $SIGNOFF_NETLIST):
-  - six fit points: a transient of 36 ns from the settled operating point, started by a 1 ns kick
-    across the tank: frequency and differential amplitude over 22 to 36 ns, tank common mode;
+  - six fit points: a transient of 28 ns from the settled operating point, started by a 1 ns kick
+    across the tank (KLU, trapezoidal rule): frequency and differential amplitude over 20 to 28 ns (the
+    sweep's first window), tank common mode;
   - two comparison points, never fitted: the same transient; one of them (the Leeson point,
     band 1 at VTUNE 0.55 V, mid-swing of a middle band) is the sweep's full point
     (benches/sweep.py run_point: transient with the pushing step, .noise at the mid-swing operating
@@ -51,8 +52,8 @@ FIT_POINTS = ((0, 0.20), (0, 0.55), (0, 0.90), (1, 0.35), (2, 0.75), (3, 0.90))
 # band, where the band bank and the C-V law meet at the upper edge of 2.400 to 2.497 GHz
 LEESON_POINT = (1, 0.55)
 COMPARE_POINTS = (LEESON_POINT, (3, 0.20))
-T_RUN = 36e-9
-W = (22e-9, 36e-9)          # frequency and amplitude window (as the sweep's)
+T_RUN = sweep.W1[1]         # a point's transient ends with the sweep's first window
+W = sweep.W1                # frequency and amplitude window (the sweep's: settled from 10 ns)
 T_MODEL = 60e-9             # the model's transient, and its frequency window
 W_MODEL = (10e-9, 60e-9)
 COVER = (2.400e9, 2.497e9)
@@ -65,6 +66,9 @@ ikick LOP LON pulse(0 0.6m 0.2n 0.1n 0.1n 1n 1)
 .control
 set num_threads=1
 save v(lop) v(lon)
+* KLU and the trapezoidal rule, as the sweep's transient (this deck runs no .noise)
+option klu
+option method=trap
 tran 5p {trun} 0 5p
 let vd = v(lop) - v(lon)
 let vcm = (v(lop) + v(lon)) / 2
@@ -216,10 +220,12 @@ def main():
     temp_c = float(env["SIGNOFF_TEMP"])
     vdd = float(env.get("SIGNOFF_VDD", "1.2"))
     ensure_osdi()
-    leeson_r = run_leeson_point(workdir, env)
-    tran = {LEESON_POINT: dict(f0=leeson_r["f0"], amp=leeson_r["amp"], vcm=None)}
-    for b, v in [p for p in FIT_POINTS + COMPARE_POINTS if p != LEESON_POINT]:
-        tran[(b, v)] = run_tran_point(b, v, workdir, env)
+    # the Leeson point (the longest run) first, then the transient points, side by side
+    jobs = [LEESON_POINT] + [p for p in FIT_POINTS + COMPARE_POINTS if p != LEESON_POINT]
+    res = macro.run_all(jobs, lambda b, v: run_leeson_point(workdir, env) if (b, v) == LEESON_POINT
+                        else run_tran_point(b, v, workdir, env))
+    leeson_r = res.pop(LEESON_POINT)
+    tran = {LEESON_POINT: dict(f0=leeson_r["f0"], amp=leeson_r["amp"], vcm=None), **res}
     # the Leeson point's deck keeps no common mode: the others' mean stands for it
     tran[LEESON_POINT]["vcm"] = float(np.mean([r["vcm"] for p, r in tran.items() if p != LEESON_POINT]))
     params, resid, pn_py = fit_model(tran, leeson_r, temp_c + 273.15)

@@ -104,7 +104,9 @@ foreach s 0.20 0.25 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 
   set vtls = "$&vtl"
   set vsdts = "$&vsdt"
   set vsdturbos = "$&vsdturbo"
-  ac lin 461 1.5e9 3.8e9
+* 2.0 to 2.8 GHz on a 5 MHz grid: f0 lies at 2.2 to 2.7 GHz over the bands and corners, and a setting
+* whose Im(Y) finds no rising zero inside fails the sample (no figure is printed)
+  ac lin 161 2.0e9 2.8e9
   let yd = 1/(v(lop) - v(lon))
   let yi = imag(yd)
   let yr = real(yd)
@@ -134,7 +136,7 @@ foreach s 0.20 0.25 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 
   set us = "$&u"
   alter iref dc = 10n
   op
-  ac lin 461 1.5e9 3.8e9
+  ac lin 161 2.0e9 2.8e9
   let yd = 1/(v(lop) - v(lon))
   let yr = real(yd)
 * the loads' loss: Re(V conj(I)) at their nodes over |V(LOP) - V(LON)|^2

@@ -6,11 +6,11 @@ point from $SIGNOFF_HEADER (corner, seed) and $SIGNOFF_NETLIST (the cells), runs
 its figures as "name = value" lines.
 
 Each point, on the whole macro with its bench loads (LO stand-ins, tester loads, VTUNE network):
-  1. transient of 56 ns from the settled operating point, started by a 1 ns kick current across
-     the tank plus the tank's own noise current (seeded trrandom): frequency, differential
-     amplitude and detector reading over 22 to 36 ns; at 36 ns a step of 100 uA more into the tail
-     node, and the frequency again over 44 to 56 ns: frequency pushing from the large-signal
-     frequency, df0 / dI_tail;
+  1. transient of 46 ns from the settled operating point, started by a 1 ns kick current across
+     the tank (KLU, trapezoidal rule): frequency and differential amplitude over 20 to 28 ns; at
+     28 ns a step of 100 uA more into the tail node, and the frequency again over 36 to 46 ns:
+     frequency pushing from the large-signal frequency, df0 / dI_tail; the detector reading over
+     44 to 46 ns against the amplitude over 36 to 46 ns;
   2. .noise at the mid-swing (DC) operating point with the gain cell on, one vector a device:
      at the tank at f0 (the noise factor F, and the budget by block); at the tail node at 2 f0 and
      at the offset (tail and turbo noise); and at the offset on the Kvco-weighted sum of the
@@ -44,11 +44,17 @@ from hurvo.tank import cover_margin_hz, peak_frequency, tank_rp_q  # noqa: E402
 BANDS = (0, 1, 2, 3)
 VTUNES = (0.2, 0.375, 0.55, 0.725, 0.9)
 OFFSET_HZ = 1e6
-T_RUN = 56e-9           # transient length of a point (the kick starts it near its amplitude)
-W1 = (22e-9, 36e-9)     # frequency, amplitude and detector window
-T_STEP = 36e-9          # tail current step
+# The kick brings the tank to its amplitude at once: from 10 ns on the swing stays within 0.3 % of
+# its value at 50 ns, and from 20 ns the frequency within 0.01 MHz (before that it drifts down by up
+# to 0.1 MHz, which in the first window would read the pushing up to 1 % high); 6 ns after the tail
+# step the frequency is within 0.01 MHz of its new value (typical, bands 0 to 3). The detector,
+# behind the tester's 10 pF, is the slowest: it is read last, against the amplitude of its window.
+T_RUN = 46e-9           # transient length of a point
+W1 = (20e-9, 28e-9)     # frequency and amplitude window
+T_STEP = 28e-9          # tail current step
 DI_PUSH = 100e-6        # its size (5 % of the tail)
-W2 = (44e-9, 56e-9)     # frequency window after the step
+W2 = (36e-9, 46e-9)     # frequency window after the step, and the amplitude the detector sees
+W_DET = (44e-9, 46e-9)  # detector reading
 
 # Nets of the core that the estimate reads (see the header of spice/hurvo_core.spice): the tail
 # node, and the gates of each slice, LOP half and LON half (the control node of every slice is
@@ -82,10 +88,9 @@ BLOCKS_TAIL = [("tail", [f"{CORE}.xtail"]), ("turbo", [f"{CORE}.xturbo"]),
 DECK = """* hurvo sweep point: band {band}, VTUNE {vt} V
 {includes}.param vt={vt} b1={b1} b0={b0}
 * supplies and bench pins: settled DC (the operating point is the start of the transient)
-{pins}{macro}* start: a 1 ns kick across the tank, and the tank's own noise current, 4kT/Rp at Rp = 300 Ohm
-* (20 ps steps: sigma = sqrt(4kT/Rp / (2 x 20 ps)) = 1.17 uA)
+{pins}{macro}* start: a 1 ns kick across the tank from the settled operating point (the sweep measures the
+* settled oscillation, not its start-up, which is the start-up bench's)
 ikick LOP LON pulse(0 0.6m 0.2n 0.1n 0.1n 1n 1)
-inz LOP LON trrandom(2 20p 0 1.17u 0)
 * small-signal probes (0 A DC): differential current across the tank; current into the tail node,
 * which in the transient steps by {di} at {tstep} (pushing); currents into each slice's gates
 iac LOP LON dc 0 ac 1
@@ -96,7 +101,15 @@ itp 0 {tail} dc 0 ac 1 pwl(0 0 {tstep} 0 {tstep2} {di})
 .control
 set num_threads=1
 save v(lop) v(lon) v(det) v(detref)
+* the transient on KLU and the trapezoidal rule, the small-signal runs after it on Sparse (.noise
+* refuses KLU). At a 5 ps step the trapezoidal rule puts f0 0.04 % and the pushing 0.2 % below a
+* 1 ps run, where gear (with no noise source's breakpoints to shorten its steps) puts f0 0.18 %
+* below, at the same count of points (typical, band 3, VTUNE 0.55 V)
+option klu
+option method=trap
 tran 5p {trun} 0 5p
+option method=gear
+option sparse
 let vd = v(lop) - v(lon)
 let rdg = v(det) - v(detref)
 * onto a uniform 5 ps grid (the solver's own points may repeat a time at a breakpoint)
@@ -104,8 +117,8 @@ linearize vd rdg
 wrdata {out}.tran vd rdg
 setplot tran1
 meas tran ta when vd=0 rise=1 from={w1a}
-meas tran tb when vd=0 rise=21 from={w1a}
-let ff = 20/(tb-ta)
+meas tran tb when vd=0 rise=16 from={w1a}
+let ff = 15/(tb-ta)
 * analysis frequencies live in the const plot, which every later plot sees
 setplot const
 let f0 = tran1.ff
@@ -206,7 +219,8 @@ def point_figures(name, out, vals, noise):
     f0 = zero_cross_frequency(t, vd, t_start=W1[0], t_stop=W1[1])
     f_step = zero_cross_frequency(t, vd, t_start=W2[0], t_stop=W2[1])
     amp = amplitude_vpp(t, vd, t_start=W1[0], t_stop=W1[1])
-    rdg_w1 = float(np.mean(rdg[(t >= W1[1] - 2e-9) & (t <= W1[1])]))
+    amp_det = amplitude_vpp(t, vd, t_start=W2[0], t_stop=W2[1])
+    rdg_end = float(np.mean(rdg[(t >= W_DET[0]) & (t <= W_DET[1])]))
     fa, za = read_wrdata(f"{out}.ac")
     fres, rp, q = tank_rp_q(fa, za[0])
     k_push = (f_step - f0) / DI_PUSH
@@ -216,7 +230,7 @@ def point_figures(name, out, vals, noise):
     n = len(SLICE_GATES)
     k_ss = np.array([(peak_frequency(*_ac(f"{out}.k{h}p")) - peak_frequency(*_ac(f"{out}.k{h}m")))
                      / (vals[f"u{h}_p"] - vals[f"u{h}_m"]) for h in range(1, n + 1)])
-    return dict(f0=f0, amp=amp, rdg=rdg_w1, rp=rp, q=q, fres=fres, k_push=k_push, k_ss=k_ss,
+    return dict(f0=f0, amp=amp, rdg=rdg_end, amp_det=amp_det, rp=rp, q=q, fres=fres, k_push=k_push, k_ss=k_ss,
                 noise=noise, **vals)
 
 
@@ -288,7 +302,7 @@ def report(res, temp_k):
             lines.append(figure_line("kvco_slices_mhz_v", k_ss_total / 1e6))
             lines.append(figure_line("push_mhz_ma", r["k_push"] / 1e9))
             lines.append(figure_line("f0_mhz", r["f0"] / 1e6))
-            lines.append(figure_line("det_err_pct", abs(det_err_pct(r["rdg"], r["amp"]))))
+            lines.append(figure_line("det_err_pct", abs(det_err_pct(r["rdg"], r["amp_det"]))))
             if 2.400e9 <= r["f0"] <= 2.497e9:
                 in_band.append(r["amp"])
     lines += budget_lines(worst_pt, temp_k)

@@ -48,10 +48,28 @@ atest [clk50_d rstn_d ckin_d] [c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d done_d] h
 adac [c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d done_d] [c7 c6 c5 c4 c3 c2 c1 c0 done] dac_rail
 .model dac_rail dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
 
+* KLU: the sparse solver for this transient (no .noise here)
+.options klu
+
 .control
 set num_threads=1
 save v(lop) v(lon) v(vhalf) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(done) i(vsup) v(xdut.xcore.pg)
-tran 10p 1.1u
+* the noise current starts the VCO; at 250 ns, more than 100 ns past the slowest start-up seen on
+* the start-up bench, it is switched off (its 20 ps steps are breakpoints that set a third of the
+* solver's points, and a noiseless transient gains nothing from it once the VCO runs)
+stop when time > 250n
+* The trapezoidal rule, and the truncation-error tolerance trtol at ngspice's default 7 as in every
+* bench without XSPICE devices: ngspice lowers it to 1 wherever an XSPICE 'A' device is present,
+* for the code models' own integration, and the bridges and d_cosim here hold none. In a 300 ns cut
+* of this deck (typical, no noise source) that halves the solver's iterations (115,635 against
+* 260,695 for gear at trtol 1) and reads f0 0.12 % below a 1 ps run; CODE counts the cycles of the
+* same simulated waveform whose f0 the figures compare it with.
+option method=trap
+set xtrtol=7
+tran 10p 1u
+alter @inz[pwl] = [ 0 0 1 0 ]
+delete all
+resume
 let vd = v(lop) - v(lon)
 * the tank's frequency inside the counting window: 800 whole cycles from 560 ns
 meas tran t_a when vd=0 rise=1 td=560n
@@ -59,14 +77,16 @@ meas tran t_b when vd=0 rise=801 td=560n
 let f0_mhz = 800/(t_b - t_a)/1e6
 meas tran swing_vpp pp vd from=560n to=940n
 meas tran t_done when v(done)=v(vhalf) rise=1
-meas tran b7 find v(c7) at=1.09u
-meas tran b6 find v(c6) at=1.09u
-meas tran b5 find v(c5) at=1.09u
-meas tran b4 find v(c4) at=1.09u
-meas tran b3 find v(c3) at=1.09u
-meas tran b2 find v(c2) at=1.09u
-meas tran b1 find v(c1) at=1.09u
-meas tran b0 find v(c0) at=1.09u
+* CODE read 5 ns after DONE rises (DONE must rise inside the run, about 985 ns)
+let t_read = t_done + 5n
+meas tran b7 find v(c7) at=$&t_read
+meas tran b6 find v(c6) at=$&t_read
+meas tran b5 find v(c5) at=$&t_read
+meas tran b4 find v(c4) at=$&t_read
+meas tran b3 find v(c3) at=$&t_read
+meas tran b2 find v(c2) at=$&t_read
+meas tran b1 find v(c1) at=$&t_read
+meas tran b0 find v(c0) at=$&t_read
 let thr = v(vhalf)[0]
 let code = 128*(b7 gt thr) + 64*(b6 gt thr) + 32*(b5 gt thr) + 16*(b4 gt thr) + 8*(b3 gt thr) + 4*(b2 gt thr) + 2*(b1 gt thr) + (b0 gt thr)
 let code_err_counts = code + 0*t_done - f0_mhz*1e6*50e-9
