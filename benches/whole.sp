@@ -61,9 +61,9 @@ stop when time > 250n
 * The trapezoidal rule, and the truncation-error tolerance trtol at ngspice's default 7 as in every
 * bench without XSPICE devices: ngspice lowers it to 1 wherever an XSPICE 'A' device is present,
 * for the code models' own integration, and the bridges and d_cosim here hold none. In a 300 ns cut
-* of this deck (typical, no noise source) that halves the solver's iterations (115,635 against
-* 260,695 for gear at trtol 1) and reads f0 0.12 % below a 1 ps run; CODE counts the cycles of the
-* same simulated waveform whose f0 the figures compare it with.
+* of this deck (typical, no noise source) that takes 115,635 iterations against 260,695 for gear at
+* trtol 1, and reads f0 0.16 % below a run at a 1 ps step (gear at trtol 1 with the noise source:
+* 0.04 % below); CODE counts the cycles of the same simulated waveform whose f0 it is compared with.
 option method=trap
 set xtrtol=7
 tran 10p 1u
