@@ -1,10 +1,14 @@
-* hurvo_det proving deck: reading against a known differential swing, and its settling
+* hurvo_det proving deck
+* ----------------------------------------------------------------------------
+* det.sp: the detector's reading against known swings, and its settling
+* ----------------------------------------------------------------------------
 * LOP/LON from a differential sine at 2.45 GHz about a 0.55 V common mode, through 300 Ohm each
-* (about the loaded tank's impedance); 10 pF tester load on DET and DETREF. The amplitude steps over
-* 0.6, 1.0, 1.4 and 1.6 Vpp differential; each step prints the swing measured at the pins, the
-* reading V(DET) - V(DETREF), the amplitude that the fixed conversion gives and its error, and the
-* supply current. A last run steps the swing from 0 to 1.4 Vpp and prints the time after the step
-* at which the reading stays within 2 % of its final value.
+* (about the loaded tank's impedance); 10 pF tester load on DET and DETREF.
+* 1. At 0.6, 1.0, 1.4 and 1.6 Vpp differential, 150 ns each: prints the swing measured at the
+*    pins, the reading V(DET) - V(DETREF), the amplitude that the fixed conversion gives and its
+*    error, and the supply current.
+* 2. The swing steps from 0 to 1.4 Vpp at 10.2 ns: prints the time after the step at which the
+*    reading stays within 2 % of its final value.
 * Conversion (typical schematic run): Vpp = 6.55 x (V(DET) - V(DETREF) + 0.037 V).
 
 .param f0=2.45e9 vcm=0.55 vpp=1.0 tdel=0

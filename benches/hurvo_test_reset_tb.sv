@@ -1,6 +1,8 @@
 `timescale 1ns/1ps
-// hurvo_test_reset_tb: reset test and code check of the test counter in Icarus (iverilog -g2012).
-//
+// ----------------------------------------------------------------------------
+// hurvo_test_reset_tb.sv: the counter's reset test and code check in Icarus
+// ----------------------------------------------------------------------------
+// Compiled with iverilog -g2012.
 // Each case is its own hurvo_test, from power-up (every flip-flop unknown), with its own RST_N and
 // DIV8: RST_N asserted at time 0 or at odd times later, once or twice, with DIV8 running, stopped
 // from time 0, starting late or stopping while the reset is held. From the first assertion of RST_N

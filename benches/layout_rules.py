@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Layout-rule bench: LU.b and the wide-line spacing rules on a GDS, measured by python/hurvo.
+# ----------------------------------------------------------------------------
+# layout_rules.py: bench of LU.b and wide-line spacing on a GDS
+# ----------------------------------------------------------------------------
+"""The rules are measured by python/hurvo/layout_rules.py.
 
 Usage: python3 benches/layout_rules.py GDS [TOPCELL]
 Under the sign-off, the cell measured is the one that $SIGNOFF_NETLIST defines (its extraction):

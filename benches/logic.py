@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Logic bench of Hurvo: the test counter (rtl/hurvo_test.sv) checked against the VCO model.
-
-A command bench with no corners (the counter is RTL; no process corner bears on it), run once by the
+# ----------------------------------------------------------------------------
+# logic.py: test counter (rtl/hurvo_test.sv) checked against the VCO model
+# ----------------------------------------------------------------------------
+"""A command bench with no corners (the counter is RTL; no process corner bears on it), run once by the
 sign-off. Two parts, one after the other, each one process on one thread:
 
 1. The self-checking bench in ngspice: the VCO model (model/hurvo.va, module hurvo_vco, compiled by

@@ -1,4 +1,6 @@
-# ORFS configuration of the test counter (rtl/hurvo_test.sv) on IHP SG13G2's stock standard cells.
+# ----------------------------------------------------------------------------
+# config.mk: ORFS configuration of rtl/hurvo_test.sv on SG13G2's stock cells
+# ----------------------------------------------------------------------------
 # flow/run.sh runs it with WORK_HOME under build/flow/ and NUM_CORES=1; nothing is written under $FLOW_HOME.
 
 export DESIGN_NAME     = hurvo_test

@@ -1,3 +1,6 @@
-# Global routing: 30 % of each signal layer's capacity held back, for the detailed router's room.
+# ----------------------------------------------------------------------------
+# fastroute.tcl: global routing layers and the capacity held back
+# ----------------------------------------------------------------------------
+# 30 % of each signal layer's capacity held back, for the detailed router's room.
 set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
 set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)

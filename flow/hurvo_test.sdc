@@ -1,5 +1,8 @@
-# Timing constraints of the Hurvo test counter (rtl/hurvo_test.sv), read by the OpenROAD flow
-# (flow/config.mk) and by its timing report (flow/sta.tcl). Times in ns, loads in pF.
+# ----------------------------------------------------------------------------
+# hurvo_test.sdc: timing constraints of the test counter (rtl/hurvo_test.sv)
+# ----------------------------------------------------------------------------
+# Read by the OpenROAD flow (flow/config.mk) and by its timing report (flow/sta.tcl).
+# Times in ns, loads in pF.
 # Register instances are named by synthesis after the RTL's registers (en_d1$_DFF_PN0_, count[3]$_DFFE_PN0P_):
 # the patterns below match those names, so each crossing names its own launch and capture registers.
 

@@ -1,4 +1,7 @@
-# Routing tracks on the standard cells' grid: 0.48 um in x and 0.42 um in y on Metal1 to Metal5
+# ----------------------------------------------------------------------------
+# make_tracks.tcl: routing tracks on the standard cells' grid
+# ----------------------------------------------------------------------------
+# 0.48 um in x and 0.42 um in y on Metal1 to Metal5
 # (the platform's own tracks miss the cells' pins and slow detailed routing); top metals as the platform's.
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
   make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42

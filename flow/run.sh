@@ -1,7 +1,10 @@
 #!/usr/bin/env bash
-# The test counter (rtl/hurvo_test.sv) through the kit's stock OpenROAD flow (ORFS at $FLOW_HOME,
-# platform ihp-sg13g2, flow/config.mk, flow/hurvo_test.sdc): synthesis to detailed routing, fill and
-# the final extraction, from a clean build/flow/ every run, on one thread. Then flow/sta.tcl times the
+# ----------------------------------------------------------------------------
+# run.sh: the test counter through ORFS, timed and reported
+# ----------------------------------------------------------------------------
+# rtl/hurvo_test.sv through the kit's stock OpenROAD flow (ORFS at $FLOW_HOME, platform ihp-sg13g2,
+# flow/config.mk, flow/hurvo_test.sdc): synthesis to detailed routing, fill and the final
+# extraction, from a clean build/flow/ every run, on one thread. Then flow/sta.tcl times the
 # routed counter at the slow and fast Liberty corners (one corner a session) and takes its power at
 # the typical Liberty, and python/hurvo/flow_report.py prints the figures as "name = value" lines.
 # Any step that fails, or a report that is missing or does not parse, stops the run non-zero.

@@ -1,5 +1,8 @@
-# Timing, antenna, area and power report of the routed test counter at one Liberty corner, in a fresh
-# OpenROAD session with that corner's Liberty alone (flow/run.sh runs it once for slow, fast and typ).
+# ----------------------------------------------------------------------------
+# sta.tcl: timing, antenna, area and power of the routed counter
+# ----------------------------------------------------------------------------
+# At one Liberty corner, in a fresh OpenROAD session with that corner's Liberty alone (flow/run.sh
+# runs it once for slow, fast and typ).
 # It reads the flow's final database and its extraction (6_final.odb, 6_final.spef, the kit's OpenRCX
 # rules at nominal) and the committed SDC (flow/hurvo_test.sdc, with its 5 % derate), with the clocks
 # propagated through the built tree. Environment: HURVO_CORNER (slow, fast, typ), HURVO_LIB (its

@@ -1,5 +1,8 @@
-"""Add EXTBlock (111/0) over each rppd and rhigh, and nSD (7/0) over each rhigh, in a GDS that
-Magic wrote, in place.
+# ----------------------------------------------------------------------------
+# extblock.py: EXTBlock and nSD over the resistors of Magic's GDS
+# ----------------------------------------------------------------------------
+"""EXTBlock (111/0) over each rppd and rhigh, and nSD (7/0) over each rhigh, written into the GDS
+in place.
 
 Magic writes rppd and rhigh without the EXTBlock layer that the kit's rules and LVS expect, and
 rhigh without its nSD: EXTBlock is drawn here over the resistor's poly (body and heads) grown by

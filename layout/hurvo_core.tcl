@@ -1,5 +1,19 @@
-# Hurvo core (hurvo_core): Magic script that draws the core from the kit's device generators
-# (sg13g2::sg13_lv_nmos/pmos, cap_cmim, rppd, guard rings) and writes build/layout/hurvo_core.mag/.gds.
+# ----------------------------------------------------------------------------
+# hurvo_core.tcl: Magic script that draws the core from kit generators
+# ----------------------------------------------------------------------------
+# Steps, in order:
+#   1. The device table (one line a drawn device, sizes as the schematic's) and each MOS's units.
+#   2. build/layout/ emptied of the last run's .mag and .ext; the helpers: grid, vias, the kit's
+#      generators (sg13g2::sg13_lv_nmos/pmos, cap_cmim, rppd, rhigh, guard rings), a row of
+#      devices with its Metal3 channels, a leaf cell with its spine of Metal4 trunks.
+#   3. The leaf cells: gain cell, varactor half, varactor bias ladder and tap filters, trim
+#      capacitance, band bit, tail (MT's units around MR and MRB; the rest packed by kind and
+#      bulk), turbo.
+#   4. The top cell: the tail at the bottom, the other leaves in a line above it (the tank's parts
+#      mirror-symmetric about its axis), Metal4 risers to one Metal5 bus a net, the ports labelled
+#      on the buses, LOP and LON up to TopMetal2 pads at the top edge.
+#   5. Every cell saved and build/layout/hurvo_core.mag and .gds written (`make` then adds EXTBlock
+#      with layout/extblock.py).
 # Run from the project's root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/hurvo_core.tcl
 #

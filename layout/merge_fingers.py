@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Merge the parallel fingers of Magic's flat extraction of the core into one device each.
-
-Magic's ext2spice writes every finger of a multi-finger MOS as a device of its own; the core's
+# ----------------------------------------------------------------------------
+# merge_fingers.py: the extraction's fingers and resistor segments as one device
+# ----------------------------------------------------------------------------
+"""Magic's ext2spice writes every finger of a multi-finger MOS as a device of its own; the core's
 extraction has about 3,000 of them. This writes the same circuit with the fingers of one device
 together: MOS lines whose drain and source (in either order), gate, bulk, model and length agree
 become one line with the widths added, ng = the number of fingers, and the drain and source

@@ -1,4 +1,7 @@
-"""Draw a GDS as a small PNG for the docs (KLayout's layout view, with a layer-properties file).
+# ----------------------------------------------------------------------------
+# plot_gds.py: GDS drawn as a small PNG for the docs
+# ----------------------------------------------------------------------------
+"""KLayout's layout view of the GDS, with a layer-properties file.
 
 Usage: $PYTHON_EXE layout/plot_gds.py GDS PNG [WIDTH_PX [LYP]]
   the drawn core:       layout/plot_gds.py build/layout/hurvo_core.gds datasheet/core_layout.png

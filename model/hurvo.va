@@ -1,5 +1,6 @@
-// Hurvo: behavioural model of the 2.4 GHz LC VCO macro (Verilog-A, compiled by OpenVAF).
-//
+// ----------------------------------------------------------------------------
+// hurvo.va: behavioural model of the LC VCO macro, for OpenVAF
+// ----------------------------------------------------------------------------
 // The tank's resonance carries the frequency:
 //   f0 = 1 / (2 pi sqrt(L C)),  C = C0 + CB0 (1 - b0) + CB1 (1 - b1) + Cvar(VTUNE)
 // where a band bit at 1 removes its MIM capacitor (code 0 lowest band, 3 highest) and the MOS

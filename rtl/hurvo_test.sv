@@ -1,6 +1,7 @@
 `timescale 1ns/1ps
-// hurvo_test: production test counter of the Hurvo VCO macro.
-//
+// ----------------------------------------------------------------------------
+// hurvo_test.sv: production test counter of the VCO macro
+// ----------------------------------------------------------------------------
 // After RST_N rises the CLK50 side waits 26 CLK50 cycles (520 ns, past the 500 ns start-up
 // limit), then opens a window of exactly 20 CLK50 cycles (400 ns). The window enable is brought
 // into the DIV8 domain through two flip-flops; DIV8 rising edges are counted while the

@@ -1,4 +1,7 @@
-* hurvo: the whole macro, hand-written SPICE above the blocks.
+* ----------------------------------------------------------------------------
+* hurvo.spice: the whole macro, hand-written above the blocks
+* ----------------------------------------------------------------------------
+* Blocks:
 *   hurvo_core  drawn core: gain cell, varactors, band bits, tail mirror with fast settle, turbo source
 *   hurvo_seq   power-on settle sequencer (outside the drawn core): PON1, PON2 to the core's tail
 *   hurvo_coil  lumped tank coil (models/coil.spice), outside the drawn core

@@ -1,4 +1,7 @@
-* Hurvo: the drawn core (hand-written). Gain cell, varactors, band bits, tail and turbo source.
+* ----------------------------------------------------------------------------
+* hurvo_core.spice: the drawn core's level, hand-written above its leaves
+* ----------------------------------------------------------------------------
+* Gain cell, varactors, band bits, tail and turbo source.
 * Leaf cells are xschem schematics (xschem/*.sch); the coil sits between LOP and LON outside the core.
 * The core is drawn (layout/hurvo_core.tcl); benches simulate its extraction, which carries its wiring.
 *

@@ -1,4 +1,7 @@
-* hurvo_div8: divide-by-8 of the test path, three hurvo_tspc divide-by-2 stages in a ripple chain.
+* ----------------------------------------------------------------------------
+* hurvo_div8.spice: the test path's divide-by-8, three TSPC stages
+* ----------------------------------------------------------------------------
+* Three hurvo_tspc divide-by-2 stages in a ripple chain.
 * CLK comes from hurvo_buf's OUT (rail to rail, f0 = 2.2 to 2.75 GHz); DIV8 = f0 / 8 (280 to 345 MHz)
 * leaves the macro to the test counter's clock pin. Each stage's Q is its output inverter, so every
 * stage drives the next one's four clock gates from a static node. The chain is not retimed: DIV8's

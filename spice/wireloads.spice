@@ -1,6 +1,9 @@
-* Hurvo: estimated wire loads of the macro's level above the core (spice/hurvo.spice), as plain
-* capacitors to VSS, while that level is not drawn. The drawn core carries its own wiring in its
-* extraction (layout/hurvo_core.tcl), so it has no estimate here.
+* ----------------------------------------------------------------------------
+* wireloads.spice: estimated wire loads of the level above the core
+* ----------------------------------------------------------------------------
+* The level is spice/hurvo.spice; its loads are plain capacitors to VSS, while it is not drawn.
+* The drawn core carries its own wiring in its extraction (layout/hurvo_core.tcl), so it has no
+* estimate here.
 
 * The tank nodes run on to the test buffer and the detector, about 60 um each (10 fF); the buffer's
 * output to the divider 20 um (3 fF); DIV8, DET and DETREF to the macro's pins, about 100 um each

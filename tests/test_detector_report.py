@@ -1,4 +1,7 @@
-"""The detector's conversion and the figure line."""
+# ----------------------------------------------------------------------------
+# test_detector_report.py: the detector's conversion and the figure line
+# ----------------------------------------------------------------------------
+"""Known answers from the det bench's typical run, both error signs, bad inputs that must fail."""
 
 import pytest
 

@@ -1,4 +1,7 @@
-"""The flow's report parsing (python/hurvo/flow_report.py) on typed-in report excerpts in tests/cases/."""
+# ----------------------------------------------------------------------------
+# test_flow_report.py: the flow's report parsing on typed-in excerpts
+# ----------------------------------------------------------------------------
+"""python/hurvo/flow_report.py on the report excerpts in tests/cases/."""
 
 from pathlib import Path
 

@@ -1,5 +1,8 @@
-"""LU.b and the wide-line spacing rules (python/hurvo/layout_rules.py, benches/layout_rules.py) on
-small GDS cases with known answers, drawn at test time by tests/cases/layout_rule_cases.py.
+# ----------------------------------------------------------------------------
+# test_layout_rules.py: LU.b and wide-line spacing on small GDS cases
+# ----------------------------------------------------------------------------
+"""python/hurvo/layout_rules.py and benches/layout_rules.py on small GDS cases with known answers,
+drawn at test time by tests/cases/layout_rule_cases.py.
 
 The kit's own KLayout deck was run on every case (written by `python3
 tests/cases/layout_rule_cases.py OUTDIR`) with `python3 run_drc.py --path=CASE.gds --topcell=TOP

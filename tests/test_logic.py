@@ -1,4 +1,7 @@
-"""The logic bench's readings (python/hurvo/logic.py, benches/logic.py) on inputs with known answers.
+# ----------------------------------------------------------------------------
+# test_logic.py: the logic bench's readings on inputs with known answers
+# ----------------------------------------------------------------------------
+"""Code under test: python/hurvo/logic.py and benches/logic.py.
 
 tests/cases/logic_model_run.txt holds the measure lines of one ngspice case of the logic bench
 (band 2, VTUNE 0.2 V: CODE 122, DIV8 64 periods in 209.485 ns); logic_reset_run.txt the output of

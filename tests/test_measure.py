@@ -1,4 +1,7 @@
-"""Frequency, amplitude, start-up time, Kvco and the worst-pickers on signals with known answers."""
+# ----------------------------------------------------------------------------
+# test_measure.py: the tank measurements on signals with known answers
+# ----------------------------------------------------------------------------
+"""Frequency, amplitude, start-up time, Kvco and the worst-pickers (python/hurvo/measure.py)."""
 
 import math
 from pathlib import Path

@@ -1,4 +1,7 @@
-"""layout/merge_fingers.py: fingers merged into one device, and devices named after the schematic."""
+# ----------------------------------------------------------------------------
+# test_merge_fingers.py: fingers merged, devices named after the schematic
+# ----------------------------------------------------------------------------
+"""layout/merge_fingers.py on a small extraction and its schematic reference."""
 
 import importlib.util
 from pathlib import Path

@@ -1,5 +1,7 @@
-"""The Verilog-A model and its fit: known answers, the model's phase over 1 us in ngspice, and
-inputs that must fail."""
+# ----------------------------------------------------------------------------
+# test_model.py: the Verilog-A model and its fit
+# ----------------------------------------------------------------------------
+"""Known answers, the model's phase over 1 us in ngspice, and inputs that must fail."""
 
 import math
 import sys

@@ -1,4 +1,7 @@
-"""Reading wrdata files: a good file reads back; missing, empty and garbled ones raise."""
+# ----------------------------------------------------------------------------
+# test_waveform.py: reading wrdata files, good and broken
+# ----------------------------------------------------------------------------
+"""A good file reads back; missing, empty and garbled ones raise."""
 
 from pathlib import Path
 

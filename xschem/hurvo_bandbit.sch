@@ -4,7 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {hurvo_bandbit: one unit of the band bank, cap_cmim - NMOS switch - cap_cmim across the tank.
+T {----------------------------------------------------------------------------
+hurvo_bandbit.sch: one unit of the band bank
+----------------------------------------------------------------------------} -360 -490 0 0 0.3 0.3 {}
+T {cap_cmim - NMOS switch - cap_cmim across the tank.
 B = 0: switch on (gate at VDD, both inner nodes at VSS): about 0.16 pF differential.
 B = 1: switch off, inner nodes biased to VDD (junctions reverse biased): about 0.016 pF.
 Bit 0 is one unit, bit 1 two units (repeated instances, no m=).} -360 -420 0 0 0.3 0.3 {}

@@ -4,7 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {hurvo_buf: test buffer from a tank node (common mode about 0.55 V, 0.2 to 0.8 V peak) to a rail-to-rail clock for hurvo_div8.
+T {----------------------------------------------------------------------------
+hurvo_buf.sch: test buffer, tank node to rail-to-rail clock for hurvo_div8
+----------------------------------------------------------------------------} -300 -760 0 0 0.25 0.25 {}
+T {Input: a tank node, common mode about 0.55 V, 0.2 to 0.8 V peak.
 cap_cmim AC coupling into an NMOS common-source stage self-biased by rppd drain-gate feedback, two more rppd-loaded common-source
 stages DC-coupled behind it (each gate sits at the first stage's Vgs, so each drain does too), then two inverters to rail-to-rail.
 A self-biased CMOS inverter was not used as the gain stage: at ss, -40 C, 1.08 V, Vtn + |Vtp| = 1.05 V and its trip-point current is

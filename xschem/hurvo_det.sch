@@ -4,8 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {hurvo_det: tank amplitude detector for the production test pin.
-Ports: LOP LON (tank), DET, DETREF (test outputs, tester load 10 pF each), VDD, VSS.
+T {----------------------------------------------------------------------------
+hurvo_det.sch: tank amplitude detector for the production test pin
+----------------------------------------------------------------------------} -700 -800 0 0 0.3 0.3 {}
+T {Ports: LOP LON (tank), DET, DETREF (test outputs, tester load 10 pF each), VDD, VSS.
 A source-coupled NMOS pair, AC-coupled to LOP and LON, rectifies the swing onto a hold capacitor
 sunk by 5 uA; an identical pair with no signal gives DETREF, so that bias, temperature and output
 offsets cancel in the reading V(DET) - V(DETREF). Each pair's drain current flows in a PMOS diode

@@ -4,8 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {hurvo_seq: power-on settle sequencer of the Hurvo tail mirror (outside the drawn core).
-Makes two phases, both active high, rail to rail, low once settled:
+T {----------------------------------------------------------------------------
+hurvo_seq.sch: power-on settle sequencer of the tail mirror
+----------------------------------------------------------------------------} -900 -1330 0 0 0.3 0.3 {}
+T {Outside the drawn core. Makes two phases, both active high, rail to rail, low once settled:
   PON1 (replica drive, about 130 ns at typical): the tail's replica stage slews the mirror gate;
   PON2 (filter bypass, about 150 ns after PON1): the gate filter's resistor is shorted so that the
   reference diode trims the gate. Nothing starts until the reference current flows and VDD is above

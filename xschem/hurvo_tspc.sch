@@ -4,7 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {hurvo_tspc: true single-phase clock divide-by-2 (nine-device TSPC flip-flop with D = QB) and an output inverter.
+T {----------------------------------------------------------------------------
+hurvo_tspc.sch: TSPC divide-by-2 with an output inverter
+----------------------------------------------------------------------------} -300 -580 0 0 0.25 0.25 {}
+T {A true single-phase clock flip-flop of nine devices, with D = QB.
 Q toggles on each rising CLK. All devices L = 0.13 um (minimum, for speed); sized so that the first
 stage of the divider toggles at 2.75 GHz at ss, 1.08 V, -40 C with margin, at about 20 uA per GHz.} -300 -520 0 0 0.25 0.25 {}
 T {Stage 1, p-latch (transparent while CLK low): A = not QB} -120 -300 0 0 0.2 0.2 {}

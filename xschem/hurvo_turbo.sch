@@ -4,7 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {hurvo_turbo: turbo current source. Two PMOS source-coupled pairs in weak inversion compare VTUNE
+T {----------------------------------------------------------------------------
+hurvo_turbo.sch: turbo current source, more tail current as VTUNE falls
+----------------------------------------------------------------------------} -420 -590 0 0 0.3 0.3 {}
+T {Two PMOS source-coupled pairs in weak inversion compare VTUNE
 with VREFL (about 0.28 V) and VREFH (about 0.45 V); the VTUNE-side drains fold through an NMOS mirror
 (MF, MO) into IOUT, the tail mirror's own reference node (RB in hurvo_tail), so the tail gate filter
 also filters this noise. The turbo tails copy IREF, the branch that carries the bench's reference alone,

@@ -4,8 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {hurvo_var: MOS varactors of the Hurvo tank and its fixed trim capacitance.
-Each half (LOP side, LON side) has three slices. A slice is an sg13_lv_nmos inversion-mode varactor
+T {----------------------------------------------------------------------------
+hurvo_var.sch: MOS varactors and fixed trim capacitance of the tank
+----------------------------------------------------------------------------} -520 -830 0 0 0.3 0.3 {}
+T {Each half (LOP side, LON side) has three slices. A slice is an sg13_lv_nmos inversion-mode varactor
 (gate g, drain and source on VTUNE, body VSS) AC-coupled to its tank node through a cap_cmim and
 biased through a 4 kOhm rppd from a tap of the bias ladder. C is largest at low VTUNE (gate - VTUNE
 above threshold, channel inverted): the frequency rises with VTUNE.

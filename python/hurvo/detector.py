@@ -1,6 +1,7 @@
-"""The detector's fixed conversion from its reading to the tank amplitude.
-
-reading = V(DET) - V(DETREF) in V; the amplitude is the differential peak-to-peak V(LOP) - V(LON)
+# ----------------------------------------------------------------------------
+# detector.py: the detector's fixed conversion from reading to amplitude
+# ----------------------------------------------------------------------------
+"""reading = V(DET) - V(DETREF) in V; the amplitude is the differential peak-to-peak V(LOP) - V(LON)
 in V. The constants are the ones stated in the hurvo_det schematic, fitted once to its typical
 schematic run (tt, 1.2 V, 27 C, 2.45 GHz, 0.6 to 1.6 Vpp):
     Vpp = DET_GAIN x (reading + DET_OFFSET_V)

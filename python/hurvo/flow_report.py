@@ -1,4 +1,7 @@
-"""Figures of the test counter's OpenROAD flow, read from its reports (flow/run.sh).
+# ----------------------------------------------------------------------------
+# flow_report.py: the counter's OpenROAD flow figures, read from its reports
+# ----------------------------------------------------------------------------
+"""Run by flow/run.sh.
 
 Inputs: the detailed router's log (5_2_route.log) and its violation report (5_route_drc.rpt), and the
 report of flow/sta.tcl at each Liberty corner (sections that start with a line "== name"). A report or

@@ -1,4 +1,7 @@
-"""Two IHP SG13G2 layout rules measured on Hurvo's own GDS with KLayout's Python module.
+# ----------------------------------------------------------------------------
+# layout_rules.py: two SG13G2 layout rules measured with KLayout's Python module
+# ----------------------------------------------------------------------------
+"""Measured on Hurvo's own GDS.
 
 Rules as the kit's layout rules word them (sections 7.2, 5.16, 5.17 and 5.25):
   LU.b   Max. space from any portion of N+Activ inside PWell to a pSD-PWell tie: 20 um.

@@ -1,4 +1,7 @@
-"""The test counter's readings: figure lines of a run, CODE from its bit voltages, the expected code.
+# ----------------------------------------------------------------------------
+# logic.py: the test counter's readings and its expected code
+# ----------------------------------------------------------------------------
+"""Figure lines of a run, CODE from its bit voltages, the expected code.
 
 The counter counts DIV8 rising edges over a 400 ns window, so its code is f0 / 8 x 400 ns =
 f0 x 50 ns, saturating at 255; it passes within 1 count. Bits are read from the voltages of the

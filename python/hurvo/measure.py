@@ -1,4 +1,7 @@
-"""Measurements on the tank waveform: frequency, amplitude, start-up time, Kvco, worst cases.
+# ----------------------------------------------------------------------------
+# measure.py: frequency, amplitude, start-up time, Kvco and worst cases
+# ----------------------------------------------------------------------------
+"""Measurements on the tank waveform.
 
 Units: time in s, voltages in V, frequencies in Hz, Kvco in Hz/V, ratios in dB where named _db.
 The tank signal is the differential voltage V(LOP) - V(LON).

@@ -1,4 +1,7 @@
-"""Figure lines as the benches print them: "name = value"."""
+# ----------------------------------------------------------------------------
+# report.py: figure lines as the benches print them
+# ----------------------------------------------------------------------------
+"""Written and read as "name = value"; the benches' report files read whole."""
 
 from __future__ import annotations
 

@@ -1,4 +1,7 @@
-"""The laws of the Verilog-A model (model/hurvo.va) and their fit to transistor points.
+# ----------------------------------------------------------------------------
+# vcomodel.py: the Verilog-A model's laws and their fit to transistors
+# ----------------------------------------------------------------------------
+"""The model is model/hurvo.va (module hurvo_vco); the points are transistor runs.
 
 Tank capacitance of band code b (bits b1 b0; a bit at 1 removes its capacitor) at tuning voltage v:
 

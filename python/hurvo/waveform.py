@@ -1,6 +1,7 @@
-"""Reading ngspice ASCII waveforms (the files that the `wrdata` command writes).
-
-`wrdata FILE v1 v2 ...` writes one line per time point with a (time, value) column pair per
+# ----------------------------------------------------------------------------
+# waveform.py: reading the ASCII waveforms that ngspice's wrdata writes
+# ----------------------------------------------------------------------------
+"""`wrdata FILE v1 v2 ...` writes one line per time point with a (time, value) column pair per
 vector: ``t v1 t v2 ...``. With ``set wr_singlescale`` it writes one time column, ``t v1 v2 ...``;
 with ``set wr_vecnames`` it writes a first line of names. Times are in seconds, node voltages in
 volts and branch currents in amperes, as ngspice wrote them.

@@ -1,6 +1,7 @@
-"""Draws the small GDS cases of the layout-rule tests, each with its known answer.
-
-The tests call write_case() into a temporary folder; no GDS is kept in the tree. To run the kit's
+# ----------------------------------------------------------------------------
+# layout_rule_cases.py: the layout-rule tests' GDS cases and their answers
+# ----------------------------------------------------------------------------
+"""The tests call write_case() into a temporary folder; no GDS is kept in the tree. To run the kit's
 KLayout deck on the same cases:  python3 tests/cases/layout_rule_cases.py OUTDIR
 writes every case as OUTDIR/NAME.gds (top cell TOP). Sizes in um; 1 nm database unit.
 

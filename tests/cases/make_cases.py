@@ -1,4 +1,7 @@
-"""Writes the small waveform files in tests/cases/ (this script generated every .txt file here).
+# ----------------------------------------------------------------------------
+# make_cases.py: writes the small waveform files in tests/cases/
+# ----------------------------------------------------------------------------
+"""This script generated every .txt file here.
 
 Each file is in the layout of ngspice's wrdata: a (time, value) column pair per vector.
     sine_2g45.txt   V(LOP), V(LON): 2.45 GHz, 1.2 Vpp differential about 0.55 V, 12 cycles,

@@ -1,4 +1,7 @@
-"""Writes the sweep-log cases in tests/cases/datasheet/ (this script generated every file there).
+# ----------------------------------------------------------------------------
+# make_datasheet_cases.py: writes the datasheet reader's log cases
+# ----------------------------------------------------------------------------
+"""In tests/cases/datasheet/; this script generated every file there.
 
     sweep_good.log   the sweep bench's printed lines for 4 bands x 5 tuning voltages, with
                      f0_mhz = 2200 + 100 band + 100 VTUNE, pn_dbc = -120 + band, and a budget block
