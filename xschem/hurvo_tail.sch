@@ -4,55 +4,72 @@ K {}
 V {}
 S {}
 E {}
-T {hurvo_tail: tail current source of the Hurvo VCO: PMOS mirror, its reference chain, the gate filter,
-the settle switches and replica drive, the turbo thresholds and the tail capacitor.
-IREF: the bench sinks 50 uA; MR is its diode, and every bias copy (detectors, VREFH/VREFL, turbo tails)
-mirrors MR. MC4 - MND2 - MNB repeat that current into a second diode MRB (node RB), which also takes
-the turbo current (IOUT of hurvo_turbo, 0 to 5 uA): RB is the tail mirror's reference. MT mirrors RB x40
-(2.0 mA, 2.2 mA with the turbo) through the gate filter RF - C(PG): corner 6.6 to 7.8 kHz (ac, schematic,
-slow to fast), so at 1 MHz the filter passes 0.8 % of RB's noise and RF's own noise current is small.
-Splitting the diodes keeps the turbo out of its own bias (no positive loop; clean operating point).
-Settle (phases from hurvo_seq, outside the core): PON1 slews PG from VDD with a 40-unit replica diode
-MRP fed 40 x RB's current, through a T switch; PON2 shorts RF so that RB trims PG. After PON2 the
-filter holds PG. Probe nets: PG (mirror gate), RB (reference), y (replica), m (T switch middle).} -900 -1400 0 0 0.3 0.3 {}
-T {Noise budget served (tail node at 1 MHz, L1): the tail's FM term 10 log10[(Kpush i_n)^2 / (2 df^2)]
-<= -120 dBc/Hz at df = 1 MHz, i.e. Kpush i_n <= 1.4 Hz/rtHz: with pushing of 35 to 40 MHz/mA the tail
-node's noise current must be <= 35 pA/rtHz in total. MT itself, in weak inversion at 2.2 mA, gives
-its shot noise, about 27 pA/rtHz; the filter keeps RF (9 to 10 pA) and the reference chain (about 5 pA)
-below it (.noise of core and coil at the DC point, band 0, schematic).} -900 -1060 0 0 0.25 0.25 {}
-T {MR, MRB: 100 um / 1 um, 10 fingers of 10 um: the mirror unit, about 50 uA at Vsg 0.45 V (tt):
-weak to moderate inversion, L >= 1 um for flicker noise and output resistance (R5).
-MT: 40 units (4000 um / 1 um, 400 fingers): 2.0 mA, weak inversion (Vdsat about 0.1 V) for headroom at slow.
-MNB: 16.6 um / 1 um (8 fingers) on nd, 10 x MND2 less the drain-voltage gain: about 50 uA into RB.
-MC4 (10 um, 5 uA) - MND2 (2 um / 1 um): the chain's input; its noise reaches the tail through the filter only.} -900 -960 0 0 0.25 0.25 {}
-T {RF: rppd 0.5 x 230 um, about 120 kOhm. Larger would lower RF's noise further, but MT's gate current
-(about 15 nA at ff, 105 C in the kit's model) flows through RF and lifts PG by I x R (1.8 mV at fast,
-4 % of the tail); the gate current of the dummy MPDP (gate at 0 V) takes most of it back:
-PG - RB = +0.5 mV (typical), -0.1 mV (fast) at the DC point.
-MCF1..MCF5: the filter's own capacitor, 5 x 1000 um / 10 um PMOS (S, D and well on PG, gate on VDD),
-about 33 pF each at 3.2 fF/um2: the gate is above the well, so no inversion layer forms and the kit's
-model gives no gate current (a PMOS in inversion gives 10 fF/um2 but leaks 1 to 3 pA/um2, which RF
-would turn into an offset); with MT's 43 pF, C(PG) is about 210 pF. Referred to VDD, like MT's source,
-so supply steps do not move the tail's Vsg.} -900 -860 0 0 0.25 0.25 {}
-T {CT: 2 pF (36.5 x 36.5 um) at TAIL: shunts the tail's 2 f0 noise.
-MC3 (20 um, 10 uA) into RV2 + RV1 (17 k + 27 k): VREFH about 0.44 V, VREFL about 0.27 V for the turbo pairs,
-each held by a 0.2 pF cap_cmim (11.5 x 11.5 um: settles in about 10 ns; the gate filter takes their noise).} -900 -700 0 0 0.25 0.25 {}
-T {Replica (PON1): MRP 4000 um / 1 um (40 units) is a diode at y; MNS 530 um / 1 um (256 fingers) mirrors
-MND (8.3 um / 1 um, 4 fingers) x64, and MND takes MC2's copy of RB (50 um, 0.5 unit, turbo included):
-about 40 units' current once the drain-voltage gain of MC2 and MNS is counted, so y lands on RB's voltage
-(within 0 to 1.6 mV, slow to fast, in the settle transient). 2 mA slews PG's 210 pF plus MRP's 43 pF by 0.5 V
-in about 70 ns. MNF (P1D) and MNF2 (PON2) are footers, so the replica keeps running until PON2 ends
-and y never rises while a switch to PG is still closing. MNDF gives MND the same footer drop (1/80 of MNF).
-T switch: y - (MPSN 240 um, MPSP 960 um) - m - (MPTN 240 um, MPTP 960 um) - PG, L 0.13 um, 2 mA without
-much drop at ss, -40 C (the PMOS wells sit on y and m, not VDD, to lower their threshold). When off, MPK
-ties m to RB, so the switch beside PG sees only the RF drop across it and leaks nothing into PG; the
-other switch's leakage (up to 0.9 uA at ff, 105 C, with y near VDD) goes into the low-impedance RB.
-MPDP 480 um, MPDN 120 um: half-size dummies on PG driven by the opposite edges, which take back the channel
-charge that MPTP and MPTN leave on PG when they open. P1B and P1S have slow edges (0.25 um inverters).} -900 -600 0 0 0.25 0.25 {}
-T {Bypass (PON2): MBN, MBP 60 um / 0.13 um each across RF (MBP's well on RB): RB pulls PG to its own voltage
-with a time constant of C(PG) over RB's gm (about 280 ns at typical), trimming the replica's error.
-Inverters: P1B = not PON1, P1S = not P1B (slow, 4 um / 0.25 um), P1SB, P1D = delayed PON1 (footer),
-P2B = not PON2.} -900 -380 0 0 0.25 0.25 {}
+T {----------------------------------------------------------------------------
+hurvo_tail.sch: tail mirror, reference chain, gate filter and settle drive
+----------------------------------------------------------------------------} -900 -330 0 0 0.3 0.3 {}
+T {IREF: the bench sinks 50 uA; MR is its diode, and every bias copy (detectors, VREFH/VREFL, turbo tails)
+mirrors MR. MC4 - MND2 - MNB repeat that current into a second diode MRB (node RB), which also takes the
+turbo current (IOUT of hurvo_turbo, 0 to 5 uA): RB is the tail mirror's reference. MT mirrors RB x40
+(2.0 mA, 2.2 mA with the turbo) through the gate filter RF - C(PG). Settle (phases from hurvo_seq): PON1
+slews PG from VDD with the replica diode MRP through a T switch; PON2 shorts RF so that RB trims PG.
+Probe nets: PG (mirror gate), RB (reference), y (replica), m (T switch middle).
+Why each size, and the budget it serves: design notes (hurvo_tail: sizes and the budgets they serve).} -900 -250 0 0 0.3 0.3 {}
+T {MR 100/1 um, 10 fingers: IREF's diode;
+every bias copy is a ratio to it} -660 0 0 0 0.15 0.15 {}
+T {MT 4000/1 um, 40 units: 2.0 mA, weak inv.
+(headroom at slow); 43 pF of C(PG)} -460 0 0 0 0.15 0.15 {}
+T {MRB = MR at RB: IREF plus the turbo;
+one diode with MR: .op fails (loop)} -260 0 0 0 0.15 0.15 {}
+T {MNB 16.6/1 um, 8 fingers: 10 x MND2,
+50 uA into RB: sets the tail current} -60 0 0 0 0.15 0.15 {}
+T {MC4 10/1 um: 5 uA of IREF into MND2;
+its noise reaches MT only filtered} 140 0 0 0 0.15 0.15 {}
+T {MND2 2/1 um: the diode that MNB
+copies x10 (their ratio sets RB)} 340 0 0 0 0.15 0.15 {}
+T {RF rppd 0.5 x 230 um (120 kOhm) into C(PG) = MCF1..MCF5 + MT, 210 pF: corner 6.6 to 7.8 kHz.
+A larger RF: MT's gate current (15 nA at ff) lifts PG by I x RF (1.8 mV at fast, 4 % of the tail; MPDP takes most back).} 540 0 0 0 0.15 0.15 {}
+T {MCF1..MCF5: 5 x 1000/10 um PMOS, S, D and well on PG, gate on VDD: 33 pF each, no gate current (no inversion layer).
+Gate on PG (in inversion): 10 fF/um2 but 1 to 3 pA/um2 of leakage, which RF turns into an offset on PG.} -660 200 0 0 0.15 0.15 {}
+T {CT 2 pF (36.5 x 36.5 um) at TAIL:
+shunts the tail's 2 f0 noise} 140 200 0 0 0.15 0.15 {}
+T {MC3 20/1 um, 10 uA into RV2 + RV1:
+VREFH 0.44 V, VREFL 0.27 V (tt)} 340 200 0 0 0.15 0.15 {}
+T {RV2 0.5 x 32 um (17 k), RV1 0.5 x 53 um (27 k): the turbo's
+thresholds; other values move where the turbo ramps in VTUNE} 540 200 0 0 0.15 0.15 {}
+T {CV2, CV1 0.2 pF (11.5 x 11.5 um) on VREFH, VREFL:
+settle in 10 ns; 1 pF (45 ns) left RB drifting} -660 400 0 0 0.15 0.15 {}
+T {MC2 50/1 um, half a unit: RB's copy
+(turbo included) into MND} -260 400 0 0 0.15 0.15 {}
+T {MND 8.3/1 um, 4 fingers: MNS
+copies it x64 into the replica} -60 400 0 0 0.15 0.15 {}
+T {MNDF 0.5/0.13 um: MND's footer,
+the same drop as MNF (1/80)} 140 400 0 0 0.15 0.15 {}
+T {MRP 4000/1 um, 40 units: replica diode
+at y; 2 mA slews PG 0.5 V in 70 ns} 340 400 0 0 0.15 0.15 {}
+T {MNS 530/1 um, 256 fingers: MND x64;
+sets y on RB within 0 to 1.6 mV} 540 400 0 0 0.15 0.15 {}
+T {MNF (P1D) and MNF2 (PON2) 40/0.13 um: the replica's footers, on until PON2 ends,
+so y does not rise while a switch to PG is turning off (that lifted RB and PG 3 mV)} 740 400 0 0 0.15 0.15 {}
+T {MNF2 40/0.13 um: the replica's
+footer in PON2 (see MNF)} -660 600 0 0 0.15 0.15 {}
+T {T switch y - m: MPSN 240 um, MPSP 960 um (well on y), L 0.13 um:
+2 mA with little drop at ss, -40 C; weaker ones left PG 43 mV high} -460 600 0 0 0.15 0.15 {}
+T {T switch m - PG: MPTN 240 um, MPTP 960 um (well on m),
+L 0.13 um: as MPSN, MPSP} -60 600 0 0 0.15 0.15 {}
+T {MPDP 480 um, MPDN 120 um: half-size dummies on PG,
+opposite edges: without them PG rose 2 to 4 mV} 340 600 0 0 0.15 0.15 {}
+T {MPK 1/0.13 um: ties m to RB while the T switch is off, so the switch beside PG sees only RF's drop
+and leaks nothing into PG (one pass switch leaked 190 nA at ff, 105 C: PG 23 mV above RB)} 740 600 0 0 0.15 0.15 {}
+T {Bypass in PON2: MBN, MBP 60/0.13 um across RF
+(MBP's well on RB): RB trims PG (tau 280 ns, tt)} -660 800 0 0 0.15 0.15 {}
+T {MI5P 4/0.25 um, MI5N 2/0.25 um: P1B = not PON1;
+slow edges, so the switches leave less charge on PG} -260 800 0 0 0.15 0.15 {}
+T {MI9P 4/0.25 um, MI9N 2/0.25 um: P1S = not P1B;
+slow edges, as MI5P and MI5N} 140 800 0 0 0.15 0.15 {}
+T {MI7P 1/0.13 um, MI7N 0.5/0.13 um: P1SB = not P1S} 540 800 0 0 0.15 0.15 {}
+T {MI10P 2/0.13 um, MI10N 1/0.13 um: P1D = not
+P1SB, so MNF turns off after the pass switch} -660 1000 0 0 0.15 0.15 {}
+T {MI6P 2/0.13 um, MI6N 1/0.13 um: P2B = not PON2 (MBP's gate)} -260 1000 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -600 100 0 0 {name=MR l=1u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -620 100 0 0 {name=l1 lab=IREF}
 C {lab_pin.sym} -580 70 0 1 {name=l2 lab=VDD}

@@ -400,6 +400,67 @@ source into the tail node, input-referred current at 1 MHz, by device (scratch d
   104 ns; limit 500 ns. It was 27 to 45 ns with the 55 pF gate: the tail now conducts only once the
   replica has brought PG down from VDD.
 
+### hurvo_tail: sizes and the budgets they serve
+
+The schematic keeps each device's size, and what breaks if it changes, beside the device; the
+reasons and the arithmetic are here. Figures are from the schematic; where the schematic named the
+run or estimate behind a figure, it is named here too.
+
+- **The chain.** IREF: the bench sinks 50 uA; MR is its diode, and every bias copy (detectors,
+  VREFH and VREFL, the turbo tails) mirrors MR. MC4 - MND2 - MNB repeat that current into a second
+  diode MRB (node RB), which also takes the turbo current (IOUT of hurvo_turbo, 0 to 5 uA): RB is
+  the tail mirror's reference. MT mirrors RB x40 (2.0 mA, 2.2 mA with the turbo) through the gate
+  filter RF - C(PG). Splitting the diodes keeps the turbo out of its own bias: no positive loop, a
+  clean operating point (".op failed with the turbo folded into IREF", under Core).
+- **Noise budget served (the tail node at 1 MHz).** The tail's FM term
+  10 log10[(Kpush i_n)^2 / (2 df^2)] <= -120 dBc/Hz at df = 1 MHz, i.e. Kpush i_n <= 1.4 Hz/rtHz:
+  with pushing of 35 to 40 MHz/mA the tail node's noise current must be <= 35 pA/rtHz in total. MT
+  itself, in weak inversion at 2.2 mA, gives its shot noise, about 27 pA/rtHz; the filter keeps RF
+  (9 to 10 pA/rtHz) and the reference chain (about 5 pA/rtHz) below it (.noise of core and coil at
+  the DC point, band 0, schematic). The filter's corner is 6.6 to 7.8 kHz (.ac, schematic, slow to
+  fast), so at 1 MHz it passes 0.8 % of RB's noise and RF's own noise current is small. The 35 to
+  40 MHz/mA is the pushing that the budget assumed; the sweep of the CI run of 46d222a reads
+  -73.6 MHz/mA at typical's worst phase-noise point (band 3, VTUNE 0.55 V), where the tail's FM part
+  is -114.9 dBc/Hz (README, noise budget; extracted core).
+- **Mirror and reference chain.** MR, MRB: 100 um / 1 um, 10 fingers of 10 um, the mirror unit,
+  about 50 uA at Vsg 0.45 V (tt): weak to moderate inversion for the headroom at slow, L >= 1 um for
+  flicker noise and output resistance. MT: 40 units (4000 um / 1 um, 400 fingers), 2.0 mA in weak
+  inversion (Vdsat about 0.1 V) for the headroom at slow. MNB: 16.6 um / 1 um (8 fingers) on nd,
+  10 x MND2 less the drain-voltage gain: about 50 uA into RB. MC4 (10 um, 5 uA) into MND2
+  (2 um / 1 um): the chain's input; its noise reaches the tail through the filter only.
+- **Gate filter resistor.** RF: rppd 0.5 x 230 um, about 120 kOhm. A larger RF would lower its
+  noise further, but MT's gate current (about 15 nA at ff, 105 C in the kit's model) flows through
+  RF and lifts PG by I x R (1.8 mV at fast, 4 % of the tail); the gate current of the dummy MPDP
+  (gate at 0 V) takes most of it back: PG - RB = +0.5 mV (typical), -0.1 mV (fast) at the DC point.
+- **Gate filter capacitor.** MCF1..MCF5: the filter's own capacitor, 5 x 1000 um / 10 um PMOS
+  (source, drain and well on PG, gate on VDD), about 33 pF each at 3.2 fF/um2: the gate is above
+  the well, so no inversion layer forms and the kit's model gives no gate current (a PMOS in
+  inversion gives 10 fF/um2 but leaks 1 to 3 pA/um2, which RF would turn into an offset). With MT's
+  43 pF, C(PG) is about 210 pF. Referred to VDD, like MT's source, so supply steps do not move the
+  tail's Vsg.
+- **Tail capacitor and turbo thresholds.** CT: 2 pF (36.5 x 36.5 um) at TAIL, shunts the tail's
+  2 f0 noise. MC3 (20 um, 10 uA) into RV2 + RV1 (17 k + 27 k): VREFH about 0.44 V, VREFL about
+  0.27 V for the turbo pairs, each held by a 0.2 pF cap_cmim (CV2, CV1, 11.5 x 11.5 um), which
+  settles in about 10 ns; the gate filter takes their noise.
+- **Replica (PON1).** MRP 4000 um / 1 um (40 units) is a diode at y; MNS 530 um / 1 um (256
+  fingers) mirrors MND (8.3 um / 1 um, 4 fingers) x64, and MND takes MC2's copy of RB (50 um,
+  0.5 unit, turbo included): about 40 units' current once the drain-voltage gain of MC2 and MNS is
+  counted, so y lands on RB's voltage (within 0 to 1.6 mV, slow to fast, in the settle transient).
+  2 mA slews PG's 210 pF plus MRP's 43 pF by 0.5 V in about 70 ns. MNF (gate P1D) and MNF2 (gate
+  PON2) are footers, so the replica keeps running until PON2 ends and y never rises while a switch
+  to PG is still turning off. MNDF gives MND the same footer drop (1/80 of MNF).
+- **T switch.** y - (MPSN 240 um, MPSP 960 um) - m - (MPTN 240 um, MPTP 960 um) - PG, L 0.13 um:
+  2 mA without much drop at ss, -40 C (the PMOS wells sit on y and m, not VDD, to lower their
+  threshold). When off, MPK ties m to RB, so the switch beside PG sees only the RF drop across it
+  and leaks nothing into PG; the other switch's leakage (up to 0.9 uA at ff, 105 C, with y near
+  VDD) goes into the low-impedance RB. MPDP 480 um, MPDN 120 um: half-size dummies on PG driven by
+  the opposite edges, which take back the channel charge that MPTP and MPTN leave on PG when they
+  open. P1B and P1S have slow edges (0.25 um inverters).
+- **Bypass (PON2) and inverters.** MBN, MBP 60 um / 0.13 um each across RF (MBP's well on RB): RB
+  pulls PG to its own voltage with a time constant of C(PG) over RB's gm (about 280 ns at typical),
+  trimming the replica's error. Inverters: P1B = not PON1, P1S = not P1B (slow, 4 um / 0.25 um),
+  P1SB, P1D = delayed PON1 (the footer MNF's gate), P2B = not PON2.
+
 ## Start-up of the self-biased blocks (benches/selfbias.sp)
 
 - **A 2.4 GHz transient is too long for a bias bench.** The bench's first deck ran the macro as the
