@@ -11,7 +11,7 @@
 * to VSS for the settled state); VDD, VSS.
 *
 * Nets for benches to probe (the core instance named xcore):
-*   xcore.tail             tail node: PMOS sources and wells of the gain cell (R5: V(TAIL), VDD - V(TAIL))
+*   xcore.tail             tail node: PMOS sources and wells of the gain cell (headroom at slow: V(TAIL), VDD - V(TAIL))
 *   xcore.pg               tail mirror gate (after the gate filter)
 *   xcore.rb               tail mirror reference node (diode MRB; takes the turbo current)
 *   xcore.vrefh xcore.vrefl turbo thresholds (about 0.44 V and 0.27 V at typical)

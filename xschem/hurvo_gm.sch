@@ -7,7 +7,7 @@ E {}
 T {----------------------------------------------------------------------------
 hurvo_gm.sch: complementary cross-coupled gain cell of the VCO
 ----------------------------------------------------------------------------} -340 -490 0 0 0.3 0.3 {}
-T {NMOS pair sources at VSS; PMOS pair sources and n-wells at TAIL (no body effect, R5 headroom).
+T {NMOS pair sources at VSS; PMOS pair sources and n-wells at TAIL (no body effect: headroom at slow).
 Sized for start-up alone, at the slow corner: at ss, 1.08 V, -40 C the stack Vgs_n + Vsg_p leaves
 the weak-inversion tail only 20 to 50 mV, so the tail runs in triode and the cell's own width sets
 the current that flows, and with it the negative conductance (startup_gm's deck, nominal, band 0,

@@ -18,7 +18,7 @@ T {MT1, MT2: 10 um / 1 um, one finger of the tail mirror's unit (100 um / 1 um a
 Gates on IREF: the turbo tails carry no current until the reference does.} -420 -340 0 0 0.25 0.25 {}
 T {MA1, MB1, MA2, MB2: 20 um / 0.5 um, 4 fingers: deep weak inversion at 5 uA,
 so each pair switches over about +/-0.1 V and its common source stays >= 0.13 V below VDD at slow.
-Wells at the pair's own source (no body effect, R5 headroom).} -420 250 0 0 0.25 0.25 {}
+Wells at the pair's own source (no body effect: headroom at slow).} -420 250 0 0 0.25 0.25 {}
 T {MF 4.4 um / 1 um (2 fingers), MO 2 um / 1 um: fold ratio 0.45; both pairs on give about 5 uA
 (the copies' drains sit higher than the reference diode's, a few % of channel-length modulation).} 300 250 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -200 0 0 {name=MT1 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

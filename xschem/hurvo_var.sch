@@ -12,7 +12,7 @@ T {Each half (LOP side, LON side) has three slices. A slice is an sg13_lv_nmos i
 biased through a 4 kOhm rppd from a tap of the bias ladder. C is largest at low VTUNE (gate - VTUNE
 above threshold, channel inverted): the frequency rises with VTUNE.
 Staggered taps (tap1 0.50 V, tap2 0.78 V, tap3 1.05 V at VDD = 1.2 V) spread the three C-V transitions
-over VTUNE 0.2 to 0.9 V to flatten Kvco (R2); slice 1 (the widest, lowest tap) sets the slope
+over VTUNE 0.2 to 0.9 V to flatten Kvco (its peak sets the FM noise); slice 1 (the widest, lowest tap) sets the slope
 at the low end of the range, slice 3 at the top.
 Probe nets: slice gates gp1 gp2 gp3 (LOP side) and gn1 gn2 gn3 (LON side); every slice's
 control node is the VTUNE pin.} -520 -760 0 0 0.3 0.3 {}
@@ -21,7 +21,7 @@ slices 2 and 3 W = 16 um: about 0.18 pF of differential swing over VTUNE 0.2 to 
 a band span of about 4.6 %, above the 3.3 % band step.} -520 -500 0 0 0.25 0.25 {}
 T {Coupling caps: 45 um2 of MIM per um of varactor width (30 x 30 um, 1.35 pF, for 20 um;
 27 x 27 um, 1.09 pF, for 16 um), about 5 x the varactor's largest C, so most of its swing reaches the tank.} -520 -420 0 0 0.25 0.25 {}
-T {Bias resistors: 4 kOhm each (rppd 1 x 15 um), 1.33 kOhm per half in parallel (<= 2 kOhm per half, R2);
+T {Bias resistors: 4 kOhm each (rppd 1 x 15 um), 1.33 kOhm per half in parallel (<= 2 kOhm per half for the FM noise);
 each slice carries only its share of Kvco, so the FM sum over slices is below that of one 2 kOhm resistor.
 Their tank loading is about 2.7 kOhm differential.} 460 -500 0 0 0.25 0.25 {}
 T {Bias ladder VDD - 3 k - tap3 - 5.6 k - tap2 - 5.6 k - tap1 - 5.5 k - MDL - VSS (rppd 1 um wide, about

@@ -54,15 +54,15 @@ Limits are the specification's: start-up margin >= 2 (its row is 40 mismatch sam
 nominal, at each crossing), t90 <= 500 ns at every corner (and the project's own row on the late
 IREF, t90_late_ns <= 500 ns), test code within 1 count of f0 x 50 ns at every corner, detector
 reading within 15 % of the amplitude (stretch). The tail headroom (>= 0.13 V at 1.08 V, -40 C) is
-the architecture's budget R5, not a row of the specification. A range a..b is the least and
-largest value the bench printed over its steps.
+the architecture's budget for the stack's headroom at slow, not a row of the specification. A range
+a..b is the least and largest value the bench printed over its steps.
 
 ### startup_gm (extracted core)
 
 Run: `signoff sim benches/crossings.toml startup_gm --corner CROSSING --samples 0` (second run,
 commit 724a9ee's sources). Limit: gm_ratio >= 2.
 
-| crossing | gm_ratio | weakest at | V(TAIL) | tail Vsd (R5 budget >= 0.13 V) | turbo tail Vsd | judged |
+| crossing | gm_ratio | weakest at | V(TAIL) | tail Vsd (headroom budget >= 0.13 V) | turbo tail Vsd | judged |
 |---|---|---|---|---|---|---|
 | ss_cold_hi | 3.680 | band 0, 0.55 V | 1.123 V | 0.197 V | 0.379 V | pass |
 | ff_hot_lo | 2.999 | band 0, 0.50 V | 0.784 V | 0.296 V | 0.410 V | pass |
@@ -72,8 +72,8 @@ commit 724a9ee's sources). Limit: gm_ratio >= 2.
 The first run (old extraction, IREF-off reference 1 nA) gave 3.682, 3.000, 2.625 and 2.955 at the same
 settings. At ss_pass_bcs the gain cell needs 1.045 V of the 1.08 V supply at the 2.2 mA tail (band 0,
 VTUNE 0.2 V, turbo full on), so the tail mirror is left 35 mV, as at slow (0.05 to 0.06 V over 40
-samples, docs/design-review.md R5): the mirror is out of saturation there and its current is set by
-the cell's stack, not by IREF. Start-up still holds (2.6 against 2). The cause lies in the core (the
+samples; design review, the stack's headroom at slow): the mirror is out of saturation there and
+its current is set by the cell's stack, not by IREF. Start-up still holds (2.6 against 2). The cause lies in the core (the
 complementary stack's Vgs_n + Vsg_p at -40 C), not in the crossing's passives: at slow (res/cap wcs;
 `signoff sim /tmp/run_crossings/main_corners.toml startup_gm --corner slow --samples 0`) the same
 setting gives V(TAIL) 1.0455 V, tail Vsd 0.035 V and gm_ratio 2.391.
@@ -162,7 +162,7 @@ start-up bench's own printed label says "schematic"; the core in it is the extra
 - **Did not run, then passed:** startup at ss_cold_hi stopped at the bench's former 600 s limit a
   point in the first run; run again with no limit a point, it passes (103.0 ns worst).
 - **Budget not met (no row):** the tail mirror keeps 35 mV at ss_pass_bcs (and at slow) against the
-  0.13 V of R5; start-up margin still holds (2.63). A property of the core, left as it is.
+  0.13 V of the headroom budget; start-up margin still holds (2.63). A property of the core, left as it is.
 - Not run here: the sweep (band coverage, amplitude, phase noise, the detector's stretch against the
   extracted amplitude) and the whole-circuit bench, which are not among the blocks' shortest benches;
   tt with cap bcs and cap wcs, which the architecture's list of crossings also names.

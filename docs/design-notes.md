@@ -330,18 +330,18 @@ Figures are from the schematic; each names its run. Noise: `.noise` at the DC op
 hurvo_core with the coil (gain cell on, band 0, IREF 50 uA, PON1 = PON2 = 0), a 0 A current
 source into the tail node, input-referred current at 1 MHz, by device (scratch deck, not a bench).
 
-- **The sequencer sat inside the tail cell (L7).** About forty devices of power-on logic made the
+- **The sequencer sat inside the tail cell.** About forty devices of power-on logic made the
   mirror unreadable. Fix: hurvo_seq is its own leaf cell, instantiated in hurvo.spice outside the
   drawn core (`hurvo_seq IREF PON1 PON2 VDD VSS`); the core takes PON1 and PON2 as pins. Its VDD
   and IREF detectors mirror IREF with their own devices (MC1, MC4, MND2), so the tail's reference
   chain no longer carries a detector's load. Its logic is feed-forward (no latch): with the
   reference flowing, PON1 = PON2 = 0 is its only DC state.
-- **L5, the operating point with the sequencer.** An `.op` of hurvo_core + hurvo_seq (coil, VTUNE
+- **The operating point with the sequencer, at slow and fast.** An `.op` of hurvo_core + hurvo_seq (coil, VTUNE
   0.2 V, band 0) converges by dynamic gmin stepping at ss, -40 C, 1.08 V and at ff, 105 C, 1.32 V
   with no "Transient op started"; started from a wrong guess (PON1, PON2, okb high, C1, C2 empty,
   PG at 0.3 V) it lands on the same state; five mismatch samples at slow (seeds 2 to 6) converge
   the same way. Scratch deck, not a bench; the 40-sample startup_gm run at slow was not repeated.
-- **The tail node's noise at 1 MHz was 91 pA/rtHz (L1).** Budget: the tail's FM term
+- **The tail node's noise at 1 MHz was 91 pA/rtHz, the largest phase-noise term through pushing.** Budget: the tail's FM term
   10 log10[(Kpush i_n)^2 / (2 df^2)] <= -120 dBc/Hz at 1 MHz needs Kpush i_n <= 1.4 Hz/rtHz, so
   <= 35 pA/rtHz at 35 to 40 MHz/mA. Cause: the gate filter's corner (60 kOhm, about 55 pF: 80 kHz)
   passed 8 % of the reference chain's noise at 1 MHz and its resistor's own noise current (63 pA at
@@ -351,7 +351,7 @@ source into the tail node, input-referred current at 1 MHz, by device (scratch d
   pA, of which MT 28.1 / 27.2 pA, RF 9.3 / 8.8 pA, the reference chain about 5 pA (MC4 and MND2
   most); slow 27.7 / 26.7 pA; fast 32.8 / 31.6 pA (first cut at typical: 82 pA). MT itself is at
   its shot-noise floor in weak inversion (2qI at 2.2 mA: 27 pA); a lower figure needs a tail
-  outside weak inversion, which the headroom at slow (R5: MT's Vsd is 35 mV at this DC point) does
+  outside weak inversion, which the headroom at slow (MT's Vsd is 35 mV at this DC point) does
   not allow. With the tail block alone the FM term is -121.4 dBc/Hz at 40 MHz/mA (typical, 0.2 V).
   Not met, kept open: the whole tail node, 51.0 / 48.6 pA (typical), 37.9 / 36.9 (slow),
   54.2 / 51.6 (fast), because the gain cell's own noise into the tail node is 38.9 to 43.1 pA at
@@ -472,11 +472,11 @@ run or estimate behind a figure, it is named here too.
   TEST_EN high, LO stand-ins, extracted core) fails gmin and source stepping at slow, and ngspice's
   transient fallback takes the supply's value at t = 0, so every "DC" figure read 0. In scratch
   decks the core with the coil and the bench's surroundings, PON1 = PON2 = 0, failed the same way,
-  while startup_gm's deck (plain supply, 80 fF loads) converged; the cause was not found (review
-  item L5). Fix in the bench: the DC reference of hurvo_buf and hurvo_det is a copy of each on a
-  steady supply, solved in the transient's initial point (both take the tank through cap_cmim, so
-  the core does not set their DC state); at typical the copies agree with the macro's .op within
-  0.12 % (the package's 0.2 Ohm drop).
+  while startup_gm's deck (plain supply, 80 fF loads) converged; the cause was not found (one of the
+  operating points at slow that were not robust). Fix in the bench: the DC reference of hurvo_buf
+  and hurvo_det is a copy of each on a steady supply, solved in the transient's initial point (both
+  take the tank through cap_cmim, so the core does not set their DC state); at typical the copies
+  agree with the macro's .op within 0.12 % (the package's 0.2 Ohm drop).
 - **The tail drifts after the settle at fast (open, in hurvo_tail).** `signoff sim
   signoff/hurvo.toml selfbias --corner fast`: V(PG) - V(RB) is -3.7 mV at 600 ns (typical -1.2,
   slow +0.4). Cause, shown in a scratch copy of that run with an ammeter added on MPK: when PON2

@@ -20,7 +20,7 @@ at 10 nA.
 | loads' loss at f0 there (g_loads_us) | 81.20 uS | 82.25 uS | 0.26 | |
 | loads' share of the tank loss (loads_pct_of_loss) | 2.200 % | 2.232 % | 0.007 | |
 | V(TAIL) at that setting | 1.0430 V | 1.0475 V | 0.0010 | |
-| tail mirror's Vsd | 0.0324 V | 0.0370 V | 0.0010 | plan 0.13 V: not met (design notes, R5) |
+| tail mirror's Vsd | 0.0324 V | 0.0370 V | 0.0010 | plan 0.13 V: not met (design notes: tail headroom at slow) |
 | turbo tails' Vsd | 0.4154 V | 0.4185 V | 0.0006 | |
 
 Sample 30 at band 0, VTUNE 0.2 V: f0 2207.8 MHz, tank loss G_off 3.6885 mS of which the loads
@@ -66,7 +66,7 @@ band 3; negative conductance over the tank loss, the loss read with IREF at 10 n
 | gm_ratio (negative conductance / tank loss, weakest setting) | 2.3605 (sample 30) | 2.4203 | 0.0151 | >= 2: met |
 | weakest setting | band 0, VTUNE 0.2 V | | | |
 | V(TAIL) at that setting | 1.0430 V | 1.0475 V | 0.0010 | |
-| tail mirror's Vsd | 0.0324 V | 0.0370 V | 0.0010 | plan 0.13 V: not met (design notes, R5) |
+| tail mirror's Vsd | 0.0324 V | 0.0370 V | 0.0010 | plan 0.13 V: not met (design notes: tail headroom at slow) |
 | turbo tails' Vsd | 0.4154 V | 0.4185 V | 0.0006 | |
 
 Every one of the 40 x 34 operating points converged by dynamic gmin stepping; no log shows a failed
