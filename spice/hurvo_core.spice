@@ -1,4 +1,7 @@
-* Hurvo: the drawn core (hand-written). Gain cell, varactors, band bits, tail and turbo source.
+* ----------------------------------------------------------------------------
+* hurvo_core.spice: the drawn core's level, hand-written above its leaves
+* ----------------------------------------------------------------------------
+* Gain cell, varactors, band bits, tail and turbo source.
 * Leaf cells are xschem schematics (xschem/*.sch); the coil sits between LOP and LON outside the core.
 * The core is drawn (layout/hurvo_core.tcl); benches simulate its extraction, which carries its wiring.
 *
@@ -8,7 +11,7 @@
 * to VSS for the settled state); VDD, VSS.
 *
 * Nets for benches to probe (the core instance named xcore):
-*   xcore.tail             tail node: PMOS sources and wells of the gain cell (R5: V(TAIL), VDD - V(TAIL))
+*   xcore.tail             tail node: PMOS sources and wells of the gain cell (headroom at slow: V(TAIL), VDD - V(TAIL))
 *   xcore.pg               tail mirror gate (after the gate filter)
 *   xcore.rb               tail mirror reference node (diode MRB; takes the turbo current)
 *   xcore.vrefh xcore.vrefl turbo thresholds (about 0.44 V and 0.27 V at typical)

@@ -4,7 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {hurvo_turbo: turbo current source. Two PMOS source-coupled pairs in weak inversion compare VTUNE
+T {----------------------------------------------------------------------------
+hurvo_turbo.sch: turbo current source, more tail current as VTUNE falls
+----------------------------------------------------------------------------} -420 -590 0 0 0.3 0.3 {}
+T {Two PMOS source-coupled pairs in weak inversion compare VTUNE
 with VREFL (about 0.28 V) and VREFH (about 0.45 V); the VTUNE-side drains fold through an NMOS mirror
 (MF, MO) into IOUT, the tail mirror's own reference node (RB in hurvo_tail), so the tail gate filter
 also filters this noise. The turbo tails copy IREF, the branch that carries the bench's reference alone,
@@ -15,7 +18,7 @@ T {MT1, MT2: 10 um / 1 um, one finger of the tail mirror's unit (100 um / 1 um a
 Gates on IREF: the turbo tails carry no current until the reference does.} -420 -340 0 0 0.25 0.25 {}
 T {MA1, MB1, MA2, MB2: 20 um / 0.5 um, 4 fingers: deep weak inversion at 5 uA,
 so each pair switches over about +/-0.1 V and its common source stays >= 0.13 V below VDD at slow.
-Wells at the pair's own source (no body effect, R5 headroom).} -420 250 0 0 0.25 0.25 {}
+Wells at the pair's own source (no body effect: headroom at slow).} -420 250 0 0 0.25 0.25 {}
 T {MF 4.4 um / 1 um (2 fingers), MO 2 um / 1 um: fold ratio 0.45; both pairs on give about 5 uA
 (the copies' drains sit higher than the reference diode's, a few % of channel-length modulation).} 300 250 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -200 0 0 {name=MT1 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

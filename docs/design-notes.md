@@ -330,18 +330,18 @@ Figures are from the schematic; each names its run. Noise: `.noise` at the DC op
 hurvo_core with the coil (gain cell on, band 0, IREF 50 uA, PON1 = PON2 = 0), a 0 A current
 source into the tail node, input-referred current at 1 MHz, by device (scratch deck, not a bench).
 
-- **The sequencer sat inside the tail cell (L7).** About forty devices of power-on logic made the
+- **The sequencer sat inside the tail cell.** About forty devices of power-on logic made the
   mirror unreadable. Fix: hurvo_seq is its own leaf cell, instantiated in hurvo.spice outside the
   drawn core (`hurvo_seq IREF PON1 PON2 VDD VSS`); the core takes PON1 and PON2 as pins. Its VDD
   and IREF detectors mirror IREF with their own devices (MC1, MC4, MND2), so the tail's reference
   chain no longer carries a detector's load. Its logic is feed-forward (no latch): with the
   reference flowing, PON1 = PON2 = 0 is its only DC state.
-- **L5, the operating point with the sequencer.** An `.op` of hurvo_core + hurvo_seq (coil, VTUNE
+- **The operating point with the sequencer, at slow and fast.** An `.op` of hurvo_core + hurvo_seq (coil, VTUNE
   0.2 V, band 0) converges by dynamic gmin stepping at ss, -40 C, 1.08 V and at ff, 105 C, 1.32 V
   with no "Transient op started"; started from a wrong guess (PON1, PON2, okb high, C1, C2 empty,
   PG at 0.3 V) it lands on the same state; five mismatch samples at slow (seeds 2 to 6) converge
   the same way. Scratch deck, not a bench; the 40-sample startup_gm run at slow was not repeated.
-- **The tail node's noise at 1 MHz was 91 pA/rtHz (L1).** Budget: the tail's FM term
+- **The tail node's noise at 1 MHz was 91 pA/rtHz, the largest phase-noise term through pushing.** Budget: the tail's FM term
   10 log10[(Kpush i_n)^2 / (2 df^2)] <= -120 dBc/Hz at 1 MHz needs Kpush i_n <= 1.4 Hz/rtHz, so
   <= 35 pA/rtHz at 35 to 40 MHz/mA. Cause: the gate filter's corner (60 kOhm, about 55 pF: 80 kHz)
   passed 8 % of the reference chain's noise at 1 MHz and its resistor's own noise current (63 pA at
@@ -351,7 +351,7 @@ source into the tail node, input-referred current at 1 MHz, by device (scratch d
   pA, of which MT 28.1 / 27.2 pA, RF 9.3 / 8.8 pA, the reference chain about 5 pA (MC4 and MND2
   most); slow 27.7 / 26.7 pA; fast 32.8 / 31.6 pA (first cut at typical: 82 pA). MT itself is at
   its shot-noise floor in weak inversion (2qI at 2.2 mA: 27 pA); a lower figure needs a tail
-  outside weak inversion, which the headroom at slow (R5: MT's Vsd is 35 mV at this DC point) does
+  outside weak inversion, which the headroom at slow (MT's Vsd is 35 mV at this DC point) does
   not allow. With the tail block alone the FM term is -121.4 dBc/Hz at 40 MHz/mA (typical, 0.2 V).
   Not met, kept open: the whole tail node, 51.0 / 48.6 pA (typical), 37.9 / 36.9 (slow),
   54.2 / 51.6 (fast), because the gain cell's own noise into the tail node is 38.9 to 43.1 pA at
@@ -400,6 +400,67 @@ source into the tail node, input-referred current at 1 MHz, by device (scratch d
   104 ns; limit 500 ns. It was 27 to 45 ns with the 55 pF gate: the tail now conducts only once the
   replica has brought PG down from VDD.
 
+### hurvo_tail: sizes and the budgets they serve
+
+The schematic keeps each device's size, and what breaks if it changes, beside the device; the
+reasons and the arithmetic are here. Figures are from the schematic; where the schematic named the
+run or estimate behind a figure, it is named here too.
+
+- **The chain.** IREF: the bench sinks 50 uA; MR is its diode, and every bias copy (detectors,
+  VREFH and VREFL, the turbo tails) mirrors MR. MC4 - MND2 - MNB repeat that current into a second
+  diode MRB (node RB), which also takes the turbo current (IOUT of hurvo_turbo, 0 to 5 uA): RB is
+  the tail mirror's reference. MT mirrors RB x40 (2.0 mA, 2.2 mA with the turbo) through the gate
+  filter RF - C(PG). Splitting the diodes keeps the turbo out of its own bias: no positive loop, a
+  clean operating point (".op failed with the turbo folded into IREF", under Core).
+- **Noise budget served (the tail node at 1 MHz).** The tail's FM term
+  10 log10[(Kpush i_n)^2 / (2 df^2)] <= -120 dBc/Hz at df = 1 MHz, i.e. Kpush i_n <= 1.4 Hz/rtHz:
+  with pushing of 35 to 40 MHz/mA the tail node's noise current must be <= 35 pA/rtHz in total. MT
+  itself, in weak inversion at 2.2 mA, gives its shot noise, about 27 pA/rtHz; the filter keeps RF
+  (9 to 10 pA/rtHz) and the reference chain (about 5 pA/rtHz) below it (.noise of core and coil at
+  the DC point, band 0, schematic). The filter's corner is 6.6 to 7.8 kHz (.ac, schematic, slow to
+  fast), so at 1 MHz it passes 0.8 % of RB's noise and RF's own noise current is small. The 35 to
+  40 MHz/mA is the pushing that the budget assumed; the sweep of the CI run of 46d222a reads
+  -73.6 MHz/mA at typical's worst phase-noise point (band 3, VTUNE 0.55 V), where the tail's FM part
+  is -114.9 dBc/Hz (README, noise budget; extracted core).
+- **Mirror and reference chain.** MR, MRB: 100 um / 1 um, 10 fingers of 10 um, the mirror unit,
+  about 50 uA at Vsg 0.45 V (tt): weak to moderate inversion for the headroom at slow, L >= 1 um for
+  flicker noise and output resistance. MT: 40 units (4000 um / 1 um, 400 fingers), 2.0 mA in weak
+  inversion (Vdsat about 0.1 V) for the headroom at slow. MNB: 16.6 um / 1 um (8 fingers) on nd,
+  10 x MND2 less the drain-voltage gain: about 50 uA into RB. MC4 (10 um, 5 uA) into MND2
+  (2 um / 1 um): the chain's input; its noise reaches the tail through the filter only.
+- **Gate filter resistor.** RF: rppd 0.5 x 230 um, about 120 kOhm. A larger RF would lower its
+  noise further, but MT's gate current (about 15 nA at ff, 105 C in the kit's model) flows through
+  RF and lifts PG by I x R (1.8 mV at fast, 4 % of the tail); the gate current of the dummy MPDP
+  (gate at 0 V) takes most of it back: PG - RB = +0.5 mV (typical), -0.1 mV (fast) at the DC point.
+- **Gate filter capacitor.** MCF1..MCF5: the filter's own capacitor, 5 x 1000 um / 10 um PMOS
+  (source, drain and well on PG, gate on VDD), about 33 pF each at 3.2 fF/um2: the gate is above
+  the well, so no inversion layer forms and the kit's model gives no gate current (a PMOS in
+  inversion gives 10 fF/um2 but leaks 1 to 3 pA/um2, which RF would turn into an offset). With MT's
+  43 pF, C(PG) is about 210 pF. Referred to VDD, like MT's source, so supply steps do not move the
+  tail's Vsg.
+- **Tail capacitor and turbo thresholds.** CT: 2 pF (36.5 x 36.5 um) at TAIL, shunts the tail's
+  2 f0 noise. MC3 (20 um, 10 uA) into RV2 + RV1 (17 k + 27 k): VREFH about 0.44 V, VREFL about
+  0.27 V for the turbo pairs, each held by a 0.2 pF cap_cmim (CV2, CV1, 11.5 x 11.5 um), which
+  settles in about 10 ns; the gate filter takes their noise.
+- **Replica (PON1).** MRP 4000 um / 1 um (40 units) is a diode at y; MNS 530 um / 1 um (256
+  fingers) mirrors MND (8.3 um / 1 um, 4 fingers) x64, and MND takes MC2's copy of RB (50 um,
+  0.5 unit, turbo included): about 40 units' current once the drain-voltage gain of MC2 and MNS is
+  counted, so y lands on RB's voltage (within 0 to 1.6 mV, slow to fast, in the settle transient).
+  2 mA slews PG's 210 pF plus MRP's 43 pF by 0.5 V in about 70 ns. MNF (gate P1D) and MNF2 (gate
+  PON2) are footers, so the replica keeps running until PON2 ends and y never rises while a switch
+  to PG is still turning off. MNDF gives MND the same footer drop (1/80 of MNF).
+- **T switch.** y - (MPSN 240 um, MPSP 960 um) - m - (MPTN 240 um, MPTP 960 um) - PG, L 0.13 um:
+  2 mA without much drop at ss, -40 C (the PMOS wells sit on y and m, not VDD, to lower their
+  threshold). When off, MPK ties m to RB, so the switch beside PG sees only the RF drop across it
+  and leaks nothing into PG; the other switch's leakage (up to 0.9 uA at ff, 105 C, with y near
+  VDD) goes into the low-impedance RB. MPDP 480 um, MPDN 120 um: half-size dummies on PG driven by
+  the opposite edges, which take back the channel charge that MPTP and MPTN leave on PG when they
+  open. P1B and P1S have slow edges (0.25 um inverters).
+- **Bypass (PON2) and inverters.** MBN, MBP 60 um / 0.13 um each across RF (MBP's well on RB): RB
+  pulls PG to its own voltage with a time constant of C(PG) over RB's gm (about 280 ns at typical),
+  trimming the replica's error. Inverters: P1B = not PON1, P1S = not P1B (slow, 4 um / 0.25 um),
+  P1SB, P1D = delayed PON1 (the footer MNF's gate), P2B = not PON2.
+
 ## Start-up of the self-biased blocks (benches/selfbias.sp)
 
 - **A 2.4 GHz transient is too long for a bias bench.** The bench's first deck ran the macro as the
@@ -411,11 +472,11 @@ source into the tail node, input-referred current at 1 MHz, by device (scratch d
   TEST_EN high, LO stand-ins, extracted core) fails gmin and source stepping at slow, and ngspice's
   transient fallback takes the supply's value at t = 0, so every "DC" figure read 0. In scratch
   decks the core with the coil and the bench's surroundings, PON1 = PON2 = 0, failed the same way,
-  while startup_gm's deck (plain supply, 80 fF loads) converged; the cause was not found (review
-  item L5). Fix in the bench: the DC reference of hurvo_buf and hurvo_det is a copy of each on a
-  steady supply, solved in the transient's initial point (both take the tank through cap_cmim, so
-  the core does not set their DC state); at typical the copies agree with the macro's .op within
-  0.12 % (the package's 0.2 Ohm drop).
+  while startup_gm's deck (plain supply, 80 fF loads) converged; the cause was not found (one of the
+  operating points at slow that were not robust). Fix in the bench: the DC reference of hurvo_buf
+  and hurvo_det is a copy of each on a steady supply, solved in the transient's initial point (both
+  take the tank through cap_cmim, so the core does not set their DC state); at typical the copies
+  agree with the macro's .op within 0.12 % (the package's 0.2 Ohm drop).
 - **The tail drifts after the settle at fast (open, in hurvo_tail).** `signoff sim
   signoff/hurvo.toml selfbias --corner fast`: V(PG) - V(RB) is -3.7 mV at 600 ns (typical -1.2,
   slow +0.4). Cause, shown in a scratch copy of that run with an ammeter added on MPK: when PON2
