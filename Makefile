@@ -1,4 +1,7 @@
-# Hurvo: 2.4 GHz LC VCO hard macro on IHP SG13G2.
+# ----------------------------------------------------------------------------
+# Makefile: Hurvo's build, benches' targets and the check that CI runs
+# ----------------------------------------------------------------------------
+# Hurvo, the 2.4 GHz LC VCO hard macro on IHP SG13G2.
 # `make test` is the check that CI runs; `make typical` is the main job at the typical corner.
 
 SHELL      := /bin/bash

@@ -1,4 +1,12 @@
 Hurvo core_gm: negative conductance of the drawn core over the coil's loss, by .op and .ac
+* ----------------------------------------------------------------------------
+* core_gm.sp: the drawn core's negative conductance over the coil's loss
+* ----------------------------------------------------------------------------
+* Steps (band 0, VTUNE 0.55 V; with TEST_EN high, then low):
+*   1. .op and .ac of the extracted core, the coil and the loads: f0 where Im(Y) rises through
+*      zero, and G_on there.
+*   2. The coil's copy alone: its loss G_coil at that f0; each load's loss at f0.
+*   3. gm_ratio = (G_coil - G_on) / G_coil, printed with f0 and the conductances.
 * The extracted core (signoff supplies hurvo_core, capacitance only) with the coil model across LOP and
 * LON, band 0, VTUNE 0.55 V, and the real loads that hang on the tank (below). A differential AC
 * current into the tank gives Y = I / (V(LOP) - V(LON)). f0 is where Im(Y) rises through zero; G_on =

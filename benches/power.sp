@@ -1,8 +1,14 @@
 Hurvo power: supply power at the lowest band and lowest tuning voltage, test path running
+* ----------------------------------------------------------------------------
+* power.sp: supply power at band 0, VTUNE 0.2 V, test path on
+* ----------------------------------------------------------------------------
+* Steps:
+*   1. VDD ramps from 0 in 20 ns; the tank's own noise current starts the VCO and is switched off
+*      at 250 ns.
+*   2. The macro's supply power and current are averaged from 300 to 400 ns, after the bias and
+*      the amplitude have settled (start-up bench), with the swing over the same window.
 * Band 0 (BAND1 = BAND0 = 0), VTUNE 0.2 V (turbo source full), TEST_EN high (buffer and divider
 * running into the counter's clock pin), LO stand-ins on their own bench supply (not counted).
-* VDD ramps in 20 ns; the tank's own noise current starts the VCO. The macro's supply current is
-* averaged from 300 to 400 ns, after the bias and the amplitude have settled (start-up bench).
 * The counter's own power comes from the OpenROAD flow, not from here (d_cosim draws none).
 .include "$ROOT/spice/wireloads.spice"
 .include "$ROOT/spice/hurvo_div8.spice"

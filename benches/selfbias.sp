@@ -1,4 +1,13 @@
 Hurvo selfbias: start-up of the power-on sequencer, the test buffer, the detector and the tail settle from a VDD ramp
+* ----------------------------------------------------------------------------
+* selfbias.sp: power-on start-up of the self-biased blocks
+* ----------------------------------------------------------------------------
+* Steps:
+*   1. Run 1: VDD ramps 0 to VDD in 20 ns, IREF from t = 0, 600 ns with the tank damped (VCO held off).
+*   2. Run 2: the same with IREF 300 ns after the ramp starts, 800 ns.
+*   3. Measures of each run: the sequencer's phases PON1 and PON2, each block's supply current
+*      against its copy on a steady supply, DETREF, and the tail mirror's gate settle.
+*
 * The macro's blocks wired as in spice/hurvo.spice (drawn core, hurvo_seq, coil, hurvo_buf on LOP
 * feeding hurvo_div8 and its dummy on LON, hurvo_det, wire loads), each block's supply through its
 * own 0 V ammeter from the macro's VDD. Centre setting as in the whole bench: band 2, VTUNE 0.55 V

@@ -1,4 +1,12 @@
 Hurvo startup_gm: negative conductance of the gain cell against the tank loss, by .op and .ac
+* ----------------------------------------------------------------------------
+* startup_gm.sp: negative conductance over tank loss, .op and .ac
+* ----------------------------------------------------------------------------
+* Steps, at each setting (band 0 over VTUNE 0.20 to 0.90 V, the ends of band 3):
+*   1. .op and .ac with IREF 50 uA: f0 where Im(Y) rises through zero, and G_on there.
+*   2. .op and .ac with IREF 10 nA (the gain cell all but off): the tank loss G_off at that f0.
+*   3. The ratio (G_off - G_on) / G_off; the weakest over the settings is printed once, with its
+*      setting, the tail's headroom at its operating point and the loads' loss.
 * The core and coil at one band and tuning setting: .op, then .ac with a differential current injected
 * into the tank; Y = I / (V(LOP) - V(LON)). The oscillation frequency f0 is where Im(Y) crosses zero with
 * the gain cell on (IREF = 50 uA): there G_on = Re(Y) is the tank loss less the cell's negative conductance.
@@ -7,9 +15,10 @@ Hurvo startup_gm: negative conductance of the gain cell against the tank loss, b
 * loss G_off at that f0. At 1 nA one slow sample's operating point (seed 25, band 0, VTUNE 0.55 V) was
 * found only by the transient fallback; the 0.4 uA tail's residual gm reads G_off about 0.3 % low, so
 * the ratio about 0.2 % high (that point: 2.4638 against 2.4593 at 1 nA). Ratio = (G_off - G_on) / G_off = negative conductance / tank loss.
-* Settings (R6): band 0 over VTUNE 0.20 to 0.90 V on a 0.05 V grid (through the turbo's transition),
-* and the ends of band 3 (0.20 V, 0.90 V). Prints the weakest ratio once, its setting, and the R5 headroom
-* at that operating point: V(TAIL), the tail mirror's Vsd and the turbo tails' Vsd (the smaller of two).
+* Settings: band 0 over VTUNE 0.20 to 0.90 V on a 0.05 V grid (the weakest start-up lies inside the
+* turbo's transition, not at the tuning ends), and the ends of band 3 (0.20 V, 0.90 V). Prints the
+* weakest ratio once, its setting, and the headroom at slow at that operating point: V(TAIL), the
+* tail mirror's Vsd and the turbo tails' Vsd (the smaller of two).
 * Only bench sources are varied (VTUNE, BAND pins, IREF). One run is one mismatch sample.
 *
 * Tank loads: the real blocks that hang on the tank in the chip and on the bench, the cells of

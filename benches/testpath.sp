@@ -1,11 +1,20 @@
 Hurvo test path: hurvo_buf -> hurvo_div8 -> counter clock pin (kit inverter) -> hurvo_test in d_cosim
-* The buffer's IN is driven like a tank node: a 2.44 GHz sine of 0.7 V peak on 0.55 V common mode
-* through 300 Ohm into a parallel LC resonant at 2.44 GHz (1 pF), so the source impedance at f0 is
-* 300 Ohm and the buffer's input capacitance detunes it as on the tank. hurvo_div8 drives the
-* counter's clock pin (sg13g2_inv_1); its output enters hurvo_test through an adc_bridge.
+* ----------------------------------------------------------------------------
+* testpath.sp: buffer, divide-by-8 and counter from a tank stand-in
+* ----------------------------------------------------------------------------
+* Steps:
+*   1. Supplies ramp from 0 in 1 ns (the TSPC latches start clean); a 2.44 GHz, 0.7 V peak sine
+*      drives the buffer's input like a tank node; RST_N is released at 50 ns.
+*   2. The counter counts DIV8 over its window; the run ends at 1.1 us.
+*   3. Measures: CODE and DONE at 1.09 us, 8 x the DIV8 frequency over the window, and the
+*      buffer's and the divider's supply currents over the window.
+* The buffer's IN is driven through 300 Ohm into a parallel LC resonant at 2.44 GHz (1 pF), so the
+* source impedance at f0 is 300 Ohm and the buffer's input capacitance detunes it as on the tank.
+* hurvo_div8 drives the counter's clock pin (sg13g2_inv_1); its output enters hurvo_test through an
+* adc_bridge.
 * Figures: code (the counter's CODE when DONE is high), f_mhz (8 x the DIV8 frequency from its
-* edges over the counting window), code_err_counts = code - f x 50 ns, and the buffer's and the
-* divider's supply currents averaged over the window.
+* edges over the counting window), code_err_counts = code - f x 50 ns, done_flag, and the buffer's
+* and the divider's supply currents averaged over the window.
 .include "$ROOT/spice/hurvo_div8.spice"
 * the kit's sg13g2_inv_1 comes from the configuration's spice.include
 

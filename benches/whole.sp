@@ -1,14 +1,24 @@
 Hurvo whole circuit: VCO, test buffer, divide-by-8 and the test counter in d_cosim, centre setting
+* ----------------------------------------------------------------------------
+* whole.sp: the whole macro in its production test, one run
+* ----------------------------------------------------------------------------
+* Steps:
+*   1. VDD ramps from 0 in 20 ns through the package's 0.2 Ohm; RST_N falls at 1 ns and rises at
+*      20 ns; the tank's own noise current starts the VCO and is switched off at 250 ns.
+*   2. The counter waits 26 CLK50 cycles, counts DIV8 edges over 20 cycles (about 545 to 945 ns)
+*      and raises DONE at about 986 ns; the run ends at 1 us.
+*   3. Measures: CODE 5 ns after DONE rises; f0 from 800 differential zero crossings from 560 ns;
+*      the swing over 560 to 940 ns; the tail mirror's gate and the supply current at the window's
+*      open and close.
 * The macro as the chip uses it in production test: band 2 (BAND1 = 1, BAND0 = 0), VTUNE 0.55 V
 * through the loop filter's last pole (2 kOhm, 20 pF), IREF sunk by the bench (50 uA), TEST_EN
 * high, the LO stand-ins on LOP and LON, the tester's 10 pF on DET and DETREF, and DIV8 into the
 * counter's clock pin (the kit's sg13g2_inv_1), whose output enters hurvo_test (Icarus, d_cosim)
-* through an adc_bridge. VDD ramps from 0 in 20 ns; the tank's own noise current starts the VCO.
-* RST_N falls at 1 ns and rises at 20 ns: the counter waits 26 CLK50 cycles, counts DIV8 edges over 20 cycles
-* (about 545 to 945 ns) and raises DONE about 1 us.
-* Figures: code (CODE once DONE is high), f0_mhz (the tank's own frequency from 800 differential
-* zero crossings inside the window), code_err_counts = code - f0 x 50 ns, swing_vpp (differential
-* peak to peak inside the window), and the tail bias at window open and close (R1).
+* through an adc_bridge.
+* Figures: code (CODE once DONE is high), f0_mhz (the tank's own frequency inside the window),
+* code_err_counts = code - f0 x 50 ns, swing_vpp (differential peak to peak inside the window),
+* and the tail mirror's gate shift and the supply current at the window's open and close (the
+* power-on settle must be over before the window opens).
 .include "$ROOT/spice/wireloads.spice"
 .include "$ROOT/spice/hurvo_div8.spice"
 .include "$ROOT/spice/hurvo.spice"
@@ -90,7 +100,7 @@ meas tran b0 find v(c0) at=$&t_read
 let thr = v(vhalf)[0]
 let code = 128*(b7 gt thr) + 64*(b6 gt thr) + 32*(b5 gt thr) + 16*(b4 gt thr) + 8*(b3 gt thr) + 4*(b2 gt thr) + 2*(b1 gt thr) + (b0 gt thr)
 let code_err_counts = code + 0*t_done - f0_mhz*1e6*50e-9
-* R1: the tail mirror's gate and the supply current at window open and close
+* the tail mirror's gate and the supply current at the window's open and close (the settle is over)
 meas tran vg_open avg v(xdut.xcore.pg) from=540n to=560n
 meas tran vg_close avg v(xdut.xcore.pg) from=925n to=945n
 meas tran idd_open avg i(vsup) from=540n to=560n
