@@ -4,8 +4,8 @@ import math
 
 import pytest
 
-from hurvo import (csd_from_parts, fm_dbc, fm_density_csd, fm_density_parts, leeson_dbc,
-                   noise_factor, phase_noise)
+from hurvo import (K_TAIL_2F0, csd_from_parts, fm_dbc, fm_density_csd, fm_density_parts, leeson_dbc,
+                   noise_factor, phase_noise, tail_2f0_at_tank)
 
 K_B = 1.380649e-23
 T = 300.0
@@ -85,3 +85,19 @@ def test_leeson_bad_input():
         leeson_dbc(2.44e9, 1e6, 8, 300, 0.75, 0.5)
     with pytest.raises(ValueError):
         leeson_dbc(2.44e9, 1e6, 8, float("nan"), 0.75, 4.0)
+
+
+def test_tail_2f0_at_tank():
+    # K = (2/pi)^2 = 0.405285: a tail density of (pi/2)^2 x 4kT/Rp at 2 f0 lands as 4kT/Rp at the
+    # tank, so F = 2 exactly (with a second factor of 1/2, as Leeson's 2kT already holds the phase
+    # half, F would read 1.5)
+    tank = 4 * K_B * T / 300
+    assert K_TAIL_2F0 == pytest.approx(0.405285, rel=1e-5)
+    s = tail_2f0_at_tank((math.pi / 2) ** 2 * tank)
+    assert s == pytest.approx(tank, rel=1e-12)
+    assert noise_factor(s, 300, T) == pytest.approx(2.0, rel=1e-12)
+    assert tail_2f0_at_tank(1e-22) == pytest.approx(4.05285e-23, rel=1e-5)
+    assert tail_2f0_at_tank(0.0) == 0.0
+    for bad in (-1e-22, float("nan"), float("inf"), "1e-22"):
+        with pytest.raises(ValueError):
+            tail_2f0_at_tank(bad)

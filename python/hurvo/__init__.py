@@ -7,8 +7,8 @@ from .waveform import WaveformError, read_wrdata, check_waveform, window
 from .measure import (KvcoError, differential, rising_crossings, zero_cross_frequency, cycle_envelope,
                       amplitude_vpp, supply_time, startup_t90, kvco, require_rising_kvco, worst,
                       worst_index, flatness_db)
-from .leeson import (PhaseNoise, noise_factor, leeson_dbc, fm_dbc, fm_density_csd, csd_from_parts,
-                     fm_density_parts, phase_noise)
+from .leeson import (PhaseNoise, K_TAIL_2F0, tail_2f0_at_tank, noise_factor, leeson_dbc, fm_dbc,
+                     fm_density_csd, csd_from_parts, fm_density_parts, phase_noise)
 from .detector import DET_GAIN, DET_OFFSET_V, det_vpp, det_err_pct
 from .report import figure_line
 
@@ -17,7 +17,7 @@ __all__ = [
     "KvcoError", "differential", "rising_crossings", "zero_cross_frequency", "cycle_envelope",
     "amplitude_vpp", "supply_time", "startup_t90", "kvco", "require_rising_kvco", "worst",
     "worst_index", "flatness_db",
-    "PhaseNoise", "noise_factor", "leeson_dbc", "fm_dbc", "fm_density_csd", "csd_from_parts",
+    "PhaseNoise", "K_TAIL_2F0", "tail_2f0_at_tank", "noise_factor", "leeson_dbc", "fm_dbc", "fm_density_csd", "csd_from_parts",
     "fm_density_parts", "phase_noise",
     "DET_GAIN", "DET_OFFSET_V", "det_vpp", "det_err_pct",
     "figure_line",

@@ -6,8 +6,9 @@
     L_total = 10 log10[ 10^(L / 10) + 10^(L_FM / 10) ]
 
 A is the differential peak amplitude (V), Rp (Ohm) and Q the tank's parallel loss and quality
-factor from its .ac, S_i,active (A^2/Hz) the active noise current density at the tank, f0 and df
-(Hz) the carrier and the offset, T (K). S_f (Hz^2/Hz) is the density of the frequency noise: the
+factor at f0 (python/hurvo/tank.py tank_at_f0), S_i,active (A^2/Hz) the active noise current
+density at the tank, f0 and df (Hz) the carrier and the offset, T (K). The tail's noise at 2 f0
+enters S_i,active through tail_2f0_at_tank. S_f (Hz^2/Hz) is the density of the frequency noise: the
 .noise density of the Kvco-weighted sum of the varactor control voltages,
 sum_h K_h (V(gate_h) - V(ctrl_h)) with K_h in Hz/V, taken as one output, so that a noise common to
 several slices adds as amplitudes. Results in dBc/Hz. Every figure is an estimate.
@@ -23,6 +24,12 @@ from scipy.constants import Boltzmann as K_B
 
 T_27C = 300.15
 
+# Tail noise at 2 f0 into the tank. The switching pair multiplies the tail current by a square wave
+# of +/-1 at f0, whose fundamental is 4/pi: a tail component i cos((2 w0 + dw) t) lands at w0 + dw
+# with an amplitude of 2/pi of itself, a noise current into the tank like the tank's own 4kT/Rp.
+# Leeson's 2kT already keeps only the phase half of any such current, so no further 1/2 is taken.
+K_TAIL_2F0 = (2.0 / math.pi) ** 2
+
 
 def _positive(**kw):
     for name, x in kw.items():
@@ -36,6 +43,15 @@ def noise_factor(s_i_active, rp, temp_k=T_27C):
     if not (math.isfinite(s_i_active) and s_i_active >= 0):
         raise ValueError(f"s_i_active must be a finite density >= 0, not {s_i_active!r}")
     return 1.0 + s_i_active / (4.0 * K_B * temp_k / rp)
+
+
+def tail_2f0_at_tank(s_tail_2f0):
+    """Noise current density (A^2/Hz) into the tank at f0 from the tail's noise current density
+    S_tail (A^2/Hz) at 2 f0 that enters the pair: (2/pi)^2 S_tail."""
+    if not (isinstance(s_tail_2f0, (int, float, np.floating, np.integer)) and math.isfinite(s_tail_2f0)
+            and s_tail_2f0 >= 0):
+        raise ValueError(f"tail noise at 2 f0 must be a finite density >= 0, not {s_tail_2f0!r}")
+    return K_TAIL_2F0 * s_tail_2f0
 
 
 def leeson_dbc(f0, df, q, rp, amp, f_noise, temp_k=T_27C):

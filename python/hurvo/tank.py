@@ -1,9 +1,23 @@
 """The tank from its .ac and the band plan from a tuning sweep.
 
+tank_at_f0: the differential impedance Z(f) = Re + j Im of the tank with the gain cell off (a 1 A
+AC current across LOP-LON, so V in V is Z in Ohm), sampled over a span that holds the oscillation's
+f0, gives the tank's loss where it oscillates, not where the gain-off tank resonates (the gain
+cell's capacitance differs when it is off, so that resonance lies elsewhere):
+
+    Y(f0) = 1 / Z(f0)            (Re and Im interpolated between samples)
+    Rp    = 1 / Re Y(f0)
+    Q     = Rp / (w0 Lp),  w0 = 2 pi f0
+
+with Lp the coil's parallel inductance at f0 (coil_parallel_inductance): the series L and R of
+models/coil.spice as a parallel L and R, Lp = L (1 + (R / (w L))^2). The coil's 30 fF across its
+ends is tank capacitance, which resonates with Lp at f0, so it does not enter Lp.
+
 tank_rp_q: the differential impedance magnitude |Z|(f) of the tank with the gain cell off (a 1 A
 AC current across LOP-LON, so |V| in V is |Z| in Ohm) gives the parallel loss Rp = |Z| at its peak
 (parabolic refinement in log |Z| over the three points about the peak) and Q = f_peak / B3dB,
-with the -3 dB edges interpolated between samples.
+with the -3 dB edges interpolated between samples: the gain-off tank's own resonance, which the
+sweep prints beside the figures at f0.
 
 cover_margin_hz: band b reaches [f_lo(b), f_hi(b)] over the tuning range. For each frequency x of
 the target interval, d(x) is the largest over bands of min(x - f_lo, f_hi - x): how far x lies
@@ -19,8 +33,63 @@ import math
 import numpy as np
 
 
+# The tank coil of models/coil.spice (the kit has no inductor model): the one place in python that
+# holds its values; tests/test_tank.py reads models/coil.spice and fails where they disagree.
+COIL_L_H = 2.5e-9       # series inductance
+COIL_R_OHM = 3.83       # series loss
+COIL_C_F = 30e-15       # winding capacitance across the ends (tank capacitance, not part of Lp)
+
+
 class TankError(ValueError):
     """The .ac data cannot give a resonance (no peak inside the span, or bad values)."""
+
+
+def coil_parallel_inductance(f_hz, l_h=COIL_L_H, r_ohm=COIL_R_OHM):
+    """Parallel inductance (H) at f (Hz) of an inductance l_h in series with r_ohm:
+    1 / (R + j w L) = 1 / Rs' + 1 / (j w Lp) with Lp = L (1 + (R / (w L))^2)."""
+    for name, x in (("f_hz", f_hz), ("l_h", l_h)):
+        if not (math.isfinite(x) and x > 0):
+            raise ValueError(f"{name} must be a positive finite number, not {x!r}")
+    if not (math.isfinite(r_ohm) and r_ohm >= 0):
+        raise ValueError(f"r_ohm must be a finite resistance >= 0, not {r_ohm!r}")
+    wl = 2.0 * math.pi * f_hz * l_h
+    return l_h * (1.0 + (r_ohm / wl) ** 2)
+
+
+def tank_at_f0(freq_hz, z_re_ohm, z_im_ohm, f0_hz, l_h):
+    """(Rp in Ohm, Q) of the tank at f0_hz from its complex Z = z_re + j z_im (Ohm) sampled at
+    increasing frequencies (Hz), with l_h (H) the tank's parallel inductance at f0. Y = 1/Z is
+    interpolated at f0 by the parabola through the three samples nearest to it (exact at a sample).
+    Raises TankError for bad arrays, f0 outside the span, or a loss that is not positive (Re Y <= 0:
+    a tank that gains, or Z taken with its sign swapped)."""
+    f = np.asarray(freq_hz, dtype=float).ravel()
+    zr = np.asarray(z_re_ohm, dtype=float).ravel()
+    zi = np.asarray(z_im_ohm, dtype=float).ravel()
+    if not (f.size == zr.size == zi.size) or f.size < 3:
+        raise TankError(f"need matching frequency, Re Z and Im Z arrays of 3 or more points "
+                        f"({f.size}, {zr.size}, {zi.size})")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(zr)) and np.all(np.isfinite(zi))):
+        raise TankError("NaN or infinite value in the .ac data")
+    if np.any(np.diff(f) <= 0):
+        raise TankError("frequencies do not increase")
+    if not (math.isfinite(f0_hz) and f[0] <= f0_hz <= f[-1]):
+        raise TankError(f"f0 {f0_hz!r} Hz lies outside the .ac span ({f[0]:.6g} to {f[-1]:.6g} Hz)")
+    if not (math.isfinite(l_h) and l_h > 0):
+        raise TankError(f"the parallel inductance must be positive, not {l_h!r}")
+    z = zr + 1j * zi
+    if np.any(z == 0):
+        raise TankError("Z is zero at a sample")
+    y = 1.0 / z
+    # the sample nearest to f0 and its two neighbours (Lagrange weights of the parabola)
+    i = int(np.clip(np.argmin(np.abs(f - f0_hz)), 1, f.size - 2))
+    x = f[i - 1:i + 2]
+    w = [np.prod([(f0_hz - x[k]) / (x[j] - x[k]) for k in range(3) if k != j]) for j in range(3)]
+    y0 = complex(sum(wj * yj for wj, yj in zip(w, y[i - 1:i + 2])))
+    if not y0.real > 0:
+        raise TankError(f"Re Y at f0 is {y0.real:.4g} S: no positive loss (a tank that gains, or Z's "
+                        f"sign swapped)")
+    rp = 1.0 / y0.real
+    return float(rp), float(rp / (2.0 * math.pi * f0_hz * l_h))
 
 
 def peak_frequency(freq_hz, zmag_ohm):

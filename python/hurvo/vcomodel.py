@@ -19,7 +19,9 @@ import math
 import numpy as np
 from scipy.optimize import least_squares
 
-L_COIL = 2.5e-9
+from .tank import COIL_L_H
+
+L_COIL = COIL_L_H
 TANK_KEYS = ("C0", "CB0", "CB1", "CV", "VC", "VW")
 
 
