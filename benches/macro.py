@@ -46,9 +46,19 @@ xck ckin DIV8 VDD 0 sg13g2_inv_1
 # The bench's pins around the macro, settled DC from t = 0 (the operating point starts the transient):
 # supply, the LO stand-ins' own supply, IREF, the VTUNE source behind the loads' filter, the band bits
 # and TEST_EN low through 1 kOhm (a tester's drive). The deck defines .param vt, b1, b0 (and vdd).
+# IREF is sunk by the bench's reference output, a kit NMOS mirror (benches/loads.spice
+# hurvo_bench_iref) fed from the ideal 50 uA iref, so that .noise sees a real device's noise there;
+# the ammeter viref reads its current, and rref (1 Ohm, noiseless) joins it to the pin. The gain-off
+# runs open rref and put the ideal iroff (0 A until then) on the pin, 10 nA as before: fed 10 nA, the
+# mirror itself would give 13 nA at typical and slow but 75 nA at fast, where the kit's NMOS leaks
+# at 105 C.
 PINS = """vsup VDD 0 {vdd}
 vlo VDDLO 0 {vdd}
-iref IREF 0 dc 50u
+iref 0 irin dc 50u
+xiref irin irout 0 hurvo_bench_iref
+viref irm irout dc 0
+rref IREF irm 1 noisy=0
+iroff IREF 0 dc 0
 vts VTSRC 0 {vt}
 vb1 b1s 0 {b1*vdd}
 rb1 b1s BAND1 1k

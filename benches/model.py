@@ -28,7 +28,6 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from scipy.constants import Boltzmann as K_B
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import macro  # noqa: E402
@@ -36,9 +35,7 @@ import sweep  # noqa: E402
 
 sys.path.insert(0, str(macro.ROOT / "python"))
 
-from hurvo import (amplitude_vpp, figure_line, phase_noise, read_wrdata,  # noqa: E402
-                   zero_cross_frequency)
-from hurvo.budget import by_block, entering_fraction  # noqa: E402
+from hurvo import amplitude_vpp, figure_line, read_wrdata, zero_cross_frequency  # noqa: E402
 from hurvo.tank import cover_margin_hz  # noqa: E402
 from hurvo.vcomodel import (L_COIL, band_ranges, fit_line, fit_tank, frequency,  # noqa: E402
                             kvco, model_card)
@@ -134,21 +131,11 @@ def run_leeson_point(workdir, env):
 
 
 def leeson_params(r, k_model, temp_k):
-    """Q, RP, F, KPUSH, ITN, SVT of the model from the Leeson point's runs, the way benches/sweep.py
-    takes its estimate (k_model: the fitted law's Kvco there). Returns (params, PhaseNoise)."""
-    kt = 4 * K_B * temp_k
-    tank = r["noise"]["tank_f0"]
-    f0_blocks = by_block(tank.devices, sweep.BLOCKS_F0, scale=1 / tank.gain ** 2)
-    tail2 = r["noise"]["tail_2f0"]
-    share = entering_fraction(r["ytail_re"], r["ytail_im"])
-    t2 = by_block(tail2.devices, sweep.BLOCKS_TAIL, scale=(share / tail2.gain) ** 2)
-    s_2f0 = sweep.K_TAIL_2F0 * (t2["tail"] + t2["turbo"] + t2["other"])
-    s_act = max(sum(f0_blocks.values()) + s_2f0 - kt / r["rp"], 0.0)
-    parts, _ = sweep.fm_parts(r, k_model)
+    """Q, RP, F, KPUSH, ITN, SVT of the model from the Leeson point's runs, by the sweep's estimate
+    (benches/sweep.py estimate; k_model: the fitted law's Kvco there). Returns (params, PhaseNoise)."""
+    pn, _, _, parts, _ = sweep.estimate(r, k_model, temp_k)
     s_push = sum(v for n, v in parts.items() if n.startswith("pushing"))
     s_tune = sum(v for n, v in parts.items() if not n.startswith("pushing"))
-    pn = phase_noise(r["f0"], sweep.OFFSET_HZ, r["q"], r["rp"], r["amp"] / 2, s_act, s_push + s_tune,
-                     temp_k)
     params = dict(Q=r["q"], RP=r["rp"], F=pn.noise_factor, KPUSH=r["k_push"],
                   ITN=math.sqrt(s_push) / max(abs(r["k_push"]), 1.0),
                   SVT=math.sqrt(s_tune) / abs(k_model), OFFSET=sweep.OFFSET_HZ)
