@@ -122,6 +122,18 @@ def fm_parts(block, where):
     return out
 
 
+# The sweep's figures on the bench reference (the kit NMOS mirror that sinks IREF in the sweep):
+# its own output noise at 1 MHz, which the phase-noise figures assume, and the estimate's
+# sensitivity to it at the worst point
+REFERENCE_FIGURES = ("iref_noise_pa_rthz", "pn_iref_db_per_doubling")
+
+
+def reference_figures(text, where):
+    """{figure: value} of the sweep's reference figures; a missing one stops the script."""
+    figs = figures(text, where)
+    return {n: last(figs, n, where) for n in REFERENCE_FIGURES}
+
+
 def startup_wave(path):
     """(t_ns, vdd, vdiff) from a start-up bench's wrdata file (t, V(VDD), t, V(LOP) - V(LON))."""
     t, vdd, vd = [], [], []
@@ -176,6 +188,7 @@ def collect(run_dir):
         data["sweep"][c] = sweep_points(text, where)
         data.setdefault("cover", {})[c] = last(figures(text, where), "cover_margin_mhz", where)
         data["budget"][c] = budget_block(text, where)
+        data.setdefault("reference", {})[c] = reference_figures(text, where)
         w = figures(read_text(spec / "whole" / c / "run.log"), f"whole at {c}")
         data["whole"][c] = {n: last(w, n, f"whole at {c}") for n in
                             ("code", "f0_mhz", "code_err_counts", "swing_vpp")}
@@ -340,8 +353,11 @@ def write_markdown(data, out, layout_png):
           f"Run: {data['run']}. Core figures are from the drawn core's capacitance-only extraction "
           "(\"extracted\"); the sequencer, test buffer, divider and detector are schematics; the model "
           "rows are the Verilog-A model. Phase noise is an **estimate** (Leeson's formula with F from "
-          ".noise at the mid-swing operating point, the tail's noise at 2 f0 and the FM terms at "
-          "1 MHz), not a phase-noise simulation.", "",
+          ".noise at the mid-swing operating point, Rp and Q at f0, the tail's noise at 2 f0 and the FM "
+          "terms at 1 MHz), not a phase-noise simulation. IREF is sunk in the sweep by a reference "
+          "output of the kit's devices (a cascoded NMOS mirror fed from an ideal 50 uA), whose noise "
+          "the estimate includes; a reference with more noise moves the estimate by the sensitivity "
+          "given below, per doubling of its noise current.", "",
           "Corners: " + "; ".join(f"{c}: {CORNER_TEXT[c]}" for c in CORNERS) + ".", "",
           "## Pins", "",
           "| pin | kind | function |", "|---|---|---|",
@@ -375,6 +391,12 @@ def write_markdown(data, out, layout_png):
               data, lambda c: [p["pn_dbc"] for p in sw[c]]) + " | sweep, extracted |",
           "| noise factor F at mid-swing | | " + by_corner(
               data, lambda c: [p["noise_factor"] for p in sw[c]], "{:.2f}") + " | sweep, extracted |",
+          "| reference noise on IREF at 1 MHz that the phase-noise figures assume (pA/rtHz) | | " + by_corner(
+              data, lambda c: [data["reference"][c]["iref_noise_pa_rthz"]], "{:.2f}")
+          + " | sweep, bench reference (kit NMOS mirror) |",
+          "| phase noise's sensitivity to that reference noise, worst point (dB per doubling) | | "
+          + by_corner(data, lambda c: [data["reference"][c]["pn_iref_db_per_doubling"]], "{:+.3f}")
+          + " | sweep, extracted |",
           "| start-up t90 from VDD at 90 % (ns) | <= 500 | " + by_corner(
               data, lambda c: data["startup"][c]["t90"], "{:.0f}") + " | startup, extracted |",
           "| start-up t90 from a late IREF (ns) | <= 500 | " + by_corner(

@@ -34,9 +34,22 @@ def test_budget_parts():
     text = (CASES / "datasheet" / "sweep_good.log").read_text()
     block = ds.budget_block(text, "case")
     parts = ds.fm_parts(block, "case")
-    assert parts == {"VTUNE source": -123.1, "pushing: tail": -116.6}
+    assert parts == {"VTUNE source": -123.1, "pushing: tail": -116.6, "pushing: bench reference": -137.0}
     with pytest.raises(ds.RunError):
         ds.budget_block("* sweep figures\nf0_mhz = 1\n", "case")
+
+
+def test_reference_figures():
+    # the reference noise that the figures assume, and the sensitivity to it, as the sweep prints them
+    text = (CASES / "datasheet" / "sweep_good.log").read_text()
+    ref = ds.reference_figures(text, "case")
+    assert ref == {"iref_noise_pa_rthz": pytest.approx(2.91), "pn_iref_db_per_doubling": pytest.approx(0.027)}
+    # a sweep output without them stops the datasheet, as a missing figure does
+    with pytest.raises(ds.RunError):
+        ds.reference_figures((CASES / "datasheet" / "sweep_noref.log").read_text(), "case")
+    with pytest.raises(ds.RunError):
+        ds.reference_figures(text.replace("pn_iref_db_per_doubling = 0.027", "pn_iref_db_per_doubling = x"),
+                             "case")
 
 
 def test_startup_wave_columns():

@@ -5,6 +5,7 @@
     sweep_cut.log    the same with the pn_dbc line of band 2, VTUNE 0.550 V left out
     sweep_short.log  the same with band 3 left out
     sweep_garbled.log  the same with one amp_vpp value that is not a number
+    sweep_noref.log  the same without the reference figures (iref_noise_pa_rthz, pn_iref_db_per_doubling)
     model_good.log   the model bench's printed card and figures (L 2.5 nH, C0 1.5 pF, Q 8.5 ...)
     model_nocard.log the same with the line of Q left out
 Run: python3 tests/cases/make_datasheet_cases.py
@@ -15,12 +16,18 @@ HERE = Path(__file__).resolve().parent / "datasheet"
 VTUNES = (0.2, 0.375, 0.55, 0.725, 0.9)
 BUDGET = """* budget at the worst point, band 3 VTUNE 0.550 V (estimate): F 5.00, Leeson -121.8 dBc/Hz, FM -113.0 dBc/Hz, total -112.5 dBc/Hz;
 *   pushing -77.48 MHz/mA from the transient step, Kvco 201 MHz/V
+*   bench reference on IREF: 2.91 pA/rtHz at 1 MHz (its own output); +0.027 dB per doubling of it
 *   noise at f0 into the tank, by block, as a share of 4kT/Rp = 3.2e-23 A^2/Hz:
 *     gain cell                     3.931
+*     bench reference               0.000
 *     tail and turbo at 2 f0        0.091
+*     bench reference at 2 f0       0.000
 *   FM parts at 1 MHz, dBc/Hz:
 *     VTUNE source                 -123.1
 *     pushing: tail                -116.6
+*     pushing: bench reference     -137.0
+iref_noise_pa_rthz = 2.91
+pn_iref_db_per_doubling = 0.027
 cover_margin_mhz = 10.2
 """
 
@@ -37,13 +44,16 @@ def point(b, v, skip=None, garble=None):
     return out
 
 
-def log(cut=None, bands=4, garble=None):
+def log(cut=None, bands=4, garble=None, noref=False):
     lines = ["* sweep figures (test case)"]
     for b in range(bands):
         for v in VTUNES:
             here = (b, v) == (2, 0.55)
             lines += point(b, v, skip=cut if here else None, garble=garble if here else None)
-    return "\n".join(lines) + "\n" + BUDGET
+    budget = BUDGET
+    if noref:
+        budget = "".join(ln for ln in BUDGET.splitlines(keepends=True) if not ln.startswith(("iref_", "pn_iref")))
+    return "\n".join(lines) + "\n" + budget
 
 
 CARD = {"L": "2.5e-09", "C0": "1.5e-12", "CB0": "1.1e-13", "CB1": "2.1e-13", "CV": "2.2e-13",
@@ -64,6 +74,7 @@ def main():
     (HERE / "sweep_cut.log").write_text(log(cut="pn_dbc"))
     (HERE / "sweep_short.log").write_text(log(bands=3))
     (HERE / "sweep_garbled.log").write_text(log(garble="amp_vpp"))
+    (HERE / "sweep_noref.log").write_text(log(noref=True))
     (HERE / "model_good.log").write_text(model_log())
     (HERE / "model_nocard.log").write_text(model_log(skip="Q"))
 
