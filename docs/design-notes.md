@@ -237,6 +237,65 @@ schematic runs at the named corner unless stated.
   wait and 400 ns window (1.1 us a corner) and the start-up bench's eleven 300 ns settings and
   its 1.3 us late run, each a run of the whole macro. The 30-minute aim stays unmet.
 
+## Phase-noise estimate (python/hurvo/leeson.py, tank.py; benches/sweep.py)
+
+Figures from `signoff sim signoff/hurvo.toml sweep --corner CORNER -j 2` on the extracted core, one
+corner at a time, on commit a157fa4 (run folders /tmp/runs/estimate_sweep_typ, _slow, _fast),
+against the same bench on the tree of 171671e at typical (/tmp/runs/sweep_before_typ); the slow and
+fast figures before the repairs are the old estimate replayed in python on the new runs' data (at
+typical that replay gives -110.064 against the old run's -110.069 dBc/Hz, and at slow and fast it
+gives the CI run of 46d222a's -112.48 and -110.10). Each repair's own effect is the estimate re-run
+on the same runs' data with that repair alone undone. All are estimates, not simulations.
+
+- **The tail's 2 f0 term was halved twice.** The conversion of the tail noise current that enters
+  the pair at 2 f0 into a noise current into the tank was K = (2/pi)^2 / 2, taking a phase half that
+  Leeson's 2kT already takes. Fix: K = (2/pi)^2 (python/hurvo/leeson.py tail_2f0_at_tank, used by
+  the sweep and the model bench; tests/test_leeson.py: a tail density of (pi/2)^2 x 4kT/Rp gives F =
+  2, the old K 1.5). The tail and turbo's share at 2 f0 at the worst point goes from 0.12 to 0.24 of
+  4kT/Rp (typical); the estimate moves +0.009 to +0.022 dB over the 20 points at typical (+0.008 to
+  +0.024 at slow, +0.015 to +0.034 at fast), +0.009 dB at the worst point.
+- **Rp and Q were taken where the gain-off tank resonates, not at f0.** With the gain cell off (IREF
+  10 nA) its devices bring less capacitance, so the tank of the loss run resonates 3.4 to 9.4 %
+  above the oscillation (typical, band 3, VTUNE 0.55 V: 2742 MHz against f0 2547 MHz); |Z| at that
+  peak and f / B3dB there gave Rp/Q = 43.2 Ohm (w L at 2742 MHz) against w0 Lp = 40.4 Ohm at f0.
+  Since F is the measured noise at the tank over 4kT/Rp, the Leeson part goes as that noise times
+  (Rp/Q)^2 and read 0.59 dB high there. Fix: Rp = 1 / Re Y(f0) from the complex .ac of the gain-off
+  tank (real and imaginary parts written, not the magnitude), Q = Rp / (w0 Lp) with Lp = L (1 + (R /
+  w L)^2) the coil's parallel inductance at f0, 2.523 nH at 2547 MHz (python/hurvo/tank.py
+  tank_at_f0 and coil_parallel_inductance; the coil's values COIL_L_H, COIL_R_OHM, COIL_C_F there,
+  which tests/test_tank.py checks against models/coil.spice; an R-L-C network off its own resonance
+  gives Rp and Q to 1e-6, an f0 outside the span, a garbled sample or Z with its sign swapped
+  fails). The gain-off .ac is now driven by the tank's probe alone (the tail probe's ac 1 is set to
+  0 there). At the worst points: typical Rp 404.6 to 359.6 Ohm, Q 9.37 to 8.91, F 6.73 to 6.11,
+  Leeson -119.35 to -119.84 dBc/Hz; slow 403.2 to 366.2 Ohm, 9.40 to 9.01, F 5.24 to 4.84, Leeson
+  -121.79 to -122.18; fast 421.2 to 365.4 Ohm, 9.43 to 8.89, F 6.71 to 5.95, Leeson -117.54 to
+  -118.17. This repair alone moves the estimate -0.066 to -0.084 dB at typical, -0.046 to -0.080 at
+  slow and -0.116 to -0.128 at fast: the FM terms set the total.
+- **The reference was noiseless.** The benches sank IREF with an ideal current source; a noise
+  current on IREF reaches the tail node at 1 MHz with a transfer of 0.93 (typical: the reference's
+  part at the tail node, 2.71 pA/rtHz, over its own 2.91). Fix: the sweep and the model bench (their
+  pins, benches/macro.py PINS) sink it with hurvo_bench_iref (benches/loads.spice), a self-biased
+  cascoded NMOS mirror of the kit (mirror pair 10 um / 4 um, cascodes 20 um / 1 um, 4.2 kOhm rppd)
+  fed from the ideal 50 uA. A plain 1:1 mirror (10 um / 4 um) read 2.7 % high at typical and 4.4 %
+  at fast from the drain voltages alone (scratch decks of the mirror at each corner's IREF voltage,
+  0.57 V slow, 0.76 V typical, 0.97 V fast); the cascoded one gives 50.09, 50.00 and 50.27 uA in the
+  sweeps (typical, slow, fast). Fed 10 nA, it gave 13 nA at typical and slow and 75 nA at fast
+  (scratch decks: the kit's NMOS leaks at 105 C, the diode's Vgs falls to 6 mV), so the gain-off
+  runs open it (rref, 1 Ohm and noiseless, to 1e15 Ohm) and put the ideal 10 nA on the pin as before
+  (the sweep prints 10.00 nA at every point). Its own output noise at 1 MHz (a copy alone, its
+  output held at the IREF pin's voltage, into a noiseless 1 V/A probe) is 2.91, 2.86 and 2.90
+  pA/rtHz; its FM part through pushing at the worst point -137.0 (typical), -153.1 (slow) and -137.5
+  dBc/Hz (fast): at slow it reaches the tail node with a transfer of 0.14 only, the tail mirror
+  working in triode with 37 mV across it (V(TAIL) 1.043 V at VDD 1.08 V, .op of the sweep's deck at
+  band 3, VTUNE 0.55 V, scratch); it moves the estimate +0.007 to +0.010 dB (typical and fast) and
+  0.000 (slow). The estimate's sensitivity to it at the worst point: +0.027, +0.001 and +0.024 dB
+  per doubling of its noise current (printed by the sweep, stated in the datasheet). The transient
+  and gm benches keep their ideal source.
+- **Together** (worst point, total): typical -110.069 to -110.111 dBc/Hz (band 3, VTUNE 0.55 V),
+  slow -112.484 to -112.528 (band 3, 0.55 V), fast -110.096 to -110.195 (band 3, 0.90 V); every
+  point at every corner stays within -110 dBc/Hz, and the FM parts (the tail and the gain cell
+  through pushing, about -115 and -114 dBc/Hz) still set the figure.
+
 ## Core layout
 
 The core is drawn by layout/hurvo_core.tcl (Magic, the kit's generators) and judged by
