@@ -38,12 +38,12 @@ module hurvo_vco(VTUNE, BAND1, BAND0, LOP, LON, DIV8, VDD, VSS);
     parameter real A1     = -0.0144     from (-inf:inf);  // its slope against VTUNE (V/V)
     parameter real VCM    = 0.398       from [0:inf);     // tank common mode above VSS (V)
     // ---- Leeson parameters ----
-    parameter real Q      = 8.55        from (0:inf);     // loaded tank quality factor
-    parameter real RP     = 339.0       from (0:inf);     // tank parallel loss resistance (Ohm)
-    parameter real F      = 5.78        from [1:inf);     // noise factor of the active part at mid-swing
+    parameter real Q      = 8.25        from (0:inf);     // loaded tank quality factor at f0
+    parameter real RP     = 311.1       from (0:inf);     // tank parallel loss resistance at f0 (Ohm)
+    parameter real F      = 5.42        from [1:inf);     // noise factor of the active part at mid-swing
     parameter real SVT    = 7.37e-9     from [0:inf);     // tuning-path noise at the varactors at OFFSET (V/rtHz)
     parameter real KPUSH  = -57.3e9     from (-inf:inf);  // pushing df0/dItail (Hz/A)
-    parameter real ITN    = 52.2e-12    from [0:inf);     // tail current noise at OFFSET (A/rtHz)
+    parameter real ITN    = 52.3e-12    from [0:inf);     // tail current noise at OFFSET (A/rtHz)
     parameter real OFFSET = 1e6         from (0:inf);     // offset of the phase-noise estimate (Hz)
     // ---- phase, supply and logic levels ----
     parameter real FREF   = 2.45e9      from (0:inf);     // reference frequency of the phase integral
