@@ -297,7 +297,7 @@ on the same runs' data with that repair alone undone. All are estimates, not sim
   through pushing, about -115 and -114 dBc/Hz) still set the figure.
 - **The model's Leeson parameters follow.** The model bench takes Q, RP and F from the sweep's point
   at band 1, VTUNE 0.55 V: `signoff sim signoff/hurvo.toml model --corner typical -j 2` on commit
-  f8fb645 (/tmp/runs/estimate_model_typ, extracted core, 5.3 minutes) fits Q 8.25, RP 311.1 Ohm, F
+  a157fa4 (/tmp/runs/estimate_model_typ, extracted core, 5.3 minutes) fits Q 8.25, RP 311.1 Ohm, F
   5.42 (8.55, 339.0 and 5.78 in the defaults before), ITN 52.3 pA/rtHz (52.2, now with the
   reference's part); model_frequency 0.149 % (0.150 % in the CI run of 46d222a), model_band_coverage
   19.3 MHz (19.1), the model's estimate -112.04 dBc/Hz (-112.0). The defaults of model/hurvo.va are
