@@ -54,8 +54,6 @@ ADAC [c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d done_d] [c7 c6 c5 c4 c3 c2 c1 c0 d
 .model dac_rail dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
 
 .option method=gear reltol=1e-4
-* KLU: the sparse solver for this transient (no .noise here)
-.options klu
 
 .control
 set num_threads=1
