@@ -101,18 +101,11 @@ foreach s 0.20 0.25 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 
   alter vtsrc dc = vtune
   set bs = "$&bcode"
   set vs = "$&vtune"
+  set vb1s = "$&vb1v"
+  set vb0s = "$&vb0v"
   alter iref dc = 50u
-  op
-  let vtl = v(xcore.tail)
-  let vsdt = $vdds - v(xcore.tail)
-  let vtsmax = v(xcore.xturbo.ts1)
-  if v(xcore.xturbo.ts2) > vtsmax
-    let vtsmax = v(xcore.xturbo.ts2)
-  end
-  let vsdturbo = $vdds - vtsmax
-  set vtls = "$&vtl"
-  set vsdts = "$&vsdt"
-  set vsdturbos = "$&vsdturbo"
+* each .ac solves its own operating point (no separate .op: the headroom is read once, at the weakest
+* setting, after the loop)
 * 2.0 to 2.8 GHz on a 5 MHz grid: f0 lies at 2.2 to 2.7 GHz over the bands and corners, and a setting
 * whose Im(Y) finds no rising zero inside fails the sample (no figure is printed)
   ac lin 161 2.0e9 2.8e9
@@ -144,7 +137,6 @@ foreach s 0.20 0.25 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 
   set jms = "$&jm"
   set us = "$&u"
   alter iref dc = 10n
-  op
   ac lin 161 2.0e9 2.8e9
   let yd = 1/(v(lop) - v(lon))
   let yr = real(yd)
@@ -164,14 +156,14 @@ foreach s 0.20 0.25 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 
   end
   if ($f0s > 0) & ($gons < 1e8) & (goff > 0)
     let ratio = (goff - $gons)/goff
-    echo "startup_gm point: band $bs vtune $vs f0 $f0s Hz g_on $gons S g_off $&goff S g_loads $&gld S ratio $&ratio vtail $vtls"
+    echo "startup_gm point: band $bs vtune $vs f0 $f0s Hz g_on $gons S g_off $&goff S g_loads $&gld S ratio $&ratio"
     if ratio < $best
       set best = "$&ratio"
       set bestb = "$bs"
       set bestv = "$vs"
-      set bvtail = "$vtls"
-      set bvsdt = "$vsdts"
-      set bvsdturbo = "$vsdturbos"
+      set bb1 = "$vb1s"
+      set bb0 = "$vb0s"
+      set bvt = "$vs"
       let gldu = gld*1e6
       let gldp = 100*gld/goff
       set bgld = "$&gldu"
@@ -183,7 +175,23 @@ foreach s 0.20 0.25 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 
     set nfail = "$&nf"
   end
 end
+* the headroom at the weakest setting's operating point: V(TAIL), the tail's and the turbo tails' Vsd
 if $nfail = 0
+  alter vb1 dc = $bb1
+  alter vb0 dc = $bb0
+  alter vtsrc dc = $bvt
+  alter iref dc = 50u
+  op
+  let vtl = v(xcore.tail)
+  let vsdt = $vdds - v(xcore.tail)
+  let vtsmax = v(xcore.xturbo.ts1)
+  if v(xcore.xturbo.ts2) > vtsmax
+    let vtsmax = v(xcore.xturbo.ts2)
+  end
+  let vsdturbo = $vdds - vtsmax
+  set bvtail = "$&vtl"
+  set bvsdt = "$&vsdt"
+  set bvsdturbo = "$&vsdturbo"
   echo "gm_ratio = $best"
   echo "gm_ratio_band = $bestb"
   echo "gm_ratio_vtune = $bestv"
