@@ -1,3 +1,6 @@
+* ----------------------------------------------------------------------------
+* loads.spice: the benches' surroundings of the macro
+* ----------------------------------------------------------------------------
 * Bench surroundings of the hurvo macro, shared by the benches (not part of the IP).
 *   - the radio's LO buffer stand-in on each tank node: one more hurvo_buf each, on its own bench
 *     supply VDDLO, so that its current is not counted in the macro's power;

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------
+# macro.py: the macro on its bench, for the command benches
+# ----------------------------------------------------------------------------
 """The hurvo macro on its bench, for the command benches (sweep, startup).
 
 A command bench runs once for each corner and sample: the sign-off gives it $SIGNOFF_HEADER (the

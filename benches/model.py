@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# model.py: the Verilog-A model fitted and run against transistors
+# ----------------------------------------------------------------------------
 """Model bench of Hurvo at one corner: transistor points, the fit of the Verilog-A model, and the
 model run against the transistors at held-out points.
 

@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# sweep.py: the sweep bench: 4 bands x 5 tuning voltages
+# ----------------------------------------------------------------------------
 """Sweep bench of Hurvo at one corner: 4 bands x 5 tuning voltages.
 
 Run by the sign-off once for each corner and sample (command bench): it writes one ngspice deck a

@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# make_datasheet.py: the datasheet and its plots from a sign-off run
+# ----------------------------------------------------------------------------
 """Write Hurvo's datasheet (datasheet/hurvo.md) and its plots from the last sign-off run.
 
 Usage: python3 datasheet/make_datasheet.py [RUN_DIR] [OUT_DIR]

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------
+# test_budget.py: the noise budget by block
+# ----------------------------------------------------------------------------
 """The noise budget by block: per-device noise lines with known sums, parts, wrong input."""
 
 import math

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------
+# test_datasheet.py: the datasheet generator's readers
+# ----------------------------------------------------------------------------
 """The datasheet generator's readers: a known answer, and missing, cut or garbled bench output."""
 import sys
 from pathlib import Path

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------
+# test_leeson.py: the phase-noise estimate against hand-worked figures
+# ----------------------------------------------------------------------------
 """The phase-noise estimate against figures worked by hand."""
 
 import math

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------
+# __init__.py: Hurvo's measurement code, its public names
+# ----------------------------------------------------------------------------
 """Hurvo measurement code: waveforms, frequency, amplitude, start-up time, Kvco, phase-noise estimate.
 
 Units: s, V, A, Hz, Ohm, K; Kvco in Hz/V; noise densities in V^2/Hz, A^2/Hz or Hz^2/Hz; dB, dBc/Hz.

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------
+# budget.py: noise budget by block from ngspice's noise vectors
+# ----------------------------------------------------------------------------
 """Noise budget by block, from ngspice's per-device noise vectors.
 
 `noise v(out) src lin 1 f f 1` (one point a summary) leaves one vector a device in the noise1 plot,

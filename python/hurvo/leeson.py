@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------
+# leeson.py: Leeson's phase-noise estimate and its FM term
+# ----------------------------------------------------------------------------
 """Phase-noise estimate: Leeson's formula from the tank and the active noise, plus the FM term.
 
     L(df)   = 10 log10[ (2 F k T / Psig) (f0 / (2 Q df))^2 ]       Psig = A^2 / (2 Rp)
