@@ -5,7 +5,8 @@ import math
 import numpy as np
 import pytest
 
-from hurvo.tank import TankError, cover_margin_hz, peak_frequency, tank_rp_q
+from hurvo import worst_index
+from hurvo.tank import TankError, cover_margin_hz, peak_frequency, start_growth, tank_rp_q
 
 
 def rlc_zmag(f, rp, l, c):
@@ -90,3 +91,61 @@ def test_peak_frequency_resolves_a_small_shift():
     assert (pa - pb) / pa == pytest.approx(0.0005, rel=0.03)
     with pytest.raises(TankError):
         peak_frequency(f[:150], rlc_zmag(f[:150], 300.0, 2.5e-9, 1.69e-12))
+
+
+def rlc_y(f, g, l, c):
+    w = 2 * np.pi * f
+    y = g + 1j * (w * c - 1 / (w * l))
+    return y.real, y.imag
+
+
+def test_start_growth_known_answer():
+    # G = -2 mS across L = 2.5 nH, C = 1.69 pF: f0 = 2.4483 GHz, dB/domega = 2C, sigma = 2 mS / 2C = 5.917e8 /s
+    l, c = 2.5e-9, 1.69e-12
+    f0 = 1 / (2 * math.pi * math.sqrt(l * c))
+    f = np.linspace(1.5e9, 3.8e9, 461)
+    gr = start_growth(f, *rlc_y(f, -2e-3, l, c))
+    assert gr.f0_hz == pytest.approx(f0, rel=1e-4)
+    assert gr.g_s == pytest.approx(-2e-3, rel=1e-9)
+    assert gr.dbdw_f == pytest.approx(2 * c, rel=1e-3)
+    assert gr.sigma_per_s == pytest.approx(2e-3 / (2 * c), rel=1e-3)
+
+
+def test_start_growth_sign_and_scale():
+    # twice the negative conductance grows twice as fast; a net loss decays (sigma < 0), same |sigma|
+    f = np.linspace(1.5e9, 3.8e9, 461)
+    s1 = start_growth(f, *rlc_y(f, -2e-3, 2.5e-9, 1.69e-12)).sigma_per_s
+    s2 = start_growth(f, *rlc_y(f, -4e-3, 2.5e-9, 1.69e-12)).sigma_per_s
+    s3 = start_growth(f, *rlc_y(f, +2e-3, 2.5e-9, 1.69e-12)).sigma_per_s
+    assert s2 / s1 == pytest.approx(2.0, rel=1e-6)
+    assert s3 == pytest.approx(-s1, rel=1e-6)
+    # twice the capacitance at the same G: half the rate
+    s4 = start_growth(f, *rlc_y(f, -2e-3, 1.25e-9, 3.38e-12)).sigma_per_s
+    assert s1 / s4 == pytest.approx(2.0, rel=2e-3)
+
+
+def test_start_growth_slowest_setting_both_orders():
+    # the setting with the smaller negative conductance is the slowest, whichever order they come in
+    f = np.linspace(1.5e9, 3.8e9, 461)
+    fast = start_growth(f, *rlc_y(f, -3e-3, 2.5e-9, 1.69e-12)).sigma_per_s
+    slow = start_growth(f, *rlc_y(f, -1e-3, 2.5e-9, 1.2e-12)).sigma_per_s
+    assert worst_index([fast, slow], "min") == 1
+    assert worst_index([slow, fast], "min") == 0
+
+
+@pytest.mark.parametrize("bad", ["nan", "short", "decreasing", "lengths", "no_zero"])
+def test_start_growth_bad_input_fails(bad):
+    f = np.linspace(1.5e9, 3.8e9, 461)
+    yr, yi = rlc_y(f, -2e-3, 2.5e-9, 1.69e-12)
+    if bad == "nan":
+        yi[100] = np.nan
+    elif bad == "short":
+        f, yr, yi = f[:2], yr[:2], yi[:2]
+    elif bad == "decreasing":
+        f = f[::-1]
+    elif bad == "lengths":
+        yr = yr[:-1]
+    else:
+        f, yr, yi = f[300:], yr[300:], yi[300:]      # span above f0: Im(Y) positive throughout
+    with pytest.raises(TankError):
+        start_growth(f, yr, yi)

@@ -10,11 +10,19 @@ the target interval, d(x) is the largest over bands of min(x - f_lo, f_hi - x): 
 inside the best band (negative when no band reaches it). The margin is the smallest d(x) over the
 interval, sampled at step_hz: positive means every frequency is reached, by that much clearance
 from a band's edge; negative is the worst shortfall.
+
+start_growth: the admittance Y(f) = G + jB across LOP-LON of the tank with the active core at its
+settled operating point (a 1 A AC current across the tank, Y = 1 / V). The oscillation starts at
+f0 where B rises through zero; near there Y(s) ~ G + (dB/domega)(s - j omega0) / j, whose zero is the
+pole pair of the loop: s = -G / (dB/domega) + j omega0. Its real part, sigma = -G / (dB/domega), is
+the small-signal growth rate of the oscillation's envelope (1/s): positive where the negative
+conductance exceeds the loss, and for a parallel RLC with G < 0 it is -G / 2C.
 """
 
 from __future__ import annotations
 
 import math
+from typing import NamedTuple
 
 import numpy as np
 
@@ -85,3 +93,37 @@ def cover_margin_hz(band_ranges, f_min_hz, f_max_hz, step_hz=1e5):
     x = np.linspace(f_min_hz, f_max_hz, n)
     d = np.minimum(x[:, None] - lo[None, :], hi[None, :] - x[:, None]).max(axis=1)
     return float(d.min())
+
+
+class Growth(NamedTuple):
+    """The start of the oscillation at one setting, from the .ac of the active tank."""
+    f0_hz: float          # where Im(Y) rises through zero
+    g_s: float            # Re(Y) there: loss less the negative conductance (S; negative starts)
+    dbdw_f: float         # dIm(Y)/domega there (F; 2C for a parallel RLC)
+    sigma_per_s: float    # growth rate of the envelope, -g / (dB/domega) (1/s)
+
+
+def start_growth(freq_hz, y_re_s, y_im_s):
+    """Growth of the tank's oscillation from its active admittance Y = y_re + j y_im (S) sampled at
+    increasing frequencies (Hz): f0 at the first rising zero of Im(Y) (linear between the two samples
+    about it), G = Re(Y) interpolated there, dB/domega the slope of Im(Y) between those samples, and
+    sigma = -G / (dB/domega). Raises TankError for bad data or where Im(Y) never rises through zero."""
+    f = np.asarray(freq_hz, dtype=float).ravel()
+    yr = np.asarray(y_re_s, dtype=float).ravel()
+    yi = np.asarray(y_im_s, dtype=float).ravel()
+    if not (f.size == yr.size == yi.size) or f.size < 3:
+        raise TankError(f"need matching frequency and admittance arrays of 3 or more points "
+                        f"({f.size}, {yr.size}, {yi.size})")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(yr)) and np.all(np.isfinite(yi))):
+        raise TankError("NaN or infinite value in the .ac data")
+    if np.any(np.diff(f) <= 0):
+        raise TankError("frequencies do not increase")
+    up = np.nonzero((yi[:-1] < 0) & (yi[1:] >= 0))[0]
+    if up.size == 0:
+        raise TankError(f"Im(Y) does not rise through zero in {f[0] / 1e9:.4g} to {f[-1] / 1e9:.4g} GHz")
+    j = int(up[0]) + 1
+    u = -yi[j - 1] / (yi[j] - yi[j - 1])
+    f0 = f[j - 1] + u * (f[j] - f[j - 1])
+    g = yr[j - 1] + u * (yr[j] - yr[j - 1])
+    dbdw = (yi[j] - yi[j - 1]) / (2 * math.pi * (f[j] - f[j - 1]))
+    return Growth(float(f0), float(g), float(dbdw), float(-g / dbdw))
