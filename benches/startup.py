@@ -56,6 +56,13 @@ from hurvo.tank import start_growth  # noqa: E402
 T_RUN = 300e-9        # covers the power-on settle (hurvo_seq: PON2 ends about 280 ns after VDD at typical),
                       # so the settled amplitude (last fifth) is read with the filter holding the mirror gate
 T_LATE = 1.0e-6       # IREF arrives this long after VDD in the late run
+NOISE = "from 0\ninz LOP LON trrandom(2 20p 0 1.17u 0)\n"
+# In the late run the noise starts half a step after IREF starts to rise, so that none of its breakpoints
+# falls on IREF's corners (a pair of breakpoints 1e-21 s apart stopped the run: timestep too small). A
+# trrandom current source given a delay draws once and then holds; a trrandom voltage source draws every
+# step after its delay, the same draws: so 1 V of it into 1.17 uS across the tank.
+NOISE_LATE = ("from IREF's arrival\nvnz nz 0 trrandom(2 20p {td:.6g} 1 0)\ngnz LOP LON nz 0 1.17u\n"
+              .format(td=T_LATE + 10e-12))
 T_MAX = "20p"         # the transients' largest step: the noise source's own step
 T_MAX_QUIET = "1n"    # in the late run, where the noise source starts at IREF's arrival
 LATE = (0, 0.55)      # setting of the late run
@@ -99,12 +106,7 @@ rb1 b1s BAND1 1k
 vb0 b0s 0 pwl(0 0 20n {{b0*vdd}})
 rb0 b0s BAND0 1k
 rte TEST_EN 0 1k
-{macro}* the tank's own noise current, 4kT/Rp at Rp = 300 Ohm (20 ps steps: 1.17 uA), from {t_noise}: a seeded
-* trrandom of 1 V into 1.17 uS across the tank (the same draws as a trrandom current source; that one,
-* given a delay, draws once and holds, while the voltage source's draws every 20 ps after its delay)
-vnz nz 0 trrandom(2 20p {t_noise} 1 0)
-gnz LOP LON nz 0 1.17u
-* a transient only (no .noise): the KLU solver
+{macro}* the tank's own noise current, 4kT/Rp at Rp = 300 Ohm (20 ps steps: 1.17 uA), {noise}* a transient only (no .noise): the KLU solver
 .options klu
 .control
 set num_threads=1
@@ -172,12 +174,12 @@ def run_setting(workdir, env, band, vt, late=False):
         # IREF switched on at T_LATE; the reference column marks its arrival (for t90's start)
         iref = (f"iref IREF 0 pwl(0 0 {T_LATE:.4g} 0 {T_LATE + 1e-9:.4g} 50u)\n"
                 f"vref ref 0 pwl(0 0 {T_LATE:.4g} 0 {T_LATE + 1e-9:.4g} 1)")
-        t_noise, t_stop, refnode, t_max = f"{T_LATE:.4g}", f"{T_LATE + T_RUN:.4g}", "ref", T_MAX_QUIET
+        noise, t_stop, refnode, t_max = NOISE_LATE, f"{T_LATE + T_RUN:.4g}", "ref", T_MAX_QUIET
     else:
         iref = "iref IREF 0 dc 50u"
-        t_noise, t_stop, refnode, t_max = "0", f"{T_RUN:.4g}", "vdd", T_MAX
+        noise, t_stop, refnode, t_max = NOISE, f"{T_RUN:.4g}", "vdd", T_MAX
     deck = DECK.format(band=band, vt=vt, b1=b1, b0=b0, includes=macro.includes(env), macro=macro.MACRO,
-                       iref=iref, refnode=refnode, t_noise=t_noise, t_stop=t_stop, t_max=t_max,
+                       iref=iref, refnode=refnode, noise=noise, t_stop=t_stop, t_max=t_max,
                        out=workdir / f"{name}.txt", late_note=", IREF 1 us after VDD" if late else "")
     _, text = macro.run_deck(workdir, name, deck, [], with_text=True)
     t, y = read_wrdata(workdir / f"{name}.txt")
