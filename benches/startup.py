@@ -18,15 +18,17 @@ Why the search's slowest setting and the extremes bound the worst start-up. t90 
 then the growth from noise, then the amplitude's rise with the tail current to where it settles.
 The settle (the sequencer's phases, the replica slewing the tail mirror's gate, the tail current's
 rise) is the same at every setting: no band bit or VTUNE reaches the sequencer, the replica or the
-mirror, and the turbo's share of the current (at most a tenth) rides on the same mirror. The
-setting changes the growth: it starts once the rising tail current lifts the negative conductance
-over the tank's loss and runs at sigma, so the setting of least small-signal margin starts latest
-and grows slowest; the search names it, and it is run. What a small-signal rate at the settled
-point does not see, the large swing and the settle's own state (the varactors' C over the swing
-and during the settle, the current limit, the amplitude at which the envelope settles), moves t90
-most at the ends of the tuning range and of the bands: the four extremes are run for that. At
-typical the grid's transients put the worst t90 at an extreme (band 0, VTUNE 0.90 V), with the
-search's slowest within 2 ns of it (docs/design-notes.md, the start-up bench's search).
+mirror, and the turbo's share of the current (at most a tenth) rides on the same mirror. What the
+setting changes is the start and the growth. Where the small-signal margin is least (at typical
+and fast inside band 0, just above the turbo's range, not at a tuning end) the oscillation grows
+slowest once started: the search finds that setting at the settled point, and it is run. The rest is
+large-signal and the settle's own state (the varactors' C over the swing and while the settle
+biases them, the current limit, the amplitude at which the envelope settles), which a small-signal
+rate at the settled point does not see and which moves t90 most at the ends of the tuning range
+and of the bands: the four extremes are run for that. Run at every setting of band 0 and at band
+3's ends (typical), t90 rises with VTUNE to its worst at band 0, 0.90 V; in the bench's runs at
+the three corners the worst t90 is at that extreme, and the search's slowest lies 1.4 to 8.7 ns
+under it (docs/design-notes.md: the start-up bench's transients).
 
 Each transient: VDD ramps 0 to VDD in 20 ns, IREF present from the start. Nothing kicks the tank:
 its own noise current (4kT/Rp at Rp = 300 Ohm, seeded trrandom in 20 ps steps, from t = 0) starts
@@ -56,6 +58,7 @@ from hurvo.tank import start_growth  # noqa: E402
 T_RUN = 300e-9        # covers the power-on settle (hurvo_seq: PON2 ends about 280 ns after VDD at typical),
                       # so the settled amplitude (last fifth) is read with the filter holding the mirror gate
 T_LATE = 1.0e-6       # IREF arrives this long after VDD in the late run
+# The runs from the VDD ramp: a trrandom current source with no delay, whose steps fall on VDD's corners
 NOISE = "from 0\ninz LOP LON trrandom(2 20p 0 1.17u 0)\n"
 # In the late run the noise starts half a step after IREF starts to rise, so that none of its breakpoints
 # falls on IREF's corners (a pair of breakpoints 1e-21 s apart stopped the run: timestep too small). A
