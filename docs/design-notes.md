@@ -236,6 +236,70 @@ schematic runs at the named corner unless stated.
   accuracy in every frequency row; not taken. What sets CI's time is the simulated length: the counter's fixed
   wait and 400 ns window (1.1 us a corner) and the start-up bench's eleven 300 ns settings and
   its 1.3 us late run, each a run of the whole macro. The 30-minute aim stays unmet.
+- **The start-up bench ran eleven transients of the macro a corner.** Ten settings (band 0 at
+  VTUNE 0.20 to 0.50 V and 0.90 V, band 3 at 0.20 and 0.90 V) of 300 ns and the IREF-late run of
+  1.3 us, each about 78,000 accepted points: the noise source's breakpoints every 20 ps each cut
+  the step to a tenth and the order to one, about five points a breakpoint. Fix
+  (benches/startup.py): an .ac search at the settled point over the whole grid (band 0 over 0.20
+  to 0.90 V in 0.05 V steps, the ends of bands 1 to 3: 21 settings in about 20 s) ranks the
+  settings by the growth rate sigma = -G / (dB/domega); transients run only at its slowest
+  setting, the four extremes and the late run, with KLU. Each lever, measured:
+  - KLU: 100 ns of the bench's deck at band 0, VTUNE 0.20 V (typical, scratch, both at once):
+    50.4 s against 70.8 s on Sparse 1.3 for 22,392 and 22,384 accepted points; the t90s of the
+    five settings run both ways agree within 0.02 ns.
+  - The late run's quiet microsecond (its deck cut at 1 us, scratch): 1,140 points in 3.4 s with
+    a 1 ns largest step and KLU, against 50,013 points in 163 s with 20 ps on Sparse.
+  - **The late run's noise did not run.** ngspice's trrandom current source with a delay draws once
+    at the delay and then holds (a small deck: 1 us delay, -0.24 uA from 1.00002 us on), so the
+    late run started from one held step of the noise current and IREF's edge, and its 300 ns after
+    IREF took 28,600 points, not 78,000. A trrandom voltage source with the same delay draws every
+    20 ps, with the same draws as the current source where there is no delay. Fix: the late run's
+    noise is 1 V of trrandom into 1.17 uS across the tank from IREF's arrival; its 300 ns now
+    cost what the other runs' do, which takes back what the quiet microsecond saved. The voltage
+    source's breakpoints, summed step by step, fell within about 1e-21 s of a PWL corner (VDD's at
+    20 ns in a scratch run, IREF's at 1.001 us in the first run of the new bench) and stopped the
+    run with 'timestep too small': the runs from the VDD ramp keep the current source with no
+    delay, as before, and the late run's noise starts 10 ps after IREF's first corner.
+  - The search against the transients (typical; the ten settings of the run before, and band 0 at
+    0.55 to 0.85 V as scratch runs of the new deck): t90 rises with VTUNE, in band 0 92.0, 92.6,
+    93.6, 94.6, 95.5, 96.7, 97.9, 98.6, 98.9, 99.1, 99.3, 99.4, 99.5, 99.7 and 99.8 ns at 0.20 to
+    0.90 V, band 3 89.9 and 97.5 ns at 0.20 and 0.90 V. sigma ranks band 0 at 0.50 V slowest
+    (2.140 /ns), then 0.45 V (2.146) and 0.20 V (2.153); band 0 at 0.90 V is 15th (2.251) and band
+    3 last (2.86 and 3.08). The search's pick is the second largest t90, 97.9 ns, 1.9 ns under the
+    worst, band 0 at 0.90 V, an extreme. At slow it picks band 0 at 0.20 V (127.4 ns, an extreme;
+    worst 136.1 ns at band 0, 0.90 V), at fast band 0 at 0.55 V (84.0 ns; worst 85.3 ns at band
+    0, 0.90 V). So the settled point's small-signal rate does not order the t90s: the envelope
+    reaches 1 % of its settled value later as VTUNE rises (77.8 ns from VDD at 0.20 V, 81.8 ns at
+    0.90 V in band 0, typical) although sigma is larger at 0.90 V than at 0.20 V, at 50 uA and at
+    20 uA of IREF alike (scratch .ac); the cause lies in the settle's own state and was not found. The
+    extremes set the row at all three corners; the search keeps the weakest small-signal margin
+    in the transients (band 0 at 0.50 V at typical, 0.55 V at fast).
+
+  `signoff sim signoff/hurvo.toml startup --corner CORNER -j 2 --out /tmp/runs/startup_WHAT`,
+  extracted core (capacitance only), the blocks outside it schematics, 2026-12-25, on the machine
+  shared with other benches (load averages as given). Before: the tree of 171671e; after: commit
+  ae5cb04. At slow and fast the bench was not run before; the CI run of 46d222a (README) gave
+  122 to 136 ns and 142 ns at slow, 79 to 85 ns and 120 ns at fast.
+
+  | | before, typical | after, typical | after, slow | after, fast |
+  |---|---|---|---|---|
+  | run folder (load) | startup_before_typ (8 to 10) | startup_after_typ (6 to 9) | startup_after_slow (1 to 4) | startup_after_fast (2 to 5) |
+  | transients | 11 (4.3 us) | 6 (2.8 us) | 5 (2.5 us) | 6 (2.8 us) |
+  | accepted points, all runs | 862,316 | 472,042 | 378,288 | 471,171 |
+  | ngspice time, all runs | 3,102 s (file times) | 1,472 s (rusage) | 804 s | 1,283 s |
+  | bench wall time | 28.2 min | 12.9 min | 8.4 min | 11.4 min |
+  | t90_ns: band 0 at 0.20 / 0.90 V | 92.017 / 99.813 | 92.018 / 99.823 | 127.43 / 136.14 | 80.37 / 85.35 |
+  | t90_ns: band 3 at 0.20 / 0.90 V | 89.945 / 97.522 | 89.953 / 97.524 | 122.21 / 131.27 | 78.96 / 84.01 |
+  | t90_ns at the search's slowest | (band 0, 0.50 V: 97.872) | 97.885 (band 0, 0.50 V) | 127.43 (band 0, 0.20 V) | 83.98 (band 0, 0.55 V) |
+  | startup_time: worst t90 | 99.81 ns (band 0, 0.90 V) | 99.82 ns (band 0, 0.90 V) | 136.14 ns (band 0, 0.90 V) | 85.35 ns (band 0, 0.90 V) |
+  | startup_iref_late: t90_late_ns | 122.69 | 120.97 | 147.05 | 115.47 |
+  | growth_min_per_ns (search) | | 2.140 | 1.242 | 2.002 |
+
+  Every t90 of a setting run both ways moved by under 0.02 ns (KLU). t90_late_ns moved by -1.7 ns
+  at typical, and against the CI run of 46d222a by +5 ns at slow and -4.5 ns at fast, since the
+  noise now runs after IREF; the largest move is a seventieth of the row's margin (353 ns at slow).
+  The wall times follow the machine's load as much as the bench (the scratch runs at load 4 to 6
+  took 161 to 201 s each against 190 to 274 s in the typical run at 6 to 9); the counts do not.
 
 ## Core layout
 
