@@ -288,6 +288,7 @@ schematic runs at the named corner unless stated.
   | accepted points, all runs | 862,316 | 472,042 | 378,288 | 471,171 |
   | ngspice time, all runs | 3,102 s (file times) | 1,472 s (rusage) | 804 s | 1,283 s |
   | bench wall time | 28.2 min | 12.9 min | 8.4 min | 11.4 min |
+  | again: wall time (folder, load) | 35.6 min (startup_before_typ_rerun, 3 to 10) | 11.5 min (startup_after_typ_rerun, 0 to 2) | | |
   | t90_ns: band 0 at 0.20 / 0.90 V | 92.017 / 99.813 | 92.018 / 99.823 | 127.43 / 136.14 | 80.37 / 85.35 |
   | t90_ns: band 3 at 0.20 / 0.90 V | 89.945 / 97.522 | 89.953 / 97.524 | 122.21 / 131.27 | 78.96 / 84.01 |
   | t90_ns at the search's slowest | (band 0, 0.50 V: 97.872) | 97.885 (band 0, 0.50 V) | 127.43 (band 0, 0.20 V) | 83.98 (band 0, 0.55 V) |
@@ -299,7 +300,9 @@ schematic runs at the named corner unless stated.
   at typical, and against the CI run of 46d222a by +5 ns at slow and -4.5 ns at fast, since the
   noise now runs after IREF; the largest move is a seventieth of the row's margin (353 ns at slow).
   The wall times follow the machine's load as much as the bench (the scratch runs at load 4 to 6
-  took 161 to 201 s each against 190 to 274 s in the typical run at 6 to 9); the counts do not.
+  took 161 to 201 s each against 190 to 274 s in the typical run at 6 to 9); the counts do not,
+  and the second runs at typical (the tree of 171671e again, then commit 90c7470, whose bench
+  differs from ae5cb04 in comments only) printed the same figures to the digit.
 
 ## Core layout
 
