@@ -33,8 +33,9 @@ under it (docs/design-notes.md: the start-up bench's transients).
 Each transient: VDD ramps 0 to VDD in 20 ns, IREF present from the start. Nothing kicks the tank:
 its own noise current (4kT/Rp at Rp = 300 Ohm, seeded trrandom in 20 ps steps, from t = 0) starts
 it. t90 runs from VDD reaching 90 % to the per-cycle envelope entering and staying within 90 % of
-the amplitude settled over the last fifth of the 300 ns run (python/hurvo startup_t90); a run that
-never starts, or is still moving at its end, gives its own length. The late run takes IREF 1 us
+the amplitude settled over the last fifth of the 250 ns run (python/hurvo startup_t90). A run that
+never starts, or is still moving at its end, shows no t90 inside the run (startup_t90 gives the
+run's length) and fails the bench: a 250 ns run cannot show such a start within the 500 ns limit. The late run takes IREF 1 us
 after VDD (at band 0, VTUNE 0.55 V); its t90 counts from IREF reaching 90 % (the power-on settle
 must start on the reference current, not on VDD alone), and its noise current starts with IREF.
 In the microsecond before, the macro is quiet and the noise source idle, so the step may grow to
@@ -55,8 +56,9 @@ sys.path.insert(0, str(macro.ROOT / "python"))
 from hurvo import figure_line, read_wrdata, startup_t90, worst_index  # noqa: E402
 from hurvo.tank import start_growth  # noqa: E402
 
-T_RUN = 300e-9        # covers the power-on settle (hurvo_seq: PON2 ends about 280 ns after VDD at typical),
-                      # so the settled amplitude (last fifth) is read with the filter holding the mirror gate
+T_RUN = 250e-9        # the settled amplitude is read over its last fifth (200 to 250 ns); against 300 ns
+                      # runs every t90 moved by 1.3 ns or less at the three corners (worst: slow, 136.1
+                      # against 135.7 ns), where a 200 ns run moved the slow corner's worst by 5 ns
 T_LATE = 1.0e-6       # IREF arrives this long after VDD in the late run
 # The runs from the VDD ramp: a trrandom current source with no delay, whose steps fall on VDD's corners
 NOISE = "from 0\ninz LOP LON trrandom(2 20p 0 1.17u 0)\n"
@@ -191,7 +193,10 @@ def run_setting(workdir, env, band, vt, late=False):
         # measure from IREF's arrival: drop what lies before it
         keep = t >= T_LATE - 5e-9
         t, ref, vd = t[keep], ref[keep], vd[keep]
-    return startup_t90(t, vd, ref), counts_text(name, solver_counts(text))
+    t90 = startup_t90(t, vd, ref)
+    if t90 >= float(t[-1] - t[0]):
+        raise RuntimeError(f"{name}: no settled oscillation inside the run (t90 not found); see {name}.txt")
+    return t90, counts_text(name, solver_counts(text))
 
 
 def main():
