@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# startup.py: the start-up bench: search, then t90 transients
+# ----------------------------------------------------------------------------
 """Start-up bench of Hurvo at one corner: time to 90 % of the settled amplitude from power-up.
 
 Run by the sign-off once for each corner and sample (command bench), in two steps on the whole macro
@@ -31,7 +34,7 @@ the three corners the worst t90 is at that extreme, and the search's slowest lie
 under it (docs/design-notes.md: the start-up bench's transients).
 
 Each transient: VDD ramps 0 to VDD in 20 ns, IREF present from the start. Nothing kicks the tank:
-its own noise current (4kT/Rp at Rp = 300 Ohm, seeded trrandom in 20 ps steps, from t = 0) starts
+its own noise current (4kT/Rp at Rp = 300 Ohm at f0, seeded trrandom in 40 ps steps, from t = 0) starts
 it. t90 runs from VDD reaching 90 % to the per-cycle envelope entering and staying within 90 % of
 the amplitude settled over the last fifth of the 250 ns run (python/hurvo startup_t90). A run that
 never starts, or is still moving at its end, shows no t90 inside the run (startup_t90 gives the
@@ -39,18 +42,20 @@ run's length) and fails the bench: a 250 ns run cannot show such a start within 
 after VDD (at band 0, VTUNE 0.55 V); its t90 counts from IREF reaching 90 % (the power-on settle
 must start on the reference current, not on VDD alone), and its noise current starts with IREF.
 In the microsecond before, the macro is quiet and the noise source idle, so the step may grow to
-1 ns; from IREF's arrival the noise source's 20 ps breakpoints and the truncation error bound it,
+1 ns; from IREF's arrival the noise source's 40 ps breakpoints and the truncation error bound it,
 as in the other runs (largest step 20 ps). The transients solve with KLU (they run no .noise).
 
 Prints the ranking, t90_ns once a transient (the worst counts), the worst transient's setting, and
 t90_late_ns; each run's solver counts (ngspice rusage) as comment lines.
 """
+import math
 import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import macro  # noqa: E402
+from scipy.constants import Boltzmann as K_B  # noqa: E402
 
 sys.path.insert(0, str(macro.ROOT / "python"))
 from hurvo import figure_line, read_wrdata, startup_t90, worst_index  # noqa: E402
@@ -60,15 +65,23 @@ T_RUN = 250e-9        # the settled amplitude is read over its last fifth (200 t
                       # runs every t90 moved by 1.3 ns or less at the three corners (worst: slow, 136.1
                       # against 135.7 ns), where a 200 ns run moved the slow corner's worst by 5 ns
 T_LATE = 1.0e-6       # IREF arrives this long after VDD in the late run
+# The tank's own noise current: trrandom holds each gaussian draw for TS_NOISE, so its density is
+# 2 sigma^2 TS_NOISE sinc^2(pi f TS_NOISE); sigma gives 4kT/Rp (300 Ohm, 300 K) at 2.45 GHz. Each step is a
+# breakpoint that costs the solver about five points: 40 ps steps (sinc^2 0.97 at f0, taken into
+# sigma) take 0.77 x the iterations of 20 ps ones, and t90 came out 100.29 against 100.38 ns
+# (typical, band 0, VTUNE 0.90 V, scratch runs of this deck).
+TS_NOISE = 40e-12
+_X = math.pi * 2.45e9 * TS_NOISE
+SIGMA_NOISE = math.sqrt(4 * K_B * 300.0 / 300.0 / (2 * TS_NOISE * (math.sin(_X) / _X) ** 2))
 # The runs from the VDD ramp: a trrandom current source with no delay, whose steps fall on VDD's corners
-NOISE = "from 0\ninz LOP LON trrandom(2 20p 0 1.17u 0)\n"
+NOISE = f"from 0\ninz LOP LON trrandom(2 {TS_NOISE:.4g} 0 {SIGMA_NOISE:.4g} 0)\n"
 # In the late run the noise starts half a step after IREF starts to rise, so that none of its breakpoints
 # falls on IREF's corners (a pair of breakpoints 1e-21 s apart stopped the run: timestep too small). A
 # trrandom current source given a delay draws once and then holds; a trrandom voltage source draws every
-# step after its delay, the same draws: so 1 V of it into 1.17 uS across the tank.
-NOISE_LATE = ("from IREF's arrival\nvnz nz 0 trrandom(2 20p {td:.6g} 1 0)\ngnz LOP LON nz 0 1.17u\n"
-              .format(td=T_LATE + 10e-12))
-T_MAX = "20p"         # the transients' largest step: the noise source's own step
+# step after its delay, the same draws: so 1 V of it into SIGMA_NOISE in S across the tank.
+NOISE_LATE = (f"from IREF's arrival\nvnz nz 0 trrandom(2 {TS_NOISE:.4g} {T_LATE + 10e-12:.6g} 1 0)\n"
+              f"gnz LOP LON nz 0 {SIGMA_NOISE:.4g}\n")
+T_MAX = "20p"         # the transients' largest step
 T_MAX_QUIET = "1n"    # in the late run, where the noise source starts at IREF's arrival
 LATE = (0, 0.55)      # setting of the late run
 EXTREMES = [(0, 0.20), (0, 0.90), (3, 0.20), (3, 0.90)]
@@ -111,7 +124,7 @@ rb1 b1s BAND1 1k
 vb0 b0s 0 pwl(0 0 20n {{b0*vdd}})
 rb0 b0s BAND0 1k
 rte TEST_EN 0 1k
-{macro}* the tank's own noise current, 4kT/Rp at Rp = 300 Ohm (20 ps steps: 1.17 uA), {noise}* a transient only (no .noise): the KLU solver
+{macro}* the tank's own noise current, 4kT/Rp at Rp = 300 Ohm at f0 (40 ps steps), {noise}* a transient only (no .noise): the KLU solver
 .options klu
 .control
 set num_threads=1

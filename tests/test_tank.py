@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------
+# test_tank.py: tank loss, growth rate and band coverage
+# ----------------------------------------------------------------------------
 """Tank Rp and Q from a known parallel RLC, and the band-coverage margin."""
 
 import math

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------
+# tank.py: tank loss, start-up growth and band coverage
+# ----------------------------------------------------------------------------
 """The tank from its .ac and the band plan from a tuning sweep.
 
 tank_at_f0: the differential impedance Z(f) = Re + j Im of the tank with the gain cell off (a 1 A

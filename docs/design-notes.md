@@ -267,7 +267,8 @@ schematic runs at the named corner unless stated.
   the tolerance that helped the kit's MOS against 'timestep too small' (the tool notes) and of
   accuracy in every frequency row; not taken. What sets CI's time is the simulated length: the counter's fixed
   wait and 400 ns window (1.1 us a corner) and the start-up bench's eleven 300 ns settings and
-  its 1.3 us late run, each a run of the whole macro. The 30-minute aim stays unmet.
+  its 1.3 us late run, each a run of the whole macro. (Since then: the section "CI's time: each
+  bench cut to what its figures need" below; reltol stays 1e-4.)
 - **The start-up bench ran eleven transients of the macro a corner.** Ten settings (band 0 at
   VTUNE 0.20 to 0.50 V and 0.90 V, band 3 at 0.20 and 0.90 V) of 300 ns and the IREF-late run of
   1.3 us, each about 78,000 accepted points: the noise source's breakpoints every 20 ps each cut
@@ -702,3 +703,73 @@ Icarus; scratch copies of the counter named where used.
 - **The start-up plot showed only the carrier.** 300 ns of a 2.4 GHz swing at three corners filled
   the plot. Fix: the envelope (peak of |V(LOP) - V(LON)| in 1 ns bins).
 
+
+## CI's time: each bench cut to what its figures need
+
+The CI run of 46d222a took 6739 s, against CI's stop at 7200 s and the 30-minute aim, with about
+579 minutes of CPU. The cut keeps every row, corner, sample and fault; it takes out work that no
+figure needs. CPU times below are the user time of `signoff sim signoff/hurvo.toml BENCH --corner C`
+(all of that run's ngspice), on this 8-core machine while other runs shared it (load 2 to 10), so
+they compare before with after but are not exact; solver counts come from ngspice's rusage.
+"Before" is the tree of 171671e (the landed bench), "after" the bench as it now stands.
+
+| bench, corner | CPU before | CPU after | what changed | figures before -> after |
+|---|---|---|---|---|
+| whole, typical | 2138 s | 473 s | KLU; the noise current switched off at 250 ns; the run ends at 1 us (CODE read 5 ns after DONE, at about 991 ns); trapezoidal rule and trtol 7 | code 124 -> 124, code_err +0.309 -> +0.441, f0 2473.81 -> 2471.18 MHz, swing 1.65981 -> 1.66108 Vpp |
+| whole, slow | (CI run of 46d222a) | 455 s | the same | code 125 -> 124, code_err +0.69 -> -0.154, f0 2486.2 -> 2483.09 MHz, swing 1.65 -> 1.649 Vpp |
+| whole, fast | (CI run of 46d222a) | 468 s | the same | code 124 -> 123, code_err +0.76 -> -0.089, f0 2464.8 -> 2461.77 MHz, swing 1.57 -> 1.570 Vpp |
+| sweep, typical | 1939 s | 947 s | no noise source in the transient (the kick starts it); the transient on KLU and the trapezoidal rule; 46 ns in place of 56 ns; the slices' .ac at 201 points in place of 801 | worst phase noise -110.07 -> -110.09 dBc/Hz (with the estimate's repairs); cover margin 17.64 -> 17.67 MHz; flatness 0.731 -> 0.728 dB; swing 1.551..1.748 -> 1.556..1.753 Vpp; detector error 0.8..2.6 -> 1.7..3.6 % |
+| sweep, slow | 2833 s | 1083 s | the same | -112.48 -> -112.51 dBc/Hz; 10.28 -> 10.29 MHz; 1.567..1.793 -> 1.572..1.796 Vpp; 2.7..6.6 -> 4.6..8.2 % |
+| sweep, fast | (CI run of 46d222a) | 994 s | the same | -110.10 -> -110.17 dBc/Hz; 20.4 -> 20.44 MHz; 1.451..1.628 -> 1.458..1.635 Vpp; 4.2..5.4 -> 3.6..4.8 % |
+| startup, typical | 3070 s | see below | an .ac search, then transients at its slowest setting and the four extremes; KLU; the late run's quiet microsecond in 1 ns steps; 250 ns runs; noise in 40 ps steps | see below |
+| model, typical | 312 s | 254 s | transient points of 28 ns (the sweep's first window) on KLU and the trapezoidal rule, run side by side | model_frequency 0.150 -> 0.111 %, model_band_coverage 19.07 -> 17.81 MHz |
+| power, typical | 524 s | 328 s | KLU; the noise current switched off at 250 ns | 4.82035 -> 4.82007 mW; swing 1.61425 -> 1.61689 Vpp |
+| selfbias, typical | 66.5 s | 53.9 s | KLU | every figure the same to six digits |
+| startup_gm, slow, 2 samples | 72.9 s | 38.0 s | (with the real loads) the .ac over 2.0 to 2.8 GHz in place of 1.5 to 3.8 GHz on the same 5 MHz grid; each .ac solves its own operating point, the headroom read once at the weakest setting | the same figures to five digits (2.337 to 2.3615, sample by sample) |
+| testpath, ss_pass_bcs | 178 s | 186 s on KLU | KLU did not pay (a small circuit): not kept | the same |
+
+Causes and the reasons for each change:
+
+- **The noise source's breakpoints.** trrandom holds each draw for its step and sets a breakpoint
+  at each one; after a breakpoint ngspice cuts the step and the order, about four to five points a
+  breakpoint. A 300 ns cut of the whole deck (typical, KLU) took 127,036 points with the noise
+  source and 82,216 without it. The whole and power benches keep it until 250 ns (over 100 ns past
+  the slowest start-up the start-up bench sees, 136 ns at slow), then switch it off (`stop when`,
+  `alter @inz[pwl]`, `resume`). The sweep starts from its kick and never needed it. The start-up
+  bench keeps it running, in 40 ps steps with sigma set for 4kT/Rp at f0.
+- **Gear's phase error without the breakpoints.** With no breakpoints to shorten its steps, gear at
+  the sweep's 5 ps largest step read f0 0.18 % below a 1 ps run (typical, band 3, VTUNE 0.55 V:
+  2544.78 against 2549.25 MHz); with the noise source it had read 0.07 % below. The trapezoidal rule
+  at 5 ps reads 0.04 % below, with the same points as gear (8,826 against 8,866), and the pushing
+  0.2 % below the 1 ps run (-73.92 against -74.09 MHz/mA) where the landed bench read 0.6 % below.
+  So the sweep's f0 and pushing are now the more accurate ones, and the worst phase noise reads
+  about 0.03 dB worse for it.
+- **The sweep's windows.** After the kick the swing is within 0.3 % of its settled value from
+  10 ns, and the frequency within 0.01 MHz from 20 ns; before 20 ns it drifts down by up to
+  0.1 MHz, which in a first window from 12 ns read the pushing up to 1 % high (a trial at 12 to
+  24 ns, step at 24 ns: -110.02 dBc/Hz at typical's worst point). Six ns after the tail step the
+  frequency has its new value. The windows are 20 to 28 ns and 36 to 46 ns. The detector behind
+  the tester's 10 pF is the slowest node (still rising at 56 ns): it is now read at 44 to 46 ns
+  against the amplitude of the same window, where it had been read at 34 to 36 ns against the
+  first window's; its error rose by about 1 to 2 % (stretch row, limit 15 %).
+- **XSPICE lowers trtol.** ngspice sets trtol to 1 wherever an XSPICE 'A' device is in the circuit
+  ("Reducing trtol to 1 for xspice 'A' devices"), for the code models' own integration; the whole
+  bench's bridges and d_cosim hold none. `set xtrtol=7` puts back the default that every bench
+  without XSPICE devices has. With the trapezoidal rule at 10 ps that took a 300 ns cut of the whole
+  deck (no noise source) from 260,695 iterations (gear, trtol 1) to 115,635, and f0 from 0.09 % to
+  0.16 % below a 1 ps run; CODE counts the cycles of the same simulated waveform whose f0 it is
+  compared with, so the code error does not carry it. The code moved by a count at slow and fast:
+  the window's alignment with DIV8, which the start-up's detail sets, decides whether the count is
+  the floor or the ceiling of f0 x 50 ns.
+- **KLU** (`.options klu`, or `option klu` in .control around the sweep's transient, with
+  `option sparse` before its .noise, which refuses KLU): whole, power, selfbias, startup, the
+  sweep's and the model's transients. testpath, a small circuit, ran no faster: not kept.
+- **The model bench** ran its eight points one after another; they now run side by side, and its
+  seven transient points stop at the end of the sweep's first window (28 ns).
+- **One core budget.** `make test` runs the three configurations side by side: signoff/hurvo.toml
+  with all but two cores as bench jobs (6 on 8 cores), the drawn core's and the crossing's
+  configurations one after the other on one core, which then joins a pool; the pool (build/cores,
+  one token file a core, benches/macro.py Cores) gives the command benches' further ngspice runs
+  their cores. So no more ngspice run at once than there are cores. The sign-off starts its jobs in
+  the order of the rows (the locked limits first): the whole bench's three corners, then the sweep's,
+  then startup_gm's 40 samples, the start-up bench, and so on.
