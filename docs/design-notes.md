@@ -721,7 +721,9 @@ they compare before with after but are not exact; solver counts come from ngspic
 | sweep, typical | 1939 s | 947 s | no noise source in the transient (the kick starts it); the transient on KLU and the trapezoidal rule; 46 ns in place of 56 ns; the slices' .ac at 201 points in place of 801 | worst phase noise -110.07 -> -110.09 dBc/Hz (with the estimate's repairs); cover margin 17.64 -> 17.67 MHz; flatness 0.731 -> 0.728 dB; swing 1.551..1.748 -> 1.556..1.753 Vpp; detector error 0.8..2.6 -> 1.7..3.6 % |
 | sweep, slow | 2833 s | 1083 s | the same | -112.48 -> -112.51 dBc/Hz; 10.28 -> 10.29 MHz; 1.567..1.793 -> 1.572..1.796 Vpp; 2.7..6.6 -> 4.6..8.2 % |
 | sweep, fast | (CI run of 46d222a) | 994 s | the same | -110.10 -> -110.17 dBc/Hz; 20.4 -> 20.44 MHz; 1.451..1.628 -> 1.458..1.635 Vpp; 4.2..5.4 -> 3.6..4.8 % |
-| startup, typical | 3070 s | see below | an .ac search, then transients at its slowest setting and the four extremes; KLU; the late run's quiet microsecond in 1 ns steps; 250 ns runs; noise in 40 ps steps | see below |
+| startup, typical | 3070 s | 756 s | an .ac search, then transients at its slowest setting and the four extremes (the note above: 1466 s); 250 ns runs in place of 300 ns; the noise in 40 ps steps | worst t90 99.81 -> 100.29 ns (band 0, VTUNE 0.90 V both), t90_late 122.69 -> 121.44 ns |
+| startup, slow | (CI run of 46d222a) | 593 s | the same | worst t90 136 -> 135.66 ns, t90_late 142 -> 147.0 ns (the late run's noise now runs: the note above) |
+| startup, fast | (CI run of 46d222a) | 792 s | the same | worst t90 85 -> 85.77 ns, t90_late 120 -> 115.49 ns |
 | model, typical | 312 s | 254 s | transient points of 28 ns (the sweep's first window) on KLU and the trapezoidal rule, run side by side | model_frequency 0.150 -> 0.111 %, model_band_coverage 19.07 -> 17.81 MHz |
 | power, typical | 524 s | 328 s | KLU; the noise current switched off at 250 ns | 4.82035 -> 4.82007 mW; swing 1.61425 -> 1.61689 Vpp |
 | selfbias, typical | 66.5 s | 53.9 s | KLU | every figure the same to six digits |
