@@ -46,12 +46,12 @@ MAIN_CONFIG := signoff/hurvo.toml
 SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 
 # The sign-off's core budget: this machine's cores (8 on CI's machine; 2 on a small one). The macro's
-# configuration runs SIGNOFF_J bench jobs at once (one core each); the short configurations share
+# configuration runs SIGNOFF_J bench jobs at once (one core each: 5 on 8 cores); the short ones share
 # one more core, one after the other, and give it to the pool when they are done; the pool
 # (build/cores: one token file a core, benches/macro.py) holds the rest, for the command benches'
 # further ngspice workers. So no more ngspice run at once than there are cores.
 CORES      := $(shell nproc 2>/dev/null || echo 1)
-SIGNOFF_J  := $(shell c=$(CORES); echo $$(( c > 3 ? c - 2 : 1 )))
+SIGNOFF_J  := $(shell c=$(CORES); echo $$(( c > 4 ? c - 3 : 1 )))
 POOL_CORES := $(shell c=$(CORES); j=$(SIGNOFF_J); echo $$(( c - j - 1 > 0 ? c - j - 1 : 0 )))
 
 # The check that CI runs: build from source (leaf netlists, the counter, the drawn core's GDS and its

@@ -769,8 +769,8 @@ Causes and the reasons for each change:
 - **The model bench** ran its eight points one after another; they now run side by side, and its
   seven transient points stop at the end of the sweep's first window (28 ns).
 - **One core budget.** `make test` runs the three configurations side by side: signoff/hurvo.toml
-  with all but two cores as bench jobs (6 on 8 cores), the drawn core's and the crossing's
-  configurations one after the other on one core, which then joins a pool; the pool (build/cores,
+  with 5 bench jobs on 8 cores (all but three), the drawn core's and the crossing's
+  configurations one after the other on one core, which then joins the pool; the pool (build/cores,
   one token file a core, benches/macro.py Cores) gives the command benches' further ngspice runs
   their cores. So no more ngspice run at once than there are cores. The sign-off starts its jobs in
   the order of the rows (the locked limits first): the whole bench's three corners, then the sweep's,
