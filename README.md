@@ -46,75 +46,88 @@ spacing) at 0 (`signoff run signoff/hurvo_core.toml`, CI run of 46d222a; the plo
 The datasheet, made from the CI run below: [datasheet/hurvo.md](datasheet/hurvo.md) (pins, electrical
 characteristics over corners, curves, noise budget, start-up, test-mode timing, model, counter).
 
-Figures come from the CI run of commit 46d222a (`.ci/run` on a clean clone, 2026-12-24, 23:06 UTC
-on), on the drawn core's capacitance-only extraction, unless the last column names another run; the
-model's rows are the Verilog-A model fitted to that extraction, the logic's rows RTL in Icarus, the
-flow's rows the routed counter.
+Figures come from the CI run of commit fc2c0c0 (`.ci/run` on a clean clone, empty HOME,
+2026-12-25 from 08:37 UTC), on the drawn core's capacitance-only extraction, unless the last column
+names another run; the model's rows are the Verilog-A model fitted to that extraction, the logic's
+rows RTL in Icarus, the flow's rows the routed counter.
 The blocks outside the core (sequencer, buffer, divider, detector) are schematics. Typical is tt,
 1.2 V, 27 C; slow ss, 1.08 V, -40 C, wcs; fast ff, 1.32 V, 105 C, bcs. The phase noise is an
-**estimate** (Leeson's formula with F from .noise at the mid-swing operating point, the tail's noise
-at 2 f0, plus the FM terms at 1 MHz), not a simulation of phase noise.
+**estimate** (Leeson's formula with F from .noise at the mid-swing operating point, Rp and Q of the
+tank at f0, the tail's noise at 2 f0, plus the FM terms at 1 MHz), not a simulation of phase noise;
+in the sweep IREF is sunk by a reference of the kit's devices (a cascoded NMOS mirror fed from an
+ideal 50 uA, benches/loads.spice), whose noise, 2.86 to 2.91 pA/rtHz at 1 MHz, the estimate holds.
 
 | row | limit | typical | slow | fast | bench, run |
 |---|---|---|---|---|---|
-| function_typical: code - f0 x 50 ns | +/-1 count | +0.31 (code 124, f0 2473.8 MHz) | | | whole, CI run |
+| function_typical: code - f0 x 50 ns | +/-1 count | +0.44 (code 124, f0 2471.2 MHz) | | | whole, CI run |
 | function: differential swing | >= 0.8 Vpp | 1.66 Vpp | 1.65 Vpp | 1.57 Vpp | whole, CI run |
-| test_code | +/-1 count | +0.31 | +0.69 (code 125, 2486.2 MHz) | +0.76 (code 124, 2464.8 MHz) | whole, CI run |
-| band_coverage: margin | >= 0 MHz | 17.6 MHz (2240 to 2602 MHz) | 10.3 MHz (2226 to 2604 MHz) | 20.4 MHz (2258 to 2593 MHz) | sweep, CI run |
-| startup_gm: negative conductance / loss | >= 2, 40 samples | | 2.3605 (worst of 40, sample 30; greatest 2.4203) | | startup_gm, CI run |
-| startup_time: t90 | <= 500 ns | 90 to 100 ns | 122 to 136 ns | 79 to 85 ns | startup, CI run |
-| amplitude | >= 0.8 Vpp | 1.551 to 1.748 Vpp | 1.567 to 1.793 Vpp | 1.451 to 1.628 Vpp | sweep, CI run |
+| test_code | +/-1 count | +0.44 | -0.15 (code 124, 2483.1 MHz) | -0.09 (code 123, 2461.8 MHz) | whole, CI run |
+| band_coverage: margin | >= 0 MHz | 17.7 MHz (2241 to 2602 MHz) | 10.3 MHz (2226 to 2604 MHz) | 20.4 MHz (2258 to 2593 MHz) | sweep, CI run |
+| startup_gm: negative conductance / loss, with the real loads on the tank | >= 2, 40 samples | | 2.329 (worst of 40, sample 30; greatest 2.388) | | startup_gm, CI run |
+| startup_time: t90 | <= 500 ns | 91 to 100 ns | 123 to 136 ns | 79 to 86 ns | startup, CI run |
+| amplitude | >= 0.8 Vpp | 1.556 to 1.753 Vpp | 1.572 to 1.796 Vpp | 1.458 to 1.635 Vpp | sweep, CI run |
 | flatness | <= 2 dB | 0.73 dB | | | sweep, CI run |
-| phase_noise at 1 MHz (estimate) | <= -110 dBc/Hz | -114.0 to -110.07 | -117.4 to -112.48 | -113.7 to -110.10 | sweep, CI run |
+| phase_noise at 1 MHz (estimate) | <= -110 dBc/Hz | -114.0 to -110.09 | -117.5 to -112.51 | -113.8 to -110.17 | sweep, CI run |
 | power: band 0, VTUNE 0.2 V, test path on | <= 8 mW | 4.82 mW (4.02 mA) | | | power, CI run |
-| startup_iref_late (own row): t90 from IREF | <= 500 ns | 123 ns | 142 ns | 120 ns | startup, CI run |
-| stretch: phase noise (estimate) | <= -115 dBc/Hz | not met (-110.07) | not met (-112.48) | not met (-110.10) | sweep, CI run |
-| stretch: detector error | <= 15 % | 0.8 to 2.6 % | 2.7 to 6.6 % | 4.2 to 5.4 % | sweep, CI run |
-| model_frequency: model against transistors at held-out settings | <= 1 % | 0.150 % | 0.144 % | 0.097 % | model, CI run (model) |
-| model_band_coverage (own row): the model's band margin | >= 0 MHz | 19.1 MHz | 10.8 MHz | 21.0 MHz | model, CI run (model) |
+| startup_iref_late (own row): t90 from IREF | <= 500 ns | 121 ns | 147 ns | 115 ns | startup, CI run |
+| stretch: phase noise (estimate) | <= -115 dBc/Hz | not met (-110.09) | not met (-112.51) | not met (-110.17) | sweep, CI run |
+| stretch: detector error | <= 15 % | 1.7 to 3.6 % | 4.6 to 8.2 % | 3.6 to 4.8 % | sweep, CI run |
+| model_frequency: model against transistors at held-out settings | <= 1 % | 0.111 % | 0.069 % | 0.109 % | model, CI run (model) |
+| model_band_coverage (own row): the model's band margin | >= 0 MHz | 17.8 MHz | 10.8 MHz | 21.2 MHz | model, CI run (model) |
 | logic_bench: failing cases of the counter around the model | 0 | 0 (of 32) | | | logic, CI run (RTL) |
 | logic_reset: unknown output bits after reset | 0 | 0 | | | logic, CI run (RTL) |
 | flow_routing: routing and antenna violations | 0 | 0 | | | flow, CI run (routed counter) |
 | flow_setup_slow / flow_hold_slow (5 % derate) | >= 0 ns | 1.020 / 0.243 ns | | | flow, CI run (slow Liberty) |
 | flow_setup_fast / flow_hold_fast (5 % derate) | >= 0 ns | 2.011 / 0.074 ns | | | flow, CI run (fast Liberty) |
-| core_gm (signoff/hurvo_core.toml): core's net negative conductance / coil loss | >= 2 | 2.76 (worst of the three corners, at slow; 2.76 to 3.83) | | | core_gm, CI run |
+| core_gm (signoff/hurvo_core.toml): core's net negative conductance / coil loss, the real loads counted | >= 2 | 2.71 (worst of the three corners, at slow; 2.71 to 3.76) | | | core_gm, CI run |
 | testpath_code_crossing / testpath_done_crossing (signoff/hurvo_crossing.toml, own rows): test path at MOS ss, 1.08 V, -40 C, res/cap bcs | +/-1 count / DONE high | at the crossing, not typical: 0.00002 counts / high | | | testpath, CI run (schematic blocks) |
 
 Blank cells are corners that the row does not name. The phase noise meets its limit with little to
-spare at typical and fast (0.07 and 0.10 dB at band 3): the FM terms set it, not Leeson's part. The
-project's own rows of the selfbias bench (sequencer, buffer, detector and tail settle from a VDD ramp)
-are met at the three corners (docs/design-review.md, P1 and P2).
+spare at typical and fast (0.09 and 0.17 dB at band 3): the FM terms set it, not Leeson's part. The
+whole bench's f0 reads about 0.16 % below a run at a 1 ps step (its trapezoidal rule at 10 ps;
+benches/whole.sp); the code is compared with the f0 of the same run. The loads on the tank (test
+buffer and dummy with TEST_EN high, detector, LO stand-ins, wires) take 82 uS at slow, 2.2 % of the
+tank loss at startup_gm's weakest setting, and count against both start-up margins. The project's own
+rows of the selfbias bench (sequencer, buffer, detector and tail settle from a VDD ramp) are met at
+the three corners (docs/design-review.md, the rows on each self-biased block's start-up).
 
 Noise budget at the worst phase-noise point of each corner (sweep, estimate; F and the noise at f0
-by block are shares of the tank's 4kT/Rp; the FM parts are dBc/Hz at 1 MHz, pushing from the
+by block are shares of the tank's 4kT/Rp at f0; the FM parts are dBc/Hz at 1 MHz, pushing from the
 transient step of 100 uA into the tail node):
 
 | part | typical: band 3, VTUNE 0.55 V | slow: band 3, VTUNE 0.55 V | fast: band 3, VTUNE 0.90 V |
 |---|---|---|---|
-| F | 6.73 | 5.23 | 6.69 |
-| Leeson part | -119.3 dBc/Hz | -121.8 dBc/Hz | -117.5 dBc/Hz |
-| noise at f0: gain cell / varactors and bias / band bank / coil / tail and turbo at 2 f0 | 5.33 / 0.27 / 0.013 / 0.96 / 0.14 | 3.94 / 0.24 / 0.013 / 0.94 / 0.09 | 5.24 / 0.30 / 0.015 / 0.96 / 0.15 |
-| noise at f0: test buffer and divider / detector / LO stand-ins | 0.004 / 0.005 / 0.005 | 0.004 / 0.005 / 0.004 | 0.005 / 0.006 / 0.005 |
-| pushing (transient step) | -73.6 MHz/mA | -77.5 MHz/mA | -68.2 MHz/mA |
-| Kvco (transient) | 219 MHz/V | 200 MHz/V | 166 MHz/V |
+| F | 6.11 | 4.84 | 5.95 |
+| Leeson part | -119.9 dBc/Hz | -122.2 dBc/Hz | -118.2 dBc/Hz |
+| noise at f0: gain cell / varactors and bias / band bank / coil / tail and turbo at 2 f0 | 4.74 / 0.24 / 0.012 / 0.85 / 0.24 | 3.58 / 0.22 / 0.012 / 0.86 / 0.17 | 4.57 / 0.26 / 0.013 / 0.84 / 0.26 |
+| noise at f0: test buffer and divider / detector / LO stand-ins | 0.004 / 0.005 / 0.004 | 0.004 / 0.004 / 0.004 | 0.004 / 0.005 / 0.004 |
+| pushing (transient step) | -73.9 MHz/mA | -77.7 MHz/mA | -68.4 MHz/mA |
+| Kvco (transient) | 220 MHz/V | 200 MHz/V | 166 MHz/V |
 | FM: VTUNE source | -121.3 | -123.2 | -122.7 |
 | FM: taps | -129.4 | -133.7 | -127.9 |
 | FM: slice resistors | -123.4 | -124.9 | -125.2 |
-| FM: tail through pushing | -114.9 | -116.6 | -115.0 |
-| FM: turbo through pushing | -153.6 | -169.7 | -161.9 |
+| FM: tail through pushing | -114.8 | -116.6 | -115.0 |
+| FM: turbo through pushing | -153.4 | -169.7 | -161.9 |
 | FM: gain cell through pushing (its noise at the tail node) | -113.8 | -117.1 | -114.1 |
-| FM in all | -110.6 dBc/Hz | -113.0 dBc/Hz | -111.0 dBc/Hz |
-| total (estimate) | -110.1 dBc/Hz | -112.5 dBc/Hz | -110.1 dBc/Hz |
+| FM: bench reference through pushing (2.91 / 2.86 / 2.90 pA/rtHz) | -137.0 | -153.0 | -137.4 |
+| FM in all | -110.6 dBc/Hz | -113.0 dBc/Hz | -110.9 dBc/Hz |
+| total (estimate) | -110.09 dBc/Hz | -112.51 dBc/Hz | -110.17 dBc/Hz |
+| sensitivity to the reference's noise | +0.027 dB per doubling | +0.001 dB | +0.024 dB |
 
-All three columns are from the sweep of the CI run of 46d222a (extracted core, devices named by block). The two
-pushing terms, the tail's own noise and the gain cell's noise at the tail node, set the figure; the
-tail block alone is at its shot-noise floor in weak inversion (design notes).
+All three columns are from the sweep of the CI run of fc2c0c0 (extracted core, devices named by
+block). The two pushing terms, the tail's own noise and the gain cell's noise at the tail node, set
+the figure; the tail block alone is at its shot-noise floor in weak inversion (design notes). At
+slow the tail mirror works in triode (V(TAIL) 1.043 V at VDD 1.08 V), so the reference's noise
+reaches the tail node with a transfer of 0.14 against 0.93 at typical.
 
 What is not met stands in `signoff/pending` with its reason: the kit deck's LU.b cases ('tool:').
 The test path's crossing at MOS ss with res/cap bcs, which failed in `make corners` and was mended,
 is a row that CI runs (signoff/hurvo_crossing.toml). Not rows of the specification, and not met: Kvco peaks at 253 MHz/V (1.40 x band
 3's average) at slow, above the plan's 230 MHz/V and 1.3 x; the tail settles within 1 mV in 121 to
 185 ns from VDD at 90 %, not the plan's 100 ns; the stretch phase noise (docs/design-review.md).
+The drawn core's wiring resistance, and the off band switch's device voltages, are not judged yet:
+the core's configuration simulates its capacitance-only extraction (docs/design-review.md, the rows
+on the drawn core that stay open).
 
 ### Test counter through the OpenROAD flow
 
@@ -150,22 +163,42 @@ on the tree of bdcd11d (layout/plot_gds.py with the flow platform's layer colour
 
 ### CI
 
-The CI run of 46d222a (`.ci/run` on a clean clone, 8 cores, empty HOME, 2026-12-24 from 23:06 UTC)
+The CI run of fc2c0c0 (`.ci/run` on a clean clone, 8 cores, empty HOME, 2026-12-25 from 08:37 UTC)
 ended **SIGNOFF PASS** for all three configurations: signoff/hurvo.toml (spec 38 of 38 items in
-5511 s; faults 3 of 3 in 878 s: the logic fault caught by logic_bench at 24, the sequencer's timer
-capacitor by seq_pon2_width at 0 ns, the doubled band unit by model_band_coverage at -43.2 MHz at
-slow and -21.5 MHz at best), signoff/hurvo_core.toml (DRC, LVS, extraction, its four rows, its
-layout fault caught) and signoff/hurvo_crossing.toml (the test path at MOS ss, 1.08 V, -40 C with
-res/cap bcs: code error 0.00002 counts, DONE high; spec 2 of 2 in 249 s). The pytest suite passed
-163 tests. **CI wall time: 6739 s (112 minutes)**, printed by .ci/run, against the 30-minute aim:
-not met. The whole-circuit bench (1.1 us of the macro at each corner) and the start-up bench
-(eleven 300 ns runs and one 1.3 us run a corner) set it; the sign-off runs eight bench jobs at once
-and queues the rest (design notes: the solver's work in the whole bench at three tolerances). Every
-figure of the results table above came out the same, to the digits shown, as in the CI run of
-d85a3c5 (7194 s, SIGNOFF PASS for its two configurations). Earlier runs: 724a9ee ended SIGNOFF
-FAIL (the power bench ran out of its bound with about 21 ngspice on 8 cores); af28325 and 3cdd00a
-were stopped by hand with no verdict (docs/design-notes.md). The datasheet (datasheet/hurvo.md,
-`make datasheet`) is made from the run of 46d222a.
+1366 s; faults 3 of 3 in 202 s: the logic fault caught by logic_bench at 24, the sequencer's timer
+capacitor by seq_pon2_width at 0 ns, the doubled band unit by model_band_coverage at -43.5 MHz at
+slow and -21.5 MHz at best; 1569 s in all), signoff/hurvo_core.toml (DRC, LVS, extraction, its four
+rows, its layout fault caught by LVS; 77 s) and signoff/hurvo_crossing.toml (the test path at MOS ss,
+1.08 V, -40 C with res/cap bcs: code error 0.00002 counts, DONE high; 266 s). The pytest suite
+passed 181 tests. **CI wall time: 1602 s (26.7 minutes)**, printed by .ci/run, within the 30-minute
+aim (the CI run of 46d222a took 6739 s).
+
+`make test` runs the three configurations side by side under one core budget: signoff/hurvo.toml
+with 5 bench jobs on 8 cores, the core's and the crossing's configurations one after the other on
+one more core, and a pool of the rest (2 cores, 3 once the short configurations are done) from
+which the command benches take a core for each further ngspice run (benches/macro.py), so that no
+more ngspice run at once than there are cores. The sign-off starts its jobs in the order of the
+specification's rows: the whole bench first. Each bench's run in that CI run (wall time, while
+eight ngspice shared the machine):
+
+| bench | runs | wall time of each run | what it runs |
+|---|---|---|---|
+| whole | 3 corners, from the start | 675 to 690 s | 1 us of the macro from a VDD ramp, the counter in d_cosim; KLU, trapezoidal rule, the noise source off from 250 ns |
+| sweep | 3 corners | 289 to 644 s (20 points, up to 4 at once with the pool) | a 46 ns transient from a kick, .op, .ac and .noise at each of 4 bands x 5 tuning voltages |
+| startup_gm | 40 samples at slow | 12 to 18 s each, 177 s in all | .op and .ac at 17 settings, the real loads on the tank |
+| startup | 3 corners | 341 to 537 s | an .ac search over 21 settings, then 250 ns transients at its slowest setting and the four extremes, and the IREF-late run |
+| power | typical | 337 s | 400 ns of the macro, band 0, VTUNE 0.2 V |
+| model | 3 corners | 141 to 163 s | 7 transient points of 28 ns and the sweep's full point, the fit, the model in ngspice |
+| logic, flow | once | 41 s, 50 s | the counter around the model; the counter through the OpenROAD flow |
+| selfbias | 3 corners | 43 to 103 s | two runs from a VDD ramp with the VCO held off |
+| the three faults | after the rows | 202 s | selfbias and model at three corners, logic |
+
+The rows ended 1366 s after the sign-off started; with the faults, the macro's configuration took
+1569 s, the build and the tests about 33 s. Each bench's cut, with its figures before and after at
+one corner or more, is in docs/design-notes.md ("CI's time"). Earlier runs: 46d222a took 6739 s
+and d85a3c5 7194 s (SIGNOFF PASS); 724a9ee ended SIGNOFF FAIL (the power bench ran out of its bound
+with about 21 ngspice on 8 cores); af28325 and 3cdd00a were stopped by hand with no verdict. The
+datasheet (datasheet/hurvo.md, `make datasheet`) is made from the run of fc2c0c0, in its clone.
 
 ## Verilog-A model
 
@@ -187,12 +220,13 @@ kvco, a, pn, pn_leeson, pn_fm): Leeson's formula with Q, RP and F, plus the FM t
 each over 2 df^2.
 
 Its parameters come from the model bench (benches/model.py, CI's bench `model`) at each corner:
-eight transistor points on the macro with the extracted core, six fitted (band 0 at VTUNE 0.2,
-0.55, 0.9 V; band 1 at 0.35 V; band 2 at 0.75 V; band 3 at 0.9 V) and two held out (band 1 at
-0.55 V and band 3 at 0.2 V). The six tank parameters are fitted for the coil's L = 2.5 nH
+eight transistor points on the macro with the extracted core, run side by side, six fitted (band 0
+at VTUNE 0.2, 0.55, 0.9 V; band 1 at 0.35 V; band 2 at 0.75 V; band 3 at 0.9 V) and two held out
+(band 1 at 0.55 V and band 3 at 0.2 V); the seven transient points are 28 ns from a kick, frequency
+and amplitude over 20 to 28 ns (the sweep's first window). The six tank parameters are fitted for the coil's L = 2.5 nH
 (python/hurvo/vcomodel.py); Q, RP, F, KPUSH, ITN and SVT come from the sweep's full point at band 1,
-VTUNE 0.55 V (the tank's .ac with the gain cell off, .noise at the mid-swing operating point, the
-pushing step). The model then runs in ngspice at all eight points; the specification's row
+VTUNE 0.55 V (Rp and Q at f0 from the tank's .ac with the gain cell off, .noise at the mid-swing
+operating point with the bench's reference on IREF, the pushing step). The model then runs in ngspice at all eight points; the specification's row
 model_frequency takes the worst error at the held-out points, and the project's row
 model_band_coverage the model's own coverage of 2.400 to 2.497 GHz (a .dc sweep of VTUNE in each
 band of the model, by the sweep's margin measure). The defaults in model/hurvo.va are the fit at
@@ -200,17 +234,15 @@ typical.
 
 | figure (model bench, extracted core) | typical | slow | fast |
 |---|---|---|---|
-| model_frequency: worst error at the held-out points | 0.150 % | 0.144 % | 0.097 % |
-| model_band_coverage: margin of the model's bands | 19.1 MHz | 10.8 MHz | 21.0 MHz |
-| model's phase-noise estimate at band 1, VTUNE 0.55 V (estimate) | -112.0 dBc/Hz | -114.9 dBc/Hz | -111.6 dBc/Hz |
-| run time of the bench (one core, machine loaded) | 8.0 min | 10.2 min | 8.6 min |
+| model_frequency: worst error at the held-out points | 0.111 % | 0.069 % | 0.109 % |
+| model_band_coverage: margin of the model's bands | 17.8 MHz | 10.8 MHz | 21.2 MHz |
+| model's phase-noise estimate at band 1, VTUNE 0.55 V (estimate) | -112.0 dBc/Hz | -114.9 dBc/Hz | -111.7 dBc/Hz |
+| run time of the bench in the CI run (wall, machine shared) | 164 s | 141 s | 157 s |
 
-Figures from `signoff sim signoff/hurvo.toml model --corner CORNER`, one corner at a time, on the
-bench of commit 72051cb (typical, slow) and c6888fb (fast), and again, the same to the digits shown,
-in the CI run of 46d222a. The planted fault tests/faults/bandbit_unit_doubled.patch (the band unit's
+Figures from the CI run of fc2c0c0 (the datasheet lists the fitted parameters). The planted fault tests/faults/bandbit_unit_doubled.patch (the band unit's
 MIM capacitors at twice their area, schematic and layout alike) leaves model_frequency met (0.33 %
 at typical, by hand) and takes model_band_coverage to -28.1 MHz at typical by hand on a patched
-copy, and to -21.5 to -43.2 MHz over the three corners in the CI run's fault check (caught).
+copy, and to -21.5 to -43.5 MHz over the three corners in the CI run's fault check of fc2c0c0 (caught).
 
 ## Test counter's bench (logic)
 
@@ -255,7 +287,7 @@ code's tests (pytest), prints `signoff/pending`, and runs `signoff run` on each 
 extracted core; the model bench, the counter's bench and its OpenROAD flow; three planted faults) and
 signoff/hurvo_core.toml (the drawn core: DRC, LVS, extraction, its own rows, its planted layout
 fault) and signoff/hurvo_crossing.toml (the test path at MOS ss, 1.08 V, -40 C with res/cap bcs, the
-crossing where it once failed). Every configuration runs even when one before it fails; `.ci/run` ends with its wall time
+crossing where it once failed), side by side under one core budget (the CI section above). Every configuration runs even when another fails; `.ci/run` ends with its wall time
 and each configuration's verdict.
 
 The project needs the `signoff` command, the project's sign-off (`signoff help`). Its last line is
@@ -285,7 +317,7 @@ Other targets:
 | models/coil.spice | the lumped tank coil (the kit has no inductor model) |
 | rtl/hurvo_test.sv | the test counter |
 | flow/ | the counter's OpenROAD flow: config.mk (ORFS), hurvo_test.sdc (constraints and crossings), run.sh (`make testmode`), sta.tcl (timing by Liberty corner), make_tracks.tcl and fastroute.tcl (tracks on the cells' grid) |
-| benches/ | the sign-off's benches: whole, startup_gm, power, selfbias, core_gm (plain ngspice decks); sweep, startup, model (command benches on benches/macro.py); logic.py (the counter against the VCO model, command bench) with hurvo_test_reset_tb.sv (its Icarus reset test); layout_rules.py (LU.b and wide-line spacing on the GDS); det.sp and testpath.sp (the detector's and the test path's block decks) and crossings.toml (`make corners`, outside CI); testpath.sp also runs in signoff/hurvo_crossing.toml |
+| benches/ | the sign-off's benches: whole, startup_gm, power, selfbias, core_gm (plain ngspice decks); sweep, startup, model (command benches on benches/macro.py, which also holds the core pool that their further ngspice runs share); loads.spice (the bench's surroundings: LO stand-ins, tester loads, VTUNE filter, the reference on IREF); logic.py (the counter against the VCO model, command bench) with hurvo_test_reset_tb.sv (its Icarus reset test); layout_rules.py (LU.b and wide-line spacing on the GDS); det.sp and testpath.sp (the detector's and the test path's block decks) and crossings.toml (`make corners`, outside CI); testpath.sp also runs in signoff/hurvo_crossing.toml |
 | model/hurvo.va | the Verilog-A model of the macro (OpenVAF, `make model`) |
 | python/hurvo/ | measurement code: waveforms, zero-crossing frequency, amplitude, t90, Kvco, Leeson estimate, tank Rp and Q, noise budget by block, layout rules, the OpenROAD flow's reports (flow_report), the model's tank law and its fit, the test counter's readings (code from its bits, expected code) |
 | tests/ | pytest tests; tests/cases/ holds the inputs the project writes; tests/faults/ the planted faults (patches) |

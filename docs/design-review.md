@@ -35,7 +35,7 @@ the commit named), unless a row says otherwise.
 | L7 | The power-on sequencer sat inside hurvo_tail. | hurvo_seq is its own leaf cell (xschem/hurvo_seq.sch), outside the drawn core; the core takes PON1 and PON2 as pins. | the xschem/ tree; spice/hurvo.spice. | shown |
 | L8 | CI time. | Sweep points of one 56 ns transient each (pushing inside it), one noise run a source, workers = cores / 3 against the sign-off's three corners at once. | CI's wall time, printed by .ci/run and recorded in the README. | see item 9 |
 | 5 | A noise budget by block. | The sweep prints, at every point, Leeson's part, F, the FM part and pushing; at the worst point of each corner, the noise at f0 by block (gain cell, tail and turbo at 2 f0, varactors and their bias, band bank, test buffer, detector, LO stand-ins, coil) and the FM parts at 1 MHz (VTUNE source, taps, slice resistors, tail, turbo and gain cell through pushing). The extracted core's devices are named after the schematic devices they realise (layout/merge_fingers.py), so the blocks hold on the drawn core too. | sweep; tests/test_budget.py, tests/test_merge_fingers.py. | printed; the README shows it for each corner's worst point (CI run) |
-| 9 | CI time, aim 30 minutes on 8 cores. | As L8; one ngspice worker a quarter of the cores a command bench (benches/macro.py), a bound a bench from its measured pace. | .ci/run prints its wall time, pass or fail. | not met: the CI run of 46d222a took 6739 s (112 minutes), SIGNOFF PASS for its three configurations (that of d85a3c5 7194 s); the whole bench (1.1 us of the macro a corner) and the start-up bench set it (README, CI) |
+| 9 | CI time, aim 30 minutes on 8 cores. | As L8, then the cut of W2 and V4 below. | .ci/run prints its wall time, pass or fail. | met: the CI run of fc2c0c0 took 1602 s (SIGNOFF PASS for its three configurations); 46d222a had taken 6739 s |
 | P1 | Each self-biased block's start-up from a VDD ramp, at every corner. | benches/selfbias.sp: VDD 0 to VDD in 20 ns, IREF from t = 0 and 300 ns late, the tank damped (30 Ohm) so that the bias networks are seen alone; each block's current against a copy of it on a steady supply. | rows seq_*, buf_*, det_*, detref_settle of signoff/hurvo.toml (selfbias bench, three corners). | shown (schematic blocks, extracted core; `signoff sim signoff/hurvo.toml selfbias --corner C`): PON2 ends at 301 / 359 / 252 ns (typical / slow / fast), one pulse each and off to within 0.02 mV; the buffer's current within 2 % of its DC value from 93 / 120 / 104 ns, the detector's from 163 / 195 / 104 ns, DETREF within 2 mV from 249 / 381 / 170 ns |
 | P2 | The tail's settle drive: a loop? | It is not an amplifier loop: the replica is a diode joined to the mirror gate through switches (real poles only); stability shown by the mirror gate's step response. | rows tail_settle_overshoot, tail_settle_time, tail_gate_offset (selfbias bench). | shown: undershoot 0.13 / 0.06 / 0.26 %, within 1 mV from 165 / 203 / 139 ns (typical / slow / fast). Not met: R1's "every bias within 100 ns" for the tail (gate within 1 mV at 147 / 185 / 121 ns from VDD at 90 %); and at fast the tail drifts about 2.7 % over the gate filter's 25 us after the settle, from the open replica switch's leakage into RB (design notes); the row's 5 mV bound is met with 1.3 mV to spare |
 | P3 | The crossings of the specification's ranges. | `make corners`: startup_gm, testpath, det and startup at ss -40 C 1.32 V, ff 105 C 1.08 V, ss with res/cap bcs, ff with res/cap wcs. | docs/corners.md; the test path's failed crossing (MOS ss, 1.08 V, -40 C, res/cap bcs) kept as rows testpath_code_crossing and testpath_done_crossing of signoff/hurvo_crossing.toml, which CI runs | see docs/corners.md; the crossing's rows: code error +0.00002 counts, DONE high (signoff run signoff/hurvo_crossing.toml, 2026-12-24, sources of ce4cdab plus this configuration; the same in the CI run of 46d222a) |
@@ -58,3 +58,21 @@ of 46d222a (`.ci/run` on a clean clone, 2026-12-24) unless a row names another r
 | F3 | A circuit slip that moves a figure of the model is caught. | tests/faults/bandbit_unit_doubled.patch: the band unit's MIM capacitors at twice their area (schematic and drawn core alike, LVS still matches). | signoff/hurvo.toml [[fault]], row model_band_coverage. | shown: caught, model_band_coverage -43.2 MHz at slow (-21.5 at best); model_frequency stays met under it (0.33 % at typical, by hand) |
 | F4 | A logic slip is caught. | tests/faults/window_close_late.patch: the window closes one CLK50 cycle late (21 cycles). | signoff/hurvo.toml [[fault]], row logic_bench. | shown: caught, logic_bench 24 failures |
 | D1 | A datasheet from CI's last run. | datasheet/make_datasheet.py (`make datasheet`): tables and plots from build/signoff/hurvo (report.json and the benches' outputs). | datasheet/hurvo.md and its PNGs, made after the CI run of 46d222a in its clone. | shown: datasheet/hurvo.md and five PNGs (the generator's report reader mended first: design notes) |
+
+## Review of the drawn core, the model, the logic and the datasheet (W1 to W7), and of the revised plan (V1 to V6)
+
+Figures from the CI run of fc2c0c0 (`.ci/run` on a clean clone, 2026-12-25, extracted core) unless a
+row names another run; each bench's before and after is in docs/design-notes.md ("CI's time",
+"Phase-noise estimate", "The start-up margin benches left out the loads' loss").
+
+| id | finding | handled by | shown by | status |
+|---|---|---|---|---|
+| W2 | CI's time was at its stop (6739 s). | Every bench cut to what its figures need, with the same rows, corners, samples and faults: KLU in the transients; the whole and power benches' noise source off once the VCO runs, the whole run ending at 1 us; the trapezoidal rule in the frequency transients and trtol at its default beside the whole bench's XSPICE devices; the sweep's transient 46 ns with no noise source; the model's points side by side; startup_gm's .ac narrowed and its operating points halved; the start-up bench cut to a search and six transients. | CI's wall time printed by .ci/run. | shown: 1602 s; signoff/hurvo.toml spec 38 of 38 in 1366 s, faults 3 of 3 in 202 s |
+| W4 | The phase-noise margin rested on a noiseless reference. | The sweep's (and the model bench's) IREF is sunk by a cascoded NMOS mirror of the kit's devices fed from an ideal 50 uA (benches/loads.spice hurvo_bench_iref), whose noise the estimate holds, with its own block in the budget; the sweep prints the reference's own noise and the estimate's sensitivity to it. | sweep's iref_noise_pa_rthz and pn_iref_db_per_doubling; the datasheet's table. | shown: 2.91 / 2.86 / 2.90 pA/rtHz at 1 MHz (typical / slow / fast), +0.027 / +0.001 / +0.024 dB per doubling at each corner's worst point; the worst points -110.09 / -112.51 / -110.17 dBc/Hz, met |
+| W5 | The tail's 2 f0 term was halved twice, and Rp and Q came from the gain-off resonance. | K = (2/pi)^2 (python/hurvo/leeson.py tail_2f0_at_tank); Rp = 1 / Re Y(f0) of the gain-off tank's complex Z and Q = Rp / (omega0 Lp), with Lp the coil's parallel inductance at f0 (python/hurvo/tank.py tank_at_f0). | tests/test_leeson.py (F = 2 exactly where the old K gave 1.5), tests/test_tank.py (an R-L-C network read off its resonance: the exact Rp and Q; the coil's values against models/coil.spice). | shown; at typical's worst point K moves the estimate +0.009 dB and Rp, Q at f0 -0.066 dB (Rp/Q 43.2 against 40.4 Ohm) |
+| W6 | The start-up margin benches left out the loads' loss. | startup_gm and core_gm load the tank with the blocks themselves: test buffer and dummy with TEST_EN high (the larger loss), detector with the tester's 10 pF, the level's wires, the LO stand-ins (the divider replaced by its clock pin's 3.8 fF, since with TEST_EN high it has no DC state at slow). | rows startup_gm (40 slow samples) and core_gm (three corners); each prints the loads' loss. | shown: startup_gm 2.329 (was 2.3605), core_gm 2.71 at slow (was 2.76); the loads take 82 uS at slow, 2.2 % of the tank loss |
+| V4 | The listed CI levers could not reach 1800 s. | The three configurations side by side under one core budget, the whole bench first (the sign-off's row order), a pool of cores for the command benches' further runs; the whole bench about a fifth of its CPU time; the start-up bench's transients only at its search's slowest setting, the extremes and the late run. reltol stays 1e-4. | CI's wall time. | shown: 1602 s |
+| W1 | The drawn core's wiring resistance is seen by no bench. | Not handled yet: the core is not redrawn, and its configuration still simulates the capacitance-only extraction. | | open |
+| W3 | The off band switch's thin oxide sees about 1.7 V at fast. | Not handled yet. | | open |
+| W7 | The tank halves are not mirror images. | Not handled yet (part of W1's redraw). | | open |
+| V1, V2, V3, V5, V6 | The rc judgement's budgets, corners, drop bar and fault, and the layout's CI time. | Not handled yet (with W1's redraw). | | open |
