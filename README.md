@@ -39,7 +39,7 @@ divider, detector and the test counter are schematics (the counter is RTL in d_c
 
 The core's layout (`make layout`, plotted by layout/plot_gds.py from the GDS): 4.94e5 um2; DRC clean
 with the kit's KLayout deck, LVS match with netgen, the two own rule measurements (LU.b, wide-line
-spacing) at 0 (`signoff run signoff/hurvo_core.toml`, CI run of 46d222a; the plot is of that run's GDS).
+spacing) at 0 (`signoff run signoff/hurvo_core.toml`, CI run of fc2c0c0; the plot is of that run's GDS).
 
 ## Results
 
@@ -155,7 +155,7 @@ DIV8, the done flag into CLK50, CODE loaded from the frozen count), each with th
 | cells, area | 34 registers, 2600 um2 of cells, 33 % of a 124.5 x 124.5 um die | |
 | power, typical Liberty (1.2 V, 25 C) | 421 uW, both clocks running, OpenSTA's default activity | |
 
-Figures from the CI run of 46d222a (bench flow, the routed and extracted counter; the bench has no
+Figures from the CI run of fc2c0c0, the same as in that of 46d222a (bench flow, the routed and extracted counter; the bench has no
 corners: the flow times its two Liberty corners itself), the same as the first runs of the bench on
 the tree of bdcd11d, where the flow ran in 69 s alone on this machine. The slow corner's setup slack
 leaves DIV8 room up to about 560 MHz (f0 up to 4.5 GHz). The plot is of the GDS of a run of the flow
@@ -263,7 +263,7 @@ the failing cases of both parts; a case line names each case with its expected a
 Figures (`signoff sim signoff/hurvo.toml logic --corner typical`, the model at its default
 parameters, 2026-12-24): failures 0 of 32 cases, reset_unknown 0, 44 s on one core; codes 112 to
 131 across the bands (f0 2245.7 to 2615.6 MHz from DIV8), 255 at 5250 MHz and 253 at 5060 MHz.
-The CI run of 46d222a gave failures 0 and reset_unknown 0 again.
+The CI runs of 46d222a and fc2c0c0 gave failures 0 and reset_unknown 0 again.
 The planted logic fault (tests/faults/window_close_late.patch: the window closes one CLK50 cycle
 late) is caught by the sign-off's fault check, spec:logic_bench at 24 (11 model cases and 13 Icarus
 code cases read about 6 counts high; the stopped and saturating cases still pass).
