@@ -67,22 +67,29 @@ def coil_parallel_inductance(f_hz, l_h=COIL_L_H, r_ohm=COIL_R_OHM):
     return l_h * (1.0 + (r_ohm / wl) ** 2)
 
 
+def _complex_samples(freq_hz, re, im, what):
+    """(f, re, im) as float arrays from .ac samples: matching lengths of 3 or more, finite, and
+    frequencies that increase; else TankError."""
+    f = np.asarray(freq_hz, dtype=float).ravel()
+    a = np.asarray(re, dtype=float).ravel()
+    b = np.asarray(im, dtype=float).ravel()
+    if not (f.size == a.size == b.size) or f.size < 3:
+        raise TankError(f"need matching frequency and {what} arrays of 3 or more points "
+                        f"({f.size}, {a.size}, {b.size})")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(a)) and np.all(np.isfinite(b))):
+        raise TankError("NaN or infinite value in the .ac data")
+    if np.any(np.diff(f) <= 0):
+        raise TankError("frequencies do not increase")
+    return f, a, b
+
+
 def tank_at_f0(freq_hz, z_re_ohm, z_im_ohm, f0_hz, l_h):
     """(Rp in Ohm, Q) of the tank at f0_hz from its complex Z = z_re + j z_im (Ohm) sampled at
     increasing frequencies (Hz), with l_h (H) the tank's parallel inductance at f0. Y = 1/Z is
     interpolated at f0 by the parabola through the three samples nearest to it (exact at a sample).
     Raises TankError for bad arrays, f0 outside the span, or a loss that is not positive (Re Y <= 0:
     a tank that gains, or Z taken with its sign swapped)."""
-    f = np.asarray(freq_hz, dtype=float).ravel()
-    zr = np.asarray(z_re_ohm, dtype=float).ravel()
-    zi = np.asarray(z_im_ohm, dtype=float).ravel()
-    if not (f.size == zr.size == zi.size) or f.size < 3:
-        raise TankError(f"need matching frequency, Re Z and Im Z arrays of 3 or more points "
-                        f"({f.size}, {zr.size}, {zi.size})")
-    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(zr)) and np.all(np.isfinite(zi))):
-        raise TankError("NaN or infinite value in the .ac data")
-    if np.any(np.diff(f) <= 0):
-        raise TankError("frequencies do not increase")
+    f, zr, zi = _complex_samples(freq_hz, z_re_ohm, z_im_ohm, "Re Z and Im Z")
     if not (math.isfinite(f0_hz) and f[0] <= f0_hz <= f[-1]):
         raise TankError(f"f0 {f0_hz!r} Hz lies outside the .ac span ({f[0]:.6g} to {f[-1]:.6g} Hz)")
     if not (math.isfinite(l_h) and l_h > 0):
@@ -180,16 +187,7 @@ def start_growth(freq_hz, y_re_s, y_im_s):
     increasing frequencies (Hz): f0 at the first rising zero of Im(Y) (linear between the two samples
     about it), G = Re(Y) interpolated there, dB/domega the slope of Im(Y) between those samples, and
     sigma = -G / (dB/domega). Raises TankError for bad data or where Im(Y) never rises through zero."""
-    f = np.asarray(freq_hz, dtype=float).ravel()
-    yr = np.asarray(y_re_s, dtype=float).ravel()
-    yi = np.asarray(y_im_s, dtype=float).ravel()
-    if not (f.size == yr.size == yi.size) or f.size < 3:
-        raise TankError(f"need matching frequency and admittance arrays of 3 or more points "
-                        f"({f.size}, {yr.size}, {yi.size})")
-    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(yr)) and np.all(np.isfinite(yi))):
-        raise TankError("NaN or infinite value in the .ac data")
-    if np.any(np.diff(f) <= 0):
-        raise TankError("frequencies do not increase")
+    f, yr, yi = _complex_samples(freq_hz, y_re_s, y_im_s, "admittance")
     up = np.nonzero((yi[:-1] < 0) & (yi[1:] >= 0))[0]
     if up.size == 0:
         raise TankError(f"Im(Y) does not rise through zero in {f[0] / 1e9:.4g} to {f[-1] / 1e9:.4g} GHz")
