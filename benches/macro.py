@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # macro.py: the macro on its bench, for the command benches
 # ----------------------------------------------------------------------------
-"""The hurvo macro on its bench, for the command benches (sweep, startup).
+"""The hurvo macro on its bench, for the command benches (sweep, startup, model).
 
 A command bench runs once for each corner and sample: the sign-off gives it $SIGNOFF_HEADER (the
 corner's models, temperature, seed and vdd) and $SIGNOFF_NETLIST (the leaf cells). Each point is
