@@ -14,7 +14,7 @@ BUILD      := build
 CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist rtl typical test corners startup-mc layout pex model testmode datasheet clean
+.PHONY: all netlist rtl typical test corners startup-mc layout pex rc model testmode datasheet clean
 
 all: netlist rtl
 
@@ -59,7 +59,8 @@ POOL_CORES := $(shell c=$(CORES); j=$(SIGNOFF_J); echo $$(( c - j - 1 > 0 ? c - 
 # by side under the core budget above (each configuration runs even when another fails; the target
 # fails if any does). Each configuration's log is printed when all are done, with its wall time.
 # Only a last line of SIGNOFF PASS is signed off.
-test: netlist rtl model $(BUILD)/extracted/hurvo_core.merged.spice
+test: netlist rtl model $(BUILD)/extracted/hurvo_core.merged.spice $(BUILD)/extracted/hurvo_core.rc.spice \
+      $(BUILD)/extracted/hurvo_core_c.spice
 	$(PYTHON) -m pytest -q tests
 	@echo "== signoff/pending (figures not yet met, parts not yet built) =="
 	@cat signoff/pending
@@ -96,7 +97,7 @@ $(BUILD)/layout/hurvo_core.gds: layout/hurvo_core.tcl layout/extblock.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hurvo_core.tcl > $(BUILD)/layout/draw.log 2>&1 || { tail -20 $(BUILD)/layout/draw.log; exit 1; }
 	$${PYTHON_EXE:-python3} layout/extblock.py $@
 
-layout: netlist $(BUILD)/extracted/hurvo_core.merged.spice
+layout: netlist $(BUILD)/extracted/hurvo_core.rc.spice $(BUILD)/extracted/hurvo_core_c.spice
 	set -o pipefail; signoff run signoff/hurvo_core.toml 2>&1 | tee $(BUILD)/hurvo_core.signoff.log
 
 # Magic's extraction (capacitance only) through the sign-off, then each device's fingers as one
@@ -108,6 +109,22 @@ $(BUILD)/extracted/hurvo_core.merged.spice: $(BUILD)/hurvo_core.spice $(BUILD)/l
 
 pex: netlist $(BUILD)/extracted/hurvo_core.merged.spice
 	@echo "capacitance-only extraction: build/extracted/hurvo_core.spice, fingers merged: build/extracted/hurvo_core.merged.spice"
+
+# Magic's resistance-and-capacitance extraction of the core in the kit's high-resistance style
+# (layout/extract_rc.tcl, in build/extracted/rc/), written as .subckt hurvo_core in the schematic's
+# port order (layout/rc_netlist.py): the netlist of the core's configuration (signoff/hurvo_core.toml).
+$(BUILD)/extracted/hurvo_core.rc.spice: $(BUILD)/layout/hurvo_core.gds $(BUILD)/hurvo_core.spice layout/extract_rc.tcl layout/rc_netlist.py
+	@mkdir -p $(BUILD)/extracted/rc
+	cd $(BUILD)/extracted/rc && rm -f *.ext *.spice && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/extract_rc.tcl) > extract.log 2>&1; \
+	  grep -q '^extract_rc: finished' extract.log || { tail -20 extract.log; exit 1; }
+	$(PYTHON) layout/rc_netlist.py $(BUILD)/extracted/rc/hurvo_core_rc.spice $(BUILD)/hurvo_core.spice $@
+
+# The capacitance-only netlist under the name hurvo_core_c, beside the rc one in the core_rc bench
+$(BUILD)/extracted/hurvo_core_c.spice: $(BUILD)/extracted/hurvo_core.merged.spice
+	sed -e 's/^\.subckt hurvo_core /.subckt hurvo_core_c /' -e 's/^\.ends hurvo_core$$/.ends hurvo_core_c/' $< > $@
+	@grep -q '^\.subckt hurvo_core_c ' $@ && grep -q '^\.ends hurvo_core_c$$' $@ || { echo "$@: no hurvo_core_c"; exit 1; }
+
+rc: netlist $(BUILD)/extracted/hurvo_core.rc.spice $(BUILD)/extracted/hurvo_core_c.spice
 
 # Outside CI, recorded in docs/: each block's shortest bench at the crossings of the specification's
 # ranges (benches/crossings.toml, nominal, one corner at a time), and the start-up margin over its 40
