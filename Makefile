@@ -115,8 +115,9 @@ pex: netlist $(BUILD)/extracted/hurvo_core.merged.spice
 # port order (layout/rc_netlist.py): the netlist of the core's configuration (signoff/hurvo_core.toml).
 $(BUILD)/extracted/hurvo_core.rc.spice: $(BUILD)/layout/hurvo_core.gds $(BUILD)/hurvo_core.spice layout/extract_rc.tcl layout/rc_netlist.py
 	@mkdir -p $(BUILD)/extracted/rc
-	cd $(BUILD)/extracted/rc && rm -f *.ext *.spice && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/extract_rc.tcl) > extract.log 2>&1; \
-	  grep -q '^extract_rc: finished' extract.log || { tail -20 extract.log; exit 1; }
+	cd $(BUILD)/extracted/rc && rm -f *.ext *.spice && HURVO_GDS=$(abspath $(BUILD)/layout/hurvo_core.gds) magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/extract_rc.tcl) > extract.log 2>&1; \
+	  grep -q '^extract_rc: finished' extract.log && grep -q 'current style is "ngspice(hrhc)"' extract.log \
+	  || { tail -20 extract.log; echo "extract_rc: no rc extraction in style ngspice(hrhc)"; exit 1; }
 	$(PYTHON) layout/rc_netlist.py $(BUILD)/extracted/rc/hurvo_core_rc.spice $(BUILD)/hurvo_core.spice $@
 
 # The capacitance-only netlist under the name hurvo_core_c, beside the rc one in the core_rc bench

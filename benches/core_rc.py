@@ -11,7 +11,7 @@ the merged netlist under the name hurvo_core_c), once a corner, in one ngspice d
 
 gm prints, as name = number:
 - gm_ratio (row core_gm: the present row, now on rc), f0_mhz, g_on_ms, g_coil_ms, g_loads_us on rc,
-  computed as benches/core_gm.sp computes them; gm_ratio_c and f0_c_mhz on c beside them. Where the
+  computed as benches/core_rc.sp says; gm_ratio_c and f0_c_mhz on c beside them. Where the
   rc core's Im Y has no rising zero in the span there is no f0, and the bench says so and prints no
   gm_ratio: the row then fails as not measured.
 - the drops of the tail mirror's loop at the operating point, worst device terminal of each group
@@ -27,14 +27,17 @@ tank prints:
   r_<tank>_<group>_worst_ohm to the group's farthest terminal alone; r_vdd_mt (VDD pin to MT's
   sources), r_tail (MT's drains to the PMOS pair's sources), r_vss_pair (the NMOS pair's sources to
   the VSS pin). Figures, no rows: the same at every corner.
-- the passive tank's parallel loss Re Y at the c tank's resonance f_loss_mhz, with the gain cell off:
-  g_loss_rc_ms, g_loss_c_ms and g_loss_dev_pct = 100 (G_rc / G_c - 1) (row tank_loss), and the rc
-  tank's own resonance f_res_rc_mhz where it has one in the span. Both losses at one frequency, so
-  that the extraction style's wiring capacitance (high in hrhc) moves no figure of the row.
-  The setting: band 0 (all three band units switched on, so that their MIMs' current runs through the
-  band bits' wiring) and VTUNE 0.2 V, the bottom of the tuning range, where the varactors are largest
-  and carry most current through the slices' wiring: the loss that a series R adds goes as
-  R (omega C)^2. The tank's Rp sets the phase noise where the swing is current-limited.
+- the passive tank's parallel loss Re Y, with the gain cell off, at the c tank's resonance
+  f_loss_<vt>_mhz: g_loss_rc_<vt>_ms, g_loss_c_<vt>_ms and g_loss_dev_<vt>_pct = 100 (G_rc / G_c - 1),
+  at VTUNE 0.2 V (vt020) and 0.9 V (vt090), and g_loss_dev_pct once for each (row tank_loss, its
+  worst); the rc tank's own resonance f_res_rc_<vt>_mhz where it has one in the span. Both losses at
+  one frequency, so that the extraction style's wiring capacitance (high in hrhc) moves no figure of
+  the row.
+  The setting: band 0, all three band units switched on, so that their MIMs' current runs through the
+  band bits' wiring; the loss that a series R adds goes as R (omega C)^2. VTUNE at both ends: at
+  0.2 V the varactors are largest and carry most current through the slices' wiring (the most loss
+  added); at 0.9 V the capacitance-only tank's own loss is least (the largest ratio). On the first
+  drawing at typical: +362 % at 0.2 V and +371 % at 0.9 V (11.7 and 11.2 mS added).
 A run fails (exit 1, no figures of its deck) where ngspice reports no converged operating point
 (gmin and source stepping failed; a transient operating point), where a reference circuit (on c) has
 no resonance in the span, or where a file is missing or garbled.
@@ -58,7 +61,7 @@ CNETLIST = ROOT / "build" / "extracted" / "hurvo_core_c.spice"
 DECKS = {"gm": ROOT / "benches" / "core_rc.sp", "tank": ROOT / "benches" / "tank_rc.sp"}
 VECTORS = {"gm": ["yr_r", "yi_r", "yr_c", "yi_c", "ycoil", "gloads"],
            "tank": ["yr_pr", "yi_pr", "yr_pc", "yi_pc"]}
-VT_LOSS = 0.2
+VT_ENDS = ("0.2", "0.9")        # VTUNE's range, as the sweep's (benches/sweep.py VTUNES)
 # .ac: 1.8 to 3.4 GHz in 40 MHz steps (41 points); a resonance is read by linear interpolation between
 # its two samples (near a tank's resonance Im Y is close to linear over 40 MHz: about 0.1 MHz of error
 # on f0, and the same interpolation on rc and on c).
@@ -85,8 +88,9 @@ def probes(node_list):
                      for i in range(0, len(node_list), 40))
 
 
-def run_deck(mode, env, work, fields):
-    """Fills and runs the mode's deck in the run folder; (log text, the .ac's scale, its vectors)."""
+def run_deck(mode, env, work, fields, suffixes=("",)):
+    """Fills and runs the mode's deck in the run folder; (log text, [(the .ac's scale, its vectors)
+    for each of the deck's wrdata files, OUT + suffix])."""
     out = work / f"{mode}_rc.ac"
     deck = DECKS[mode].read_text()
     fields = {**fields, "@HEADER@": env["SIGNOFF_HEADER"], "@NETLIST@": env["SIGNOFF_NETLIST"],
@@ -98,7 +102,9 @@ def run_deck(mode, env, work, fields):
     if left:
         fail(f"{DECKS[mode].name}: fields left unfilled: {sorted(set(left))}")
     (work / f"{mode}_rc.sp").write_text(deck)
-    out.unlink(missing_ok=True)
+    files = [Path(f"{out}{sfx}") for sfx in suffixes]
+    for p in files:
+        p.unlink(missing_ok=True)
     t0 = time.time()
     run = subprocess.run(["ngspice", "-b", f"{mode}_rc.sp"], cwd=work, capture_output=True, text=True)
     log = run.stdout + run.stderr
@@ -109,13 +115,16 @@ def run_deck(mode, env, work, fields):
         fail(f"ngspice: {bad} (see {work / f'{mode}_rc.log'})")
     if run.returncode != 0:
         fail(f"ngspice exited {run.returncode} (see {work / f'{mode}_rc.log'})")
-    try:
-        f, cols = read_wrdata(out, single_scale=True, header=True, min_samples=NPTS)
-    except WaveformError as e:
-        fail(f"{out}: {e}")
-    if cols.shape[0] != len(VECTORS[mode]):
-        fail(f"{out}: {cols.shape[0]} vectors, not {len(VECTORS[mode])}")
-    return log, f, dict(zip(VECTORS[mode], cols))
+    data = []
+    for p in files:
+        try:
+            f, cols = read_wrdata(p, single_scale=True, header=True, min_samples=NPTS)
+        except WaveformError as e:
+            fail(f"{p}: {e}")
+        if cols.shape[0] != len(VECTORS[mode]):
+            fail(f"{p}: {cols.shape[0]} vectors, not {len(VECTORS[mode])}")
+        data.append((f, dict(zip(VECTORS[mode], cols))))
+    return log, data
 
 
 def show(fig):
@@ -130,7 +139,7 @@ def gm(env, work, net):
     sup = net.supply_groups()
     pieces = sorted(set(sup["mt_source"] + sup["mt_drain"] + sup["pair_p_source"]
                         + sup["pair_n_source"]))
-    log, f, y = run_deck("gm", env, work, {"@PROBES@": probes(pieces)})
+    log, [(f, y)] = run_deck("gm", env, work, {"@PROBES@": probes(pieces)})
     vals = {m.group(1).lower(): float(m.group(2))
             for m in re.finditer(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)}
     try:
@@ -178,22 +187,28 @@ def tank(env, work, net):
     fig = {}
     for k, (r, rw) in paths.items():
         fig[f"{k}_ohm"], fig[f"{k}_worst_ohm"] = r, rw
-    _, f, y = run_deck("tank", env, work, {"@VT_LOSS@": f"{VT_LOSS}"})
-    try:
-        floss = rising_zero(f, y["yi_pc"], "the c passive tank's Im Y")
-        gp_r, gp_c = (interpolate(f, y[k], floss) for k in ("yr_pr", "yr_pc"))
-    except RCNetError as e:
-        fail(str(e))
-    if not gp_c > 0:
-        fail(f"the c passive tank's loss {gp_c} S is not positive")
-    fig.update({"f_loss_mhz": floss / 1e6, "g_loss_rc_ms": gp_r * 1e3, "g_loss_c_ms": gp_c * 1e3,
-                "g_loss_dev_pct": 100 * (gp_r / gp_c - 1)})
-    try:
-        fig["f_res_rc_mhz"] = rising_zero(f, y["yi_pr"]) / 1e6
-    except RCNetError:
-        print(f"core_rc: the rc passive tank has no resonance in {FSTART / 1e6:.0f} to "
-              f"{FSTOP / 1e6:.0f} MHz")
     show(fig)
+    _, data = run_deck("tank", env, work, {"@VT_LO@": VT_ENDS[0], "@VT_HI@": VT_ENDS[1]},
+                       [f".{vt}" for vt in VT_ENDS])
+    # each VTUNE end's figures under its own names, and g_loss_dev_pct once for each (the row's worst)
+    for vt, (f, y) in zip(VT_ENDS, data):
+        tag = f"vt{float(vt) * 100:03.0f}"
+        try:
+            floss = rising_zero(f, y["yi_pc"], f"the c passive tank's Im Y at VTUNE {vt} V")
+            gp_r, gp_c = (interpolate(f, y[k], floss) for k in ("yr_pr", "yr_pc"))
+        except RCNetError as e:
+            fail(str(e))
+        if not gp_c > 0:
+            fail(f"the c passive tank's loss {gp_c} S at VTUNE {vt} V is not positive")
+        dev = 100 * (gp_r / gp_c - 1)
+        fig = {f"f_loss_{tag}_mhz": floss / 1e6, f"g_loss_rc_{tag}_ms": gp_r * 1e3,
+               f"g_loss_c_{tag}_ms": gp_c * 1e3, f"g_loss_dev_{tag}_pct": dev, "g_loss_dev_pct": dev}
+        try:
+            fig[f"f_res_rc_{tag}_mhz"] = rising_zero(f, y["yi_pr"]) / 1e6
+        except RCNetError:
+            print(f"core_rc: at VTUNE {vt} V the rc passive tank has no resonance in "
+                  f"{FSTART / 1e6:.0f} to {FSTOP / 1e6:.0f} MHz")
+        show(fig)
 
 
 def main():

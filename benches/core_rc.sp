@@ -3,10 +3,23 @@ Hurvo core_rc: core_gm, the supply loop's drops and the supply current on the co
 * core_rc.sp: the deck of the core_rc bench (benches/core_rc.py gm fills the @...@ fields)
 * ----------------------------------------------------------------------------
 * Two circuits side by side in one deck (they share only ground), at core_gm's setting: band 0,
-* VTUNE 0.55 V behind the loop filter's last pole, IREF 50 uA, PON1 = PON2 = 0, the coil across LOP
-* and LON and the real loads of the tank as benches/core_gm.sp has them (test buffer and dummy with
-* TEST_EN high, the state with the larger load loss; detector with the tester's 10 pF; the level's
-* wires; LO stand-ins; 3.8 fF for the divider's clock pin):
+* VTUNE 0.55 V behind the loop filter's last pole (2 kOhm, 20 pF), IREF 50 uA, PON1 = PON2 = 0 (the
+* settled state), the coil across LOP and LON, and the real loads that hang on the tank, as in the
+* macro (spice/hurvo.spice) and on its bench (benches/loads.spice): the test buffer on LOP and its
+* dummy on LON (hurvo_buf, TEST_EN high), the detector (hurvo_det) with the tester's 10 pF on DET and
+* DETREF, the top level's estimated wires (spice/wireloads.spice) and the LO stand-ins (one hurvo_buf
+* a node on their own supply VDDLO). The configuration lists the core alone as a cell, so the deck
+* includes the loads' leaf netlists from build/xschem/ (`make netlist`).
+* TEST_EN high: the test buffer and its dummy take the larger loss (their differential conductance at
+* f0 was 35.1 / 38.4 / 37.6 uS with the header on against 10.5 / 11.0 / 11.6 uS off, slow / typical /
+* fast, on the capacitance-only core), and the detector, wires and stand-ins do not depend on it.
+* The divider is left out and the buffer's output carries 3.8 fF in its place: with TEST_EN high and
+* its clock held by the buffer's DC output, hurvo_div8 has no reliable DC state (its TSPC nodes rest
+* on leakage; at slow its operating point failed, docs/design-notes.md). 3.8 fF is the largest
+* capacitance seen at its clock pin by .ac at 2.2 to 2.6 GHz over the corners.
+* core_gm = (G_coil - G_on) / G_coil at f0, where Im(Y) rises through zero: G_on = Re(Y) there is the
+* coil's loss plus the core's own net conductance plus the loads' loss; G_coil = Re(Y) of a copy of
+* the coil alone. Each load's loss at f0 is Re(V conj(I)) at its two nodes over |V(LOP) - V(LON)|^2.
 *   _r  on the core's rc extraction (hurvo_core, from the sign-off): core_gm, the operating point's
 *       drops in the tail mirror's loop, and the core's supply current (vmr, between the supply and
 *       the core's VDD pin alone; the loads have their own feed from vdd_r).

@@ -4,11 +4,12 @@ Hurvo tank_rc: the passive tank's loss on the core's rc extraction against its c
 * ----------------------------------------------------------------------------
 * Two passive tanks side by side in one deck (they share only ground): the core with its gain cell
 * off (IREF 10 nA, as benches/sweep.py runs it: every bias node keeps a defined DC state) and the
-* coil across LOP and LON, nothing else; band 0 and VTUNE @VT_LOSS@ V (benches/core_rc.py says why).
+* coil across LOP and LON, nothing else; band 0, and VTUNE at each end of its range, @VT_LO@ V and
+* @VT_HI@ V, one .ac each (benches/core_rc.py says why).
 *   _pr on the core's rc extraction (hurvo_core, from the sign-off)
 *   _pc on the capacitance-only extraction (hurvo_core_c)
 * Each has its own supply, reference and 1 A differential AC current into its tank (Y = I / (V(LOP) -
-* V(LON))). No .op of its own: the .ac solves the operating point, and a failed one ends the run
+* V(LON))). No .op of its own: each .ac solves its operating point, and a failed one ends the run
 * (benches/core_rc.py reads the log).
 .include @HEADER@
 .include @NETLIST@
@@ -16,14 +17,14 @@ Hurvo tank_rc: the passive tank's loss on the core's rc extraction against its c
 
 vdd_pr VDD_pr 0 dc {vdd}
 iref_pr IREF_pr 0 dc 10n
-vt_pr VTUNE_pr 0 dc @VT_LOSS@
+vt_pr VTUNE_pr 0 dc @VT_LO@
 xcore_pr LOP_pr LON_pr VTUNE_pr 0 0 IREF_pr 0 0 VDD_pr 0 hurvo_core
 xcoil_pr LOP_pr LON_pr hurvo_coil
 iac_pr LON_pr LOP_pr dc 0 ac 1
 
 vdd_pc VDD_pc 0 dc {vdd}
 iref_pc IREF_pc 0 dc 10n
-vt_pc VTUNE_pc 0 dc @VT_LOSS@
+vt_pc VTUNE_pc 0 dc @VT_LO@
 xcore_pc LOP_pc LON_pc VTUNE_pc 0 0 IREF_pc 0 0 VDD_pc 0 hurvo_core_c
 xcoil_pc LOP_pc LON_pc hurvo_coil
 iac_pc LON_pc LOP_pc dc 0 ac 1
@@ -35,14 +36,19 @@ iac_pc LON_pc LOP_pc dc 0 ac 1
 .option noopiter
 .control
 set num_threads=1
-ac lin @NPTS@ @FSTART@ @FSTOP@
-let yr_pr = real(1/(v(lop_pr) - v(lon_pr)))
-let yi_pr = imag(1/(v(lop_pr) - v(lon_pr)))
-let yr_pc = real(1/(v(lop_pc) - v(lon_pc)))
-let yi_pc = imag(1/(v(lop_pc) - v(lon_pc)))
 set wr_singlescale
 set wr_vecnames
-wrdata @OUT@ yr_pr yi_pr yr_pc yi_pc
-rusage time
+* VTUNE at the bottom of its range, then at the top
+foreach vt @VT_LO@ @VT_HI@
+  alter vt_pr dc = $vt
+  alter vt_pc dc = $vt
+  ac lin @NPTS@ @FSTART@ @FSTOP@
+  let yr_pr = real(1/(v(lop_pr) - v(lon_pr)))
+  let yi_pr = imag(1/(v(lop_pr) - v(lon_pr)))
+  let yr_pc = real(1/(v(lop_pc) - v(lon_pc)))
+  let yi_pc = imag(1/(v(lop_pc) - v(lon_pc)))
+  wrdata @OUT@.$vt yr_pr yi_pr yr_pc yi_pc
+  rusage time
+end
 .endc
 .end

@@ -20,7 +20,9 @@
 crashbackups stop
 drc off
 if {[catch {
-  gds read ../../layout/hurvo_core.gds
+  # the GDS: $HURVO_GDS (the Makefile gives it), else build/layout/hurvo_core.gds seen from build/extracted/rc/
+  if {[info exists ::env(HURVO_GDS)]} {set gds $::env(HURVO_GDS)} else {set gds ../../layout/hurvo_core.gds}
+  gds read $gds
   load hurvo_core
   select top cell
   expand
@@ -30,7 +32,8 @@ if {[catch {
   select top cell
   expand
   extract style ngspice(hrhc)
-  puts "extract style: [extract style]"
+  # Magic prints the style now in force to the log ("The current style is ...")
+  extract style
   extract do local
   extract do aliases
   ext2spice lvs

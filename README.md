@@ -125,9 +125,11 @@ The test path's crossing at MOS ss with res/cap bcs, which failed in `make corne
 is a row that CI runs (signoff/hurvo_crossing.toml). Not rows of the specification, and not met: Kvco peaks at 253 MHz/V (1.40 x band
 3's average) at slow, above the plan's 230 MHz/V and 1.3 x; the tail settles within 1 mV in 121 to
 185 ns from VDD at 90 %, not the plan's 100 ns; the stretch phase noise (docs/design-review.md).
-The drawn core's wiring resistance, and the off band switch's device voltages, are not judged yet:
-the core's configuration simulates its capacitance-only extraction (docs/design-review.md, the rows
-on the drawn core that stay open).
+The drawn core is judged on its resistance-and-capacitance extraction in the kit's high-resistance
+style (signoff/hurvo_core.toml: core_gm, the supply loop's drops, the supply current and the passive
+tank's loss against the capacitance-only extraction), where the present drawing fails every row
+(signoff/pending; docs/design-notes.md, the core on its rc extraction). The off band switch's device
+voltages are not judged yet.
 
 ### Test counter through the OpenROAD flow
 
@@ -281,12 +283,13 @@ Run the tests, which CI runs (`.ci/run` installs what they use, then calls this)
     make test
 
 `make test` netlists the xschem leaf cells, compiles the test counter and its reset test (Icarus) and
-the Verilog-A model (OpenVAF), draws the core and extracts it (capacitance only), runs the measurement
+the Verilog-A model (OpenVAF), draws the core and extracts it (capacitance only, and with its
+wiring's resistance in the kit's high-resistance style), runs the measurement
 code's tests (pytest), prints `signoff/pending`, and runs `signoff run` on each configuration in
 `signoff/`: signoff/hurvo.toml (the macro's rows over the three corners and mismatch, on the
 extracted core; the model bench, the counter's bench and its OpenROAD flow; three planted faults) and
-signoff/hurvo_core.toml (the drawn core: DRC, LVS, extraction, its own rows, its planted layout
-fault) and signoff/hurvo_crossing.toml (the test path at MOS ss, 1.08 V, -40 C with res/cap bcs, the
+signoff/hurvo_core.toml (the drawn core: DRC, LVS, extraction, its own rows on its rc extraction,
+its planted layout fault) and signoff/hurvo_crossing.toml (the test path at MOS ss, 1.08 V, -40 C with res/cap bcs, the
 crossing where it once failed), side by side under one core budget (the CI section above). Every configuration runs even when another fails; `.ci/run` ends with its wall time
 and each configuration's verdict.
 
@@ -301,6 +304,7 @@ Other targets:
 | `make typical` | the whole circuit and the sweep at the typical corner, with their figures |
 | `make layout` | draws the core (layout/hurvo_core.tcl, Magic) and runs its sign-off (DRC, LVS, extraction, rows) |
 | `make pex` | Magic's capacitance-only extraction of the core, fingers merged: build/extracted/hurvo_core.merged.spice |
+| `make rc` | Magic's resistance-and-capacitance extraction of the core in the kit's high-resistance style (layout/extract_rc.tcl): build/extracted/hurvo_core.rc.spice, the core configuration's netlist; and the capacitance-only one as hurvo_core_c |
 | `make corners` | each block's shortest bench at the crossings of the specification's ranges, outside CI (docs/corners.md) |
 | `make startup-mc` | the start-up margin over its 40 mismatch samples at slow (docs/startup-mc.md) |
 | `make testmode` | the test counter through the kit's stock OpenROAD flow (flow/run.sh): routed, timed at the slow and fast Liberty; prints its figures |
@@ -317,9 +321,9 @@ Other targets:
 | models/coil.spice | the lumped tank coil (the kit has no inductor model) |
 | rtl/hurvo_test.sv | the test counter |
 | flow/ | the counter's OpenROAD flow: config.mk (ORFS), hurvo_test.sdc (constraints and crossings), run.sh (`make testmode`), sta.tcl (timing by Liberty corner), make_tracks.tcl and fastroute.tcl (tracks on the cells' grid) |
-| benches/ | the sign-off's benches: whole, startup_gm, power, selfbias, core_gm (plain ngspice decks); sweep, startup, model (command benches on benches/macro.py, which also holds the core pool that their further ngspice runs share); loads.spice (the bench's surroundings: LO stand-ins, tester loads, VTUNE filter, the reference on IREF); logic.py (the counter against the VCO model, command bench) with hurvo_test_reset_tb.sv (its Icarus reset test); layout_rules.py (LU.b and wide-line spacing on the GDS); det.sp and testpath.sp (the detector's and the test path's block decks) and crossings.toml (`make corners`, outside CI); testpath.sp also runs in signoff/hurvo_crossing.toml |
+| benches/ | the sign-off's benches: whole, startup_gm, power, selfbias (plain ngspice decks); core_rc.py with core_rc.sp and tank_rc.sp (the core's rc extraction against its capacitance-only one: core_gm, drops, current, tank loss; command benches); sweep, startup, model (command benches on benches/macro.py, which also holds the core pool that their further ngspice runs share); loads.spice (the bench's surroundings: LO stand-ins, tester loads, VTUNE filter, the reference on IREF); logic.py (the counter against the VCO model, command bench) with hurvo_test_reset_tb.sv (its Icarus reset test); layout_rules.py (LU.b and wide-line spacing on the GDS); det.sp and testpath.sp (the detector's and the test path's block decks) and crossings.toml (`make corners`, outside CI); testpath.sp also runs in signoff/hurvo_crossing.toml |
 | model/hurvo.va | the Verilog-A model of the macro (OpenVAF, `make model`) |
-| python/hurvo/ | measurement code: waveforms, zero-crossing frequency, amplitude, t90, Kvco, Leeson estimate, tank Rp and Q, noise budget by block, layout rules, the OpenROAD flow's reports (flow_report), the model's tank law and its fit, the test counter's readings (code from its bits, expected code) |
+| python/hurvo/ | measurement code: waveforms, zero-crossing frequency, amplitude, t90, Kvco, Leeson estimate, tank Rp and Q, noise budget by block, layout rules, the core's wiring from its rc extraction (rcnet: path resistances, supply drops), the OpenROAD flow's reports (flow_report), the model's tank law and its fit, the test counter's readings (code from its bits, expected code) |
 | tests/ | pytest tests; tests/cases/ holds the inputs the project writes; tests/faults/ the planted faults (patches) |
 | signoff/ | hurvo.toml (kind models), hurvo_core.toml (kind analog, the drawn core), hurvo_crossing.toml (kind models, the test path at the crossing where it once failed), hurvo.limits.toml (the specification's limits, a locked copy), pending |
 | docs/ | design-review.md (each review finding and what shows it handled), design-notes.md (design failures, cause and fix), corners.md, startup-mc.md (recorded runs), hurvo_test_layout.png (the routed counter) |

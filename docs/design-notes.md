@@ -458,6 +458,82 @@ on the capacitance-only extraction).
   GDS finds the same: the Metal1 net in hurvo_tail with one PMOS gate has no match, and IREF has two
   PMOS sources/drains against the schematic's one (MR split into two devices).
 
+## The core on its rc extraction (signoff/hurvo_core.toml)
+
+The core's configuration simulates Magic's resistance-and-capacitance extraction of the drawn core
+(layout/extract_rc.tcl, layout/rc_netlist.py: `make rc`), in the kit's style ngspice(hrhc): Metal2 to
+Metal5 103 mOhm/sq and 20 Ohm a Via1 to Via4 cut, where Magic's default style (the sign-off's own
+extraction) has 88 mOhm/sq and 9 Ohm. The netlist's resistors carry no temperature coefficient, so
+the worst resistance stands at every corner. hrhc rather than hrlc: the rows judge a drop R I at DC
+and a loss R (omega C)^2 at f0 from a capacitance behind the wiring, and high capacitance is the worse
+case for the second; the tank-loss row compares both extractions at one frequency, so the style's
+capacitance does not move its figure. Every one of the 16,805 wiring resistors and 10,690 capacitors
+is kept (extresist with simplify off, threshold 0; ext2spice cthresh 0), finger by finger (2,926
+MOS); the sign-off's pex check accepts it as the configuration's `extracted` netlist (it matches the
+schematic and holds more than half of Magic's capacitance). The macro's configuration keeps the
+capacitance-only merged netlist.
+
+Rows, at typical, slow and fast (benches/core_rc.py: core_rc, one .op and one .ac at core_gm's
+setting; tank_rc, two .ac of the passive tanks): core_gm >= 2 on rc (the present row, its loads and
+its deck's circuit, TEST_EN high only: the state the row takes); drop_sum <= 5 mV (VDD pin to the
+tail mirror MT's lowest source, plus MT's highest drain to the PMOS pair's lowest source, plus the
+NMOS pair's highest source to the VSS pin, from the operating point's voltages of the device
+terminals, which python/hurvo/rcnet.py finds by what the devices connect); core_current within
++/-3 % of the capacitance-only core's, in the same deck; tank_loss within +/-5 % (Re Y of the core
+with IREF 10 nA and the coil, band 0 with its three band units on, VTUNE 0.2 and 0.9 V, both at the
+capacitance-only tank's resonance). The tank_rc bench also prints each tank and supply path's
+resistance, from the pin to each group of device terminals joined and to the group's farthest one.
+
+- **The first drawing fails every rc row (the expected answer; the RF redraw is to meet them).**
+  `signoff run signoff/hurvo_core.toml` on the drawing of e12c2ac, typical / slow / fast:
+  drop_sum 326.7 / 134.7 / 545.8 mV (VDD 98.4 / 46.7 / 157.3, TAIL 157.8 / 60.8 / 268.9, VSS
+  70.5 / 27.3 / 119.7); the core's current 1.054 / 0.506 / 1.675 mA on rc against 2.152 / 1.181 /
+  2.390 mA on c (-51.0 / -57.2 / -29.9 %); the passive tank's loss +361.7 / +346.3 / +373.6 % at
+  VTUNE 0.2 V and +371.4 / +351.3 / +386.9 % at 0.9 V (14.89 against 3.22 mS at typical, 0.2 V);
+  core_gm has no value: the rc core's Im Y has no rising zero up to 3.4 GHz (at 3.4 GHz Im Y -4.68
+  mS, Re Y +17.8 mS at typical), while the c core reads 3.764 / 2.708 / 3.574 at f0 2309 / 2281 /
+  2344 MHz. The rc passive tank has no resonance in 1.8 to 3.4 GHz either. Cause, in the paths'
+  resistances (hrhc, from the pad; each group joined / its farthest terminal): LOP to the gain
+  cell's drains 56.1 / 131.4 Ohm, to the varactor slices' MIMs 134.2, 124.1 and 114.3 Ohm, to the
+  band units' MIMs 118.7, 122.4 and 118.1 Ohm, to the trim MIMs 82.3 / 117.4 Ohm, to all of them at
+  once 21.1 Ohm (LON alike); VDD to MT's sources 95.2 / 167.3 Ohm, MT's drains to the pair's sources
+  178.1 / 222.6 Ohm, the NMOS pair's sources to VSS 81.9 / 135.5 Ohm. Each capacitive branch of the
+  tank sits behind 110 to 135 Ohm, more than the reactance of a slice's MIM (30 um, about 1.35 pF:
+  about 51 Ohm at 2.3 GHz), so the branches load the tank as resistors more than they resonate the
+  coil. The same paths in the sign-off's own rc extraction (Magic's default style) are 0.56 to 0.75
+  times these (LOP to a slice 79.1 Ohm, to a band unit 69.0 Ohm, VDD to MT 71.1 Ohm):
+  the kit's high-resistance style's 20 Ohm vias weigh most. Fix: the RF redraw of the core (wide
+  straps, the tank compact about its axis, via arrays at every level); the rows stand as
+  pending rows until it lands.
+- **The rc deck took 3 minutes a corner.** The first deck held all four circuits (core_gm on rc and
+  on c, the passive tanks on rc and on c) with an .op and a 121-point .ac: 64 s for the .op and
+  85 s for the .ac, whose own operating point ngspice solves again (typical). Causes: two rc cores
+  in one matrix, each operating point solved twice, and the plain Newton iteration from the
+  starting values, which never converges on the rc netlist before gmin stepping takes over, took
+  half of each .op (one rc core: 36 s with it, 18 s with `.option noopiter`; the operating point the
+  same in every printed digit). Fix: two benches, so that a fault reruns only its row's bench; no
+  plain Newton iteration (gmin and source stepping unchanged, and a failed point still fails: the
+  bench reads the log for a transient operating point or a failed stepping); 41 points from 1.8 to
+  3.4 GHz (40 MHz steps: about 0.1 MHz of error in a resonance read between two samples, the same
+  on rc and c). `signoff run signoff/hurvo_core.toml -j 1` (one bench job, as on CI) then took 300 s
+  of wall time in all (DRC, LVS, extraction, the seven rows at their corners, the LVS fault; 292 s
+  of CPU), of which core_rc's ngspice 35.8 / 51.1 / 38.8 s and tank_rc's (both VTUNE ends) 25.5 /
+  44.8 / 25.7 s at typical / slow / fast; `make rc` takes 26 s. A trial fault on the rc rows
+  (a patch of the layout script applied to a copy, `make build/extracted/hurvo_core.rc.spice
+  build/extracted/hurvo_core_c.spice` there, tank_loss at three corners) built in about 60 s and
+  ran its row in 106 s.
+- **The core's current read with its sign swapped.** The deck first took -i(vmr) for the current
+  into the core's VDD pin; ngspice's current through a 0 V source runs from its first node to its
+  second, here from the supply into the core. The bench's own check (both currents positive) failed
+  the run. Fix: i(vmr).
+- **Magic's rc netlist is not one ngspice reads as it stands.** ext2spice appends "$ **FLOATING" to
+  10,505 capacitor lines, names a net's pieces NET.tN and NET.nN, and a net with no resistor network
+  NAME# (66 of them, all pieces of metal touching nothing but capacitors). Fix: layout/rc_netlist.py
+  drops the notes, writes the pieces NET__tN and NET__nN and the others NAME_h, and ties each net
+  with no DC path to ground through 1e15 Ohm (as the sign-off does in its own extraction), so that
+  the operating point is defined; it adds pre_layout=0 to each MOS and postsim=1 to each rppd and
+  rhigh, as the sign-off writes its own extraction.
+
 ## Tail and sequencer (hurvo_tail, hurvo_seq)
 
 Figures are from the schematic; each names its run. Noise: `.noise` at the DC operating point of
