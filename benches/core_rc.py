@@ -39,8 +39,9 @@ tank prints:
   added); at 0.9 V the capacitance-only tank's own loss is least (the largest ratio). On the first
   drawing at typical: +362 % at 0.2 V and +371 % at 0.9 V (11.7 and 11.2 mS added).
 A run fails (exit 1, no figures of its deck) where ngspice reports no converged operating point
-(gmin and source stepping failed; a transient operating point), where a reference circuit (on c) has
-no resonance in the span, or where a file is missing or garbled.
+(gmin and source stepping both failed, so that a transient operating point stood in), a singular
+matrix or an error, where a reference circuit (on c) has no resonance in the span, or where a file
+is missing or garbled.
 """
 import math
 import re
@@ -66,8 +67,10 @@ VT_ENDS = ("0.2", "0.9")        # VTUNE's range, as the sweep's (benches/sweep.p
 # its two samples (near a tank's resonance Im Y is close to linear over 40 MHz: about 0.1 MHz of error
 # on f0, and the same interpolation on rc and on c).
 FSTART, FSTOP, NPTS = 1.8e9, 3.4e9, 41
-FAIL_MARKS = ("transient op", "transient operating point", "stepping failed", "singular matrix",
-              "timestep too small", "no such vector", "error")
+# A point that gmin and source stepping could not find goes on as ngspice's transient operating point:
+# a failure here, as is a singular matrix (a floating node) or any error.
+FAIL_MARKS = ("transient op", "transient operating point", "singular matrix", "timestep too small",
+              "no such vector", "error")
 
 
 def fail(msg):

@@ -21,9 +21,8 @@ spec.loader.exec_module(core_rc)
 def test_log_failure():
     ok = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nNo. of Data Rows : 41\n"
     assert core_rc.log_failure(ok) is None
-    for bad in ("Note: Transient op started", "Warning: gmin stepping failed",
-                "Warning: source stepping failed", "Error: no such vector v(x)",
-                "doAnalyses: TRAN:  Timestep too small"):
+    for bad in ("Note: Transient op started", "Warning: singular matrix:  check node x.y",
+                "Error: no such vector v(x)", "doAnalyses: TRAN:  Timestep too small"):
         assert core_rc.log_failure(ok + bad + "\n") == bad
 
 

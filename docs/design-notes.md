@@ -521,7 +521,10 @@ resistance, from the pin to each group of device terminals joined and to the gro
   44.8 / 25.7 s at typical / slow / fast; `make rc` takes 26 s. A trial fault on the rc rows
   (a patch of the layout script applied to a copy, `make build/extracted/hurvo_core.rc.spice
   build/extracted/hurvo_core_c.spice` there, tank_loss at three corners) built in about 60 s and
-  ran its row in 106 s.
+  ran its row in 106 s; the sign-off refused it as a fault, rightly: "spec:tank_loss fails without
+  the fault too, so it can catch nothing". Its slip, LOP's TopMetal2 strap 2 um wide in place of
+  10 um, moved the loss at fast from +386.89 to +386.93 %: about 0.1 Ohm of TopMetal2, where every
+  branch sits behind some 120 Ohm of lower metals and vias. The rc fault waits for the redraw.
 - **The core's current read with its sign swapped.** The deck first took -i(vmr) for the current
   into the core's VDD pin; ngspice's current through a 0 V source runs from its first node to its
   second, here from the supply into the core. The bench's own check (both currents positive) failed
