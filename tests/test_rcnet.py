@@ -75,6 +75,9 @@ def test_resistance_known(net):
     # the same answer with the groups given the other way round, and with a repeated node
     assert net.resistance(s["pair_p_source"], s["mt_drain"])[0] == pytest.approx(3.5, rel=1e-9)
     assert net.resistance(["VDD", "VDD"], s["mt_source"] * 2)[0] == pytest.approx(8, rel=1e-9)
+    # the farthest terminal whichever order the group is given in
+    for order in (["VDD__t1", "VDD__t2"], ["VDD__t2", "VDD__t1"]):
+        assert net.resistance(["VDD"], order) == pytest.approx((8, 16), rel=1e-9)
 
 
 def test_resistance_errors(net):
@@ -141,7 +144,9 @@ def test_rising_zero_and_interpolate():
     f = np.linspace(2.0e9, 3.0e9, 11)                 # 100 MHz steps
     yi = (f - 2.43e9) * 1e-12                           # rises through 0 at 2.43 GHz
     assert rising_zero(f, yi) == pytest.approx(2.43e9, rel=1e-12)
-    assert rising_zero(f, -yi[::-1] * 0 + (f - 2.43e9) * 1e-12) == pytest.approx(2.43e9)
+    # falls through zero at 2.2 GHz, then rises at 2.8 GHz: the rising one
+    dip = (f - 2.2e9) * (f - 2.8e9) * 1e-21
+    assert rising_zero(f, dip) == pytest.approx(2.8e9, rel=1e-12)
     with pytest.raises(RCNetError):                    # falls, never rises: no resonance
         rising_zero(f, -yi)
     yr = 1e-3 + (f - 2.0e9) * 1e-12                     # 1 mS + 1 mS/GHz
