@@ -112,7 +112,7 @@ pex: netlist $(BUILD)/extracted/hurvo_core.merged.spice
 # Outside CI, recorded in docs/: each block's shortest bench at the crossings of the specification's
 # ranges (benches/crossings.toml, nominal, one corner at a time), and the start-up margin over its 40
 # fixed-seed mismatch samples at the slow corner.
-CROSS_BENCHES := startup_gm testpath det startup
+CROSS_BENCHES := startup_gm testpath det startup ratings
 CROSS_CORNERS := ss_cold_hi ff_hot_lo ss_pass_bcs ff_pass_wcs
 
 # Every bench runs at every corner even after a failure; a run that fails is logged and the target
