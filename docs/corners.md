@@ -150,11 +150,29 @@ did). The bench has no wall-clock limit a point now; benches/crossings.toml boun
 150 minutes. The first run at ff_hot_lo (older extraction) gave 88.9..96.9 ns, late 125.9 ns. The
 start-up bench's own printed label says "schematic"; the core in it is the extracted one.
 
+### ratings (extracted core, schematic periphery)
+
+benches/ratings.py: the whole macro at band 3 (every band unit off), VTUNE 0.2 V, 20 ns from the
+settled operating point and a kick; the largest |Vgs|, |Vgd| or |Vds| of any of the core's 83 MOS
+devices over 12 to 20 ns, against the kit's 1.65 V for thin oxide. Run on 2026-12-25 with
+`signoff sim benches/crossings.toml ratings --corner CROSSING --samples 0`, one crossing at a time
+(not through `make corners`), on the band unit's off nodes biased at VDD/2; the two 1.32 V crossings
+were also run before that change (off nodes at VDD), through a scratch copy of benches/crossings.toml
+that held only this bench.
+
+| crossing | swing | pair_max_v, off nodes at VDD/2 | worst device | off nodes at VDD | judged |
+|---|---|---|---|---|---|
+| ss_cold_hi | 1.90 Vpp | 1.370 V | a varactor slice (gate 1.57 V, VTUNE 0.2 V) | **1.690 V** (band switch, Vgd) | pass (failed before the change) |
+| ff_hot_lo | 1.54 Vpp | 1.103 V | band bit inverter (rails) | not run | pass |
+| ss_pass_bcs | 1.82 Vpp | 1.142 V | a varactor slice | not run | pass |
+| ff_pass_wcs | 1.61 Vpp | 1.341 V | band bit inverter (rails) | **1.656 V** (band switch, Vgd) | pass (failed before the change) |
+
 ## Verdict
 
 - **Pass at every crossing:** startup_gm (2.63 least, ss_pass_bcs), testpath (code 122, within
   0.00002 counts, after the mend), det (10.2 % worst, stretch), startup (t90 112.8 ns worst,
-  ss_pass_bcs; late IREF 138.8 ns).
+  ss_pass_bcs; late IREF 138.8 ns); ratings (1.370 V worst, ss_cold_hi, after the band unit's
+  off bias went to VDD/2: 1.690 V before).
 - **Failed and mended:** testpath at ss_pass_bcs (MOS ss, -40 C, 1.08 V, res/cap bcs): the divider
   never toggled with hurvo_buf's M3 at 2 um; M3 is now 3 um and the test path reads 122 there and at
   every other crossing and main corner. The crossings are not corners of signoff/hurvo.toml, so CI

@@ -458,6 +458,57 @@ on the capacitance-only extraction).
   GDS finds the same: the Metal1 net in hurvo_tail with one PMOS gate has no match, and IREF has two
   PMOS sources/drains against the schematic's one (MR split into two devices).
 
+## Band switch's off state (hurvo_bandbit; benches/ratings.py)
+
+The kit rates its thin-oxide devices at VGS <= 1.65 V at 125 C, with BVDSS of 2.0 V at least
+("SG13G2 Process Specification", Rev. 1.2, sections 2.1 NMOS and 2.2 PMOS); the project holds
+|Vgs|, |Vgd| and |Vds| of every core device to 1.65 V (row core_device_voltage, at fast).
+
+- **The off switch's drain reached the rating.** With B = 1 the unit's inner nodes na/nb were biased
+  at VDD through RA/RB and carried the swing through the 0.315 pF MIMs, with MS's gate at 0 V. The
+  ratings bench (the extracted core, band 3 with every unit off, VTUNE 0.2 V: the largest swing of
+  the sweep at fast, 1.635 Vpp) read |Vgd| 1.647 V at fast on bit 1's MS (na 1.648 V peak: the
+  node carries 0.80 of the single-ended swing, not the 0.9 estimated), met by 3 mV only; at the
+  1.32 V crossings it failed: 1.690 V at ss, -40 C (1.90 Vpp) and 1.656 V at ff, 105 C with the
+  passives at wcs (`signoff sim` of the bench in a scratch copy of benches/crossings.toml).
+  Cause: the off nodes sat at the supply, so their peak was VDD plus the swing. Fix: RA and RB go
+  to a node bo that a divider of two rhigh (RU from B, RD to VSS, 0.5 x 36 um each) holds at B/2:
+  with B = 1 the off nodes sit at VDD/2 and swing 0.36 to 0.98 V at fast (MS stays off, Vgs <=
+  -0.34 V; junctions reverse biased by 0.36 V at least); with B = 0, bo = 0 and the on state is
+  unchanged. After it the bench reads 1.340 V at fast, and the worst device is no longer the
+  switch but the units' inverters (MIP's Vds: the rails plus 20 mV of swing coupled onto sg);
+  at the four crossings of benches/crossings.toml 1.370 V (ss, -40 C, 1.32 V: a varactor's gate
+  1.573 V against VTUNE 0.2 V), 1.341 V (ff, 105 C, 1.32 V, wcs), 1.142 V (ss, -40 C, 1.08 V, bcs)
+  and 1.103 V (ff, 105 C, 1.08 V); 1.229 V at typical and 1.146 V at slow (run once, outside the row).
+- **Budget before the change**, one unit's .op and .ac at 2.45 GHz (tank common mode 0.55 V; the
+  schematic unit beside a copy with the old bias, scratch deck):
+
+  | corner | off, old (VDD) | off, new (VDD/2) | on | band step old / new | divider, B = 1 |
+  |---|---|---|---|---|---|
+  | typical | 17.2 fF | 18.9 fF | 158.8 fF | 141.6 / 139.9 fF | 5.1 uA |
+  | slow | 17.8 fF | 19.4 fF | 174.4 fF | 156.6 / 155.0 fF | 3.2 uA |
+  | fast | 16.6 fF | 18.4 fF | 143.0 fF | 126.4 / 124.7 fF | 9.0 uA |
+
+  The lower reverse bias adds about 1.7 fF a unit off (per inner node about 37 to 42 fF at fast),
+  1.2 % of the band step: band 3 (three units off) gains about 5 fF, band 1 (one unit off) 1.7 fF,
+  so the higher bands move down more and every overlap widens a little (the smallest, bands 0 and 1
+  at typical, is about 33 MHz). Measured by the sweep at fast: bands 1, 2 and 3 moved down by 1.7
+  to 1.9, 3.4 to 3.8 and 5.7 to 6.5 MHz, band 0 not at all; the overlaps grew from 37.5, 40.7 and
+  44.2 MHz to 39.2, 42.2 and 46.1 MHz. The divider draws only with B = 1 (none at band 0, where the
+  power row is read): 5 uA a unit at typical, 15 uA at band 3.
+- **The sweep after the change** (`signoff sim signoff/hurvo.toml sweep --corner C`, extracted
+  core), against the CI run of fc2c0c0 (README):
+
+  | figure | typical | slow | fast |
+  |---|---|---|---|
+  | band_coverage margin | 18.4 MHz (17.7), 2240 to 2596 MHz | 11.2 MHz (10.3), 2226 to 2598 MHz | 21.1 MHz (20.4), 2258 to 2587 MHz |
+  | amplitude | 1.557 to 1.750 Vpp (1.556 to 1.753) | 1.575 to 1.793 Vpp (1.572 to 1.796) | 1.457 to 1.633 Vpp (1.458 to 1.635) |
+  | flatness | 0.72 dB (0.73) | 0.72 dB | 0.73 dB (0.74, the sweep at fast before the change) |
+  | phase noise, estimate | -113.96 to -110.16 dBc/Hz (-114.0 to -110.09) | -117.34 to -112.55 (-117.5 to -112.51) | -113.75 to -110.23 (-113.8 to -110.17) |
+
+  Every row is still met; the bands' tops moved down 6 to 7 MHz and the worst phase noise is 0.04
+  to 0.07 dB lower.
+
 ## Tail and sequencer (hurvo_tail, hurvo_seq)
 
 Figures are from the schematic; each names its run. Noise: `.noise` at the DC operating point of
