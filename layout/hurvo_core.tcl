@@ -1,33 +1,41 @@
 # ----------------------------------------------------------------------------
 # hurvo_core.tcl: Magic script that draws the core from kit generators
 # ----------------------------------------------------------------------------
-# Steps, in order:
-#   1. The device table (one line a drawn device, sizes as the schematic's) and each MOS's units.
-#   2. build/layout/ emptied of the last run's .mag and .ext; the helpers: grid, vias, the kit's
-#      generators (sg13g2::sg13_lv_nmos/pmos, cap_cmim, rppd, rhigh, guard rings), a row of
-#      devices with its Metal3 channels, a leaf cell with its spine of Metal4 trunks.
-#   3. The leaf cells: gain cell, varactor half, varactor bias ladder and tap filters, trim
-#      capacitance, band bit, tail (MT's units around MR and MRB; the rest packed by kind and
-#      bulk), turbo.
-#   4. The top cell: the tail at the bottom, the other leaves in a line above it (the tank's parts
-#      mirror-symmetric about its axis), Metal4 risers to one Metal5 bus a net, the ports labelled
-#      on the buses, LOP and LON up to TopMetal2 pads at the top edge.
-#   5. Every cell saved and build/layout/hurvo_core.mag and .gds written (`make` then adds EXTBlock
-#      with layout/extblock.py).
-# Run from the project's root:
+# An RF core about one vertical tank axis (x = 0), top to bottom:
+#   - the coil's pads (TopMetal2, LOP left, LON right) at the top edge; from them LOP and LON run
+#     down on mirrored TopMetal2 straps over every tank part (TopVia2 arrays onto TopMetal1);
+#   - the gain cell (ABBA with dummies) right below the pads: each LOP and LON track of its rows is
+#     Metal3 + Metal4 + Metal5 (via arrays along its length) and climbs to TopMetal1 and the strap
+#     over its own half; the NMOS sources on a wide VSS track (the VSS pin), the PMOS sources on a
+#     wide TAIL track whose Metal5 carries on down as the TAIL sheet;
+#   - the tail mirror right below (MT's 40 units, MR and MRB at its centre): vertical Metal4 +
+#     Metal5 straps, VDD and TAIL by turns, VDD's up to a TopMetal1 sheet (the VDD pin), TAIL's
+#     into the TAIL sheet; CT beside the gain cell's PMOS sources, on that sheet;
+#   - the varactor halves back to back (mirror images, their tap lines and VTUNE between them on
+#     the axis), the trim capacitors, the three band units (each straddling the axis, CA under the
+#     LOP strap, CB under the LON strap). Each MIM's top plate reaches the strap through a TopVia2
+#     array; its bottom plate sits over the wide Metal3 track of its net and joins it through Via3
+#     and Via4 arrays;
+#   - below, the low-frequency blocks (varactor bias ladder and its filter caps, the rest of the
+#     tail, turbo) with Metal5 buses above them; the tank's low-frequency ports reach those buses
+#     on Metal3 jogs and Metal4 columns at the core's left edge.
+# Steps: the device table; the helpers (grid, via arrays, generators, a row of devices with its
+# Metal3 channels, a leaf cell with its spine of Metal4 trunks); the leaf cells; the top cell; every
+# cell saved and build/layout/hurvo_core.mag and .gds written (`make` then adds EXTBlock and rhigh's
+# nSD with layout/extblock.py). Run from the project's root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/hurvo_core.tcl
 #
 # Style: every device sits in a row; a row has a channel of Metal3 tracks below it (gates, sources,
-# lower resistor ends, bottom plates) and one above it (drains, upper resistor ends, top plates, the
-# row's guard ring). Device terminals reach their track by a vertical Metal2 stub (Metal4 for a
-# MIM) and a via. In each leaf cell, every net that spans rows has a vertical Metal4 trunk at the
-# cell's left (its spine); the trunks of nets that leave the cell run up to the cell's top, where the
-# top cell joins them by Metal5 buses. LOP and LON leave on TopMetal2 pads at the top edge.
+# lower resistor ends) and one above it (drains, upper resistor ends, the row's guard ring). Device
+# terminals reach their track by a vertical Metal2 stub and a Via2 bar across the track. A track's
+# width is its net's (TW below): the tank's and the supplies' nets are wide. In each leaf cell,
+# every net that spans rows has a vertical Metal4 trunk at the cell's left (its spine). MIMs lie over
+# the rows.
 
 # ---------------------------------------------------------------------------------------------------
 # Device table: one line a drawn device. Sizes equal the schematic's (w, l in um; ng fingers; nseg =
 # series segments of one rppd or rhigh, which add up to the schematic's l). Nets are the core's, but
-# for a leaf drawn more than once (varh: T, g1..g3; bb: P N B, na nb sg), which the top cell maps.
+# for a leaf drawn more than once (varh: T, g1..g3; bb: P N B, na nb sg bo), which the top cell maps.
 # A finger is drawn on the 5 nm grid: MNS's 530/256 um is drawn 2.07 um (529.9 um, within LVS's 1 %).
 #   cell        name   kind  w      l      ng|nseg  nets (MOS: D G S B; resistor: A B; cap_cmim: top bottom)
 # ---------------------------------------------------------------------------------------------------
@@ -69,8 +77,10 @@ set TABLE {
   bb          CA     cmim  14.5   14.5   1    P na                 ;# hurvo_bandbit XCA
   bb          CB     cmim  14.5   14.5   1    N nb                 ;# hurvo_bandbit XCB
   bb          MS     nmos  72     0.13   36   na sg nb VSS         ;# hurvo_bandbit XMS
-  bb          RA     rppd  0.5    57     2    na B                 ;# hurvo_bandbit XRA
-  bb          RB     rppd  0.5    57     2    nb B                 ;# hurvo_bandbit XRB
+  bb          RA     rppd  0.5    57     4    na bo                ;# hurvo_bandbit XRA
+  bb          RB     rppd  0.5    57     4    nb bo                ;# hurvo_bandbit XRB
+  bb          RU     rhigh 0.5    36     4    B bo                 ;# hurvo_bandbit XRU (off-state bias divider)
+  bb          RD     rhigh 0.5    36     4    bo VSS               ;# hurvo_bandbit XRD
   bb          MIP    pmos  2      0.13   1    sg B VDD VDD         ;# hurvo_bandbit XMIP
   bb          MIN    nmos  1      0.13   1    sg B VSS VSS         ;# hurvo_bandbit XMIN
   tail        MR     pmos  100    1      10   IREF IREF VDD VDD   ;# hurvo_tail XMR
@@ -129,7 +139,14 @@ set TABLE {
 # Units: a MOS is drawn as units of equal fingers (finger width w/ng); these set how many.
 set UNITS {gm.MN1 4 gm.MN2 4 gm.MP1 4 gm.MP2 4 tail.MT 40 tail.MR 2 tail.MRB 2
            turbo.MA1 2 turbo.MB1 2 turbo.MA2 2 turbo.MB2 2}
-set ROWMAX 600.0  ;# longest row (um) before a row of like devices wraps
+set ROWMAX 250.0  ;# longest row (um) before a row of like devices wraps (low-frequency blocks)
+
+# Track widths (um) by net; others 0.4. LOP, LON: 2.0 (TopVia2 needs 1.9 of TopMetal1). The gain
+# cell's sources and the mirror's tracks carry the 2.2 mA tail. The varactors' gates and the band
+# switch's inner nodes carry their branch's RF current between MIM and MOS.
+array set TW {LOP 2.0 LON 2.0 VSS 0.4 TAIL 2.0 VDD 2.0 g1 2.0 g2 2.0 g3 2.0 na 2.0 nb 2.0 VTUNE 1.0}
+set TWLEAF {}     ;# per-leaf track widths: {leaf {net w ...}}; the leaf's own override TW
+set TG 0.64       ;# space between tracks (the wide-line space 0.6 with margin)
 
 # ---------------------------------------------------------------------------------------------------
 # Geometry helpers (um; the grid is 0.005 um)
@@ -141,14 +158,18 @@ cd $OUT
 units microns
 drc off
 snap internal
-set TP 1.0        ;# track pitch (Metal3 tracks and Metal4 trunks)
-set TW 0.4        ;# track width
 proc q {v} {return [expr {round($v * 200.0) / 200.0}]}
 proc r {layer x1 y1 x2 y2} {
   box values [q [expr {min($x1,$x2)}]]um [q [expr {min($y1,$y2)}]]um [q [expr {max($x1,$x2)}]]um [q [expr {max($y1,$y2)}]]um
   paint $layer
 }
-# a via of Metal n to n+1 at (x, y) with square landing pads
+proc tw {net} {
+  global TW LEAFTW
+  if {[info exists LEAFTW] && [dict exists $LEAFTW $net]} {return [dict get $LEAFTW $net]}
+  if {[info exists TW($net)]} {return $TW($net)}
+  return 0.4
+}
+# a single via of Metal n to n+1 at (x, y) with square landing pads
 proc via {n x y} {
   set x [q $x]; set y [q $y]
   set lo m$n; set hi m[expr {$n + 1}]
@@ -162,6 +183,56 @@ proc via {n x y} {
   } else {
     r m7 [expr {$x-1.5}] [expr {$y-1.5}] [expr {$x+1.5}] [expr {$y+1.5}]
     r via6 [expr {$x-0.95}] [expr {$y-0.95}] [expr {$x+0.95}] [expr {$y+0.95}]
+  }
+}
+# TopMetal2 wider than 30 um needs slits: every TopMetal2 shape is cut at |x| in [29, 34.2] + k 31.2
+# (5.2 um, the wide TopMetal2 space); returns the parts of [xa, xb] outside the slits
+proc unslit {xa xb} {
+  set out {}
+  set a $xa
+  set cuts {}
+  for {set k -40} {$k <= 40} {incr k} {
+    foreach sg {-1 1} { set c0 [expr {$sg * (29.0 + abs($k) * 31.2)}]; set c1 [expr {$sg * (34.2 + abs($k) * 31.2)}]
+      if {$k >= 0} {lappend cuts [list [expr {min($c0,$c1)}] [expr {max($c0,$c1)}]]} }
+  }
+  set cuts [lsort -real -index 0 -unique $cuts]
+  foreach c $cuts {
+    lassign $c c0 c1
+    if {$c1 <= $a || $c0 >= $xb} continue
+    if {$c0 > $a} {lappend out [list $a $c0]}
+    set a [expr {max($a, $c1)}]
+  }
+  if {$a < $xb} {lappend out [list $a $xb]}
+  return $out
+}
+proc m7 {xa ya xb yb} {
+  foreach iv [unslit [expr {min($xa,$xb)}] [expr {max($xa,$xb)}]] {
+    if {[lindex $iv 1] - [lindex $iv 0] >= 2.0} {r m7 [lindex $iv 0] $ya [lindex $iv 1] $yb}
+  }
+}
+set XOFF 0.0   ;# the open cell's x offset from the tank axis (for the slits)
+# a via array of Metal n to n+1 over a rectangle (both metals drawn over it; Magic's output cuts it
+# into the kit's squares: Via1-4 0.19 um, TopVia1 0.42 um, TopVia2 0.9 um)
+proc va {n x1 y1 x2 y2} {
+  set xa [expr {min($x1,$x2)}]; set xb [expr {max($x1,$x2)}]
+  set ya [expr {min($y1,$y2)}]; set yb [expr {max($y1,$y2)}]
+  if {$n <= 4} {
+    r m$n $xa $ya $xb $yb
+    r m[expr {$n + 1}] $xa $ya $xb $yb
+    r via$n [expr {$xa+0.05}] [expr {$ya+0.05}] [expr {$xb-0.05}] [expr {$yb-0.05}]
+  } elseif {$n == 5} {
+    # TopVia1: Metal5 as drawn, TopMetal1 0.4 um wider each side (enclosure 0.42 with the border)
+    r m5 $xa $ya $xb $yb
+    r m6 [expr {$xa-0.4}] [expr {$ya-0.4}] [expr {$xb+0.4}] [expr {$yb+0.4}]
+    r via5 $xa $ya $xb $yb
+  } else {
+    # TopVia2 (and its TopMetal2) clear of the tank straps' slits
+    global XOFF
+    r m6 $xa $ya $xb $yb
+    foreach iv [unslit [expr {$xa + 0.05 + $XOFF}] [expr {$xb - 0.05 + $XOFF}]] {
+      lassign $iv a b
+      if {$b - $a >= 2.0} {r via6 [expr {$a - $XOFF}] [expr {$ya+0.05}] [expr {$b - $XOFF}] [expr {$yb-0.05}]}
+    }
   }
 }
 # the kit's generator, one cell for each parameter set
@@ -193,7 +264,7 @@ proc units_of {key} {
   }
   return $k
 }
-# one unit of a device, for a row: {key nf} (key "dummy" for a dummy)
+# one unit of a device, for a row: {key nf} (key "dummy" for a dummy, "gap" for empty space)
 proc unit {key} {
   global DEV
   set ng [lindex $DEV($key) 3]
@@ -214,27 +285,42 @@ proc abba {a b nfd} {
   lappend u [list dummy $nfd]
   return $u
 }
+# a MOS row's length (as row draws it), for centring rows on one axis
+proc mos_width {units} {
+  global DEV
+  set x 1.8
+  foreach u $units {
+    lassign $u key nf
+    if {$key eq "gap"} {set x [expr {$x + $nf}]; continue}
+    set ref [expr {$key eq "dummy" ? [lindex $units 1 0] : $key}]
+    set x [expr {$x + $nf * ([lindex $DEV($ref) 2] + 0.38) + 1.45}]
+  }
+  return $x
+}
 
 # ---------------------------------------------------------------------------------------------------
-# A row: units left to right from x0, channels below and above. Records tracks in ::TRACKS.
-#   kind: nmos | pmos | rppd | cmim;  bulk: the row's guard-ring net (MOS rows)
-#   units: {key nf} for MOS; {key} for rppd and cmim
+# A row: units left to right from x0, channels below and above. Records tracks in ::TRACKS as
+# {net y x0 x1 width} and the row's centre line in ::ROWYC.
+#   kind: nmos | pmos | rppd | rhigh | cmim;  bulk: the row's guard-ring net (MOS rows)
+#   units: {key nf} for MOS ({gap d}: d um of empty row); {key} for resistors and cmim
 # Returns the row's top y.
 # ---------------------------------------------------------------------------------------------------
 proc row {x0 y0 kind bulk units} {
-  global DEV TP TW TRACKS ROWX
+  global DEV TG TRACKS ROWX ROWYC
   set terms {}   ;# {net side layer x ystart}  (ystart relative to the row's centre line)
   set devs {}    ;# {cell dx}
   set x $x0
   set hi 0; set lo 0
   if {$kind eq "nmos" || $kind eq "pmos"} { set x [expr {$x0 + 1.2}] }
+  set ref ""
+  foreach u $units { if {[lsearch {dummy gap} [lindex $u 0]] < 0} {set ref [lindex $u 0]; break} }
   foreach u $units {
     set key [lindex $u 0]
+    if {$key eq "gap"} { set x [expr {$x + [lindex $u 1]}]; continue }
     if {$kind eq "nmos" || $kind eq "pmos"} {
       set nf [lindex $u 1]
       if {$key eq "dummy"} {
-        # a dummy takes the finger width and length of its neighbour
-        set ref [lindex $units 1 0]
+        # a dummy takes the finger width and length of the row's first device
         set wf [expr {double([lindex $DEV($ref) 1]) / [lindex $DEV($ref) 3]}]
         set l [lindex $DEV($ref) 2]
         set nets [list $bulk $bulk $bulk $bulk]
@@ -316,34 +402,34 @@ proc row {x0 y0 kind bulk units} {
     set hi [expr {$hi + $extra}]; set lo [expr {$lo + $extra}]
   }
   set y0 [q $y0]
-  set yb0 [expr {$y0 + 0.8}]
-  set yringlo [expr {$y0 + [llength $nb] * $TP + 1.0}]
+  # track centres, outwards from the channel's far edge (bottom) and from the ring (top)
+  set y [expr {$y0 + 0.4}]
+  foreach net $nb { set w [tw $net]; set YT(bot,$net) [q [expr {$y + $w / 2.0}]]; set y [expr {$y + $w + $TG}] }
+  set yringlo [expr {$y + 0.4}]
   set yc [q [expr {$yringlo + $mring + $lo}]]
   set yringhi [q [expr {$yc + $hi + $mring}]]
-  set yt0 [expr {$yringhi + 1.0}]
-  set ytop [expr {$yt0 + [llength $nt] * $TP + 0.2}]
+  set y [expr {$yringhi + 1.0}]
+  foreach net $nt { set w [tw $net]; set YT(top,$net) [q [expr {$y + $w / 2.0}]]; set y [expr {$y + $w + $TG}] }
+  set ytop [expr {$y + 0.2}]
   foreach d $devs { place [lindex $d 0] [lindex $d 1] [expr {$yc + [lindex $d 2]}] }
   if {$ring} {
     box values [q [expr {$x0 + 0.3}]]um [q $yringlo]um [q [expr {$x1 - 0.3}]]um [q $yringhi]um
     if {$kind eq "nmos"} {sg13g2::subconn_guard_draw} else {sg13g2::nwell_draw}
   }
   # tracks
-  foreach net $nb {
-    set yt [expr {$yb0 + [lsearch $nb $net] * $TP}]
-    r m3 $x0 [expr {$yt - $TW/2}] $x1 [expr {$yt + $TW/2}]
-    lappend TRACKS [list $net $yt $x0 $x1]
+  foreach side {bot top} lst [list $nb $nt] {
+    foreach net $lst {
+      set yt $YT($side,$net); set w [tw $net]
+      r m3 $x0 [expr {$yt - $w/2}] $x1 [expr {$yt + $w/2}]
+      lappend TRACKS [list $net $yt $x0 $x1 $w]
+    }
   }
-  foreach net $nt {
-    set yt [expr {$yt0 + [lsearch $nt $net] * $TP}]
-    r m3 $x0 [expr {$yt - $TW/2}] $x1 [expr {$yt + $TW/2}]
-    lappend TRACKS [list $net $yt $x0 $x1]
-  }
-  # stubs
+  # stubs: Metal2 (Metal4 for a MIM) from the terminal across its track, a via bar over the track
   foreach t $terms {
     lassign $t net side layer xs ys tag extra
     set y [expr {$yc + $ys}]
     if {$net eq "strap"} { r m2 $xs [expr {$y - 0.18}] $tag [expr {$y + 0.18}]; continue }
-    if {$side eq "bot"} {set yt [expr {$yb0 + [lsearch $nb $net] * $TP}]} else {set yt [expr {$yt0 + [lsearch $nt $net] * $TP}]}
+    set yt $YT($side,$net); set w [tw $net]
     if {$tag eq "gate"} {
       r m1 $extra [expr {$y - 0.105}] [expr {$xs + 0.15}] [expr {$y + 0.105}]
       via 1 $xs $y
@@ -364,72 +450,228 @@ proc row {x0 y0 kind bulk units} {
       r m5 [expr {$xs - 0.4}] $y [expr {$xs + 0.4}] [expr {$y + 1.0}]
       via 4 $xs $y
     }
-    r m$layer [expr {$xs - 0.1}] $y [expr {$xs + 0.1}] $yt
-    via [expr {$layer == 2 ? 2 : 3}] $xs $yt
+    set ya [expr {$yt - $w / 2.0 + 0.05}]; set yb [expr {$yt + $w / 2.0 - 0.05}]
+    if {$side eq "bot"} {set yfar $ya} else {set yfar $yb}
+    r m$layer [expr {$xs - 0.1}] $y [expr {$xs + 0.1}] $yfar
+    if {$w < 0.5} {
+      via [expr {$layer == 2 ? 2 : 3}] $xs $yt
+    } else {
+      r m$layer [expr {$xs - 0.1}] [expr {$ya - 0.05}] [expr {$xs + 0.1}] [expr {$yb + 0.05}]
+      r via[expr {$layer == 2 ? 2 : 3}] [expr {$xs - 0.1}] $ya [expr {$xs + 0.1}] $yb
+    }
   }
-  puts "ROW $kind y0=$y0 ring=$yringlo..$yringhi yc=$yc top=$ytop x1=$x1"
+  puts "ROW $kind y0=$y0 ring=$yringlo..$yringhi yc=$yc top=$ytop x0=$x0 x1=$x1"
   set ROWX [expr {max($ROWX, $x1)}]
+  lappend ROWYC $yc
   return $ytop
 }
 
-# A leaf cell: rows bottom-up; then the spine of Metal4 trunks at the left. ports: nets leaving it.
-proc leaf {name ports rows} {
-  global TRACKS ROWX TP TW PORTS
+# A leaf cell: rows bottom-up (each {kind bulk units ?x0?}); then the spine of Metal4 trunks at the
+# left, one a net that is a port or has tracks in more than one row (but the nets in nospine).
+# Ports leave at the cell's top (side top) or bottom (side bot). The cell is left open for more
+# drawing; `save` it after. Returns {x0 x1 ytop ybot}.
+proc leaf {name ports rows {side top} {nospine {}}} {
+  global TRACKS ROWX ROWYC PORTS TG
   load $name -silent
   box values 0 0 0 0
-  set TRACKS {}; set ROWX 0
+  set TRACKS {}; set ROWX 0; set ROWYC {}
   set y 0.0
-  foreach rw $rows { set y [expr {[row 0.0 $y {*}$rw] + 1.0}] }
+  foreach rw $rows {
+    set x0 [expr {[llength $rw] > 3 ? [lindex $rw 3] : 0.0}]
+    set y [expr {[row $x0 $y {*}[lrange $rw 0 2]] + 1.0}]
+  }
   set ytop [expr {$y + 1.0}]
-  # spine: one trunk per net that is a port or has tracks in more than one row
+  set ybot -1.0
   set nets {}
   foreach t $TRACKS { lappend nets [lindex $t 0] }
   set trunk {}
   foreach net [lsort -unique $nets] {
+    if {[lsearch $nospine $net] >= 0} continue
     set n [llength [lsearch -all -exact $nets $net]]
     if {$n > 1 || [lsearch $ports $net] >= 0} {lappend trunk $net}
   }
   set PORTS($name) {}
-  set j 0
+  set xr -0.2
   foreach net $trunk {
-    incr j
-    set xt [expr {-$j * $TP}]
+    set wt [tw $net]
+    set xt [q [expr {$xr - 0.64 - $wt / 2.0}]]
+    set xr [expr {$xt - $wt / 2.0}]
     set ys {}
     foreach t $TRACKS {
-      lassign $t tn yt tx0
+      lassign $t tn yt tx0 tx1 w
       if {$tn ne $net} continue
-      r m3 [expr {$xt - $TW/2}] [expr {$yt - $TW/2}] $tx0 [expr {$yt + $TW/2}]
-      via 3 $xt $yt
+      r m3 [expr {$xt - $wt/2}] [expr {$yt - $w/2}] $tx0 [expr {$yt + $w/2}]
+      set s [expr {min($w, $wt) / 2.0}]
+      if {$s < 0.25} {via 3 $xt $yt} else {va 3 [expr {$xt - $s}] [expr {$yt - $s}] [expr {$xt + $s}] [expr {$yt + $s}]}
       lappend ys $yt
     }
-    set ya [tcl::mathfunc::min {*}$ys]
-    set yb [tcl::mathfunc::max {*}$ys]
+    set ya [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
+    set yb [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
     if {[lsearch $ports $net] >= 0} {
-      set yb $ytop
-      lappend PORTS($name) [list $net $xt $ytop]
+      if {$side eq "top"} {set yb $ytop; set yp $ytop} else {set ya $ybot; set yp $ybot}
+      lappend PORTS($name) [list $net $xt $yp]
     }
-    r m4 [expr {$xt - $TW/2}] $ya [expr {$xt + $TW/2}] $yb
+    r m4 [expr {$xt - $wt/2}] $ya [expr {$xt + $wt/2}] $yb
   }
   set missing {}
   foreach p $ports { if {[lsearch $trunk $p] < 0} {lappend missing $p} }
   if {$missing ne ""} {puts stderr "leaf $name: ports with no track: $missing"}
-  save $name
-  return [list [expr {-$j * $TP - 0.5}] $ROWX $ytop]
+  return [list [expr {$xr - 0.5}] $ROWX $ytop $ybot]
+}
+# the tracks of a net in the open leaf
+proc tracks_of {net} {
+  global TRACKS
+  set out {}
+  foreach t $TRACKS { if {[lindex $t 0] eq $net} {lappend out $t} }
+  return $out
+}
+# Metal3 + Metal4 + Metal5 along a track (Via3 and Via4 arrays over its length)
+proc thicken {t {to 5} {xa ""} {xb ""}} {
+  lassign $t net yt x0 x1 w
+  if {$xa eq ""} {set xa [expr {$x0 + 0.2}]}
+  if {$xb eq ""} {set xb [expr {$x1 - 0.2}]}
+  set ya [expr {$yt - $w / 2.0}]; set yb [expr {$yt + $w / 2.0}]
+  va 3 $xa $ya $xb $yb
+  if {$to >= 5} {va 4 $xa $ya $xb $yb}
+}
+# a MIM laid over the rows, centred at (x, y): its bottom plate joins the tracks of its bottom net
+# that run under it (Via3 + Via4 arrays); rf = 1: its top plate climbs to TopMetal2 (TopVia2 array)
+proc mim {key x y {rf 1}} {
+  global DEV
+  lassign $DEV($key) k w l n top bot
+  set cell [gen cap_cmim w $w l $l doports 0]
+  place $cell [q $x] [q $y]
+  set px [expr {$w / 2.0 + 0.6}]; set py [expr {$l / 2.0 + 0.6}]
+  foreach t [tracks_of $bot] {
+    lassign $t net yt x0 x1 tw
+    set xa [expr {max($x0, $x - $px) + 0.3}]; set xb [expr {min($x1, $x + $px) - 0.3}]
+    set ya [expr {max($yt - $tw / 2.0, $y - $py + 0.3)}]; set yb [expr {min($yt + $tw / 2.0, $y + $py - 0.3)}]
+    if {$xb - $xa < 0.5 || $yb - $ya < 0.4} continue
+    va 3 $xa $ya $xb $yb
+    va 4 $xa $ya $xb $yb
+  }
+  if {$rf} {
+    set tx [expr {$w / 2.0 - 0.2}]; set ty [expr {$l / 2.0 - 0.2}]
+    va 6 [expr {$x - $tx}] [expr {$y - $ty}] [expr {$x + $tx}] [expr {$y + $ty}]
+  }
+  return [list [expr {$x - $px}] [expr {$y - $py}] [expr {$x + $px}] [expr {$y + $py}]]
 }
 
 # ---------------------------------------------------------------------------------------------------
-# Leaf cells
+# Leaf cells of the tank
 # ---------------------------------------------------------------------------------------------------
-set BOX(gm) [leaf hurvo_gm {LOP LON TAIL VSS} [list \
-  [list nmos VSS [abba gm.MN1 gm.MN2 4]] \
-  [list pmos TAIL [abba gm.MP1 gm.MP2 4]] ]]
+# Gain cell: the PMOS row (sources on TAIL, below) under the NMOS row (sources on VSS), both centred
+# on the cell's axis AXG. LOP and LON have no spine: each of their eight tracks is Metal3 to Metal5,
+# and climbs (TopVia1, TopMetal1, TopVia2) to the strap over its own half of the cell.
+set LEAFTW {VSS 2.5 TAIL 2.5}
+set ugn [abba gm.MN1 gm.MN2 4]
+set ugp [abba gm.MP1 gm.MP2 4]
+set wgn [mos_width $ugn]; set wgp [mos_width $ugp]
+set AXG [q [expr {$wgp / 2.0}]]
+set XOFF [expr {-$AXG}]
+set BOX(gm) [leaf hurvo_gm {VSS} [list [list pmos TAIL $ugp 0.0] [list nmos VSS $ugn [q [expr {$AXG - $wgn / 2.0}]]]] bot {LOP LON}]
+set ylo {}; set yhi {}
+foreach net {LOP LON} {
+  foreach t [tracks_of $net] {
+    lassign $t n yt x0 x1 w
+    lappend ylo [expr {$yt - $w / 2.0}]; lappend yhi [expr {$yt + $w / 2.0}]
+    thicken $t
+    if {$net eq "LOP"} {set xa [expr {$x0 + 0.6}]; set xb [expr {$AXG - 3.7}]} else {set xa [expr {$AXG + 3.7}]; set xb [expr {$x1 - 0.6}]}
+    va 5 $xa [expr {$yt - 0.6}] $xb [expr {$yt + 0.6}]
+    va 6 [expr {$xa - 0.4}] [expr {$yt - 1.0}] [expr {$xb + 0.4}] [expr {$yt + 1.0}]
+  }
+}
+set GMRF [list [tcl::mathfunc::min {*}$ylo] [tcl::mathfunc::max {*}$yhi]]
+# the source tracks: VSS (the NMOS row's lower VSS track) and TAIL (the PMOS row's lower) to Metal5
+set GMVSS [lindex [lsort -real -index 1 [tracks_of VSS]] 0]
+set GMTAIL [lindex [lsort -real -index 1 [tracks_of TAIL]] 0]
+thicken $GMVSS
+thicken $GMTAIL
+save hurvo_gm
 
-set BOX(varh) [leaf hurvo_var_half {T ft1 ft2 ft3 VTUNE VSS} [list \
-  [list nmos VSS [list [list dummy 2] [unit varh.MP1] [unit varh.MP2] [unit varh.MP3] [list dummy 2]]] \
+# Tail mirror: MT's 40 units of 10 fingers in four rows of ten, MR's and MRB's half units (5 fingers)
+# at the centre of the middle two (MR MRB / MRB MR: common centroid), a 2-finger dummy at each row's
+# ends. Over the rows, Metal4 + Metal5 straps at each unit, VDD and TAIL by turns; VDD's Metal5
+# climbs to a TopMetal1 sheet over the array, TAIL's Metal5 leaves at the top into the TAIL sheet.
+set LEAFTW {VDD 2.0 TAIL 2.0}
+set d [list dummy 2]
+set mt [all_units tail.MT]
+set mrh [unit tail.MR]; set mbh [unit tail.MRB]
+set gmid [expr {2 * (5 * 1.38 + 1.45)}]
+set r14 [concat [list $d] [lrange $mt 0 4] [list [list gap $gmid]] [lrange $mt 5 9] [list $d]]
+set r2 [concat [list $d] [lrange $mt 10 14] [list $mrh $mbh] [lrange $mt 15 19] [list $d]]
+set r3 [concat [list $d] [lrange $mt 20 24] [list $mbh $mrh] [lrange $mt 25 29] [list $d]]
+set r4 [concat [list $d] [lrange $mt 30 34] [list [list gap $gmid]] [lrange $mt 35 39] [list $d]]
+set BOX(mir) [leaf hurvo_mirror {IREF RB PG VDD} [list [list pmos VDD $r14] [list pmos VDD $r2] [list pmos VDD $r3] [list pmos VDD $r4]] bot]
+lassign $BOX(mir) mx0 mx1 mtop
+set AXM [q [expr {$mx1 / 2.0}]]
+# strap centres: VDD 4 um and TAIL 11 um into each unit (the centre's two halves count as one unit)
+set xs [expr {1.2 + 2 * 1.38 + 1.45}]
+set ustarts {}
+for {set i 0} {$i < 11} {incr i} { lappend ustarts [expr {$xs + $i * (10 * 1.38 + 1.45)}] }
+set SW 3.0
+foreach u $ustarts {
+  foreach {net dx} {VDD 4.0 TAIL 11.0} {
+    set xc [q [expr {$u + $dx}]]
+    set xa [expr {$xc - $SW / 2}]; set xb [expr {$xc + $SW / 2}]
+    set yb [expr {$net eq "TAIL" ? $mtop : $mtop - 1.2}]
+    r m4 $xa 0.2 $xb $yb
+    va 4 $xa 0.2 $xb $yb
+    foreach t [tracks_of $net] {
+      lassign $t n yt x0 x1 w
+      va 3 $xa [expr {$yt - $w / 2}] $xb [expr {$yt + $w / 2}]
+    }
+    if {$net eq "VDD"} { va 5 [expr {$xa + 0.1}] 0.6 [expr {$xb - 0.1}] [expr {$yb - 0.6}] }
+  }
+}
+# (TopMetal1 wider than 30 um needs slits: the sheet in bars of two units, 2 um apart, joined below)
+for {set i 0} {$i < 11} {incr i 2} {
+  set xa [expr {[lindex $ustarts $i] + 0.3}]
+  set xb [expr {$i + 2 < 11 ? [lindex $ustarts [expr {$i + 2}]] - 1.7 : $mx1 - 0.2}]
+  r m6 $xa 0.2 $xb [expr {$mtop - 1.2}]
+}
+r m6 [expr {[lindex $ustarts 0] + 0.3}] 0.2 [expr {$mx1 - 0.2}] 2.8
+save hurvo_mirror
+
+# Varactor half (the LON half as drawn; the LOP half is its mirror image): MP1..MP3 each under its
+# MIM CP1..CP3, which lie over the row side by side; the gate tracks g1..g3 run under all three, and
+# each MIM's bottom plate joins its own. RP1..RP3 in the row below. The spine (VTUNE, the taps, VSS)
+# faces the axis.
+set LEAFTW {}
+set BOX(varh) [leaf hurvo_var_half {VTUNE ft1 ft2 ft3 VSS} [list \
   [list rppd {} {varh.RP1 varh.RP2 varh.RP3}] \
-  [list cmim {} {varh.CP1}] [list cmim {} {varh.CP2}] [list cmim {} {varh.CP3}] ]]
+  [list nmos VSS [list [list dummy 2] [unit varh.MP1] [list gap 28.6] [unit varh.MP2] [list gap 23.0] [unit varh.MP3] [list dummy 2] [list gap 8.0]]] ] bot]
+set ym [expr {[lindex [lsort -real -index 1 [tracks_of g1]] end 1] - 2.0}]
+set VXOFF [q [expr {abs([lindex $BOX(varh) 0]) + 0.6}]]
+set XOFF $VXOFF
+set VMIM {}
+lappend VMIM [mim varh.CP1 16.4 $ym]
+lappend VMIM [mim varh.CP2 47.3 $ym]
+lappend VMIM [mim varh.CP3 76.7 $ym]
+save hurvo_var_half
 
-# the varactors' bias ladder and tap filters (low frequency, away from the tank)
+# Band unit: the switch MS on the unit's axis, CA (LOP) over the row's left end and CB (LON) over
+# its right end, each plate over its inner node's track (na above the row, nb below); RA, RB, the
+# divider RU, RD and the gate inverter in rows below.
+set LEAFTW {}
+set BOX(bb) [leaf hurvo_bandbit {B VDD VSS} [list \
+  [list rhigh {} {bb.RU bb.RD}] \
+  [list rppd {} {bb.RA bb.RB}] \
+  [list nmos VSS [list [list dummy 2] [unit bb.MIN] [list dummy 2]]] \
+  [list pmos VDD [list [list dummy 2] [unit bb.MIP] [list dummy 2]]] \
+  [list nmos VSS [list [list gap 17.0] [list dummy 2] [unit bb.MS] [list dummy 2] [list gap 17.0]]] ] bot]
+set AXB [q [expr {[lindex $BOX(bb) 1] / 2.0}]]
+set XOFF [expr {-$AXB}]
+set ycb [lindex $ROWYC end]
+mim bb.CA [expr {1.5 + 7.85}] $ycb
+mim bb.CB [expr {2 * $AXB - 1.5 - 7.85}] $ycb
+save hurvo_bandbit
+
+# ---------------------------------------------------------------------------------------------------
+# Low-frequency leaf cells (ports at their top, to the Metal5 buses)
+# ---------------------------------------------------------------------------------------------------
+set LEAFTW {}
+# the varactors' bias ladder and tap filters
 set BOX(varb) [leaf hurvo_var_bias {ft1 ft2 ft3 PON2 VDD VSS} [list \
   [list nmos VSS [list [list dummy 1] [unit varb.MBN1] [unit varb.MBN2] [unit varb.MBN3] [unit varb.MIN] [list dummy 1]]] \
   [list nmos VSS [list [list dummy 1] [unit varb.MDL] [list dummy 1]]] \
@@ -437,29 +679,8 @@ set BOX(varb) [leaf hurvo_var_bias {ft1 ft2 ft3 PON2 VDD VSS} [list \
   [list rppd {} {varb.RL4 varb.RL3 varb.RL2 varb.RL1}] \
   [list rhigh {} {varb.RT1 varb.RT2 varb.RT3}] \
   [list cmim {} {varb.CD1 varb.CD2 varb.CD3}] ]]
+save hurvo_var_bias
 
-# the fixed trim capacitance across the tank, beside the gain cell
-set BOX(vart) [leaf hurvo_var_trim {LOP LON} [list [list cmim {} {vart.CF1}] [list cmim {} {vart.CF2}] ]]
-
-set BOX(bb) [leaf hurvo_bandbit {P N B VDD VSS} [list \
-  [list nmos VSS [list [list dummy 2] [unit bb.MIN] [list dummy 2]]] \
-  [list pmos VDD [list [list dummy 2] [unit bb.MIP] [list dummy 2]]] \
-  [list nmos VSS [list [list dummy 2] [unit bb.MS] [list dummy 2]]] \
-  [list rppd {} {bb.RA bb.RB}] \
-  [list cmim {} {bb.CA bb.CB}] ]]
-
-# Tail mirror: MT's units with MR and MRB (two half units each) at the centre, in three rows (40
-# units: 14, 6 + 4 halves + 6, 14), a dummy of one unit's fingers at each end of each row
-set mt [all_units tail.MT]
-set n [llength $mt]
-set k [expr {($n + 2) / 3}]
-set h [expr {($n - 2 * $k) / 2}]
-set d [list dummy [lindex $mt 0 1]]
-set mid [list [unit tail.MR] [unit tail.MRB] [unit tail.MRB] [unit tail.MR]]
-set TAILROWS [list \
-  [list pmos VDD [concat [list $d] [lrange $mt 0 [expr {$k - 1}]] [list $d]]] \
-  [list pmos VDD [concat [list $d] [lrange $mt $k [expr {$k + $h - 1}]] $mid [lrange $mt [expr {$k + $h}] [expr {$n - $k - 1}]] [list $d]]] \
-  [list pmos VDD [concat [list $d] [lrange $mt [expr {$n - $k}] end] [list $d]]] ]
 # packs devices of one kind and bulk into rows of at most ROWMAX, unit by unit
 proc pack {kind bulk keys} {
   global ROWMAX DEV
@@ -480,52 +701,57 @@ proc pack {kind bulk keys} {
   if {$cur ne ""} {lappend rows [list $kind $bulk $cur]}
   return $rows
 }
-# the rest of the tail, packed into rows by kind and by bulk (each PMOS bulk has its own well)
+# the rest of the tail (reference chain, gate filter, settle drive), packed into rows by kind and
+# by bulk (each PMOS bulk has its own well)
 set groups {}
 foreach key [lsort -dictionary [array names DEV tail.*]] {
-  if {[lsearch {tail.MT tail.MR tail.MRB} $key] >= 0} continue
+  if {[lsearch {tail.MT tail.MR tail.MRB tail.CT} $key] >= 0} continue
   set kind [lindex $DEV($key) 0]
   set bulk [expr {$kind eq "nmos" || $kind eq "pmos" ? [lindex $DEV($key) 7] : ""}]
   dict lappend groups [list $kind $bulk] $key
 }
+set ROWMAX 420.0
 set rest {}
 foreach kind {nmos rppd rhigh cmim pmos} {
   dict for {kb keys} $groups {
     if {[lindex $kb 0] eq $kind} {set rest [concat $rest [pack $kind [lindex $kb 1] $keys]]}
   }
 }
-set TAILROWS [concat $rest $TAILROWS]
-set BOX(tail) [leaf hurvo_tail {IREF RB TAIL PG VREFH VREFL PON1 PON2 VDD VSS} $TAILROWS]
+set ROWMAX 420.0
+set BOX(tail) [leaf hurvo_tail {IREF RB PG VREFH VREFL PON1 PON2 VDD VSS} $rest]
+save hurvo_tail
 
 set BOX(turbo) [leaf hurvo_turbo {VTUNE VREFH VREFL IREF RB VDD VSS} [list \
   [list nmos VSS [list [list dummy 1] [unit turbo.MF] [unit turbo.MO] [list dummy 1]]] \
   [list pmos ts1 [list [list dummy 2] [unit turbo.MA1] [unit turbo.MB1] [unit turbo.MB1] [unit turbo.MA1] [list dummy 2]]] \
   [list pmos ts2 [list [list dummy 2] [unit turbo.MA2] [unit turbo.MB2] [unit turbo.MB2] [unit turbo.MA2] [list dummy 2]]] \
   [list pmos VDD [list [list dummy 1] [unit turbo.MT1] [unit turbo.MT2] [list dummy 1]]] ]]
+save hurvo_turbo
 
 # ---------------------------------------------------------------------------------------------------
-# Top cell: the tail at the bottom, its spine at the left edge; above it, right of that spine, a line
-# of the other leaves (the tank's parts mirror-symmetric about its axis), their tops lined up under
-# Metal5 buses; Metal4 risers from each leaf's port trunks (the tail's pass left of the line).
-# Instance: cell box orient netmap.
+# Top cell. The tank axis is x = 0. Bottom up: the low-frequency leaves with their Metal5 buses,
+# then the tank's parts (band units, trim, varactor pair, mirror, gain cell), each with a gap below
+# it for the Metal3 jogs that take its low-frequency ports to the Metal4 columns at the left edge,
+# which land on the buses. LOP and LON: TopMetal2 straps over every part, pads at the top edge.
 # ---------------------------------------------------------------------------------------------------
 load hurvo_core -silent
 box values 0 0 0 0
-set PINS {LOP LON VTUNE BAND1 BAND0 IREF PON1 PON2 VDD VSS}
-set GAP 6.0
-set order {
-  {hurvo_turbo    turbo {}  {}}
-  {hurvo_var_bias varb  {}  {}}
-  {hurvo_bandbit  bb    {}  {P LOP N LON B BAND0}}
-  {hurvo_bandbit  bb    {}  {P LOP N LON B BAND1}}
-  {hurvo_var_half varh  {}  {T LOP}}
-  {hurvo_gm       gm    {}  {}}
-  {hurvo_var_trim vart  {}  {}}
-  {hurvo_var_half varh  h   {T LON}}
-  {hurvo_bandbit  bb    {}  {P LOP N LON B BAND1}}
+set XOFF 0.0
+set COLS {VSS VDD VTUNE ft1 ft2 ft3 BAND0 BAND1 IREF RB PG}
+array set CW {VSS 2.0 VDD 2.0}
+proc cw {net} { global CW; return [expr {[info exists CW($net)] ? $CW($net) : 0.4}] }
+# tank parts' half width, for the column edge
+set hv [expr {[lindex $BOX(varh) 1] + abs([lindex $BOX(varh) 0]) + 1.0}]
+set XC0 [q [expr {-max($hv, $AXM - [lindex $BOX(mir) 0]) - 3.0}]]
+set x $XC0
+foreach net $COLS {
+  set x [expr {$x - 0.8 - [cw $net] / 2.0}]
+  set COLX($net) [q $x]
+  set x [expr {$x - [cw $net] / 2.0}]
 }
-# (each band bit is itself symmetric, LOP's capacitor on its left: so the two units of bit 1 stand as
-# mirror images about the tank's axis, which runs between the two varactor halves)
+set XLEFT [expr {$x - 2.0}]
+
+# low-frequency leaves side by side from the left edge, their ports at the top
 set RISERS {}
 proc risers {cell ox oy orient map} {
   global PORTS RISERS
@@ -536,47 +762,26 @@ proc risers {cell ox oy orient map} {
     lappend RISERS [list $net $xg [expr {$oy + $yl}]]
   }
 }
-lassign $BOX(tail) tx0 tx1 ttop
-place hurvo_tail [expr {-$tx0}] 0
-risers hurvo_tail [expr {-$tx0}] 0 "" {}
-set hline 0
-foreach o $order { set hline [expr {max($hline, [lindex $BOX([lindex $o 1]) 2])}] }
-set ymax [q [expr {$ttop + $GAP + $hline}]]
-set x [expr {-$tx0 + $GAP}]
-set EDGES {}
-foreach o $order {
-  lassign $o cell bk orient map
+set x [expr {$XC0 + 2.0}]
+set lftop 0
+foreach {cell bk} {hurvo_var_bias varb hurvo_tail tail hurvo_turbo turbo} {
   lassign $BOX($bk) bx0 bx1 btop
-  set oy [q [expr {$ymax - $btop}]]
-  if {$orient eq ""} {
-    set ox [expr {$x - $bx0}]
-    place $cell $ox $oy
-  } else {
-    set ox [expr {$x + $bx1}]
-    place $cell $ox $oy $orient
-  }
-  risers $cell $ox $oy $orient $map
-  lappend EDGES [list $x [expr {$x + $bx1 - $bx0}]]
-  set x [expr {$x + ($bx1 - $bx0) + $GAP}]
+  set ox [q [expr {$x - $bx0}]]
+  place $cell $ox 0
+  risers $cell $ox 0 "" {}
+  set x [expr {$ox + $bx1 + 6.0}]
+  set lftop [expr {max($lftop, $btop)}]
 }
-set axis [expr {([lindex $EDGES 4 1] + [lindex $EDGES 7 0]) / 2.0}]
-set xend $x
+set XRIGHT $x
 # buses: one Metal5 line a net, 1.2 um wide on a 2.4 um pitch
-set busnets {}
+set busnets $COLS
 foreach rz $RISERS { if {[lsearch $busnets [lindex $rz 0]] < 0} {lappend busnets [lindex $rz 0]} }
-foreach p $PINS { if {[lsearch $busnets $p] < 0} {lappend busnets $p} }
-set busnets [concat [lsearch -all -inline -not -regexp $busnets {^LO[PN]$}] {LOP LON}]
-set BY0 [expr {$ymax + 3.0}]
-proc busy {net} {
-  global BY0 busnets
-  set i [lsearch $busnets $net]
-  set n [llength $busnets]
-  # LOP and LON, the last two, stand 6 um from each other and from the rest
-  if {$i < $n - 2} {return [expr {$BY0 + $i * 2.4}]}
-  return [expr {$BY0 + ($n - 3) * 2.4 + 6.0 * ($i - $n + 3)}]
-}
+foreach p {PON1 PON2} { if {[lsearch $busnets $p] < 0} {lappend busnets $p} }
+set BY0 [expr {$lftop + 3.0}]
+set i 0
 foreach net $busnets {
-  set yb [busy $net]
+  set yb [q [expr {$BY0 + $i * 2.4}]]
+  set BUSY($net) $yb
   set xs {}
   foreach rz $RISERS {
     lassign $rz rn xr yr
@@ -585,37 +790,183 @@ foreach net $busnets {
     via 4 $xr $yb
     lappend xs $xr
   }
-  if {$xs eq ""} {set xs [list 0.0 2.0]}
+  if {[info exists COLX($net)]} {lappend xs $COLX($net)}
+  if {$xs eq ""} {set xs [list $XLEFT [expr {$XLEFT + 2.0}]]}
   set xa [expr {[tcl::mathfunc::min {*}$xs] - 1.0}]
   set xb [expr {[tcl::mathfunc::max {*}$xs] + 1.0}]
   r m5 $xa [expr {$yb - 0.6}] $xb [expr {$yb + 0.6}]
   set BUS($net) [list $xa $xb $yb]
+  incr i
 }
-set ytopbus [expr {[busy LON] + 1.0}]
-# ports: labels on the Metal5 buses; LOP and LON also climb to TopMetal2 pads at the top edge,
-# placed symmetrically about the gain cell's axis
-foreach p $PINS {
-  if {[lsearch {LOP LON} $p] >= 0} continue
+set ycur [expr {$BY0 + $i * 2.4 + 1.0}]
+
+# the jogs of one gap: ports {net x y} of the parts above it, each down on Metal4 to its own
+# Metal3 line, left to its column; returns the gap's height
+set COLTOP {}
+proc gap_height {ports} {
+  set nets {}
+  foreach p $ports { if {[lsearch $nets [lindex $p 0]] < 0} {lappend nets [lindex $p 0]} }
+  return [expr {[llength $nets] * 1.2 + 1.6}]
+}
+proc jogs {ports ytopgap} {
+  global COLS COLX COLTOP
+  set nets {}
+  foreach p $ports { if {[lsearch $nets [lindex $p 0]] < 0} {lappend nets [lindex $p 0]} }
+  set nets [lsort -command {apply {{a b} {expr {[lsearch $::COLS $a] - [lsearch $::COLS $b]}}}} $nets]
+  foreach p $ports {
+    lassign $p net xp yp
+    set yj [q [expr {$ytopgap - 1.0 - [lsearch $nets $net] * 1.2}]]
+    r m4 [expr {$xp - 0.2}] $yj [expr {$xp + 0.2}] $yp
+    via 3 $xp $yj
+    r m3 $COLX($net) [expr {$yj - 0.2}] $xp [expr {$yj + 0.2}]
+    via 3 $COLX($net) $yj
+    dict set COLTOP $net [expr {max([expr {[dict exists $COLTOP $net] ? [dict get $COLTOP $net] : -1e9}], $yj)}]
+  }
+}
+# a leaf's ports in top coordinates (origin ox oy, orient "" or h), nets mapped
+proc ports_at {cell ox oy orient map} {
+  global PORTS
+  set out {}
+  foreach p $PORTS($cell) {
+    lassign $p net xl yl
+    if {[dict exists $map $net]} {set net [dict get $map $net]}
+    lappend out [list $net [expr {$orient eq "" ? $ox + $xl : $ox - $xl}] [expr {$oy + $yl}]]
+  }
+  return $out
+}
+set STRAPS {}   ;# {half-width ya yb}: LOP's strap over [-hw, -3], LON's over [3, hw]
+
+# band units: bit 1's two, then bit 0's, each straddling the axis
+lassign $BOX(bb) bx0 bx1 btop bbot
+foreach bit {BAND1 BAND1 BAND0} {
+  set ox [q [expr {-$AXB}]]
+  set pp [ports_at hurvo_bandbit $ox 0 "" [list B $bit]]
+  set gh [gap_height $pp]
+  set oy [q [expr {$ycur + $gh - $bbot}]]
+  place hurvo_bandbit $ox $oy
+  jogs [ports_at hurvo_bandbit $ox $oy "" [list B $bit]] [expr {$oy + $bbot}]
+  lappend STRAPS [list [expr {$AXB - 1.0}] [expr {$oy + $ycb - 8.5}] [expr {$oy + $ycb + 8.5}]]
+  set ycur [expr {$oy + $btop}]
+}
+
+# trim capacitors: CF1 (top LOP, bottom LON) left of the axis, CF2 (top LON, bottom LOP) its image
+# turned half a turn; each bottom plate runs on a Metal5 strip (CF1's below, CF2's above) to the
+# other side and climbs (TopVia1, TopMetal1, TopVia2) to the other strap
+set cw2 [expr {13.56 / 2.0 + 0.6}]
+set xcf [q [expr {3.6 + $cw2}]]
+set ycf [q [expr {$ycur + 3.0 + 4.4 + $cw2 + 2.0}]]
+foreach {key sx sy} {vart.CF1 -1 -1 vart.CF2 1 1} {
+  mim $key [expr {$sx * $xcf}] $ycf
+  # strip: 2.4 um of Metal5, 2.0 um off the plates
+  set yn [expr {$ycf + $sy * ($cw2 + 2.0)}]; set yf [expr {$ycf + $sy * ($cw2 + 4.4)}]
+  set xa [expr {$sx * ($xcf + $cw2)}]; set xb [expr {-$sx * ($xcf + $cw2)}]
+  r m5 $xa $yn $xb $yf
+  r m5 [expr {$sx * ($xcf + $cw2)}] [expr {$ycf + $sy * ($cw2 - 0.5)}] [expr {$sx * ($xcf - $cw2)}] $yn
+  set xv0 [expr {-$sx * 4.2}]; set xv1 [expr {-$sx * ($xcf + $cw2 - 0.6)}]
+  va 5 $xv0 [expr {$yn + $sy * 0.3}] $xv1 [expr {$yf - $sy * 0.3}]
+  va 6 [expr {$xv0 - $sx * 0.4}] [expr {$yn - $sy * 0.1}] [expr {$xv1 + $sx * 0.4}] [expr {$yf + $sy * 0.1}]
+}
+lappend STRAPS [list [expr {$xcf + $cw2 + 0.5}] [expr {$ycf - $cw2 - 4.9}] [expr {$ycf + $cw2 + 4.9}]]
+set ycur [expr {$ycf + $cw2 + 4.4}]
+
+# varactor pair: the LON half as drawn right of the axis, the LOP half its mirror image; their
+# spines face each other across the axis, where the tap lines and VTUNE run down
+lassign $BOX(varh) vx0 vx1 vtop vbot
+set s $VXOFF
+set pp [concat [ports_at hurvo_var_half $s 0 "" {}] [ports_at hurvo_var_half [expr {-$s}] 0 h {}]]
+set gh [gap_height $pp]
+set oy [q [expr {$ycur + $gh - $vbot}]]
+place hurvo_var_half $s $oy
+place hurvo_var_half [expr {-$s}] $oy h
+jogs [concat [ports_at hurvo_var_half $s $oy "" {}] [ports_at hurvo_var_half [expr {-$s}] $oy h {}]] [expr {$oy + $vbot}]
+set vm [lindex $VMIM 0]
+lappend STRAPS [list [expr {$s + [lindex $VMIM 2 2] + 0.5}] [expr {$oy + [lindex $vm 1] - 0.5}] [expr {$oy + [lindex $vm 3] + 0.5}]]
+set ycur [expr {$oy + $vtop}]
+
+# tail mirror
+lassign $BOX(mir) mx0 mx1 mtop mbot
+set ox [q [expr {-$AXM}]]
+set pp [ports_at hurvo_mirror $ox 0 "" {}]
+set gh [gap_height $pp]
+set oym [q [expr {$ycur + $gh - $mbot}]]
+place hurvo_mirror $ox $oym
+jogs [ports_at hurvo_mirror $ox $oym "" {}] [expr {$oym + $mbot}]
+set ycur [expr {$oym + $mtop}]
+# the VDD pin on the mirror's TopMetal1 sheet
+r m6 -4.0 [expr {$oym + 2.0}] 4.0 [expr {$oym + 6.0}]
+box values -4.0um [expr {$oym + 2.0}]um 4.0um [expr {$oym + 6.0}]um
+label VDD c m6
+port make
+
+# gain cell, its TAIL track's Metal5 down to the mirror's TAIL straps as one sheet
+lassign $BOX(gm) gx0 gx1 gtop gbot
+set ox [q [expr {-$AXG}]]
+set pp [ports_at hurvo_gm $ox 0 "" {}]
+set gh [expr {[gap_height $pp] + 1.0}]
+set oyg [q [expr {$ycur + $gh - $gbot}]]
+place hurvo_gm $ox $oyg
+jogs [ports_at hurvo_gm $ox $oyg "" {}] [expr {$oyg + $gbot}]
+lassign $GMTAIL n ytl tx0 tx1 twl
+set ytl [expr {$oyg + $ytl}]
+set xband [expr {$AXM - 3.0}]
+r m5 [expr {-$xband}] [expr {$oym + $mtop - 0.5}] $xband [expr {$ytl + $twl / 2.0}]
+# the VSS pin on the NMOS sources' Metal5
+lassign $GMVSS n yvs vx0g vx1g twv
+set yvs [expr {$oyg + $yvs}]
+r m5 [expr {$ox + $vx1g - 8.0}] [expr {$yvs - 1.0}] [expr {$ox + $vx1g - 2.0}] [expr {$yvs + 1.0}]
+box values [expr {$ox + $vx1g - 8.0}]um [expr {$yvs - 1.0}]um [expr {$ox + $vx1g - 2.0}]um [expr {$yvs + 1.0}]um
+label VSS c m5
+port make
+# CT (TAIL, VSS) left of the gain cell's PMOS sources: its top plate on TopMetal1 down (TopVia1) onto
+# the TAIL sheet, its bottom plate on a Metal5 tab to the VSS column
+set cth [expr {36.5 / 2.0 + 0.6}]
+set xct [q [expr {$ox + $gx0 - 1.0 - $cth}]]
+set yct [q [expr {$ytl + $twl / 2.0 + 1.0 + $cth}]]
+set ctc [gen cap_cmim w 36.5 l 36.5 doports 0]
+place $ctc $xct $yct
+set ybt [expr {$ytl + $twl / 2.0}]
+va 5 [expr {$xct - 8.0}] [expr {$ybt - 2.6}] [expr {$xct + 8.0}] [expr {$ybt - 0.6}]
+r m5 [expr {$xct - 8.0}] [expr {$ybt - 2.6}] [expr {-$xband}] [expr {$ybt}]
+r m6 [expr {$xct - 8.4}] [expr {$ybt - 3.0}] [expr {$xct + 8.4}] [expr {$yct}]
+r m5 [expr {$COLX(VSS) - 1.0}] [expr {$yct - 4.0}] [expr {$xct - $cth + 0.5}] [expr {$yct + 4.0}]
+va 4 [expr {$COLX(VSS) - 1.0}] [expr {$yct - 4.0}] [expr {$COLX(VSS) + 1.0}] [expr {$yct + 4.0}]
+dict set COLTOP VSS [expr {max([dict get $COLTOP VSS], $yct + 4.0)}]
+set ygtop [expr {$oyg + $gtop}]
+
+# columns: Metal4 from each net's bus up to its highest jog
+foreach net $COLS {
+  if {![dict exists $COLTOP $net]} continue
+  set xc $COLX($net); set w [cw $net]
+  r m4 [expr {$xc - $w / 2}] [expr {$BUSY($net) - 0.6}] [expr {$xc + $w / 2}] [expr {[dict get $COLTOP $net] + 0.2}]
+  if {$w < 0.5} {via 4 $xc $BUSY($net)} else {va 4 [expr {$xc - $w / 2}] [expr {$BUSY($net) - 0.6}] [expr {$xc + $w / 2}] [expr {$BUSY($net) + 0.6}]}
+}
+
+# LOP and LON: TopMetal2 straps over each tank part, joined by a 22 um spine each side of the axis
+# (6 um apart) from the lowest band unit up to the pads at the top edge
+set ypad1 [q [expr {$ygtop + 14.0}]]
+set ypad0 [q [expr {$ygtop + 2.0}]]
+lappend STRAPS [list [expr {$AXG - 0.2}] [expr {$oyg + [lindex $GMRF 0] - 0.5}] $ypad1]
+set ysb [tcl::mathfunc::min {*}[lmap st $STRAPS {lindex $st 1}]]
+lappend STRAPS [list 25.0 $ysb $ypad1]
+foreach st $STRAPS {
+  lassign $st hw ya yb
+  m7 [expr {-$hw}] $ya -3.0 $yb
+  m7 3.0 $ya $hw $yb
+}
+foreach {p sx} {LOP -1 LON 1} {
+  box values [expr {min($sx * 3.0, $sx * 25.0)}]um ${ypad0}um [expr {max($sx * 3.0, $sx * 25.0)}]um ${ypad1}um
+  label $p c m7
+  port make
+}
+# the other pins on their buses
+foreach p {VTUNE BAND1 BAND0 IREF PON1 PON2} {
   lassign $BUS($p) xa xb yb
   box values ${xa}um [expr {$yb - 0.6}]um [expr {$xa + 2.0}]um [expr {$yb + 0.6}]um
   label $p c m5
   port make
 }
-# (LOP and LON are the two top buses; each pad stands on its own bus and runs up to the edge)
-set yp0 [expr {min([lindex $BUS(LOP) 2], [lindex $BUS(LON) 2]) - 1.5}]
-set yp1 [q [expr {$ytopbus + 10.0}]]
-foreach {p dx} {LOP -20.0 LON 20.0} {
-  lassign $BUS($p) xa xb yb
-  set xp [q [expr {$axis + $dx}]]
-  via 5 $xp $yb
-  via 6 $xp $yb
-  r m7 [expr {$xp - 5.0}] $yp0 [expr {$xp + 5.0}] $yp1
-  box values [expr {$xp - 5.0}]um [expr {$yp1 - 8.0}]um [expr {$xp + 5.0}]um ${yp1}um
-  label $p c m7
-  port make
-}
 save hurvo_core
 writeall force
 gds write hurvo_core.gds
-puts "hurvo_core drawn: [llength [array names DEV]] table devices"
+puts "hurvo_core drawn: [llength [array names DEV]] table devices; core [format %.1f [expr {$XRIGHT - $XLEFT}]] x [format %.1f [expr {$ypad1}]] um"
 quit -noprompt
