@@ -35,7 +35,8 @@
 # ---------------------------------------------------------------------------------------------------
 # Device table: one line a drawn device. Sizes equal the schematic's (w, l in um; ng fingers; nseg =
 # series segments of one rppd or rhigh, which add up to the schematic's l). Nets are the core's, but
-# for a leaf drawn more than once (varh: T, g1..g3; bb: P N B, na nb sg bo), which the top cell maps.
+# for a leaf drawn more than once (varh: T, g1..g3; bb: P N B, na nb sg bo), which the top cell maps,
+# and RBK: RB as RF sees it, a wire of its own from MRB (RB's 50 uA drop on the way to MNB stays out of PG).
 # A finger is drawn on the 5 nm grid: MNS's 530/256 um is drawn 2.07 um (529.9 um, within LVS's 1 %).
 #   cell        name   kind  w      l      ng|nseg  nets (MOS: D G S B; resistor: A B; cap_cmim: top bottom)
 # ---------------------------------------------------------------------------------------------------
@@ -77,10 +78,10 @@ set TABLE {
   bb          CA     cmim  14.5   14.5   1    P na                 ;# hurvo_bandbit XCA
   bb          CB     cmim  14.5   14.5   1    N nb                 ;# hurvo_bandbit XCB
   bb          MS     nmos  72     0.13   36   na sg nb VSS         ;# hurvo_bandbit XMS
-  bb          RA     rppd  0.5    57     4    na bo                ;# hurvo_bandbit XRA
-  bb          RB     rppd  0.5    57     4    nb bo                ;# hurvo_bandbit XRB
-  bb          RU     rhigh 0.5    36     4    B bo                 ;# hurvo_bandbit XRU (off-state bias divider)
-  bb          RD     rhigh 0.5    36     4    bo VSS               ;# hurvo_bandbit XRD
+  bb          RA     rppd  0.5    57     8    na bo                ;# hurvo_bandbit XRA
+  bb          RB     rppd  0.5    57     8    nb bo                ;# hurvo_bandbit XRB
+  bb          RU     rhigh 0.5    36     8    B bo                 ;# hurvo_bandbit XRU (off-state bias divider)
+  bb          RD     rhigh 0.5    36     8    bo VSS               ;# hurvo_bandbit XRD
   bb          MIP    pmos  2      0.13   1    sg B VDD VDD         ;# hurvo_bandbit XMIP
   bb          MIN    nmos  1      0.13   1    sg B VSS VSS         ;# hurvo_bandbit XMIN
   tail        MR     pmos  100    1      10   IREF IREF VDD VDD   ;# hurvo_tail XMR
@@ -89,7 +90,7 @@ set TABLE {
   tail        MNB    nmos  16.6   1      8    RB nd VSS VSS       ;# hurvo_tail XMNB
   tail        MC4    pmos  10     1      1    nd IREF VDD VDD     ;# hurvo_tail XMC4
   tail        MND2   nmos  2      1      1    nd nd VSS VSS       ;# hurvo_tail XMND2
-  tail        RF     rppd  0.5    230.0  12   RB PG               ;# hurvo_tail XRF
+  tail        RF     rppd  0.5    230.0  12   RBK PG              ;# hurvo_tail XRF (RBK: RB sensed at MRB)
   tail        MCF1   pmos  1000   10     100  PG VDD PG PG        ;# hurvo_tail XMCF1
   tail        MCF2   pmos  1000   10     100  PG VDD PG PG        ;# hurvo_tail XMCF2
   tail        MCF3   pmos  1000   10     100  PG VDD PG PG        ;# hurvo_tail XMCF3
@@ -478,6 +479,7 @@ proc leaf {name ports rows {side top} {nospine {}}} {
   set y 0.0
   foreach rw $rows {
     set x0 [expr {[llength $rw] > 3 ? [lindex $rw 3] : 0.0}]
+    if {[llength $rw] > 4} {set y [expr {$y + [lindex $rw 4]}]}
     set y [expr {[row $x0 $y {*}[lrange $rw 0 2]] + 1.0}]
   }
   set ytop [expr {$y + 1.0}]
@@ -509,7 +511,7 @@ proc leaf {name ports rows {side top} {nospine {}}} {
     set yb [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
     if {[lsearch $ports $net] >= 0} {
       if {$side eq "top"} {set yb $ytop; set yp $ytop} else {set ya $ybot; set yp $ybot}
-      lappend PORTS($name) [list $net $xt $yp]
+      lappend PORTS($name) [list $net $xt $yp $wt]
     }
     r m4 [expr {$xt - $wt/2}] $ya [expr {$xt + $wt/2}] $yb
   }
@@ -561,15 +563,17 @@ proc mim {key x y {rf 1}} {
 # Leaf cells of the tank
 # ---------------------------------------------------------------------------------------------------
 # Gain cell: the PMOS row (sources on TAIL, below) under the NMOS row (sources on VSS), both centred
-# on the cell's axis AXG. LOP and LON have no spine: each of their eight tracks is Metal3 to Metal5,
+# on the cell's axis AXG, 3 um apart. The NMOS row starts with MN2, the PMOS row with MP1, so that
+# every channel's LOP and LON tracks swap places from row to row and each has a wide supply track
+# beside it as often as the other (LOP and LON capacitance within 1 %). LOP and LON have no spine: each of their eight tracks is Metal3 to Metal5,
 # and climbs (TopVia1, TopMetal1, TopVia2) to the strap over its own half of the cell.
 set LEAFTW {VSS 2.5 TAIL 2.5}
-set ugn [abba gm.MN1 gm.MN2 4]
+set ugn [abba gm.MN2 gm.MN1 4]
 set ugp [abba gm.MP1 gm.MP2 4]
 set wgn [mos_width $ugn]; set wgp [mos_width $ugp]
 set AXG [q [expr {$wgp / 2.0}]]
 set XOFF [expr {-$AXG}]
-set BOX(gm) [leaf hurvo_gm {VSS} [list [list pmos TAIL $ugp 0.0] [list nmos VSS $ugn [q [expr {$AXG - $wgn / 2.0}]]]] bot {LOP LON}]
+set BOX(gm) [leaf hurvo_gm {VSS} [list [list pmos TAIL $ugp 0.0] [list nmos VSS $ugn [q [expr {$AXG - $wgn / 2.0}]] 3.0]] bot {LOP LON}]
 set ylo {}; set yhi {}
 foreach net {LOP LON} {
   foreach t [tracks_of $net] {
@@ -582,11 +586,10 @@ foreach net {LOP LON} {
   }
 }
 set GMRF [list [tcl::mathfunc::min {*}$ylo] [tcl::mathfunc::max {*}$yhi]]
-# the source tracks: VSS (the NMOS row's lower VSS track) and TAIL (the PMOS row's lower) to Metal5
+# the supply tracks to Metal5: the sources' (VSS: the NMOS row's lower, TAIL: the PMOS row's lower) and the rings'
 set GMVSS [lindex [lsort -real -index 1 [tracks_of VSS]] 0]
 set GMTAIL [lindex [lsort -real -index 1 [tracks_of TAIL]] 0]
-thicken $GMVSS
-thicken $GMTAIL
+foreach t [concat [tracks_of VSS] [tracks_of TAIL]] { thicken $t }
 save hurvo_gm
 
 # Tail mirror: MT's 40 units of 10 fingers in four rows of ten, MR's and MRB's half units (5 fingers)
@@ -668,7 +671,7 @@ mim bb.CB [expr {2 * $AXB - 1.5 - 7.85}] $ycb
 save hurvo_bandbit
 
 # ---------------------------------------------------------------------------------------------------
-# Low-frequency leaf cells (ports at their top, to the Metal5 buses)
+# Low-frequency leaf cells (ports at their bottom, on Metal3 jogs to the columns)
 # ---------------------------------------------------------------------------------------------------
 set LEAFTW {}
 # the varactors' bias ladder and tap filters
@@ -678,7 +681,7 @@ set BOX(varb) [leaf hurvo_var_bias {ft1 ft2 ft3 PON2 VDD VSS} [list \
   [list pmos VDD [list [list dummy 1] [unit varb.MBP1] [unit varb.MBP2] [unit varb.MBP3] [unit varb.MIP] [list dummy 1]]] \
   [list rppd {} {varb.RL4 varb.RL3 varb.RL2 varb.RL1}] \
   [list rhigh {} {varb.RT1 varb.RT2 varb.RT3}] \
-  [list cmim {} {varb.CD1 varb.CD2 varb.CD3}] ]]
+  [list cmim {} {varb.CD1 varb.CD2}] [list cmim {} {varb.CD3}] ] bot]
 save hurvo_var_bias
 
 # packs devices of one kind and bulk into rows of at most ROWMAX, unit by unit
@@ -710,143 +713,119 @@ foreach key [lsort -dictionary [array names DEV tail.*]] {
   set bulk [expr {$kind eq "nmos" || $kind eq "pmos" ? [lindex $DEV($key) 7] : ""}]
   dict lappend groups [list $kind $bulk] $key
 }
-set ROWMAX 420.0
+set ROWMAX 300.0
 set rest {}
 foreach kind {nmos rppd rhigh cmim pmos} {
   dict for {kb keys} $groups {
     if {[lindex $kb 0] eq $kind} {set rest [concat $rest [pack $kind [lindex $kb 1] $keys]]}
   }
 }
-set ROWMAX 420.0
-set BOX(tail) [leaf hurvo_tail {IREF RB PG VREFH VREFL PON1 PON2 VDD VSS} $rest]
+set BOX(tail) [leaf hurvo_tail {IREF RB RBK PG VREFH VREFL PON1 PON2 VDD VSS} $rest bot]
 save hurvo_tail
 
 set BOX(turbo) [leaf hurvo_turbo {VTUNE VREFH VREFL IREF RB VDD VSS} [list \
   [list nmos VSS [list [list dummy 1] [unit turbo.MF] [unit turbo.MO] [list dummy 1]]] \
   [list pmos ts1 [list [list dummy 2] [unit turbo.MA1] [unit turbo.MB1] [unit turbo.MB1] [unit turbo.MA1] [list dummy 2]]] \
   [list pmos ts2 [list [list dummy 2] [unit turbo.MA2] [unit turbo.MB2] [unit turbo.MB2] [unit turbo.MA2] [list dummy 2]]] \
-  [list pmos VDD [list [list dummy 1] [unit turbo.MT1] [unit turbo.MT2] [list dummy 1]]] ]]
+  [list pmos VDD [list [list dummy 1] [unit turbo.MT1] [unit turbo.MT2] [list dummy 1]]] ] bot]
 save hurvo_turbo
 
 # ---------------------------------------------------------------------------------------------------
-# Top cell. The tank axis is x = 0. Bottom up: the low-frequency leaves with their Metal5 buses,
-# then the tank's parts (band units, trim, varactor pair, mirror, gain cell), each with a gap below
-# it for the Metal3 jogs that take its low-frequency ports to the Metal4 columns at the left edge,
-# which land on the buses. LOP and LON: TopMetal2 straps over every part, pads at the top edge.
+# Top cell. The tank axis is x = 0. Bottom up on the left: the varactor bias and turbo, then the tank's
+# parts (band units, trim, varactor pair, mirror, gain cell); right of the tank a column of Metal4
+# lines, one a net (VDD and VSS 6 um wide, Metal4 + Metal5), then the rest of the tail. Each leaf
+# has a gap below it for the Metal3 jogs that take its ports to the columns. LOP and LON: TopMetal2
+# straps over every tank part, pads at the top edge.
 # ---------------------------------------------------------------------------------------------------
 load hurvo_core -silent
 box values 0 0 0 0
 set XOFF 0.0
-set COLS {VSS VDD VTUNE ft1 ft2 ft3 BAND0 BAND1 IREF RB PG}
-array set CW {VSS 2.0 VDD 2.0}
+set COLS {VSS VDD VTUNE ft1 ft2 ft3 BAND0 BAND1 IREF RB RBK PG PON1 PON2 VREFH VREFL}
+array set CW {VSS 6.0 VDD 6.0 RB 1.0}
 proc cw {net} { global CW; return [expr {[info exists CW($net)] ? $CW($net) : 0.4}] }
-# tank parts' half width, for the column edge
-set hv [expr {[lindex $BOX(varh) 1] + abs([lindex $BOX(varh) 0]) + 1.0}]
-set XC0 [q [expr {-max($hv, $AXM - [lindex $BOX(mir) 0]) - 3.0}]]
+proc jw {net} { return [expr {[lsearch {VDD VSS} $net] >= 0 ? 2.0 : 0.4}] }
+set cth [expr {36.5 / 2.0 + 0.6}]
+set hv [expr {[lindex $BOX(varh) 1] + $VXOFF + 1.0}]
+set XC0 [q [expr {max($hv, $AXM - [lindex $BOX(mir) 0], $AXG + 2.0 + 2 * $cth) + 3.0}]]
 set x $XC0
 foreach net $COLS {
-  set x [expr {$x - 0.8 - [cw $net] / 2.0}]
+  set x [expr {$x + 0.8 + [cw $net] / 2.0}]
   set COLX($net) [q $x]
-  set x [expr {$x - [cw $net] / 2.0}]
+  set x [expr {$x + [cw $net] / 2.0}]
 }
-set XLEFT [expr {$x - 2.0}]
+set XCOLEND [expr {$x + 2.0}]
 
-# low-frequency leaves side by side from the left edge, their ports at the top
-set RISERS {}
-proc risers {cell ox oy orient map} {
-  global PORTS RISERS
-  foreach p $PORTS($cell) {
-    lassign $p net xl yl
-    if {[dict exists $map $net]} {set net [dict get $map $net]}
-    set xg [expr {$orient eq "" ? $ox + $xl : $ox - $xl}]
-    lappend RISERS [list $net $xg [expr {$oy + $yl}]]
-  }
-}
-set x [expr {$XC0 + 2.0}]
-set lftop 0
-foreach {cell bk} {hurvo_var_bias varb hurvo_tail tail hurvo_turbo turbo} {
-  lassign $BOX($bk) bx0 bx1 btop
-  set ox [q [expr {$x - $bx0}]]
-  place $cell $ox 0
-  risers $cell $ox 0 "" {}
-  set x [expr {$ox + $bx1 + 6.0}]
-  set lftop [expr {max($lftop, $btop)}]
-}
-set XRIGHT $x
-# buses: one Metal5 line a net, 1.2 um wide on a 2.4 um pitch
-set busnets $COLS
-foreach rz $RISERS { if {[lsearch $busnets [lindex $rz 0]] < 0} {lappend busnets [lindex $rz 0]} }
-foreach p {PON1 PON2} { if {[lsearch $busnets $p] < 0} {lappend busnets $p} }
-set BY0 [expr {$lftop + 3.0}]
-set i 0
-foreach net $busnets {
-  set yb [q [expr {$BY0 + $i * 2.4}]]
-  set BUSY($net) $yb
-  set xs {}
-  foreach rz $RISERS {
-    lassign $rz rn xr yr
-    if {$rn ne $net} continue
-    r m4 [expr {$xr - 0.2}] $yr [expr {$xr + 0.2}] $yb
-    via 4 $xr $yb
-    lappend xs $xr
-  }
-  if {[info exists COLX($net)]} {lappend xs $COLX($net)}
-  if {$xs eq ""} {set xs [list $XLEFT [expr {$XLEFT + 2.0}]]}
-  set xa [expr {[tcl::mathfunc::min {*}$xs] - 1.0}]
-  set xb [expr {[tcl::mathfunc::max {*}$xs] + 1.0}]
-  r m5 $xa [expr {$yb - 0.6}] $xb [expr {$yb + 0.6}]
-  set BUS($net) [list $xa $xb $yb]
-  incr i
-}
-set ycur [expr {$BY0 + $i * 2.4 + 1.0}]
-
-# the jogs of one gap: ports {net x y} of the parts above it, each down on Metal4 to its own
-# Metal3 line, left to its column; returns the gap's height
-set COLTOP {}
+# the jogs of one gap: ports {net x y} of the leaves above it, each down on Metal4 to its own Metal3
+# line and along it to its column; returns {net {x y}} of each jog's start
+set COLY {}
 proc gap_height {ports} {
+  set h 1.6
   set nets {}
-  foreach p $ports { if {[lsearch $nets [lindex $p 0]] < 0} {lappend nets [lindex $p 0]} }
-  return [expr {[llength $nets] * 1.2 + 1.6}]
+  foreach p $ports { set n [lindex $p 0]; if {[lsearch $nets $n] < 0} {lappend nets $n; set h [expr {$h + [jw $n] + 0.8}]} }
+  return $h
 }
 proc jogs {ports ytopgap} {
-  global COLS COLX COLTOP
+  global COLS COLX COLY
   set nets {}
   foreach p $ports { if {[lsearch $nets [lindex $p 0]] < 0} {lappend nets [lindex $p 0]} }
   set nets [lsort -command {apply {{a b} {expr {[lsearch $::COLS $a] - [lsearch $::COLS $b]}}}} $nets]
+  set y [expr {$ytopgap - 0.8}]
+  foreach n $nets { set YJ($n) [q [expr {$y - [jw $n] / 2.0}]]; set y [expr {$y - [jw $n] - 0.8}] }
+  set out {}
   foreach p $ports {
-    lassign $p net xp yp
-    set yj [q [expr {$ytopgap - 1.0 - [lsearch $nets $net] * 1.2}]]
-    r m4 [expr {$xp - 0.2}] $yj [expr {$xp + 0.2}] $yp
-    via 3 $xp $yj
-    r m3 $COLX($net) [expr {$yj - 0.2}] $xp [expr {$yj + 0.2}]
-    via 3 $COLX($net) $yj
-    dict set COLTOP $net [expr {max([expr {[dict exists $COLTOP $net] ? [dict get $COLTOP $net] : -1e9}], $yj)}]
+    lassign $p net xp yp wt
+    set yj $YJ($net); set w [jw $net]
+    # the stub as wide as the trunk it leaves (at most the jog's width)
+    set ws [expr {min($w, $wt)}]
+    r m4 [expr {$xp - $ws / 2}] [expr {$yj - $w / 2}] [expr {$xp + $ws / 2}] $yp
+    r m3 $COLX($net) [expr {$yj - $w / 2}] $xp [expr {$yj + $w / 2}]
+    if {$ws < 0.5} {via 3 $xp $yj} else {va 3 [expr {$xp - $ws / 2}] [expr {$yj - $w / 2}] [expr {$xp + $ws / 2}] [expr {$yj + $w / 2}]}
+    if {$w < 0.5} {via 3 $COLX($net) $yj} else {
+      va 3 [expr {$COLX($net) - $w / 2}] [expr {$yj - $w / 2}] [expr {$COLX($net) + $w / 2}] [expr {$yj + $w / 2}]
+    }
+    dict lappend COLY $net $yj
+    lappend out $net [list $xp $yj]
   }
+  return $out
 }
 # a leaf's ports in top coordinates (origin ox oy, orient "" or h), nets mapped
 proc ports_at {cell ox oy orient map} {
   global PORTS
   set out {}
   foreach p $PORTS($cell) {
-    lassign $p net xl yl
+    lassign $p net xl yl wt
     if {[dict exists $map $net]} {set net [dict get $map $net]}
-    lappend out [list $net [expr {$orient eq "" ? $ox + $xl : $ox - $xl}] [expr {$oy + $yl}]]
+    lappend out [list $net [expr {$orient eq "" ? $ox + $xl : $ox - $xl}] [expr {$oy + $yl}] $wt]
   }
   return $out
 }
-set STRAPS {}   ;# {half-width ya yb}: LOP's strap over [-hw, -3], LON's over [3, hw]
-
-# band units: bit 1's two, then bit 0's, each straddling the axis
-lassign $BOX(bb) bx0 bx1 btop bbot
-foreach bit {BAND1 BAND1 BAND0} {
-  set ox [q [expr {-$AXB}]]
-  set pp [ports_at hurvo_bandbit $ox 0 "" [list B $bit]]
+# places a leaf above the current height with its gap and jogs; returns the jogs' starts
+proc stack_leaf {cell bk ox orient map {extra {}}} {
+  global BOX ycur LASTOY
+  lassign $BOX($bk) bx0 bx1 btop bbot
+  set pp [concat [ports_at $cell $ox 0 $orient $map] $extra]
   set gh [gap_height $pp]
   set oy [q [expr {$ycur + $gh - $bbot}]]
-  place hurvo_bandbit $ox $oy
-  jogs [ports_at hurvo_bandbit $ox $oy "" [list B $bit]] [expr {$oy + $bbot}]
-  lappend STRAPS [list [expr {$AXB - 1.0}] [expr {$oy + $ycb - 8.5}] [expr {$oy + $ycb + 8.5}]]
+  place $cell $ox $oy $orient
+  set pp [concat [ports_at $cell $ox $oy $orient $map] [lmap e $extra {lreplace $e 2 2 [expr {[lindex $e 2] + $oy}]}]]
+  set j [jogs $pp [expr {$oy + $bbot}]]
   set ycur [expr {$oy + $btop}]
+  set LASTOY $oy
+  return $j
+}
+set STRAPS {}   ;# {half-width ya yb}: LOP's strap over [-hw, -3], LON's over [3, hw]
+
+# varactor bias and turbo at the bottom left, each with its gap below it
+set ycur 0.0
+set oxb [q [expr {-$hv - [lindex $BOX(varb) 0]}]]
+stack_leaf hurvo_var_bias varb $oxb "" {}
+set ycur [expr {$ycur + 1.0}]
+stack_leaf hurvo_turbo turbo [q [expr {-$hv - [lindex $BOX(turbo) 0]}]] "" {}
+
+# band units: bit 1's two, then bit 0's, each straddling the axis
+foreach bit {BAND1 BAND1 BAND0} {
+  stack_leaf hurvo_bandbit bb [q [expr {-$AXB}]] "" [list B $bit]
+  lappend STRAPS [list [expr {$AXB - 1.0}] [expr {$LASTOY + $ycb - 8.5}] [expr {$LASTOY + $ycb + 8.5}]]
 }
 
 # trim capacitors: CF1 (top LOP, bottom LON) left of the axis, CF2 (top LON, bottom LOP) its image
@@ -857,10 +836,8 @@ set xcf [q [expr {3.6 + $cw2}]]
 set ycf [q [expr {$ycur + 3.0 + 4.4 + $cw2 + 2.0}]]
 foreach {key sx sy} {vart.CF1 -1 -1 vart.CF2 1 1} {
   mim $key [expr {$sx * $xcf}] $ycf
-  # strip: 2.4 um of Metal5, 2.0 um off the plates
   set yn [expr {$ycf + $sy * ($cw2 + 2.0)}]; set yf [expr {$ycf + $sy * ($cw2 + 4.4)}]
-  set xa [expr {$sx * ($xcf + $cw2)}]; set xb [expr {-$sx * ($xcf + $cw2)}]
-  r m5 $xa $yn $xb $yf
+  r m5 [expr {$sx * ($xcf + $cw2)}] $yn [expr {-$sx * ($xcf + $cw2)}] $yf
   r m5 [expr {$sx * ($xcf + $cw2)}] [expr {$ycf + $sy * ($cw2 - 0.5)}] [expr {$sx * ($xcf - $cw2)}] $yn
   set xv0 [expr {-$sx * 4.2}]; set xv1 [expr {-$sx * ($xcf + $cw2 - 0.6)}]
   va 5 $xv0 [expr {$yn + $sy * 0.3}] $xv1 [expr {$yf - $sy * 0.3}]
@@ -883,62 +860,80 @@ set vm [lindex $VMIM 0]
 lappend STRAPS [list [expr {$s + [lindex $VMIM 2 2] + 0.5}] [expr {$oy + [lindex $vm 1] - 0.5}] [expr {$oy + [lindex $vm 3] + 0.5}]]
 set ycur [expr {$oy + $vtop}]
 
-# tail mirror
+# tail mirror, mirrored so that its spine faces the columns; RB leaves twice: to MNB and the turbo
+# (RB), and to RF alone (RBK); the IREF pin on its IREF jog, the VDD pin on its TopMetal1 sheet
 lassign $BOX(mir) mx0 mx1 mtop mbot
-set ox [q [expr {-$AXM}]]
-set pp [ports_at hurvo_mirror $ox 0 "" {}]
-set gh [gap_height $pp]
-set oym [q [expr {$ycur + $gh - $mbot}]]
-place hurvo_mirror $ox $oym
-jogs [ports_at hurvo_mirror $ox $oym "" {}] [expr {$oym + $mbot}]
-set ycur [expr {$oym + $mtop}]
-# the VDD pin on the mirror's TopMetal1 sheet
+set ox [q $AXM]
+set rbp {}
+foreach p [ports_at hurvo_mirror $ox 0 h {}] { if {[lindex $p 0] eq "RB"} {lappend rbp [lreplace $p 0 0 RBK]} }
+set rbp [lmap p $rbp {lreplace $p 2 2 [expr {$mbot}]}]
+set jm [stack_leaf hurvo_mirror mir $ox h {} $rbp]
+set oym $LASTOY
+lassign [dict get $jm IREF] xi yi
+box values [expr {$xi + 0.3}]um [expr {$yi - 0.2}]um [expr {$xi + 2.3}]um [expr {$yi + 0.2}]um
+label IREF c m3
+port make
 r m6 -4.0 [expr {$oym + 2.0}] 4.0 [expr {$oym + 6.0}]
 box values -4.0um [expr {$oym + 2.0}]um 4.0um [expr {$oym + 6.0}]um
 label VDD c m6
 port make
 
-# gain cell, its TAIL track's Metal5 down to the mirror's TAIL straps as one sheet
+# gain cell, its TAIL tracks' Metal5 down to the mirror's TAIL straps as one sheet
 lassign $BOX(gm) gx0 gx1 gtop gbot
 set ox [q [expr {-$AXG}]]
-set pp [ports_at hurvo_gm $ox 0 "" {}]
-set gh [expr {[gap_height $pp] + 1.0}]
-set oyg [q [expr {$ycur + $gh - $gbot}]]
-place hurvo_gm $ox $oyg
-jogs [ports_at hurvo_gm $ox $oyg "" {}] [expr {$oyg + $gbot}]
+stack_leaf hurvo_gm gm $ox "" {}
+set oyg $LASTOY
 lassign $GMTAIL n ytl tx0 tx1 twl
 set ytl [expr {$oyg + $ytl}]
 set xband [expr {$AXM - 3.0}]
 r m5 [expr {-$xband}] [expr {$oym + $mtop - 0.5}] $xband [expr {$ytl + $twl / 2.0}]
-# the VSS pin on the NMOS sources' Metal5
+# the VSS pin on the NMOS sources' Metal5, at the axis
 lassign $GMVSS n yvs vx0g vx1g twv
 set yvs [expr {$oyg + $yvs}]
-r m5 [expr {$ox + $vx1g - 8.0}] [expr {$yvs - 1.0}] [expr {$ox + $vx1g - 2.0}] [expr {$yvs + 1.0}]
-box values [expr {$ox + $vx1g - 8.0}]um [expr {$yvs - 1.0}]um [expr {$ox + $vx1g - 2.0}]um [expr {$yvs + 1.0}]um
+r m5 -3.0 [expr {$yvs - 1.0}] 3.0 [expr {$yvs + 1.0}]
+box values -3.0um [expr {$yvs - 1.0}]um 3.0um [expr {$yvs + 1.0}]um
 label VSS c m5
 port make
-# CT (TAIL, VSS) left of the gain cell's PMOS sources: its top plate on TopMetal1 down (TopVia1) onto
-# the TAIL sheet, its bottom plate on a Metal5 tab to the VSS column
-set cth [expr {36.5 / 2.0 + 0.6}]
-set xct [q [expr {$ox + $gx0 - 1.0 - $cth}]]
+# CT (TAIL, VSS) right of the gain cell's PMOS sources: its top plate on TopMetal1 down (TopVia1)
+# onto the TAIL sheet, its bottom plate on a Metal5 tab to the VSS column
+set xct [q [expr {$AXG + 1.0 + $cth}]]
 set yct [q [expr {$ytl + $twl / 2.0 + 1.0 + $cth}]]
 set ctc [gen cap_cmim w 36.5 l 36.5 doports 0]
 place $ctc $xct $yct
 set ybt [expr {$ytl + $twl / 2.0}]
 va 5 [expr {$xct - 8.0}] [expr {$ybt - 2.6}] [expr {$xct + 8.0}] [expr {$ybt - 0.6}]
-r m5 [expr {$xct - 8.0}] [expr {$ybt - 2.6}] [expr {-$xband}] [expr {$ybt}]
+r m5 [expr {$xct - 8.0}] [expr {$ybt - 2.6}] [expr {$xct + 8.0}] $ybt
 r m6 [expr {$xct - 8.4}] [expr {$ybt - 3.0}] [expr {$xct + 8.4}] [expr {$yct}]
-r m5 [expr {$COLX(VSS) - 1.0}] [expr {$yct - 4.0}] [expr {$xct - $cth + 0.5}] [expr {$yct + 4.0}]
-va 4 [expr {$COLX(VSS) - 1.0}] [expr {$yct - 4.0}] [expr {$COLX(VSS) + 1.0}] [expr {$yct + 4.0}]
-dict set COLTOP VSS [expr {max([dict get $COLTOP VSS], $yct + 4.0)}]
+r m5 [expr {$xct + $cth - 0.5}] [expr {$yct - 4.0}] [expr {$COLX(VSS) + 3.0}] [expr {$yct + 4.0}]
+va 4 [expr {$COLX(VSS) - 3.0}] [expr {$yct - 4.0}] [expr {$COLX(VSS) + 3.0}] [expr {$yct + 4.0}]
+dict lappend COLY VSS [expr {$yct + 4.0}]
 set ygtop [expr {$oyg + $gtop}]
 
-# columns: Metal4 from each net's bus up to its highest jog
+# the rest of the tail right of the columns, its gap at the bottom
+lassign $BOX(tail) rx0 rx1 rtop rbot
+set oxr [q [expr {$XCOLEND + 2.0 - $rx0}]]
+set pp [ports_at hurvo_tail $oxr 0 "" {}]
+set oyr [q [expr {[gap_height $pp] + 1.0}]]
+place hurvo_tail $oxr $oyr
+jogs [ports_at hurvo_tail $oxr $oyr "" {}] [expr {$oyr - 1.0}]
+set XRIGHT [expr {$oxr + $rx1}]
+set YTOPLF [expr {$oyr + $rtop}]
+
+# columns: Metal4 over each net's jogs (VDD and VSS also Metal5); pins on the control inputs' columns
 foreach net $COLS {
-  if {![dict exists $COLTOP $net]} continue
+  if {![dict exists $COLY $net]} {puts stderr "column $net: no jog"; continue}
+  set ys [dict get $COLY $net]
   set xc $COLX($net); set w [cw $net]
-  r m4 [expr {$xc - $w / 2}] [expr {$BUSY($net) - 0.6}] [expr {$xc + $w / 2}] [expr {[dict get $COLTOP $net] + 0.2}]
-  if {$w < 0.5} {via 4 $xc $BUSY($net)} else {va 4 [expr {$xc - $w / 2}] [expr {$BUSY($net) - 0.6}] [expr {$xc + $w / 2}] [expr {$BUSY($net) + 0.6}]}
+  set ya [expr {[tcl::mathfunc::min {*}$ys] - 1.0}]; set yb [expr {[tcl::mathfunc::max {*}$ys] + 1.0}]
+  r m4 [expr {$xc - $w / 2}] $ya [expr {$xc + $w / 2}] $yb
+  if {$w > 4.0} {va 4 [expr {$xc - $w / 2}] $ya [expr {$xc + $w / 2}] $yb}
+  set COLYA($net) $ya
+}
+foreach p {VTUNE BAND1 BAND0 PON1 PON2} {
+  set xc $COLX($p)
+  box values [expr {$xc - 0.2}]um $COLYA($p)um [expr {$xc + 0.2}]um [expr {$COLYA($p) + 2.0}]um
+  label $p c m4
+  port make
 }
 
 # LOP and LON: TopMetal2 straps over each tank part, joined by a 22 um spine each side of the axis
@@ -958,15 +953,9 @@ foreach {p sx} {LOP -1 LON 1} {
   label $p c m7
   port make
 }
-# the other pins on their buses
-foreach p {VTUNE BAND1 BAND0 IREF PON1 PON2} {
-  lassign $BUS($p) xa xb yb
-  box values ${xa}um [expr {$yb - 0.6}]um [expr {$xa + 2.0}]um [expr {$yb + 0.6}]um
-  label $p c m5
-  port make
-}
 save hurvo_core
 writeall force
 gds write hurvo_core.gds
-puts "hurvo_core drawn: [llength [array names DEV]] table devices; core [format %.1f [expr {$XRIGHT - $XLEFT}]] x [format %.1f [expr {$ypad1}]] um"
+set xl [expr {min(-$hv, $oxb + [lindex $BOX(varb) 0])}]
+puts "hurvo_core drawn: [llength [array names DEV]] table devices; core [format %.1f [expr {$XRIGHT - $xl}]] x [format %.1f [expr {max($ypad1, $YTOPLF)}]] um"
 quit -noprompt
