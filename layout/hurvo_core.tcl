@@ -313,15 +313,20 @@ proc row {x0 y0 kind bulk units} {
   set x $x0
   set hi 0; set lo 0
   if {$kind eq "nmos" || $kind eq "pmos"} { set x [expr {$x0 + 1.2}] }
-  set ref ""
-  foreach u $units { if {[lsearch {dummy gap} [lindex $u 0]] < 0} {set ref [lindex $u 0]; break} }
+  set i -1
   foreach u $units {
+    incr i
     set key [lindex $u 0]
+    # a dummy's device: the next one in the row, else the one before
+    set ref ""
+    foreach v [concat [lrange $units [expr {$i + 1}] end] [lreverse [lrange $units 0 $i]]] {
+      if {[lsearch {dummy gap} [lindex $v 0]] < 0} {set ref [lindex $v 0]; break}
+    }
     if {$key eq "gap"} { set x [expr {$x + [lindex $u 1]}]; continue }
     if {$kind eq "nmos" || $kind eq "pmos"} {
       set nf [lindex $u 1]
       if {$key eq "dummy"} {
-        # a dummy takes the finger width and length of the row's first device
+        # a dummy takes the finger width and length of its device
         set wf [expr {double([lindex $DEV($ref) 1]) / [lindex $DEV($ref) 3]}]
         set l [lindex $DEV($ref) 2]
         set nets [list $bulk $bulk $bulk $bulk]
@@ -655,14 +660,13 @@ save hurvo_var_half
 
 # Band unit: the switch MS on the unit's axis, CA (LOP) over the row's left end and CB (LON) over
 # its right end, each plate over its inner node's track (na above the row, nb below); RA, RB, the
-# divider RU, RD and the gate inverter in rows below.
+# divider RU, RD and the gate inverter's PMOS in rows below; its NMOS MIN sits under CA.
 set LEAFTW {}
 set BOX(bb) [leaf hurvo_bandbit {B VDD VSS} [list \
   [list rhigh {} {bb.RU bb.RD}] \
   [list rppd {} {bb.RA bb.RB}] \
-  [list nmos VSS [list [list dummy 2] [unit bb.MIN] [list dummy 2]]] \
   [list pmos VDD [list [list dummy 2] [unit bb.MIP] [list dummy 2]]] \
-  [list nmos VSS [list [list gap 17.0] [list dummy 2] [unit bb.MS] [list dummy 2] [list gap 17.0]]] ] bot]
+  [list nmos VSS [list [list gap 3.0] [list dummy 1] [unit bb.MIN] [list dummy 1] [list gap [expr {17.0 - 3.0 - 2 * 1.96 - 1.96}]] [list dummy 2] [unit bb.MS] [list dummy 2] [list gap 17.0]]] ] bot]
 set AXB [q [expr {[lindex $BOX(bb) 1] / 2.0}]]
 set XOFF [expr {-$AXB}]
 set ycb [lindex $ROWYC end]
