@@ -138,8 +138,10 @@ set TABLE {
   turbo       MO     nmos  2      1      1    RB nf VSS VSS        ;# hurvo_turbo XMO
 }
 # Units: a MOS is drawn as units of equal fingers (finger width w/ng); these set how many.
+# (a varactor slice in single-finger units: each has its own gate via and stub for the slice's RF
+# current, four in parallel)
 set UNITS {gm.MN1 4 gm.MN2 4 gm.MP1 4 gm.MP2 4 tail.MT 40 tail.MR 2 tail.MRB 2
-           turbo.MA1 2 turbo.MB1 2 turbo.MA2 2 turbo.MB2 2}
+           turbo.MA1 2 turbo.MB1 2 turbo.MA2 2 turbo.MB2 2 varh.MP1 4 varh.MP2 4 varh.MP3 4}
 set ROWMAX 250.0  ;# longest row (um) before a row of like devices wraps (low-frequency blocks)
 
 # Track widths (um) by net; others 0.4. LOP, LON: 2.0 (TopVia2 needs 1.9 of TopMetal1). The gain
@@ -437,8 +439,11 @@ proc row {x0 y0 kind bulk units} {
     if {$net eq "strap"} { r m2 $xs [expr {$y - 0.18}] $tag [expr {$y + 0.18}]; continue }
     set yt $YT($side,$net); set w [tw $net]
     if {$tag eq "gate"} {
+      # the gate bar's end: two Via1 cuts on 0.3 x 0.8 um pads
       r m1 $extra [expr {$y - 0.105}] [expr {$xs + 0.15}] [expr {$y + 0.105}]
-      via 1 $xs $y
+      r m1 [expr {$xs - 0.15}] [expr {$y - 0.4}] [expr {$xs + 0.15}] [expr {$y + 0.4}]
+      r m2 [expr {$xs - 0.15}] [expr {$y - 0.4}] [expr {$xs + 0.15}] [expr {$y + 0.4}]
+      r via1 [expr {$xs - 0.1}] [expr {$y - 0.3}] [expr {$xs + 0.1}] [expr {$y + 0.3}]
     } elseif {$tag eq "ring"} {
       set y $yringhi
       via 1 $xs $y
@@ -642,15 +647,24 @@ r m6 [expr {[lindex $ustarts 0] + 0.3}] 0.2 [expr {$mx1 - 0.2}] 2.8
 save hurvo_mirror
 
 # Varactor half (the LON half as drawn; the LOP half is its mirror image): MP1..MP3 each under its
-# MIM CP1..CP3, which lie over the row side by side; the gate tracks g1..g3 run under all three, and
+# MIM CP1..CP3 (four single-finger units each), which lie over the row side by side; the gate tracks g1..g3 run under all three, and
 # each MIM's bottom plate joins its own. RP1..RP3 in the row below. The spine (VTUNE, the taps, VSS)
 # faces the axis.
-set LEAFTW {}
+set LEAFTW {VTUNE 2.0}
 set BOX(varh) [leaf hurvo_var_half {VTUNE ft1 ft2 ft3 VSS} [list \
   [list rppd {} {varh.RP1 varh.RP2 varh.RP3}] \
-  [list nmos VSS [list [list dummy 2] [unit varh.MP1] [list gap 28.6] [unit varh.MP2] [list gap 23.0] [unit varh.MP3] [list dummy 2] [list gap 8.0]]] ] bot]
+  [list nmos VSS [concat [list [list dummy 2]] [all_units varh.MP1] [list [list gap 24.7]] [all_units varh.MP2] [list [list gap 18.3]] [all_units varh.MP3] [list [list dummy 2] [list gap 6.0]]]] ] bot]
 set ym [expr {[lindex [lsort -real -index 1 [tracks_of g1]] end 1] - 2.0}]
+foreach t [concat [tracks_of g1] [tracks_of g2] [tracks_of g3]] { thicken $t 4 }
 set VXOFF [q [expr {abs([lindex $BOX(varh) 0]) + 0.6}]]
+# VTUNE carries the slices' differential current from one half to the other: its tracks (sources
+# below the row, drains above) are Metal3 + Metal4 along the row and run on across the spine to the
+# axis (leaf x = -VXOFF), where they meet the mirror half's
+foreach t [tracks_of VTUNE] {
+  lassign $t n yt x0 x1 w
+  thicken $t 4
+  r m3 [expr {-$VXOFF - 0.1}] [expr {$yt - $w / 2.0}] $x0 [expr {$yt + $w / 2.0}]
+}
 set XOFF $VXOFF
 set VMIM {}
 lappend VMIM [mim varh.CP1 16.4 $ym]
@@ -668,6 +682,7 @@ set BOX(bb) [leaf hurvo_bandbit {B VDD VSS} [list \
   [list pmos VDD [list [list dummy 2] [unit bb.MIP] [list dummy 2]]] \
   [list nmos VSS [list [list gap 3.0] [list dummy 1] [unit bb.MIN] [list dummy 1] [list gap [expr {17.0 - 3.0 - 2 * 1.96 - 1.96}]] [list dummy 2] [unit bb.MS] [list dummy 2] [list gap 17.0]]] ] bot]
 set AXB [q [expr {[lindex $BOX(bb) 1] / 2.0}]]
+foreach t [concat [tracks_of na] [tracks_of nb]] { thicken $t 4 }
 set XOFF [expr {-$AXB}]
 set ycb [lindex $ROWYC end]
 mim bb.CA [expr {1.5 + 7.85}] $ycb
