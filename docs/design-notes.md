@@ -409,6 +409,74 @@ The core is drawn by layout/hurvo_core.tcl (Magic, the kit's generators) and jud
 `signoff run signoff/hurvo_core.toml` (KLayout DRC, Magic extraction and netgen LVS, the core_gm row
 on the capacitance-only extraction).
 
+Since the review of the drawn core (W1, W7) it is drawn about one vertical tank axis: the coil's
+TopMetal2 pads at the top edge, LOP left and LON right, run down as mirrored TopMetal2 straps (slit
+every 31.2 um, the kit's 30 um limit) over every tank part; the gain cell right below the pads, its
+eight LOP and LON tracks Metal3 to Metal5 with TopVia1 and TopVia2 arrays up to the strap over their
+own half; the tail mirror below it (VDD and TAIL straps of Metal4 + Metal5 over the array, VDD up to
+a TopMetal1 sheet that holds the VDD pin, TAIL into a Metal5 sheet that reaches the PMOS sources; CT
+beside them on that sheet); the varactor halves back to back with VTUNE bridged on the axis; the
+trim capacitors; the three band units, each across the axis. Every MIM lies over the rows, its top
+plate up to the strap through a TopVia2 array, its bottom plate down onto its track through Via4 and
+Via3 arrays. The low-frequency blocks reach the tank on Metal4 columns right of it (VDD and VSS 6 um
+of Metal4 + Metal5). Scratch checks on Magic's rc extraction of commit 535c019 at typical (Magic's
+default resistances; the core_gm deck with the core's own supply source, the same deck with IREF
+at 0 for the gain-off tank):
+
+| figure | rc extraction | capacitance-only, fingers as drawn | capacitance-only, fingers merged (the benches' netlist) |
+|---|---|---|---|
+| core_gm | 3.153 | 3.317 | 3.518 |
+| f0 (MHz) | 2152 | 2163 | 2229 |
+| core supply current (mA) | 2.1484 | 2.1526 | 2.1519 |
+| gain-off tank loss G (mS) at its f0 | 3.827 at 2246 MHz | 3.491 at 2282 MHz | 3.377 at 2320 MHz |
+
+`signoff run signoff/hurvo_core.toml` on 535c019: SIGNOFF PASS (DRC clean, LVS 122 devices and 10
+ports, core_gm 3.518 / 2.536 / 3.336 at typical / slow / fast on the merged netlist, lu_b and
+wide_space 0, the planted fault caught). The core's box is 564 x 912 um (0.515 mm2): the tank column
+is about 200 x 560 um; the rest of the tail (0.1 mm2 of gate-filter MOS capacitance among it) beside
+it and the bias ladder below it set the box, which is no smaller than the first drawing's 0.49 mm2.
+
+DC drops at 2.15 mA (rc, mean over the device terminals): VDD pin to MT's sources 0.16 mV, MT's
+drains to the PMOS pair's sources 0.60 mV, the NMOS pair's sources to the VSS pin 1.12 mV: 1.88 mV
+(0.079, 0.286 and 0.459 Ohm with the terminals tied). With the kit's high-resistance wiring (Metal
+x 1.17, vias x 2.2) the sum is at most about 4.1 mV against 5 mV. Extracted LOP 458.4 fF, LON 454.2 fF
+(0.92 % apart; 138.8 fF between them).
+
+- **Merged fingers move f0.** The benches' netlist (fingers merged, layout/merge_fingers.py) reads
+  f0 3.1 % above the same extraction with its fingers as drawn (2229 against 2163 MHz at typical,
+  core_gm 3.52 against 3.32); merging only the gain cell's fingers accounts for all of it (2171 MHz
+  with the rest merged). Left open: which form the kit's model reads right; the merged form is the
+  schematic's (w, ng).
+- **Tank loss on the rc extraction 9.6 % above the capacitance-only one** (bar 5 %). Shorting the
+  LOP and LON wiring in the rc netlist takes 0.216 mS of the 0.336 mS back, shorting VTUNE and the
+  varactor gates 0.018 mS. The gain cell's gate wiring is the largest part: 2.1 Ohm from the pad to
+  its gate terminals (one two-cut Via1 at one end of each unit's Metal1 gate bar) against about
+  100 Ohm of gate reactance a side. Left open; the fix is a gate via at both ends of each unit.
+- **RB's 50 uA drop reached PG.** The first column-routed floorplan took RB from MRB to MNB and RF
+  on one 0.4 um line across the core: RF's end sat 12 mV below MRB, so PG was 12 mV low and the core
+  drew 2.49 mA on the rc extraction against 2.15 mA. Fix: RF takes RB on a wire of its own from MRB
+  (RBK in the script), the IREF pin sits on the mirror's IREF jog, and VDD and VSS reach the
+  low-frequency blocks on 6 um columns: 2.148 against 2.152 mA.
+- **Varactor gates behind 16 Ohm.** Each slice's four fingers took their RF current through one
+  Via1 at the end of one gate bar: 15 to 17 Ohm from the MIM's bottom plate to the gates. Fix: each
+  slice in four single-finger units (four gate vias, two cuts each) and its gate tracks on Metal3 +
+  Metal4: 4.6 to 5.1 Ohm.
+- **VTUNE between the halves.** The slices' differential current returns through VTUNE from one half
+  to the other; joined only through 0.4 um jogs below the pair it cost 0.08 mS of tank loss. Fix:
+  both VTUNE tracks of each half run on across the spine and meet at the axis (3.5 to 5.5 Ohm between
+  a slice's halves).
+- **LOP 4.4 % above LON.** Both rows of the gain cell had LON next to their wide source track. Fix:
+  the NMOS row starts with MN2, so LOP and LON swap places from row to row, the ring tracks are as
+  thick as the source tracks, and the rows stand 3 um apart: 0.92 %.
+- **Shorts of the first redraw.** Low-frequency risers crossed the columns (PON2 to VDD); the bias
+  ladder's 70 um MIMs, and then the turbo, reached over the VDD and VSS columns (VTUNE, VDD and VSS
+  one net); a port's 2 um stub overlapped the next trunk of a 0.4 um spine. Fix: the low-frequency
+  blocks stand clear of the columns (the turbo over the ladder, the ladder's MIMs in two rows), and a
+  stub is no wider than its trunk.
+- **TopMetal wider than 30 um (Slt.c).** The straps and the mirror's TopMetal1 sheet. Fix: the straps
+  are cut by 5.2 um slits (the wide-TopMetal2 space) at fixed places about the axis, and the TopVia2
+  arrays stop at the slits; the sheet is in bars two units wide.
+
 - **Fingers eight times too wide.** The kit's MOS generator takes w per finger; the first script gave
   it the device's total width, so the poly of the small devices ran into the guard rings, where Magic
   composed varactor layers that came out as ThickGateOx and nBuLay in the GDS. Fix: w = w/ng.
@@ -449,14 +517,12 @@ on the capacitance-only extraction).
   grid and vias snap their centre, then take their exact size.
 - **Planted fault: a missing via in the mirror's reference.** tests/faults/mirror_ref_missing_via.patch,
   applied to a copy by the [[fault]] of signoff/hurvo_core.toml and redrawn there with
-  `make build/layout/hurvo_core.gds`, leaves out the Via1 cut (both pads kept) under the gate of the
+  `make build/layout/hurvo_core.gds`, leaves out the Via1 cuts (both pads kept) under the gate of the
   first of MR's two drawn units, so 5 of the reference diode's 10 fingers have their gate floating on
-  its Metal1 bar. DRC still passes; LVS catches it. `signoff run signoff/hurvo_core.toml` (faults: 1
-  of 1 caught by lvs:hurvo_core) reports 34 PMOS devices in the layout against 33 in the schematic
-  (parallel ones counted as one), 53 nets against 52, and an unmatched net of the layout at
-  (129.79, 405.94) um with one PMOS gate. netgen run separately on Magic's extraction of the patched
-  GDS finds the same: the Metal1 net in hurvo_tail with one PMOS gate has no match, and IREF has two
-  PMOS sources/drains against the schematic's one (MR split into two devices).
+  its Metal1 bar. DRC still passes; LVS catches it. `signoff run signoff/hurvo_core.toml` on the
+  redrawn core (commit 535c019; faults: 1 of 1 caught by lvs:hurvo_core) reports 34 PMOS devices in
+  the layout against 33 in the schematic (parallel ones counted as one), 56 nets against 55, and an
+  unmatched net of the layout at (1.19, 763.94) um with one PMOS gate.
 
 ## Tail and sequencer (hurvo_tail, hurvo_seq)
 
