@@ -436,6 +436,11 @@ wide_space 0, the planted fault caught). The core's box is 564 x 912 um (0.515 m
 is about 200 x 560 um; the rest of the tail (0.1 mm2 of gate-filter MOS capacitance among it) beside
 it and the bias ladder below it set the box, which is no smaller than the first drawing's 0.49 mm2.
 
+At slow (the same scratch deck, fingers as extracted): core_gm 2.258 on the rc extraction (f0 2132
+MHz) against 2.536 on the merged netlist; core current 1.1752 against 1.1805 mA (-0.45 %); drops
+0.09, 0.31 and 0.65 mV. The capacitance-only netlist with its fingers as drawn found no operating
+point at slow (ngspice's transient op), as before the merge.
+
 DC drops at 2.15 mA (rc, mean over the device terminals): VDD pin to MT's sources 0.16 mV, MT's
 drains to the PMOS pair's sources 0.60 mV, the NMOS pair's sources to the VSS pin 1.12 mV: 1.88 mV
 (0.079, 0.286 and 0.459 Ohm with the terminals tied). With the kit's high-resistance wiring (Metal
