@@ -3,8 +3,12 @@
 # core_rc.py: the drawn core judged on its rc extraction (command benches core_rc and tank_rc)
 # ----------------------------------------------------------------------------
 """The core's rc extraction ($SIGNOFF_NETLIST: build/extracted/hurvo_core.rc.spice, Magic in the
-kit's high-resistance style) against its capacitance-only extraction (build/extracted/hurvo_core_c.spice,
-the merged netlist under the name hurvo_core_c), once a corner, in one ngspice deck a bench:
+kit's high-resistance style) against its capacitance-only extraction, once a corner, in one ngspice
+deck a bench: core_rc against the merged netlist that the macro's benches simulate
+(build/extracted/hurvo_core_c.spice, under the name hurvo_core_c), tank_rc against the same extraction
+with its fingers as drawn (build/extracted/hurvo_core_cf.spice, hurvo_core_cf), as the rc netlist has
+them, so that only the wiring's resistance differs (merging the gain cell's fingers alone moves the
+tank's f0 by about 3 % and its loss by about 3 %: docs/design-notes.md):
 
   python3 benches/core_rc.py gm     benches/core_rc.sp: .op and .ac at core_gm's setting
   python3 benches/core_rc.py tank   benches/tank_rc.sp: .ac of the passive tanks
@@ -58,7 +62,8 @@ from hurvo.rcnet import RCNet, RCNetError, drops_mv, interpolate, rising_zero  #
 from hurvo.waveform import WaveformError, read_wrdata  # noqa: E402
 from macro import environment  # noqa: E402
 
-CNETLIST = ROOT / "build" / "extracted" / "hurvo_core_c.spice"
+CNETLISTS = {"gm": ROOT / "build" / "extracted" / "hurvo_core_c.spice",
+             "tank": ROOT / "build" / "extracted" / "hurvo_core_cf.spice"}
 DECKS = {"gm": ROOT / "benches" / "core_rc.sp", "tank": ROOT / "benches" / "tank_rc.sp"}
 VECTORS = {"gm": ["yr_r", "yi_r", "yr_c", "yi_c", "ycoil", "gloads"],
            "tank": ["yr_pr", "yi_pr", "yr_pc", "yi_pc"]}
@@ -97,7 +102,7 @@ def run_deck(mode, env, work, fields, suffixes=("",)):
     out = work / f"{mode}_rc.ac"
     deck = DECKS[mode].read_text()
     fields = {**fields, "@HEADER@": env["SIGNOFF_HEADER"], "@NETLIST@": env["SIGNOFF_NETLIST"],
-              "@CNETLIST@": str(CNETLIST), "@ROOT@": str(ROOT), "@NPTS@": str(NPTS),
+              "@CNETLIST@": str(CNETLISTS[mode]), "@ROOT@": str(ROOT), "@NPTS@": str(NPTS),
               "@FSTART@": f"{FSTART:g}", "@FSTOP@": f"{FSTOP:g}", "@OUT@": str(out)}
     for k, v in fields.items():
         deck = deck.replace(k, v)
@@ -222,8 +227,9 @@ def main():
         float(env.get("SIGNOFF_VDD", ""))
     except ValueError:
         fail("$SIGNOFF_VDD is not set or not a number")
-    if not CNETLIST.is_file():
-        fail(f"{CNETLIST} is missing (make {CNETLIST.relative_to(ROOT)})")
+    cnet = CNETLISTS.get(sys.argv[1]) if len(sys.argv) == 2 else None
+    if cnet is not None and not cnet.is_file():
+        fail(f"{cnet} is missing (make {cnet.relative_to(ROOT)})")
     try:
         net = RCNet(Path(env["SIGNOFF_NETLIST"]).read_text())
         {"gm": gm, "tank": tank}[sys.argv[1]](env, work, net)

@@ -12,6 +12,16 @@ netlist that the core's rc rows simulate:
   no resistance network, which Magic names NAME#, becomes NAME_h.
 - Each MOS gets pre_layout=0 and each rppd and rhigh postsim=1, as the sign-off writes its own
   extraction (the kit's models then add no estimate of the wiring that the extraction already holds).
+- Each net's capacitance counted once. Magic's extresist gives the nodes of a net's resistor network
+  shares (capacitors to the substrate marked "$ **FLOATING") that add up to the net's capacitance
+  to every other net; for a net whose node Magic keeps (the ports), ext2spice also writes that
+  net's capacitors to the other kept nets, so those are counted twice (the drawn core's rc
+  netlist held 27.3 pF against 15.9 pF in the capacitance-only extraction of the same GDS; LOP's
+  334 fF to other nets read as 328 fF of shares to ground plus 201 fF to LON, VDD and the pins).
+  So a net's shares are scaled down by the capacitance that is still written between its node and
+  another net's: every net then holds the total capacitance of the capacitance-only extraction,
+  spread along its wiring as Magic spreads it, and a capacitor between two nets whose nodes Magic
+  kept (LOP to LON) stays between them.
 - A net that has no DC path to anything (a piece of metal that touches only capacitors and gates:
   the fill of the drawing) is tied to ground through 1e15 Ohm (Rfloat), as the sign-off ties its own,
   so that the operating point is defined; a tie carries no current.
@@ -54,6 +64,57 @@ def joined_lines(text):
     return out
 
 
+SUBSTRATE = "VSS"
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+VALUE = re.compile(r"^([0-9.]+(?:[eE][+-]?\d+)?)([fpnum]?)$")
+
+
+def farads(tok):
+    """A capacitor's value in farads (Magic writes 0.00982f; plain numbers too)."""
+    m = VALUE.match(tok)
+    if not m:
+        raise NetlistError(f"a capacitor value that this script does not read: {tok!r}")
+    return float(m.group(1)) * SCALE[m.group(2)]
+
+
+def net_of(tok):
+    """The net that a node of Magic's netlist belongs to: NET.tN / NET.nN -> NET, NAME# -> NAME."""
+    m = PIECE.match(tok)
+    if m:
+        return m.group(1)
+    return tok[:-1] if tok.endswith("#") else tok
+
+
+def ground_once(lines):
+    """{line index: new value} that counts each net's capacitance once (see the module's text): a
+    net's FLOATING shares to the substrate, which add up to its capacitance to every other net, are
+    scaled down by the capacitance still written between its node and another net's node.
+    Returns (edits, nets whose shares were scaled)."""
+    shares, written = {}, {}
+    for i, ln in enumerate(lines):
+        t = ln.split("$")[0].split()
+        if len(t) != 4 or t[0][0].upper() != "C":
+            continue
+        a, b = t[1], t[2]
+        if "**FLOATING" in ln and SUBSTRATE in (a, b):
+            piece = b if a == SUBSTRATE else a
+            shares.setdefault(net_of(piece), []).append((i, farads(t[3])))
+        elif SUBSTRATE not in (a, b) and net_of(a) != net_of(b):
+            for n in (net_of(a), net_of(b)):
+                written[n] = written.get(n, 0.0) + farads(t[3])
+    edits, scaled = {}, 0
+    for net, sh in shares.items():
+        total = sum(v for _, v in sh)
+        both = written.get(net, 0.0)
+        if total <= 0 or both <= 0:
+            continue
+        k = max(total - both, 0.0) / total
+        scaled += 1
+        for i, v in sh:
+            edits[i] = v * k
+    return edits, scaled
+
+
 def reference_ports(path, cell="hurvo_core"):
     for line in joined_lines(open(path).read()):
         t = line.split()
@@ -89,11 +150,14 @@ def convert(magic_text, ports, cell="hurvo_core"):
     if sorted(magic_ports) != sorted(ports):
         raise NetlistError(f"Magic's ports {magic_ports} are not the schematic's {ports}")
     body = []
-    counts = {"mos": 0, "res_dev": 0, "mim": 0, "other_dev": 0, "r": 0, "c": 0, "rfloat": 0}
+    counts = {"mos": 0, "res_dev": 0, "mim": 0, "other_dev": 0, "r": 0, "c": 0, "rfloat": 0,
+              "nets_scaled": 0}
+    first = subckts[0] + 1
+    edits, counts["nets_scaled"] = ground_once(lines[first:ends[0]])
     dc = _Union()
     anchored = set(ports)          # nodes with a DC path of their own (ports, MOS channel and bulk)
     every = set()
-    for ln in lines[subckts[0] + 1:ends[0]]:
+    for j, ln in enumerate(lines[first:ends[0]]):
         t = ln.split("$")[0].split()      # Magic's trailing "$ **FLOATING" notes dropped
         if not t or t[0].startswith("*"):
             continue
@@ -128,12 +192,16 @@ def convert(magic_text, ports, cell="hurvo_core"):
                 raise NetlistError(f"an R or C line must have 2 nodes and a value: {ln}")
             a, b = node_name(t[1]), node_name(t[2])
             every.update([a, b])
+            value = t[3]
             if kind == "R":
                 counts["r"] += 1
                 dc.join(a, b)
             else:
+                farads(value)
+                if j in edits:
+                    value = f"{edits[j]:.6g}"
                 counts["c"] += 1
-            body.append(f"{t[0]} {a} {b} {t[3]}")
+            body.append(f"{t[0]} {a} {b} {value}")
         else:
             raise NetlistError(f"a line that this script does not know: {ln}")
     live = {dc.find(n) for n in anchored}
@@ -160,7 +228,8 @@ def main(argv):
         f.write(text)
     print(f"{argv[3]}: {counts['mos']} MOS, {counts['res_dev']} rppd/rhigh, {counts['mim']} MIM, "
           f"{counts['r']} wiring resistors, {counts['c']} capacitors, {counts['rfloat']} ties of "
-          f"floating metal")
+          f"floating metal; {counts['nets_scaled']} nets' shares scaled for the capacitance written "
+          f"between nets")
 
 
 if __name__ == "__main__":

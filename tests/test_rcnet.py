@@ -187,11 +187,44 @@ def test_rc_netlist_convert():
     assert "X1 a_10_20__t0 a_30_40__t1 VSS__t2 rppd l=15u w=1u postsim=1" in lines
     assert "C0 a_5_5_h LOP__n0 0.1f" in lines
     assert "Rfloat0 a_5_5_h 0 1e15" in lines
-    assert counts == {"mos": 1, "res_dev": 1, "mim": 1, "other_dev": 0, "r": 5, "c": 2, "rfloat": 1}
+    assert counts == {"mos": 1, "res_dev": 1, "mim": 1, "other_dev": 0, "r": 5, "c": 2, "rfloat": 1,
+                      "nets_scaled": 0}
     # the result reads back with every resistor
     net = RCNet(text + "\n")
     assert len(net.resistors) == 5
     assert net.resistance(["LOP"], ["LOP__t0"]) == pytest.approx((4.0, 4.0))
+
+
+# LOP's shares to the substrate (3 fF + 1 fF) add up to its capacitance to the other nets; 1.5 fF of
+# that is still written between LOP and LON (whose nodes Magic kept), so LOP's shares scale by
+# (4 - 1.5) / 4 and LON's (2 fF) by (2 - 1.5) / 2; a net with nothing written keeps its share.
+SHARES = MAGIC.replace("C1 LON.t0 VSS 0.2f", """C1 LON.t0 VSS 0.2f
+C2 LOP LON 1.5f
+C3 LOP.n0 VSS 3f $ **FLOATING
+C4 VSS LOP.t1 1f $ **FLOATING
+C5 LON.t0 VSS 2f $ **FLOATING
+C6 a_10_20.t1 VSS 0.7f $ **FLOATING""")
+
+
+def test_rc_netlist_shares_scaled():
+    text, counts = rcn.convert(SHARES, PORTS)
+    caps = {ln.split()[0]: ln.split()[3] for ln in text.splitlines() if ln.startswith("C")}
+    assert rcn.farads(caps["C2"]) == pytest.approx(1.5e-15)
+    assert rcn.farads(caps["C3"]) == pytest.approx(3e-15 * 2.5 / 4)
+    assert rcn.farads(caps["C4"]) == pytest.approx(1e-15 * 2.5 / 4)
+    assert rcn.farads(caps["C5"]) == pytest.approx(2e-15 * 0.5 / 2)
+    assert rcn.farads(caps["C6"]) == pytest.approx(0.7e-15)
+    assert rcn.farads(caps["C1"]) == pytest.approx(0.2e-15)
+    assert counts["nets_scaled"] == 2 and counts["c"] == 7
+    # LOP then holds 3 + 1 fF in all (its shares plus what is written to LON), as the
+    # capacitance-only extraction has it
+    lop = sum(rcn.farads(caps[c]) for c in ("C2", "C3", "C4"))
+    assert lop == pytest.approx(4e-15)
+
+
+def test_rc_netlist_bad_capacitor_value():
+    with pytest.raises(rcn.NetlistError):
+        rcn.convert(SHARES.replace("C5 LON.t0 VSS 2f", "C5 LON.t0 VSS 2q"), PORTS)
 
 
 @pytest.mark.parametrize("edit", [

@@ -538,9 +538,10 @@ extraction) has 88 mOhm/sq and 9 Ohm. The netlist's resistors carry no temperatu
 the worst resistance stands at every corner. hrhc rather than hrlc: the rows judge a drop R I at DC
 and a loss R (omega C)^2 at f0 from a capacitance behind the wiring, and high capacitance is the worse
 case for the second; the tank-loss row compares both extractions at one frequency, so the style's
-capacitance does not move its figure. Every one of the 16,805 wiring resistors and 10,690 capacitors
-is kept (extresist with simplify off, threshold 0; ext2spice cthresh 0), finger by finger (2,926
-MOS); the sign-off's pex check accepts it as the configuration's `extracted` netlist (it matches the
+capacitance does not move its figure. Every wiring resistor and capacitor that Magic writes is kept
+(extresist with simplify off, threshold 0; ext2spice cthresh 0), finger by finger (2,926 MOS), with
+the capacitors of the nets that Magic keeps scaled so that each net's capacitance is counted once
+(below); the sign-off's pex check accepts it as the configuration's `extracted` netlist (it matches the
 schematic and holds more than half of Magic's capacitance). The macro's configuration keeps the
 capacitance-only merged netlist.
 
@@ -607,6 +608,37 @@ resistance, from the pin to each group of device terminals joined and to the gro
   with no DC path to ground through 1e15 Ohm (as the sign-off does in its own extraction), so that
   the operating point is defined; it adds pre_layout=0 to each MOS and postsim=1 to each rppd and
   rhigh, as the sign-off writes its own extraction.
+
+- **Magic's rc netlist counted a port net's capacitance about twice.** On the redrawn core
+  (branch of 54e2595), the hrhc rc netlist held 29.0 pF of capacitance against 17.0 pF in a
+  capacitance-only extraction of the same GDS in the same style (15.9 pF in the default style), and
+  LOP 502 fF to VSS against 169 fF. Cause: extresist gives the nodes of a net's resistor network
+  shares (capacitors to the substrate, "$ **FLOATING") that add up to the net's capacitance to every
+  other net (LOP: 328 fF of shares), and for the nets whose own node it keeps (the ports) ext2spice
+  also writes their capacitors to each other (LOP to LON 153 fF, to VDD 44 fF, to the pins): those
+  were counted twice; the nets it does not keep have their capacitors to other nets only as shares.
+  The sign-off's own rc extraction (default style) of the same GDS holds 15.9 pF: it spreads the
+  capacitance-only extraction's capacitors over the pieces instead. With the double count the tank
+  read f0 2135 MHz on rc against 2272 MHz on c, and its loss +37 % at VTUNE 0.2 V. Fix:
+  layout/rc_netlist.py scales each net's shares down by the capacitance still written between its
+  node and another net's (tests/test_rcnet.py: a known answer), so that every port net holds the
+  capacitance-only extraction's total (LOP 502.5 fF, LON 499.0 fF, VTUNE 252.3 fF in hrhc, to the
+  tenth of a fF), spread along its wiring as Magic spreads it; a capacitor between two kept nets
+  (LOP to LON) stays between them; a coupling between two nets that Magic does not keep stays a
+  share to ground on each (the tail's and the supplies' couplings, AC grounds at f0). The first
+  drawing's rc figures above were read before this fix (their capacitance high); its resistances
+  were far out in any case.
+- **The merged netlist does not read as the fingers as drawn.** layout/merge_fingers.py writes each
+  device's fingers as one device (w summed, ng the fingers, the junctions' areas and perimeters
+  summed). On the redrawn core the capacitance-only extraction read f0 2229 MHz merged against 2163
+  MHz with its fingers as drawn (core_gm's setting, typical), and the passive tank's loss 3.377 mS
+  against 3.491 mS; merging only the gain cell's fingers accounts for all of it. The kit's model
+  reads a device of ng fingers and the same fingers one by one differently (the sign-off's own
+  notes say that RF devices simulate finger by finger with up to 20 % more gate capacitance); which
+  reading holds for the gain cell is not found. So the tank_rc bench compares the rc netlist (fingers
+  as drawn) with the capacitance-only extraction with its fingers as drawn (hurvo_core_cf), like for
+  like; the macro's benches simulate the merged netlist, and the open item stands in
+  signoff/pending with its figures.
 
 ## Band switch's off state (hurvo_bandbit; benches/ratings.py)
 
