@@ -60,7 +60,7 @@ POOL_CORES := $(shell c=$(CORES); j=$(SIGNOFF_J); echo $$(( c - j - 1 > 0 ? c - 
 # fails if any does). Each configuration's log is printed when all are done, with its wall time.
 # Only a last line of SIGNOFF PASS is signed off.
 test: netlist rtl model $(BUILD)/extracted/hurvo_core.merged.spice $(BUILD)/extracted/hurvo_core.rc.spice \
-      $(BUILD)/extracted/hurvo_core_c.spice $(BUILD)/extracted/hurvo_core_cf.spice
+      $(BUILD)/extracted/hurvo_core_c.spice $(BUILD)/extracted/hurvo_core_rs.spice
 	$(PYTHON) -m pytest -q tests
 	@echo "== signoff/pending (figures not yet met, parts not yet built) =="
 	@cat signoff/pending
@@ -98,7 +98,7 @@ $(BUILD)/layout/hurvo_core.gds: layout/hurvo_core.tcl layout/extblock.py
 	$${PYTHON_EXE:-python3} layout/extblock.py $@
 
 layout: netlist $(BUILD)/extracted/hurvo_core.rc.spice $(BUILD)/extracted/hurvo_core_c.spice \
-        $(BUILD)/extracted/hurvo_core_cf.spice
+        $(BUILD)/extracted/hurvo_core_rs.spice
 	set -o pipefail; signoff run signoff/hurvo_core.toml 2>&1 | tee $(BUILD)/hurvo_core.signoff.log
 
 # Magic's extraction (capacitance only) through the sign-off, then each device's fingers as one
@@ -126,15 +126,14 @@ $(BUILD)/extracted/hurvo_core_c.spice: $(BUILD)/extracted/hurvo_core.merged.spic
 	sed -e 's/^\.subckt hurvo_core /.subckt hurvo_core_c /' -e 's/^\.ends hurvo_core$$/.ends hurvo_core_c/' $< > $@
 	@grep -q '^\.subckt hurvo_core_c ' $@ && grep -q '^\.ends hurvo_core_c$$' $@ || { echo "$@: no hurvo_core_c"; exit 1; }
 
-# The capacitance-only extraction with its fingers as drawn (signoff extract's own netlist, written
-# beside the merged one) under the name hurvo_core_cf: the tank_rc bench's like-for-like reference,
-# the same devices finger by finger as in the rc netlist, so that only the wiring's resistance differs
-$(BUILD)/extracted/hurvo_core_cf.spice: $(BUILD)/extracted/hurvo_core.merged.spice
-	sed -e 's/^\.subckt hurvo_core /.subckt hurvo_core_cf /' -e 's/^\.ends hurvo_core$$/.ends hurvo_core_cf/' $(BUILD)/extracted/hurvo_core.spice > $@
-	@grep -q '^\.subckt hurvo_core_cf ' $@ && grep -q '^\.ends hurvo_core_cf$$' $@ || { echo "$@: no hurvo_core_cf"; exit 1; }
+# The rc netlist with its wiring resistors shorted (layout/rc_shorted.py) under the name
+# hurvo_core_rs: the tank_rc bench's like-for-like reference, the same devices finger by finger and
+# the same capacitance as the rc netlist, so that only the wiring's resistance differs
+$(BUILD)/extracted/hurvo_core_rs.spice: $(BUILD)/extracted/hurvo_core.rc.spice layout/rc_shorted.py
+	$(PYTHON) layout/rc_shorted.py $< $@ hurvo_core_rs
 
 rc: netlist $(BUILD)/extracted/hurvo_core.rc.spice $(BUILD)/extracted/hurvo_core_c.spice \
-    $(BUILD)/extracted/hurvo_core_cf.spice
+    $(BUILD)/extracted/hurvo_core_rs.spice
 
 # Outside CI, recorded in docs/: each block's shortest bench at the crossings of the specification's
 # ranges (benches/crossings.toml, nominal, one corner at a time), and the start-up margin over its 40

@@ -5,10 +5,11 @@
 """The core's rc extraction ($SIGNOFF_NETLIST: build/extracted/hurvo_core.rc.spice, Magic in the
 kit's high-resistance style) against its capacitance-only extraction, once a corner, in one ngspice
 deck a bench: core_rc against the merged netlist that the macro's benches simulate
-(build/extracted/hurvo_core_c.spice, under the name hurvo_core_c), tank_rc against the same extraction
-with its fingers as drawn (build/extracted/hurvo_core_cf.spice, hurvo_core_cf), as the rc netlist has
-them, so that only the wiring's resistance differs (merging the gain cell's fingers alone moves the
-tank's f0 by about 3 % and its loss by about 3 %: docs/design-notes.md):
+(build/extracted/hurvo_core_c.spice, under the name hurvo_core_c), tank_rc against the rc netlist with its wiring
+resistors shorted (build/extracted/hurvo_core_rs.spice, hurvo_core_rs: layout/rc_shorted.py), the
+same devices finger by finger and the same capacitance, so that only the wiring's resistance differs
+(the merged netlist is no like-for-like reference: merging the gain cell's fingers alone moves the
+tank's f0 by about 3 % and its loss by about 3 %, docs/design-notes.md):
 
   python3 benches/core_rc.py gm     benches/core_rc.sp: .op and .ac at core_gm's setting
   python3 benches/core_rc.py tank   benches/tank_rc.sp: .ac of the passive tanks
@@ -63,7 +64,7 @@ from hurvo.waveform import WaveformError, read_wrdata  # noqa: E402
 from macro import environment  # noqa: E402
 
 CNETLISTS = {"gm": ROOT / "build" / "extracted" / "hurvo_core_c.spice",
-             "tank": ROOT / "build" / "extracted" / "hurvo_core_cf.spice"}
+             "tank": ROOT / "build" / "extracted" / "hurvo_core_rs.spice"}
 DECKS = {"gm": ROOT / "benches" / "core_rc.sp", "tank": ROOT / "benches" / "tank_rc.sp"}
 VECTORS = {"gm": ["yr_r", "yi_r", "yr_c", "yi_c", "ycoil", "gloads"],
            "tank": ["yr_pr", "yi_pr", "yr_pc", "yi_pc"]}

@@ -7,8 +7,8 @@ Hurvo tank_rc: the passive tank's loss on the core's rc extraction against its c
 * coil across LOP and LON, nothing else; band 0, and VTUNE at each end of its range, @VT_LO@ V and
 * @VT_HI@ V, one .ac each (benches/core_rc.py says why).
 *   _pr on the core's rc extraction (hurvo_core, from the sign-off)
-*   _pc on the capacitance-only extraction with its fingers as drawn (hurvo_core_cf), as the rc
-*       netlist has them: only the wiring's resistance differs between the two
+*   _pc on the rc netlist with its wiring resistors shorted (hurvo_core_rs, layout/rc_shorted.py):
+*       the same devices and capacitance, only the wiring's resistance differs between the two
 * Each has its own supply, reference and 1 A differential AC current into its tank (Y = I / (V(LOP) -
 * V(LON))). No .op of its own: each .ac solves its operating point, and a failed one ends the run
 * (benches/core_rc.py reads the log).
@@ -26,7 +26,7 @@ iac_pr LON_pr LOP_pr dc 0 ac 1
 vdd_pc VDD_pc 0 dc {vdd}
 iref_pc IREF_pc 0 dc 10n
 vt_pc VTUNE_pc 0 dc @VT_LO@
-xcore_pc LOP_pc LON_pc VTUNE_pc 0 0 IREF_pc 0 0 VDD_pc 0 hurvo_core_cf
+xcore_pc LOP_pc LON_pc VTUNE_pc 0 0 IREF_pc 0 0 VDD_pc 0 hurvo_core_rs
 xcoil_pc LOP_pc LON_pc hurvo_coil
 iac_pc LON_pc LOP_pc dc 0 ac 1
 

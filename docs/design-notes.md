@@ -635,10 +635,14 @@ resistance, from the pin to each group of device terminals joined and to the gro
   against 3.491 mS; merging only the gain cell's fingers accounts for all of it. The kit's model
   reads a device of ng fingers and the same fingers one by one differently (the sign-off's own
   notes say that RF devices simulate finger by finger with up to 20 % more gate capacitance); which
-  reading holds for the gain cell is not found. So the tank_rc bench compares the rc netlist (fingers
-  as drawn) with the capacitance-only extraction with its fingers as drawn (hurvo_core_cf), like for
-  like; the macro's benches simulate the merged netlist, and the open item stands in
-  signoff/pending with its figures.
+  reading holds for the gain cell is not found. So the tank_rc bench does not compare the rc netlist
+  (fingers as drawn) with the merged one. A first like-for-like reference, the capacitance-only
+  extraction with its fingers as drawn, had no operating point within 10 minutes at slow (it had
+  none at core_gm's bias either: ngspice fell back to a transient operating point). Fix: the
+  reference is the rc netlist itself with its wiring resistors shorted (layout/rc_shorted.py: the
+  pieces that the wiring joins become one node), the same devices and capacitance, so that the row
+  reads only what the wiring's resistance adds. The macro's benches simulate the merged netlist,
+  and the open item stands in signoff/pending with its figures.
 
 ## Band switch's off state (hurvo_bandbit; benches/ratings.py)
 
