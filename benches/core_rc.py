@@ -6,7 +6,7 @@
 kit's high-resistance style) against its capacitance-only extraction, once a corner, in one ngspice
 deck a bench: core_rc against the merged netlist that the macro's benches simulate
 (build/extracted/hurvo_core_c.spice, under the name hurvo_core_c), tank_rc against the rc netlist with its wiring
-resistors shorted (build/extracted/hurvo_core_rs.spice, hurvo_core_rs: layout/rc_shorted.py), the
+resistors divided by 1000 (build/extracted/hurvo_core_rs.spice, hurvo_core_rs: layout/rc_shorted.py), the
 same devices finger by finger and the same capacitance, so that only the wiring's resistance differs
 (the merged netlist is no like-for-like reference: merging the gain cell's fingers alone moves the
 tank's f0 by about 3 % and its loss by about 3 %, docs/design-notes.md):

@@ -63,3 +63,26 @@ def test_order_of_resistors_does_not_matter():
 def test_garbled(edit):
     with pytest.raises(rcs.ShortError):
         rcs.shorted(edit(RC), "hurvo_core_rs")
+
+
+def test_scaled_known_answer():
+    text, counts = rcs.scaled(RC, "hurvo_core_rs", 1000)
+    lines = text.splitlines()
+    assert ".subckt hurvo_core_rs LOP LON VSS" in lines
+    assert "R0 LOP LOP__n0 0.0015" in lines and "R1 LOP__n0 LOP__t0 0.0025" in lines
+    # devices, capacitors and ties as they were
+    assert "X0 LOP__t0 LON__t0 VSS__t1 VSS sg13_lv_nmos w=2u l=0.25u pre_layout=0" in lines
+    assert "C1 LOP__t0 LOP__n0 0.2f" in lines
+    assert "Rfloat0 a_5_5_h 0 1e15" in lines
+    assert counts == {"r": 4, "c": 4, "c_dropped": 0, "dev": 1}
+
+
+@pytest.mark.parametrize("factor", [1, 0.5, -3])
+def test_scaled_factor_that_takes_nothing_out(factor):
+    with pytest.raises(rcs.ShortError):
+        rcs.scaled(RC, "x", factor)
+
+
+def test_scaled_garbled_value():
+    with pytest.raises(rcs.ShortError):
+        rcs.scaled(RC.replace("R3 VSS__t1 VSS 0.5", "R3 VSS__t1 VSS half"), "x", 1000)

@@ -638,10 +638,12 @@ resistance, from the pin to each group of device terminals joined and to the gro
   reading holds for the gain cell is not found. So the tank_rc bench does not compare the rc netlist
   (fingers as drawn) with the merged one. A first like-for-like reference, the capacitance-only
   extraction with its fingers as drawn, had no operating point within 10 minutes at slow (it had
-  none at core_gm's bias either: ngspice fell back to a transient operating point). Fix: the
-  reference is the rc netlist itself with its wiring resistors shorted (layout/rc_shorted.py: the
-  pieces that the wiring joins become one node), the same devices and capacitance, so that the row
-  reads only what the wiring's resistance adds. The macro's benches simulate the merged netlist,
+  none at core_gm's bias either: ngspice fell back to a transient operating point). The rc
+  netlist with its wiring resistors shorted (the pieces that the wiring joins made one node) had
+  none within 7 minutes at slow either: finger-level devices in parallel on one node each solve
+  slowly there, where the rc netlist's own nodes keep them apart. Fix: the reference is the rc
+  netlist with every wiring resistor divided by 1000 (layout/rc_shorted.py), the same devices,
+  nodes and capacitance, so that the row reads only what the wiring's resistance adds. The macro's benches simulate the merged netlist,
   and the open item stands in signoff/pending with its figures.
 
 ## Band switch's off state (hurvo_bandbit; benches/ratings.py)
