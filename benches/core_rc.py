@@ -6,8 +6,11 @@
 kit's high-resistance style) against its capacitance-only extraction, once a corner, in one ngspice
 deck a bench: core_rc against the merged netlist that the macro's benches simulate
 (build/extracted/hurvo_core_c.spice, under the name hurvo_core_c), tank_rc against the rc netlist with its wiring
-resistors divided by 1000 (build/extracted/hurvo_core_rs.spice, hurvo_core_rs: layout/rc_shorted.py), the
-same devices finger by finger and the same capacitance, so that only the wiring's resistance differs
+resistors divided by RS_FACTOR (build/extracted/hurvo_core_rs.spice, hurvo_core_rs: layout/rc_shorted.py),
+the same devices finger by finger and the same capacitance, so that only the wiring's resistance
+differs; the loss that the whole wiring adds is extrapolated from the two (python/hurvo/rcnet.py
+wiring_loss: it is linear in the wiring's resistance while that is small against each branch's
+reactance)
 (the merged netlist is no like-for-like reference: merging the gain cell's fingers alone moves the
 tank's f0 by about 3 % and its loss by about 3 %, docs/design-notes.md):
 
@@ -32,12 +35,12 @@ tank prints:
   r_<tank>_<group>_worst_ohm to the group's farthest terminal alone; r_vdd_mt (VDD pin to MT's
   sources), r_tail (MT's drains to the PMOS pair's sources), r_vss_pair (the NMOS pair's sources to
   the VSS pin). Figures, no rows: the same at every corner.
-- the passive tank's parallel loss Re Y, with the gain cell off, at the c tank's resonance
-  f_loss_<vt>_mhz: g_loss_rc_<vt>_ms, g_loss_c_<vt>_ms and g_loss_dev_<vt>_pct = 100 (G_rc / G_c - 1),
-  at VTUNE 0.2 V (vt020) and 0.9 V (vt090), and g_loss_dev_pct once for each (row tank_loss, its
-  worst); the rc tank's own resonance f_res_rc_<vt>_mhz where it has one in the span. Both losses at
-  one frequency, so that the extraction style's wiring capacitance (high in hrhc) moves no figure of
-  the row.
+- the passive tank's parallel loss Re Y, with the gain cell off, at the reference tank's resonance
+  f_loss_<vt>_mhz: g_loss_rc_<vt>_ms (rc), g_loss_rs_<vt>_ms (the wiring at 1 / RS_FACTOR),
+  g_loss_0_<vt>_ms (no wiring resistance, extrapolated) and g_loss_dev_<vt>_pct = 100 dG / G0, what
+  the wiring adds, at VTUNE 0.2 V (vt020) and 0.9 V (vt090), and g_loss_dev_pct once for each (row
+  tank_loss, its worst); the rc tank's own resonance f_res_rc_<vt>_mhz. Both losses at one
+  frequency, on one capacitance.
   The setting: band 0, all three band units switched on, so that their MIMs' current runs through the
   band bits' wiring; the loss that a series R adds goes as R (omega C)^2. VTUNE at both ends: at
   0.2 V the varactors are largest and carry most current through the slices' wiring (the most loss
@@ -59,7 +62,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from hurvo.rcnet import RCNet, RCNetError, drops_mv, interpolate, rising_zero  # noqa: E402
+from hurvo.rcnet import (RCNet, RCNetError, drops_mv, interpolate, rising_zero,  # noqa: E402
+                         wiring_loss)
 from hurvo.waveform import WaveformError, read_wrdata  # noqa: E402
 from macro import environment  # noqa: E402
 
@@ -73,6 +77,9 @@ VT_ENDS = ("0.2", "0.9")        # VTUNE's range, as the sweep's (benches/sweep.p
 # its two samples (near a tank's resonance Im Y is close to linear over 40 MHz: about 0.1 MHz of error
 # on f0, and the same interpolation on rc and on c).
 FSTART, FSTOP, NPTS = 1.8e9, 3.4e9, 41
+# tank_rc's reference: the rc netlist with its wiring resistors divided by RS_FACTOR (make's
+# build/extracted/hurvo_core_rs.spice, layout/rc_shorted.py; the same factor there)
+RS_FACTOR = 10
 # A point that gmin and source stepping could not find goes on as ngspice's transient operating point:
 # a failure here, as is a singular matrix (a floating node) or any error.
 FAIL_MARKS = ("transient op", "transient operating point", "singular matrix", "timestep too small",
@@ -203,15 +210,14 @@ def tank(env, work, net):
     for vt, (f, y) in zip(VT_ENDS, data):
         tag = f"vt{float(vt) * 100:03.0f}"
         try:
-            floss = rising_zero(f, y["yi_pc"], f"the c passive tank's Im Y at VTUNE {vt} V")
-            gp_r, gp_c = (interpolate(f, y[k], floss) for k in ("yr_pr", "yr_pc"))
+            floss = rising_zero(f, y["yi_pc"], f"the reference tank's Im Y at VTUNE {vt} V")
+            gp_r, gp_s = (interpolate(f, y[k], floss) for k in ("yr_pr", "yr_pc"))
+            g0, dev = wiring_loss(gp_r, gp_s, RS_FACTOR)
         except RCNetError as e:
             fail(str(e))
-        if not gp_c > 0:
-            fail(f"the c passive tank's loss {gp_c} S at VTUNE {vt} V is not positive")
-        dev = 100 * (gp_r / gp_c - 1)
         fig = {f"f_loss_{tag}_mhz": floss / 1e6, f"g_loss_rc_{tag}_ms": gp_r * 1e3,
-               f"g_loss_c_{tag}_ms": gp_c * 1e3, f"g_loss_dev_{tag}_pct": dev, "g_loss_dev_pct": dev}
+               f"g_loss_rs_{tag}_ms": gp_s * 1e3, f"g_loss_0_{tag}_ms": g0 * 1e3,
+               f"g_loss_dev_{tag}_pct": dev, "g_loss_dev_pct": dev}
         try:
             fig[f"f_res_rc_{tag}_mhz"] = rising_zero(f, y["yi_pr"]) / 1e6
         except RCNetError:

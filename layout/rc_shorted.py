@@ -13,9 +13,10 @@ on one node. `scaled` (what the bench uses): every wiring resistor divided by FA
 kept. The shorted form had no operating point within 7 minutes at slow (gain cell off), where the
 rc netlist finds its own in under two: 3,000 fingers in parallel on one node each, as in the
 capacitance-only extraction with its fingers as drawn, which fails its operating point at slow too
-(docs/design-notes.md). The scaled form keeps the rc netlist's nodes and solves as it does; at
-1/1000 the wiring's largest path (the gain cell's gates, about 2 Ohm) is 2 mOhm, against the coil's
-3.8 Ohm and the switches' 9 Ohm.
+(docs/design-notes.md). The scaled form at 1/10 keeps the rc netlist's nodes and solves as it
+does (63 s against 68 s at slow, gain cell off, both VTUNE ends); at 1/1000 it had no operating
+point within 2 minutes either. The bench extrapolates from the two: the loss that the wiring adds
+is linear in its resistance while it is small against each branch's reactance.
 
     python3 layout/rc_shorted.py RC.spice OUT.spice NAME [FACTOR]
         NAME: the written subcircuit's name; FACTOR: divide the wiring resistors by it (else short them)

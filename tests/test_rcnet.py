@@ -237,3 +237,24 @@ def test_rc_netlist_bad_capacitor_value():
 def test_rc_netlist_garbled(edit):
     with pytest.raises(rcn.NetlistError):
         rcn.convert(edit(MAGIC), PORTS)
+
+
+def test_wiring_loss_known_answer():
+    from hurvo.rcnet import wiring_loss
+    # G0 = 3 mS, the wiring adds 0.3 mS (10 %): at 1/10 of the wiring it adds 0.03 mS
+    g0, dev = wiring_loss(3.3e-3, 3.03e-3, 10)
+    assert g0 == pytest.approx(3.0e-3, rel=1e-9)
+    assert dev == pytest.approx(10.0, rel=1e-9)
+    # a factor of 2: G(R/2) = 3.15 mS
+    g0, dev = wiring_loss(3.3e-3, 3.15e-3, 2)
+    assert (g0, dev) == (pytest.approx(3.0e-3), pytest.approx(10.0))
+    # the two losses swapped read as wiring that takes loss away: the sign shows it
+    assert wiring_loss(3.03e-3, 3.3e-3, 10)[1] < 0
+
+
+@pytest.mark.parametrize("args", [(3.3e-3, 3.03e-3, 1), (3.3e-3, 3.03e-3, 0.5), (float("nan"), 3e-3, 10),
+                                  (3.3e-3, None, 10), (-1e-3, -2e-3, 10)])
+def test_wiring_loss_bad_input(args):
+    from hurvo.rcnet import wiring_loss
+    with pytest.raises(RCNetError):
+        wiring_loss(*args)

@@ -391,3 +391,22 @@ def interpolate(freq_hz, y, f0_hz):
     if not (math.isfinite(f0_hz) and f[0] <= f0_hz <= f[-1]):
         raise RCNetError(f"{f0_hz!r} Hz lies outside {f[0]:.6g} to {f[-1]:.6g} Hz")
     return float(np.interp(f0_hz, f, y))
+
+
+def wiring_loss(g_full, g_scaled, factor):
+    """What the wiring's resistance adds to a tank's parallel loss, from the loss with the wiring as
+    extracted (g_full) and with every wiring resistor divided by factor (g_scaled), both at one
+    frequency. While each branch's wiring is small against its reactance, the loss it adds is R / X^2
+    summed over the branches: linear in the wiring's resistance, so G(R) = G0 + dG and
+    G(R / factor) = G0 + dG / factor, which give dG and G0 (the tank's loss with no wiring
+    resistance). Returns (G0, 100 dG / G0 in %)."""
+    for name, v in (("g_full", g_full), ("g_scaled", g_scaled), ("factor", factor)):
+        if not (isinstance(v, (int, float)) and math.isfinite(v)):
+            raise RCNetError(f"wiring_loss: {name} is {v!r}")
+    if not factor > 1:
+        raise RCNetError(f"wiring_loss: a factor of {factor} takes no resistance out")
+    dg = (g_full - g_scaled) * factor / (factor - 1)
+    g0 = g_scaled - dg / factor
+    if not (g0 > 0 and g_scaled > 0 and g_full > 0):
+        raise RCNetError(f"wiring_loss: losses {g_full}, {g_scaled} S give no positive tank loss")
+    return g0, 100 * dg / g0

@@ -641,9 +641,13 @@ resistance, from the pin to each group of device terminals joined and to the gro
   none at core_gm's bias either: ngspice fell back to a transient operating point). The rc
   netlist with its wiring resistors shorted (the pieces that the wiring joins made one node) had
   none within 7 minutes at slow either: finger-level devices in parallel on one node each solve
-  slowly there, where the rc netlist's own nodes keep them apart. Fix: the reference is the rc
-  netlist with every wiring resistor divided by 1000 (layout/rc_shorted.py), the same devices,
-  nodes and capacitance, so that the row reads only what the wiring's resistance adds. The macro's benches simulate the merged netlist,
+  slowly there, where the rc netlist's own nodes keep them apart. At 1/1000 the
+  resistors (down to micro-ohms) slowed gmin stepping as much. Fix: the reference is the rc netlist
+  with every wiring resistor divided by 10 (layout/rc_shorted.py), the same devices, nodes and
+  capacitance, which solves as fast as the rc netlist (63 against 68 s at slow); since the loss that
+  the wiring adds is linear in its resistance while it is small against each branch's reactance,
+  dG = (G_rc - G_rs) 10 / 9 and G0 = G_rs - dG / 10 (python/hurvo/rcnet.py wiring_loss, with tests),
+  and the row reads 100 dG / G0. The macro's benches simulate the merged netlist,
   and the open item stands in signoff/pending with its figures.
 
 ## Band switch's off state (hurvo_bandbit; benches/ratings.py)
