@@ -143,6 +143,21 @@ set TABLE {
 set UNITS {gm.MN1 4 gm.MN2 4 gm.MP1 4 gm.MP2 4 tail.MT 40 tail.MR 2 tail.MRB 2
            turbo.MA1 2 turbo.MB1 2 turbo.MA2 2 turbo.MB2 2 varh.MP1 4 varh.MP2 4 varh.MP3 4}
 set ROWMAX 250.0  ;# longest row (um) before a row of like devices wraps (low-frequency blocks)
+# Gate pads {ends width}: a unit's gate bar reaches its track from one end (1) or both ends (2) through
+# a Metal1/Metal2 pad of this width (um) with a Via1 array and a Metal2 stub as wide with a Via2 array
+# across the track; others {1 0.3} (two Via1 cuts). The tank's gates carry their branch's RF current:
+# a 0.8 um pad holds 2 x 2 Via1 cuts and its stub two columns of Via2 cuts (at 20 Ohm a cut in the
+# kit's high-resistance corner, 5 + 2.5 Ohm a pad against 10 + 5 for the 0.3 um pad).
+set GPAD {gm.MN1 {2 0.8} gm.MN2 {2 0.8} gm.MP1 {2 0.8} gm.MP2 {2 0.8}
+          varh.MP1 {2 0.8} varh.MP2 {2 0.8} varh.MP3 {2 0.8}}
+# Source and drain Via1 coverage (% of the finger's contact): others 25 (one or two cuts); the gain
+# cell's and the band switch's fingers carry RF current: 45 (about twice the cuts)
+set VIACOV {gm.MN1 45 gm.MN2 45 gm.MP1 45 gm.MP2 45 bb.MS 45}
+proc gpad {key} {
+  global GPAD
+  if {[dict exists $GPAD $key]} {return [dict get $GPAD $key]}
+  return {1 0.3}
+}
 
 # Track widths (um) by net; others 0.4. LOP, LON: 2.0 (TopVia2 needs 1.9 of TopMetal1). The gain
 # cell's sources and the mirror's tracks carry the 2.2 mA tail. The varactors' gates and the band
@@ -296,7 +311,8 @@ proc mos_width {units} {
     lassign $u key nf
     if {$key eq "gap"} {set x [expr {$x + $nf}]; continue}
     set ref [expr {$key eq "dummy" ? [lindex $units 1 0] : $key}]
-    set x [expr {$x + $nf * ([lindex $DEV($ref) 2] + 0.38) + 1.45}]
+    lassign [expr {$key eq "dummy" ? {1 0.3} : [gpad $key]}] ends pw
+    set x [expr {$x + $nf * ([lindex $DEV($ref) 2] + 0.38) + 1.45 + ($pw - 0.3) + ($ends == 2 ? $pw - 0.05 : 0.0)}]
   }
   return $x
 }
@@ -309,7 +325,7 @@ proc mos_width {units} {
 # Returns the row's top y.
 # ---------------------------------------------------------------------------------------------------
 proc row {x0 y0 kind bulk units} {
-  global DEV TG TRACKS ROWX ROWYC
+  global DEV TG TRACKS ROWX ROWYC VIACOV
   set terms {}   ;# {net side layer x ystart}  (ystart relative to the row's centre line)
   set devs {}    ;# {cell dx}
   set x $x0
@@ -339,9 +355,12 @@ proc row {x0 y0 kind bulk units} {
       }
       set p [expr {$l + 0.38}]
       set half [expr {$nf * $p / 2.0}]
-      set xc [q [expr {$x + $half + 0.15}]]
+      lassign [expr {$key eq "dummy" ? {1 0.3} : [gpad $key]}] ends pw
+      set cov [expr {$key ne "dummy" && [dict exists $VIACOV $key] ? [dict get $VIACOV $key] : 25}]
+      # (a left pad: its outer edge 0.3 um past the previous unit's right pad)
+      set xc [q [expr {$ends == 2 ? $x + $pw + 0.1 + $half : $x + $half + 0.15}]]
       set cell [gen sg13_lv_$kind w [q $wf] l $l nf $nf \
-                  guard 0 topc 0 botc 1 conn_gates 1 viagate 0 viasrc +25 viadrn -25 doports 0]
+                  guard 0 topc 0 botc 1 conn_gates 1 viagate 0 viasrc +$cov viadrn -$cov doports 0]
       lappend devs [list $cell $xc 0]
       # drains leave upwards from a via at the top of their contact, sources downwards from the
       # bottom, so that drain and source Metal2 never run side by side
@@ -355,11 +374,14 @@ proc row {x0 y0 kind bulk units} {
       }
       # gate: Metal1 bar of the generator carried past the last finger to a via and a stub
       set yg [expr {-$wf / 2.0 - 0.22}]
-      set xg [expr {$xc + $half + 0.55}]
-      lappend terms [list [lindex $nets 1] bot 2 $xg $yg gate $xc]
+      set xg [expr {$xc + $half + 0.4 + $pw / 2.0}]
+      lappend terms [list [lindex $nets 1] bot 2 $xg $yg gate [list $xc $pw]]
+      if {$ends == 2} {
+        lappend terms [list [lindex $nets 1] bot 2 [expr {$xc - $half - 0.4 - $pw / 2.0}] $yg gate [list $xc $pw]]
+      }
       set hi [expr {max($hi, $wf / 2.0 + 0.18)}]
       set lo [expr {max($lo, $wf / 2.0 + 0.22 + 0.15)}]
-      set x [expr {$xg + 0.15 + 0.6}]
+      set x [expr {$xg + $pw / 2.0 + 0.6}]
     } elseif {$kind eq "rppd" || $kind eq "rhigh"} {
       lassign $DEV($key) k w l nseg a b
       set ls [q [expr {double($l) / $nseg}]]
@@ -438,12 +460,15 @@ proc row {x0 y0 kind bulk units} {
     set y [expr {$yc + $ys}]
     if {$net eq "strap"} { r m2 $xs [expr {$y - 0.18}] $tag [expr {$y + 0.18}]; continue }
     set yt $YT($side,$net); set w [tw $net]
+    set sw 0.1
     if {$tag eq "gate"} {
-      # the gate bar's end: two Via1 cuts on 0.3 x 0.8 um pads
-      r m1 $extra [expr {$y - 0.105}] [expr {$xs + 0.15}] [expr {$y + 0.105}]
-      r m1 [expr {$xs - 0.15}] [expr {$y - 0.4}] [expr {$xs + 0.15}] [expr {$y + 0.4}]
-      r m2 [expr {$xs - 0.15}] [expr {$y - 0.4}] [expr {$xs + 0.15}] [expr {$y + 0.4}]
-      r via1 [expr {$xs - 0.1}] [expr {$y - 0.3}] [expr {$xs + 0.1}] [expr {$y + 0.3}]
+      # the gate bar's end: a Via1 array on a pw x 0.8 um pad (0.3: two cuts), a stub as wide
+      lassign $extra xcd pw
+      set sw [expr {$pw / 2.0}]
+      r m1 $xcd [expr {$y - 0.105}] [expr {$xs + ($xs > $xcd ? $sw : -$sw)}] [expr {$y + 0.105}]
+      r m1 [expr {$xs - $sw}] [expr {$y - 0.4}] [expr {$xs + $sw}] [expr {$y + 0.4}]
+      r m2 [expr {$xs - $sw}] [expr {$y - 0.4}] [expr {$xs + $sw}] [expr {$y + 0.4}]
+      r via1 [expr {$xs - $sw + 0.05}] [expr {$y - 0.3}] [expr {$xs + $sw - 0.05}] [expr {$y + 0.3}]
     } elseif {$tag eq "ring"} {
       set y $yringhi
       via 1 $xs $y
@@ -463,12 +488,12 @@ proc row {x0 y0 kind bulk units} {
     }
     set ya [expr {$yt - $w / 2.0 + 0.05}]; set yb [expr {$yt + $w / 2.0 - 0.05}]
     if {$side eq "bot"} {set yfar $ya} else {set yfar $yb}
-    r m$layer [expr {$xs - 0.1}] $y [expr {$xs + 0.1}] $yfar
+    r m$layer [expr {$xs - $sw}] $y [expr {$xs + $sw}] $yfar
     if {$w < 0.5} {
       via [expr {$layer == 2 ? 2 : 3}] $xs $yt
     } else {
-      r m$layer [expr {$xs - 0.1}] [expr {$ya - 0.05}] [expr {$xs + 0.1}] [expr {$yb + 0.05}]
-      r via[expr {$layer == 2 ? 2 : 3}] [expr {$xs - 0.1}] $ya [expr {$xs + 0.1}] $yb
+      r m$layer [expr {$xs - $sw}] [expr {$ya - 0.05}] [expr {$xs + $sw}] [expr {$yb + 0.05}]
+      r via[expr {$layer == 2 ? 2 : 3}] [expr {$xs - max(0.1, $sw - 0.05)}] $ya [expr {$xs + max(0.1, $sw - 0.05)}] $yb
     }
   }
   puts "ROW $kind y0=$y0 ring=$yringlo..$yringhi yc=$yc top=$ytop x0=$x0 x1=$x1"
@@ -653,7 +678,7 @@ save hurvo_mirror
 set LEAFTW {VTUNE 2.0}
 set BOX(varh) [leaf hurvo_var_half {VTUNE ft1 ft2 ft3 VSS} [list \
   [list rppd {} {varh.RP1 varh.RP2 varh.RP3}] \
-  [list nmos VSS [concat [list [list dummy 2]] [all_units varh.MP1] [list [list gap 24.7]] [all_units varh.MP2] [list [list gap 18.3]] [all_units varh.MP3] [list [list dummy 2] [list gap 6.0]]]] ] bot]
+  [list nmos VSS [concat [list [list dummy 2]] [all_units varh.MP1] [list [list gap 19.7]] [all_units varh.MP2] [list [list gap 13.3]] [all_units varh.MP3] [list [list dummy 2] [list gap 1.0]]]] ] bot]
 set ym [expr {[lindex [lsort -real -index 1 [tracks_of g1]] end 1] - 2.0}]
 foreach t [concat [tracks_of g1] [tracks_of g2] [tracks_of g3]] { thicken $t 4 }
 set VXOFF [q [expr {abs([lindex $BOX(varh) 0]) + 0.6}]]
