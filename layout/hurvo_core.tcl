@@ -150,6 +150,10 @@ set ROWMAX 250.0  ;# longest row (um) before a row of like devices wraps (low-fr
 # kit's high-resistance corner, 5 + 2.5 Ohm a pad against 10 + 5 for the 0.3 um pad).
 set GPAD {gm.MN1 {2 0.8} gm.MN2 {2 0.8} gm.MP1 {2 0.8} gm.MP2 {2 0.8}
           varh.MP1 {2 0.8} varh.MP2 {2 0.8} varh.MP3 {2 0.8}}
+# Units whose gate is contacted at both ends of its poly (topc), the top bar joined to the two pads by
+# Metal1: the varactor's 1 um long single fingers hold two poly contacts an end (20 Ohm each in the
+# high-resistance corner: 2.5 Ohm a slice from the bottom contacts alone, against its 2.7 Ohm share)
+set GTOP {varh.MP1 varh.MP2 varh.MP3}
 # Source and drain Via1 coverage (% of the finger's contact): others 25 (one or two cuts); the gain
 # cell's and the band switch's fingers carry RF current: 45 (about twice the cuts)
 set VIACOV {gm.MN1 45 gm.MN2 45 gm.MP1 45 gm.MP2 45 bb.MS 45}
@@ -325,8 +329,9 @@ proc mos_width {units} {
 # Returns the row's top y.
 # ---------------------------------------------------------------------------------------------------
 proc row {x0 y0 kind bulk units} {
-  global DEV TG TRACKS ROWX ROWYC VIACOV
+  global DEV TG TRACKS ROWX ROWYC VIACOV GTOP
   set terms {}   ;# {net side layer x ystart}  (ystart relative to the row's centre line)
+  set gtop {}    ;# {xc half-span ytop ypad}: top gate bars joined to the pads (GTOP)
   set devs {}    ;# {cell dx}
   set x $x0
   set hi 0; set lo 0
@@ -359,8 +364,9 @@ proc row {x0 y0 kind bulk units} {
       set cov [expr {$key ne "dummy" && [dict exists $VIACOV $key] ? [dict get $VIACOV $key] : 25}]
       # (a left pad: its outer edge 0.3 um past the previous unit's right pad)
       set xc [q [expr {$ends == 2 ? $x + $pw + 0.1 + $half : $x + $half + 0.15}]]
+      set topc [expr {$ends == 2 && [lsearch $GTOP $key] >= 0}]
       set cell [gen sg13_lv_$kind w [q $wf] l $l nf $nf \
-                  guard 0 topc 0 botc 1 conn_gates 1 viagate 0 viasrc +$cov viadrn -$cov doports 0]
+                  guard 0 topc $topc botc 1 conn_gates 1 viagate 0 viasrc +$cov viadrn -$cov doports 0]
       lappend devs [list $cell $xc 0]
       # drains leave upwards from a via at the top of their contact, sources downwards from the
       # bottom, so that drain and source Metal2 never run side by side
@@ -378,6 +384,12 @@ proc row {x0 y0 kind bulk units} {
       lappend terms [list [lindex $nets 1] bot 2 $xg $yg gate [list $xc $pw]]
       if {$ends == 2} {
         lappend terms [list [lindex $nets 1] bot 2 [expr {$xc - $half - 0.4 - $pw / 2.0}] $yg gate [list $xc $pw]]
+      }
+      if {$topc} {
+        # the top contacts' bar carried out to both pads' columns, Metal1 down to the pads
+        set yt [expr {$wf / 2.0 + 0.22}]
+        lappend gtop [list $xc [expr {$half + 0.4 + $pw}] $yt $yg]
+        set hi [expr {max($hi, $wf / 2.0 + 0.42)}]
       }
       set hi [expr {max($hi, $wf / 2.0 + 0.18)}]
       set lo [expr {max($lo, $wf / 2.0 + 0.22 + 0.15)}]
@@ -442,6 +454,13 @@ proc row {x0 y0 kind bulk units} {
   foreach net $nt { set w [tw $net]; set YT(top,$net) [q [expr {$y + $w / 2.0}]]; set y [expr {$y + $w + $TG}] }
   set ytop [expr {$y + 0.2}]
   foreach d $devs { place [lindex $d 0] [lindex $d 1] [expr {$yc + [lindex $d 2]}] }
+  foreach g $gtop {
+    lassign $g xc hs yt yp
+    r m1 [expr {$xc - $hs}] [expr {$yc + $yt - 0.105}] [expr {$xc + $hs}] [expr {$yc + $yt + 0.105}]
+    foreach sg {-1 1} {
+      r m1 [expr {$xc + $sg * $hs}] [expr {$yc + $yp}] [expr {$xc + $sg * ($hs - 0.5)}] [expr {$yc + $yt + 0.105}]
+    }
+  }
   if {$ring} {
     box values [q [expr {$x0 + 0.3}]]um [q $yringlo]um [q [expr {$x1 - 0.3}]]um [q $yringhi]um
     if {$kind eq "nmos"} {sg13g2::subconn_guard_draw} else {sg13g2::nwell_draw}
@@ -874,7 +893,9 @@ foreach bit {BAND1 BAND1 BAND0} {
 
 # trim capacitors: CF1 (top LOP, bottom LON) left of the axis, CF2 (top LON, bottom LOP) its image
 # turned half a turn; each bottom plate runs on a Metal5 strip (CF1's below, CF2's above) to the
-# other side and climbs (TopVia1, TopMetal1, TopVia2) to the other strap
+# other side and climbs (TopVia1, TopMetal1, TopVia2) to the other strap; TopMetal1 doubles the strip
+# over its whole length on a TopVia1 array (Metal5 alone: about 1.5 Ohm in the high-resistance corner
+# against 1.2 Ohm, 0.5 % of the 245 Ohm of CF's 0.29 pF at f0)
 set cw2 [expr {13.56 / 2.0 + 0.6}]
 set xcf [q [expr {3.6 + $cw2}]]
 set ycf [q [expr {$ycur + 3.0 + 4.4 + $cw2 + 2.0}]]
@@ -884,7 +905,7 @@ foreach {key sx sy} {vart.CF1 -1 -1 vart.CF2 1 1} {
   r m5 [expr {$sx * ($xcf + $cw2)}] $yn [expr {-$sx * ($xcf + $cw2)}] $yf
   r m5 [expr {$sx * ($xcf + $cw2)}] [expr {$ycf + $sy * ($cw2 - 0.5)}] [expr {$sx * ($xcf - $cw2)}] $yn
   set xv0 [expr {-$sx * 4.2}]; set xv1 [expr {-$sx * ($xcf + $cw2 - 0.6)}]
-  va 5 $xv0 [expr {$yn + $sy * 0.3}] $xv1 [expr {$yf - $sy * 0.3}]
+  va 5 [expr {$sx * ($xcf + $cw2 - 0.6)}] [expr {$yn + $sy * 0.3}] $xv1 [expr {$yf - $sy * 0.3}]
   va 6 [expr {$xv0 - $sx * 0.4}] [expr {$yn - $sy * 0.1}] [expr {$xv1 + $sx * 0.4}] [expr {$yf + $sy * 0.1}]
 }
 lappend STRAPS [list [expr {$xcf + $cw2 + 0.5}] [expr {$ycf - $cw2 - 4.9}] [expr {$ycf + $cw2 + 4.9}]]
