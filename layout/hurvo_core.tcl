@@ -145,18 +145,19 @@ set UNITS {gm.MN1 4 gm.MN2 4 gm.MP1 4 gm.MP2 4 tail.MT 40 tail.MR 2 tail.MRB 2
 set ROWMAX 250.0  ;# longest row (um) before a row of like devices wraps (low-frequency blocks)
 # Gate pads {ends width}: a unit's gate bar reaches its track from one end (1) or both ends (2) through
 # a Metal1/Metal2 pad of this width (um) with a Via1 array and a Metal2 stub as wide with a Via2 array
-# across the track; others {1 0.3} (two Via1 cuts). The tank's gates carry their branch's RF current:
-# a 0.8 um pad holds 2 x 2 Via1 cuts and its stub two columns of Via2 cuts (at 20 Ohm a cut in the
-# kit's high-resistance corner, 5 + 2.5 Ohm a pad against 10 + 5 for the 0.3 um pad).
-set GPAD {gm.MN1 {2 0.8} gm.MN2 {2 0.8} gm.MP1 {2 0.8} gm.MP2 {2 0.8}
-          varh.MP1 {2 0.8} varh.MP2 {2 0.8} varh.MP3 {2 0.8}}
+# across the track; others {1 0.3} (two Via1 cuts). The varactor slices' gates carry their branch's
+# RF current: a 0.8 um pad holds 2 x 2 Via1 cuts and its stub two columns of Via2 cuts (at 20 Ohm a
+# cut in the kit's high-resistance corner, 5 + 2.5 Ohm a pad against 10 + 5 for the 0.3 um pad).
+# The gain cell keeps one 0.3 um pad a unit: with the cell off its gates carry little current, and
+# wide pads at both ends added 46 fF to each tank node for no loss that the rc tank could see.
+set GPAD {varh.MP1 {2 0.8} varh.MP2 {2 0.8} varh.MP3 {2 0.8}}
 # Units whose gate is contacted at both ends of its poly (topc), the top bar joined to the two pads by
 # Metal1: the varactor's 1 um long single fingers hold two poly contacts an end (20 Ohm each in the
 # high-resistance corner: 2.5 Ohm a slice from the bottom contacts alone, against its 2.7 Ohm share)
 set GTOP {varh.MP1 varh.MP2 varh.MP3}
-# Source and drain Via1 coverage (% of the finger's contact): others 25 (one or two cuts); the gain
-# cell's and the band switch's fingers carry RF current: 45 (about twice the cuts)
-set VIACOV {gm.MN1 45 gm.MN2 45 gm.MP1 45 gm.MP2 45 bb.MS 45}
+# Source and drain Via1 coverage (% of the finger's contact): others 25 (one or two cuts); the band
+# switch's fingers carry its unit's RF current: 45 (about twice the cuts)
+set VIACOV {bb.MS 45}
 proc gpad {key} {
   global GPAD
   if {[dict exists $GPAD $key]} {return [dict get $GPAD $key]}
@@ -893,9 +894,8 @@ foreach bit {BAND1 BAND1 BAND0} {
 
 # trim capacitors: CF1 (top LOP, bottom LON) left of the axis, CF2 (top LON, bottom LOP) its image
 # turned half a turn; each bottom plate runs on a Metal5 strip (CF1's below, CF2's above) to the
-# other side and climbs (TopVia1, TopMetal1, TopVia2) to the other strap; TopMetal1 doubles the strip
-# over its whole length on a TopVia1 array (Metal5 alone: about 1.5 Ohm in the high-resistance corner
-# against 1.2 Ohm, 0.5 % of the 245 Ohm of CF's 0.29 pF at f0)
+# other side and climbs (TopVia1, TopMetal1, TopVia2) to the other strap (TopMetal1 along the whole
+# strip took 0.5 Ohm off its 1.4 Ohm but added 3.3 fF between LOP and LON: not kept)
 set cw2 [expr {13.56 / 2.0 + 0.6}]
 set xcf [q [expr {3.6 + $cw2}]]
 set ycf [q [expr {$ycur + 3.0 + 4.4 + $cw2 + 2.0}]]
@@ -905,7 +905,7 @@ foreach {key sx sy} {vart.CF1 -1 -1 vart.CF2 1 1} {
   r m5 [expr {$sx * ($xcf + $cw2)}] $yn [expr {-$sx * ($xcf + $cw2)}] $yf
   r m5 [expr {$sx * ($xcf + $cw2)}] [expr {$ycf + $sy * ($cw2 - 0.5)}] [expr {$sx * ($xcf - $cw2)}] $yn
   set xv0 [expr {-$sx * 4.2}]; set xv1 [expr {-$sx * ($xcf + $cw2 - 0.6)}]
-  va 5 [expr {$sx * ($xcf + $cw2 - 0.6)}] [expr {$yn + $sy * 0.3}] $xv1 [expr {$yf - $sy * 0.3}]
+  va 5 $xv0 [expr {$yn + $sy * 0.3}] $xv1 [expr {$yf - $sy * 0.3}]
   va 6 [expr {$xv0 - $sx * 0.4}] [expr {$yn - $sy * 0.1}] [expr {$xv1 + $sx * 0.4}] [expr {$yf + $sy * 0.1}]
 }
 lappend STRAPS [list [expr {$xcf + $cw2 + 0.5}] [expr {$ycf - $cw2 - 4.9}] [expr {$ycf + $cw2 + 4.9}]]
