@@ -454,9 +454,39 @@ x 1.17, vias x 2.2) the sum is at most about 4.1 mV against 5 mV. Extracted LOP 
   schematic's (w, ng).
 - **Tank loss on the rc extraction 9.6 % above the capacitance-only one** (bar 5 %). Shorting the
   LOP and LON wiring in the rc netlist takes 0.216 mS of the 0.336 mS back, shorting VTUNE and the
-  varactor gates 0.018 mS. The gain cell's gate wiring is the largest part: 2.1 Ohm from the pad to
-  its gate terminals (one two-cut Via1 at one end of each unit's Metal1 gate bar) against about
-  100 Ohm of gate reactance a side. Left open; the fix is a gate via at both ends of each unit.
+  varactor gates 0.018 mS. Where it is now: see the next item.
+- **Tank loss with the kit's high-resistance wiring: 10.0 % above the capacitance-only extraction
+  (bar 5 %, not met).** Scratch check: the core's rc extraction in Magic's style ngspice(hrhc)
+  (Metal2 to Metal5 103 mOhm/sq, Via1 to Via4 20 Ohm a cut), the gain-off tank (IREF 10 nA, band 0,
+  VTUNE 0.2 V) with the coil, Re Y at the capacitance-only tank's resonance (fingers as drawn),
+  2170.4 MHz, where that tank reads 3.646 mS; the power that each wiring resistor dissipates in the
+  same .ac, written as a conductance across the tank:
+
+  | | 54e2595 | now |
+  |---|---|---|
+  | Re Y on rc (mS) | 4.067 (+11.6 %) | 4.010 (+10.0 %) |
+  | all wiring resistors (uS) | 443 | 388 |
+  | LOP and LON (uS) | 281 | 281 |
+  | band units' inner nodes, six (uS) | 65 | 50 |
+  | varactor gates, six (uS) | 60 | 20 |
+  | VTUNE (uS) | 31 | 31 |
+
+  Each varactor slice's four units now reach their gate track through 0.8 um pads at both ends
+  (2 x 2 Via1 cuts and two columns of Via2 cuts each), their poly contacted at both ends (two
+  contacts an end at 1 um, 20 Ohm each): 2.7 Ohm from the MIM's bottom plate to the gates, from 8.5
+  to 9.1 (hrhc). The band switch's fingers have twice the Via1 cuts: 1.72 to 1.78 Ohm a side from
+  2.25 to 2.34 (MIM bottom plate to the switch's terminals). LOP 459.1 fF, LON 455.1 fF (0.87 %
+  apart; 458.4 and 454.2 before). What is left, in order: the gain cell's gates, 3.9 Ohm a side
+  (one two-cut pad a unit), about 80 uS; the 22 um TopMetal2 spine that takes LOP and LON from the
+  pads past the tail mirror to the varactors (0.095 Ohm a side), 70 uS; the band units, 50 uS; the
+  trim capacitors' Metal5 bottom-plate strips (1.2 Ohm), 35 uS; VTUNE, 31 uS. Tried and not kept,
+  for the capacitance they add: gain-cell gate pads of 0.8 um at both ends of each unit (1.39 Ohm a
+  side; with the two items after it and twice the gain cell's drain Via1 cuts, Re Y 3.929 mS,
+  +7.8 %) added 42 fF to each tank node (LOP 505 fF) and one 0.8 um pad a unit (2.3 Ohm) 11 fF;
+  TopMetal1 along the trim strips (0.5 Ohm less) 3.3 fF between LOP and LON. The spine cannot widen
+  over the mirror's TopMetal1 VDD sheet (about 12 fF of LOP to VDD per 1000 um2). Next:
+  the mirror out of the tank's column, so that the varactors sit right below the gain cell on wide
+  straps, and a gate strap along each gain-cell unit between its source stubs.
 - **RB's 50 uA drop reached PG.** The first column-routed floorplan took RB from MRB to MNB and RF
   on one 0.4 um line across the core: RF's end sat 12 mV below MRB, so PG was 12 mV low and the core
   drew 2.49 mA on the rc extraction against 2.15 mA. Fix: RF takes RB on a wire of its own from MRB
