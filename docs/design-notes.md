@@ -486,7 +486,9 @@ x 1.17, vias x 2.2) the sum is at most about 4.1 mV against 5 mV. Extracted LOP 
   TopMetal1 along the trim strips (0.5 Ohm less) 3.3 fF between LOP and LON. The spine cannot widen
   over the mirror's TopMetal1 VDD sheet (about 12 fF of LOP to VDD per 1000 um2). Next:
   the mirror out of the tank's column, so that the varactors sit right below the gain cell on wide
-  straps, and a gate strap along each gain-cell unit between its source stubs.
+  straps, and a gate strap along each gain-cell unit between its source stubs. core_gm on this rc
+  extraction (the core_gm deck, scratch): 2.948 at typical (f0 2098 MHz), 2.107 at slow (2079 MHz),
+  as on 54e2595, whose gain cell is the same; core current 2.149 and 1.172 mA.
 - **RB's 50 uA drop reached PG.** The first column-routed floorplan took RB from MRB to MNB and RF
   on one 0.4 um line across the core: RF's end sat 12 mV below MRB, so PG was 12 mV low and the core
   drew 2.49 mA on the rc extraction against 2.15 mA. Fix: RF takes RB on a wire of its own from MRB
