@@ -73,8 +73,8 @@ set TABLE {
   varb        CD1    cmim  70     70     1    ft1 VSS              ;# hurvo_var XCD1
   varb        CD2    cmim  70     70     1    ft2 VSS              ;# hurvo_var XCD2
   varb        CD3    cmim  70     70     1    ft3 VSS              ;# hurvo_var XCD3
-  vart        CF1    cmim  13.56  13.56  1    LOP LON              ;# hurvo_var XCF1
-  vart        CF2    cmim  13.56  13.56  1    LON LOP              ;# hurvo_var XCF2
+  vart        CF1    cmim  11.72  11.72  1    LOP LON              ;# hurvo_var XCF1
+  vart        CF2    cmim  11.72  11.72  1    LON LOP              ;# hurvo_var XCF2
   bb          CA     cmim  14.5   14.5   1    P na                 ;# hurvo_bandbit XCA
   bb          CB     cmim  14.5   14.5   1    N nb                 ;# hurvo_bandbit XCB
   bb          MS     nmos  72     0.13   36   na sg nb VSS         ;# hurvo_bandbit XMS
@@ -896,7 +896,7 @@ foreach bit {BAND1 BAND1 BAND0} {
 # turned half a turn; each bottom plate runs on a Metal5 strip (CF1's below, CF2's above) to the
 # other side and climbs (TopVia1, TopMetal1, TopVia2) to the other strap (TopMetal1 along the whole
 # strip took 0.5 Ohm off its 1.4 Ohm but added 3.3 fF between LOP and LON: not kept)
-set cw2 [expr {13.56 / 2.0 + 0.6}]
+set cw2 [expr {[lindex $DEV(vart.CF1) 1] / 2.0 + 0.6}]
 set xcf [q [expr {3.6 + $cw2}]]
 set ycf [q [expr {$ycur + 3.0 + 4.4 + $cw2 + 2.0}]]
 foreach {key sx sy} {vart.CF1 -1 -1 vart.CF2 1 1} {
