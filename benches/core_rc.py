@@ -40,7 +40,7 @@ tank prints:
   g_loss_0_<vt>_ms (no wiring resistance, extrapolated) and g_loss_dev_<vt>_pct = 100 dG / G0, what
   the wiring adds, at VTUNE 0.2 V (vt020) and 0.9 V (vt090), and g_loss_dev_pct once for each (row
   tank_loss, its worst); the rc tank's own resonance f_res_rc_<vt>_mhz. Both losses at one
-  frequency, on one capacitance.
+  frequency, on one capacitance. The bench runs VTUNE 0.2 V alone (TANK_VTS says why).
   The setting: band 0, all three band units switched on, so that their MIMs' current runs through the
   band bits' wiring; the loss that a series R adds goes as R (omega C)^2. VTUNE at both ends: at
   0.2 V the varactors are largest and carry most current through the slices' wiring (the most loss
@@ -73,6 +73,12 @@ DECKS = {"gm": ROOT / "benches" / "core_rc.sp", "tank": ROOT / "benches" / "tank
 VECTORS = {"gm": ["yr_r", "yi_r", "yr_c", "yi_c", "ycoil", "gloads"],
            "tank": ["yr_pr", "yi_pr", "yr_pc", "yi_pc"]}
 VT_ENDS = ("0.2", "0.9")        # VTUNE's range, as the sweep's (benches/sweep.py VTUNES)
+# tank_rc runs at the bottom of the range alone: there the varactors are largest and their current
+# through the slices' wiring most, and the wiring added the larger share of the loss in every run of
+# both ends (13.4 / 12.9 / 13.6 % against 11.3 / 11.4 / 11.3 % at typical / slow / fast on the first
+# redraw against the merged netlist; 11.2 % against 9.9 % at slow like for like); one end halves the
+# bench's time (189 s of ngspice for both at slow, machine loaded)
+TANK_VTS = ("0.2",)
 # .ac: 1.8 to 3.4 GHz in 40 MHz steps (41 points); a resonance is read by linear interpolation between
 # its two samples (near a tank's resonance Im Y is close to linear over 40 MHz: about 0.1 MHz of error
 # on f0, and the same interpolation on rc and on c).
@@ -204,10 +210,10 @@ def tank(env, work, net):
     for k, (r, rw) in paths.items():
         fig[f"{k}_ohm"], fig[f"{k}_worst_ohm"] = r, rw
     show(fig)
-    _, data = run_deck("tank", env, work, {"@VT_LO@": VT_ENDS[0], "@VT_HI@": VT_ENDS[1]},
-                       [f".{vt}" for vt in VT_ENDS])
-    # each VTUNE end's figures under its own names, and g_loss_dev_pct once for each (the row's worst)
-    for vt, (f, y) in zip(VT_ENDS, data):
+    _, data = run_deck("tank", env, work, {"@VT_LO@": TANK_VTS[0], "@VTS@": " ".join(TANK_VTS)},
+                       [f".{vt}" for vt in TANK_VTS])
+    # each VTUNE setting's figures under its own names, and g_loss_dev_pct once for each (the row's worst)
+    for vt, (f, y) in zip(TANK_VTS, data):
         tag = f"vt{float(vt) * 100:03.0f}"
         try:
             floss = rising_zero(f, y["yi_pc"], f"the reference tank's Im Y at VTUNE {vt} V")

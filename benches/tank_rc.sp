@@ -4,8 +4,8 @@ Hurvo tank_rc: the passive tank's loss on the core's rc extraction against its c
 * ----------------------------------------------------------------------------
 * Two passive tanks side by side in one deck (they share only ground): the core with its gain cell
 * off (IREF 10 nA, as benches/sweep.py runs it: every bias node keeps a defined DC state) and the
-* coil across LOP and LON, nothing else; band 0, and VTUNE at each end of its range, @VT_LO@ V and
-* @VT_HI@ V, one .ac each (benches/core_rc.py says why).
+* coil across LOP and LON, nothing else; band 0, and VTUNE at @VTS@ V, one .ac each
+* (benches/core_rc.py TANK_VTS says why).
 *   _pr on the core's rc extraction (hurvo_core, from the sign-off)
 *   _pc on the rc netlist with its wiring resistors divided by 10 (hurvo_core_rs, layout/rc_shorted.py):
 *       the same devices and capacitance; benches/core_rc.py extrapolates what the whole wiring adds
@@ -39,8 +39,8 @@ iac_pc LON_pc LOP_pc dc 0 ac 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* VTUNE at the bottom of its range, then at the top
-foreach vt @VT_LO@ @VT_HI@
+* VTUNE at each setting that the bench names
+foreach vt @VTS@
   alter vt_pr dc = $vt
   alter vt_pc dc = $vt
   ac lin @NPTS@ @FSTART@ @FSTOP@
