@@ -32,22 +32,84 @@ divide-by-8 feeds a SystemVerilog test counter whose code is the frequency times
 ```
 
 The core (gain cell, varactors and their taps, band bits, tail, turbo) is drawn in Magic from the
-kit's devices; every bench simulates its capacitance-only extraction. The sequencer, test buffer,
+kit's devices; every bench of the macro simulates its capacitance-only extraction, and the core's own
+configuration judges it on its resistance-and-capacitance (rc) extraction. The sequencer, test buffer,
 divider, detector and the test counter are schematics (the counter is RTL in d_cosim).
 
 ![Hurvo core layout](datasheet/core_layout.png)
 
-The core's layout (`make layout`, plotted by layout/plot_gds.py from the GDS): 4.94e5 um2; DRC clean
-with the kit's KLayout deck, LVS match with netgen, the two own rule measurements (LU.b, wide-line
-spacing) at 0 (`signoff run signoff/hurvo_core.toml`, CI run of fc2c0c0; the plot is of that run's GDS).
+The core's layout (`make layout`, layout/hurvo_core.tcl; plotted by layout/plot_gds.py from the GDS of
+the CI run of 99ed821): 564.4 x 910.5 um, 0.514 mm2 (the sign-off's area figure 5.139e5 um2). It is
+drawn about one vertical tank axis: the coil's pads (TopMetal2, LOP left, LON right) at the top edge;
+LOP and LON on mirrored TopMetal2 straps down over every tank part; the gain cell (ABBA with dummies)
+right below the pads; the tail mirror below it (MT's 40 units in four rows, MR and MRB common-centroid
+at the centre) on VDD and TAIL straps, with CT at the PMOS pair's sources; the varactor halves back to
+back with VTUNE and the taps on the axis; the trim capacitors and the three band units straddling the
+axis; via arrays at every level. The low-frequency blocks (the rest of the tail, the bias ladder, the
+turbo) sit beside and below the tank column. The area is no smaller than the first drawing's (0.49
+mm2): those blocks are not packed yet (signoff/pending, core_compact). DRC clean with the kit's
+KLayout deck, LVS match with netgen, the two own rule measurements (LU.b, wide-line spacing) at 0.
+LOP and LON hold 459.1 and 455.1 fF in the capacitance-only extraction (0.87 % apart; a scratch
+read of the drawing before the trim capacitors went from 13.56 to 11.72 um).
+
+Judged with its wires' resistance (signoff/hurvo_core.toml; the project's own Magic extraction in the
+kit's high-resistance style ngspice(hrhc): Metal2 to Metal5 103 mOhm/sq, Via1 to Via4 20 Ohm a cut,
+TopVia1 4 Ohm, TopVia2 2.2 Ohm; layout/extract_rc.tcl, layout/rc_netlist.py, `make rc`; CI run of
+99ed821, typical / slow / fast):
+
+| row (own, at three corners) | limit | typical | slow | fast |
+|---|---|---|---|---|
+| core_gm on the rc extraction (band 0, VTUNE 0.55 V, the real loads) | >= 2 | 3.14 (f0 2167 MHz) | 2.26 (2154 MHz) | 2.96 (2193 MHz) |
+| core_gm on the capacitance-only extraction, same deck (figure) | | 3.76 (2306 MHz) | 2.72 (2286 MHz) | 3.55 (2333 MHz) |
+| drop_sum: VDD pin to MT's sources + MT's drains to the PMOS pair's sources + the NMOS pair's sources to the VSS pin, worst terminal of each (.op) | <= 5 mV | 3.29 mV (0.30 + 1.20 + 1.79) | 1.72 mV (0.17 + 0.61 + 0.94) | 3.65 mV (0.33 + 1.33 + 1.99) |
+| core_current: supply current on rc against capacitance-only | +/-3 % | -0.16 % (2.149 mA) | -0.72 % (1.172 mA) | -0.22 % (2.385 mA) |
+| tank_loss: what the wiring adds to the passive tank's loss (gain cell off, band 0, VTUNE 0.2 V) | +/-5 % | +10.2 % (3.846 against 3.489 mS) | +10.0 % | +10.4 % |
+
+tank_loss is **not met**: it stands in signoff/pending with this figure after three recorded attempts
+(docs/design-notes.md). It is read like for like: the rc netlist against the same netlist with its
+wiring resistors divided by 10, both at one frequency, extrapolated linearly to no wiring resistance
+(benches/core_rc.py, python/hurvo/rcnet.py wiring_loss). core_gm's f0 on rc lies about 6 % below the
+capacitance-only one: the rc netlist holds the devices finger by finger, which the kit's model reads
+with more capacitance than the merged netlist (signoff/pending, core_merged_fingers), and the hrhc
+style's wiring capacitance is about 9 % higher.
+
+Each tank path's wiring resistance (tank_rc bench, the same at every corner: from the pad to the
+group's terminals joined; LON within 0.01 Ohm of LOP):
+
+| path (LOP side) | resistance |
+|---|---|
+| pad to all the tank's terminals at once (the pad strap) | 0.130 Ohm |
+| pad to the gain cell's terminals | 0.755 Ohm |
+| pad to the varactor slices' coupling MIMs (30, 27, 27 um) | 0.164, 0.228, 0.305 Ohm |
+| pad to the band units' MIMs (bit 1 unit 1, bit 0, bit 1 unit 2) | 0.312, 0.251, 0.374 Ohm |
+| pad to the trim MIMs | 0.260 Ohm |
+| VDD pin to the tail mirror's sources | 0.120 Ohm |
+| the mirror's drains to the PMOS pair's sources (TAIL) | 0.515 Ohm |
+| the NMOS pair's sources to the VSS pin | 0.865 Ohm |
+
+Inside the branches (a scratch read of the drawing of 491c919 by the same resistor-network solve):
+the gain cell's gates 3.9 Ohm a side from the port, a varactor slice's MIM bottom plate to its gates
+2.7 Ohm, a band unit's bottom plate to its switch 1.7 Ohm a side, a trim capacitor's bottom plate
+1.4 Ohm: these set the tank's added loss (design notes). The planted rc fault (the gain cell's NMOS
+sources' VSS track joined by one Via3 and one Via4, tests/faults/gm_vss_single_via.patch) reads
+drop_sum 37.7 to 95.5 mV and is caught; the planted LVS fault (a missing Via1 under MR's gate) is
+caught by LVS.
+
+The off band switch (W3 of the review): with a bit off, its unit's inner nodes are biased at VDD/2 by
+a divider (hurvo_bandbit RU, RD), so no core device sees more than the kit's rating for thin oxide,
+1.65 V ("SG13G2 Process Specification", Rev. 1.2, sections 2.1 NMOS and 2.2 PMOS: VGS <= 1.65 V at
+125 C). The ratings bench prints the worst |Vgs|, |Vgd|, |Vds| over every MOS of the core at the
+largest swing (band 3, VTUNE 0.2 V): 1.330 V at fast (row core_device_voltage, signoff/hurvo.toml)
+and 1.362 V at MOS ss, 1.32 V, -40 C, wcs (row core_device_voltage_crossing,
+signoff/hurvo_crossing.toml), both CI run of 99ed821; on the old bias it read 1.647 V and 1.690 V.
 
 ## Results
 
 The datasheet, made from the CI run below: [datasheet/hurvo.md](datasheet/hurvo.md) (pins, electrical
 characteristics over corners, curves, noise budget, start-up, test-mode timing, model, counter).
 
-Figures come from the CI run of commit fc2c0c0 (`.ci/run` on a clean clone, empty HOME,
-2026-12-25 from 08:37 UTC), on the drawn core's capacitance-only extraction, unless the last column
+Figures come from the CI run of commit 99ed821 (`.ci/run` on a clean clone, empty HOME,
+2026-12-25 from 14:35 UTC), on the drawn core's capacitance-only extraction, unless the last column
 names another run; the model's rows are the Verilog-A model fitted to that extraction, the logic's
 rows RTL in Icarus, the flow's rows the routed counter.
 The blocks outside the core (sequencer, buffer, divider, detector) are schematics. Typical is tt,
@@ -59,35 +121,38 @@ ideal 50 uA, benches/loads.spice), whose noise, 2.86 to 2.91 pA/rtHz at 1 MHz, t
 
 | row | limit | typical | slow | fast | bench, run |
 |---|---|---|---|---|---|
-| function_typical: code - f0 x 50 ns | +/-1 count | +0.44 (code 124, f0 2471.2 MHz) | | | whole, CI run |
-| function: differential swing | >= 0.8 Vpp | 1.66 Vpp | 1.65 Vpp | 1.57 Vpp | whole, CI run |
-| test_code | +/-1 count | +0.44 | -0.15 (code 124, 2483.1 MHz) | -0.09 (code 123, 2461.8 MHz) | whole, CI run |
-| band_coverage: margin | >= 0 MHz | 17.7 MHz (2241 to 2602 MHz) | 10.3 MHz (2226 to 2604 MHz) | 20.4 MHz (2258 to 2593 MHz) | sweep, CI run |
-| startup_gm: negative conductance / loss, with the real loads on the tank | >= 2, 40 samples | | 2.329 (worst of 40, sample 30; greatest 2.388) | | startup_gm, CI run |
-| startup_time: t90 | <= 500 ns | 91 to 100 ns | 123 to 136 ns | 79 to 86 ns | startup, CI run |
-| amplitude | >= 0.8 Vpp | 1.556 to 1.753 Vpp | 1.572 to 1.796 Vpp | 1.458 to 1.635 Vpp | sweep, CI run |
-| flatness | <= 2 dB | 0.73 dB | | | sweep, CI run |
-| phase_noise at 1 MHz (estimate) | <= -110 dBc/Hz | -114.0 to -110.09 | -117.5 to -112.51 | -113.8 to -110.17 | sweep, CI run |
-| power: band 0, VTUNE 0.2 V, test path on | <= 8 mW | 4.82 mW (4.02 mA) | | | power, CI run |
-| startup_iref_late (own row): t90 from IREF | <= 500 ns | 121 ns | 147 ns | 115 ns | startup, CI run |
-| stretch: phase noise (estimate) | <= -115 dBc/Hz | not met (-110.09) | not met (-112.51) | not met (-110.17) | sweep, CI run |
-| stretch: detector error | <= 15 % | 1.7 to 3.6 % | 4.6 to 8.2 % | 3.6 to 4.8 % | sweep, CI run |
-| model_frequency: model against transistors at held-out settings | <= 1 % | 0.111 % | 0.069 % | 0.109 % | model, CI run (model) |
-| model_band_coverage (own row): the model's band margin | >= 0 MHz | 17.8 MHz | 10.8 MHz | 21.2 MHz | model, CI run (model) |
+| function_typical: code - f0 x 50 ns | +/-1 count | +0.18 (code 123, f0 2456.4 MHz) | | | whole, CI run |
+| function: differential swing | >= 0.8 Vpp | 1.64 Vpp | 1.64 Vpp | 1.55 Vpp | whole, CI run |
+| test_code | +/-1 count | +0.18 | +0.29 (code 124, 2474.2 MHz) | +0.04 (code 122, 2439.2 MHz) | whole, CI run |
+| band_coverage: margin | >= 0 MHz | 20.2 MHz (2240 to 2573 MHz) | 11.7 MHz (2232 to 2584 MHz) | 22.4 MHz (2252 to 2556 MHz) | sweep, CI run |
+| startup_gm: negative conductance / loss, with the real loads on the tank | >= 2, 40 samples | | 2.345 (worst of 40, sample 37; greatest 2.405) | | startup_gm, CI run |
+| startup_time: t90 | <= 500 ns | 79 to 88 ns | 111 to 125 ns | 69 to 75 ns | startup, CI run |
+| amplitude | >= 0.8 Vpp | 1.561 to 1.749 Vpp | 1.582 to 1.795 Vpp | 1.458 to 1.628 Vpp | sweep, CI run |
+| flatness | <= 2 dB | 0.65 dB | | | sweep, CI run |
+| phase_noise at 1 MHz (estimate) | <= -110 dBc/Hz | -114.5 to -110.98 | -117.4 to -112.85 | -114.3 to -111.12 | sweep, CI run |
+| power: band 0, VTUNE 0.2 V, test path on | <= 8 mW | 4.76 mW (3.97 mA) | | | power, CI run |
+| startup_iref_late (own row): t90 from IREF | <= 500 ns | 109 ns | 138 ns | 103 ns | startup, CI run |
+| stretch: phase noise (estimate) | <= -115 dBc/Hz | not met (-110.98) | not met (-112.85) | not met (-111.12) | sweep, CI run |
+| stretch: detector error | <= 15 % | 1.5 to 3.1 % | 4.5 to 7.9 % | 4.0 to 5.0 % | sweep, CI run |
+| model_frequency: model against transistors at held-out settings | <= 1 % | 0.096 % | 0.059 % | 0.173 % | model, CI run (model) |
+| model_band_coverage (own row): the model's band margin | >= 0 MHz | 21.2 MHz | 12.1 MHz | 20.6 MHz | model, CI run (model) |
 | logic_bench: failing cases of the counter around the model | 0 | 0 (of 32) | | | logic, CI run (RTL) |
 | logic_reset: unknown output bits after reset | 0 | 0 | | | logic, CI run (RTL) |
 | flow_routing: routing and antenna violations | 0 | 0 | | | flow, CI run (routed counter) |
 | flow_setup_slow / flow_hold_slow (5 % derate) | >= 0 ns | 1.020 / 0.243 ns | | | flow, CI run (slow Liberty) |
 | flow_setup_fast / flow_hold_fast (5 % derate) | >= 0 ns | 2.011 / 0.074 ns | | | flow, CI run (fast Liberty) |
-| core_gm (signoff/hurvo_core.toml): core's net negative conductance / coil loss, the real loads counted | >= 2 | 2.71 (worst of the three corners, at slow; 2.71 to 3.76) | | | core_gm, CI run |
+| core_gm (signoff/hurvo_core.toml): core's net negative conductance / coil loss on its rc extraction, the real loads counted | >= 2 | 3.14 | 2.26 | 2.96 | core_rc, CI run (rc extraction) |
+| core_device_voltage (own row): worst pair voltage of any core MOS at the largest swing | <= 1.65 V | | | 1.330 V | ratings, CI run |
 | testpath_code_crossing / testpath_done_crossing (signoff/hurvo_crossing.toml, own rows): test path at MOS ss, 1.08 V, -40 C, res/cap bcs | +/-1 count / DONE high | at the crossing, not typical: 0.00002 counts / high | | | testpath, CI run (schematic blocks) |
+| core_device_voltage_crossing (signoff/hurvo_crossing.toml, own row): as core_device_voltage at MOS ss, 1.32 V, -40 C, wcs | <= 1.65 V | at the crossing, not typical: 1.362 V | | | ratings, CI run |
 
-Blank cells are corners that the row does not name. The phase noise meets its limit with little to
-spare at typical and fast (0.09 and 0.17 dB at band 3): the FM terms set it, not Leeson's part. The
+Blank cells are corners that the row does not name. The phase noise meets its limit with about 1 dB
+to spare at typical and fast (0.98 and 1.12 dB at band 3; 0.09 and 0.17 dB before the redraw, whose
+band plan sat higher): the FM terms set it, not Leeson's part. The
 whole bench's f0 reads about 0.16 % below a run at a 1 ps step (its trapezoidal rule at 10 ps;
 benches/whole.sp); the code is compared with the f0 of the same run. The loads on the tank (test
 buffer and dummy with TEST_EN high, detector, LO stand-ins, wires) take 82 uS at slow, 2.2 % of the
-tank loss at startup_gm's weakest setting, and count against both start-up margins. The project's own
+tank loss at startup_gm's weakest setting (CI run of fc2c0c0), and count against both start-up margins. The project's own
 rows of the selfbias bench (sequencer, buffer, detector and tail settle from a VDD ramp) are met at
 the three corners (docs/design-review.md, the rows on each self-biased block's start-up).
 
@@ -97,24 +162,24 @@ transient step of 100 uA into the tail node):
 
 | part | typical: band 3, VTUNE 0.55 V | slow: band 3, VTUNE 0.55 V | fast: band 3, VTUNE 0.90 V |
 |---|---|---|---|
-| F | 6.11 | 4.84 | 5.95 |
-| Leeson part | -119.9 dBc/Hz | -122.2 dBc/Hz | -118.2 dBc/Hz |
-| noise at f0: gain cell / varactors and bias / band bank / coil / tail and turbo at 2 f0 | 4.74 / 0.24 / 0.012 / 0.85 / 0.24 | 3.58 / 0.22 / 0.012 / 0.86 / 0.17 | 4.57 / 0.26 / 0.013 / 0.84 / 0.26 |
+| F | 6.01 | 4.81 | 5.82 |
+| Leeson part | -120.0 dBc/Hz | -122.3 dBc/Hz | -118.4 dBc/Hz |
+| noise at f0: gain cell / varactors and bias / band bank / coil / tail and turbo at 2 f0 | 4.70 / 0.23 / 0.010 / 0.86 / 0.20 | 3.56 / 0.21 / 0.010 / 0.86 / 0.16 | 4.50 / 0.25 / 0.010 / 0.85 / 0.21 |
 | noise at f0: test buffer and divider / detector / LO stand-ins | 0.004 / 0.005 / 0.004 | 0.004 / 0.004 / 0.004 | 0.004 / 0.005 / 0.004 |
-| pushing (transient step) | -73.9 MHz/mA | -77.7 MHz/mA | -68.4 MHz/mA |
-| Kvco (transient) | 220 MHz/V | 200 MHz/V | 166 MHz/V |
-| FM: VTUNE source | -121.3 | -123.2 | -122.7 |
-| FM: taps | -129.4 | -133.7 | -127.9 |
-| FM: slice resistors | -123.4 | -124.9 | -125.2 |
-| FM: tail through pushing | -114.8 | -116.6 | -115.0 |
-| FM: turbo through pushing | -153.4 | -169.7 | -161.9 |
-| FM: gain cell through pushing (its noise at the tail node) | -113.8 | -117.1 | -114.1 |
-| FM: bench reference through pushing (2.91 / 2.86 / 2.90 pA/rtHz) | -137.0 | -153.0 | -137.4 |
-| FM in all | -110.6 dBc/Hz | -113.0 dBc/Hz | -110.9 dBc/Hz |
-| total (estimate) | -110.09 dBc/Hz | -112.51 dBc/Hz | -110.17 dBc/Hz |
-| sensitivity to the reference's noise | +0.027 dB per doubling | +0.001 dB | +0.024 dB |
+| pushing (transient step) | -70.3 MHz/mA | -75.1 MHz/mA | -63.8 MHz/mA |
+| Kvco (transient) | 206 MHz/V | 190 MHz/V | 153 MHz/V |
+| FM: VTUNE source | -122.0 | -123.7 | -123.5 |
+| FM: taps | -130.1 | -134.3 | -128.7 |
+| FM: slice resistors | -124.1 | -125.5 | -126.0 |
+| FM: tail through pushing | -116.8 | -117.0 | -116.9 |
+| FM: turbo through pushing | -164.1 | -172.1 | -171.9 |
+| FM: gain cell through pushing (its noise at the tail node) | -114.2 | -117.4 | -114.7 |
+| FM: bench reference through pushing (2.91 / 2.86 / 2.90 pA/rtHz) | -147.7 | -155.5 | -147.5 |
+| FM in all | -111.6 dBc/Hz | -113.4 dBc/Hz | -112.0 dBc/Hz |
+| total (estimate) | -110.98 dBc/Hz | -112.85 dBc/Hz | -111.12 dBc/Hz |
+| sensitivity to the reference's noise | +0.003 dB per doubling | +0.001 dB | +0.003 dB |
 
-All three columns are from the sweep of the CI run of fc2c0c0 (extracted core, devices named by
+All three columns are from the sweep of the CI run of 99ed821 (extracted core, devices named by
 block). The two pushing terms, the tail's own noise and the gain cell's noise at the tail node, set
 the figure; the tail block alone is at its shot-noise floor in weak inversion (design notes). At
 slow the tail mirror works in triode (V(TAIL) 1.043 V at VDD 1.08 V), so the reference's noise
@@ -122,14 +187,12 @@ reaches the tail node with a transfer of 0.14 against 0.93 at typical.
 
 What is not met stands in `signoff/pending` with its reason: the kit deck's LU.b cases ('tool:').
 The test path's crossing at MOS ss with res/cap bcs, which failed in `make corners` and was mended,
-is a row that CI runs (signoff/hurvo_crossing.toml). Not rows of the specification, and not met: Kvco peaks at 253 MHz/V (1.40 x band
-3's average) at slow, above the plan's 230 MHz/V and 1.3 x; the tail settles within 1 mV in 121 to
-185 ns from VDD at 90 %, not the plan's 100 ns; the stretch phase noise (docs/design-review.md).
-The drawn core is judged on its resistance-and-capacitance extraction in the kit's high-resistance
-style (signoff/hurvo_core.toml: core_gm, the supply loop's drops, the supply current and the passive
-tank's loss against the capacitance-only extraction), where the present drawing fails every row
-(signoff/pending; docs/design-notes.md, the core on its rc extraction). The off band switch's device
-voltages are not judged yet.
+is a row that CI runs (signoff/hurvo_crossing.toml). Not rows of the specification, and not met: Kvco peaks at 242 MHz/V at slow, above the plan's
+230 MHz/V; the tail settles within 1 mV in up to 194 ns from VDD at 90 % (row tail_settle_time's
+figure), not the plan's 100 ns; the stretch phase noise (docs/design-review.md). The drawn core's own
+row tank_loss is not met (+10.0 to +10.4 % against 5 %, above), and the core is not compact
+(0.514 mm2); the macro's benches simulate the merged capacitance-only netlist, whose reading of the
+gain cell's fingers differs from the fingers as drawn by 3 % in f0 (all three in signoff/pending).
 
 ### Test counter through the OpenROAD flow
 
@@ -157,7 +220,7 @@ DIV8, the done flag into CLK50, CODE loaded from the frozen count), each with th
 | cells, area | 34 registers, 2600 um2 of cells, 33 % of a 124.5 x 124.5 um die | |
 | power, typical Liberty (1.2 V, 25 C) | 421 uW, both clocks running, OpenSTA's default activity | |
 
-Figures from the CI run of fc2c0c0, the same as in that of 46d222a (bench flow, the routed and extracted counter; the bench has no
+Figures from the CI run of 99ed821, the same as in those of fc2c0c0 and 46d222a (bench flow, the routed and extracted counter; the bench has no
 corners: the flow times its two Liberty corners itself), the same as the first runs of the bench on
 the tree of bdcd11d, where the flow ran in 69 s alone on this machine. The slow corner's setup slack
 leaves DIV8 room up to about 560 MHz (f0 up to 4.5 GHz). The plot is of the GDS of a run of the flow
@@ -165,23 +228,30 @@ on the tree of bdcd11d (layout/plot_gds.py with the flow platform's layer colour
 
 ### CI
 
-The CI run of fc2c0c0 (`.ci/run` on a clean clone, 8 cores, empty HOME, 2026-12-25 from 08:37 UTC)
-ended **SIGNOFF PASS** for all three configurations: signoff/hurvo.toml (spec 38 of 38 items in
-1366 s; faults 3 of 3 in 202 s: the logic fault caught by logic_bench at 24, the sequencer's timer
-capacitor by seq_pon2_width at 0 ns, the doubled band unit by model_band_coverage at -43.5 MHz at
-slow and -21.5 MHz at best; 1569 s in all), signoff/hurvo_core.toml (DRC, LVS, extraction, its four
-rows, its layout fault caught by LVS; 77 s) and signoff/hurvo_crossing.toml (the test path at MOS ss,
-1.08 V, -40 C with res/cap bcs: code error 0.00002 counts, DONE high; 266 s). The pytest suite
-passed 181 tests. **CI wall time: 1602 s (26.7 minutes)**, printed by .ci/run, within the 30-minute
-aim (the CI run of 46d222a took 6739 s).
+The CI run of 99ed821 (`.ci/run` on a clean clone, 8 cores, empty HOME, 2026-12-25 from 14:35 UTC)
+exited 0: signoff/hurvo.toml **SIGNOFF PASS** (spec 39 of 39 items in 1879 s; faults 3 of 3 in
+302 s: the logic fault caught by logic_bench at 24, the sequencer's timer capacitor by
+seq_pon2_width at 0 ns, the doubled band unit by model_band_coverage at -40.1 MHz at slow and
+-12.0 MHz at best; 2182 s in all), signoff/hurvo_core.toml **SIGNOFF OPEN** (DRC, LVS, extraction,
+its rows on the rc extraction with tank_loss open in signoff/pending, both layout faults caught: the
+missing Via1 by LVS, the single-via VSS track by drop_sum at 37.7 to 95.5 mV; DRC 341 s, spec 827 s,
+faults 426 s; 1254 s in all) and signoff/hurvo_crossing.toml **SIGNOFF PASS** (the test path at MOS
+ss, 1.08 V, -40 C, bcs: code error 0.00002 counts, DONE high; the core's device voltages at MOS ss,
+1.32 V, -40 C, wcs: 1.362 V; 201 s). The pytest suite passed 243 tests. **CI wall time: 2270 s
+(37.8 minutes)**, printed by .ci/run: **over the 1800 s bar** (the run of fc2c0c0 took 1602 s). The
+core's configuration now takes 1254 s on its one core (DRC of the redrawn core's via arrays 341 s
+against 28 s, the rc benches 76 to 143 s of ngspice a run, the rc fault's rebuild and three corners),
+so the core it held until 343 s in the run of fc2c0c0 stays out of the pool for the macro's
+command benches, whose rows ended at 1879 s against 1366 s. Not tried: running the two short
+configurations side by side on two cores, or a cheaper drop bench for the rc fault.
 
 `make test` runs the three configurations side by side under one core budget: signoff/hurvo.toml
 with 5 bench jobs on 8 cores, the core's and the crossing's configurations one after the other on
 one more core, and a pool of the rest (2 cores, 3 once the short configurations are done) from
 which the command benches take a core for each further ngspice run (benches/macro.py), so that no
 more ngspice run at once than there are cores. The sign-off starts its jobs in the order of the
-specification's rows: the whole bench first. Each bench's run in that CI run (wall time, while
-eight ngspice shared the machine):
+specification's rows: the whole bench first. Each bench's run in the CI run of fc2c0c0, before the
+core's redraw (wall time, while eight ngspice shared the machine):
 
 | bench | runs | wall time of each run | what it runs |
 |---|---|---|---|
@@ -200,7 +270,7 @@ The rows ended 1366 s after the sign-off started; with the faults, the macro's c
 one corner or more, is in docs/design-notes.md ("CI's time"). Earlier runs: 46d222a took 6739 s
 and d85a3c5 7194 s (SIGNOFF PASS); 724a9ee ended SIGNOFF FAIL (the power bench ran out of its bound
 with about 21 ngspice on 8 cores); af28325 and 3cdd00a were stopped by hand with no verdict. The
-datasheet (datasheet/hurvo.md, `make datasheet`) is made from the run of fc2c0c0, in its clone.
+datasheet (datasheet/hurvo.md, `make datasheet`) is made from the run of 99ed821, in its clone.
 
 ## Verilog-A model
 
@@ -236,15 +306,15 @@ typical.
 
 | figure (model bench, extracted core) | typical | slow | fast |
 |---|---|---|---|
-| model_frequency: worst error at the held-out points | 0.111 % | 0.069 % | 0.109 % |
-| model_band_coverage: margin of the model's bands | 17.8 MHz | 10.8 MHz | 21.2 MHz |
-| model's phase-noise estimate at band 1, VTUNE 0.55 V (estimate) | -112.0 dBc/Hz | -114.9 dBc/Hz | -111.7 dBc/Hz |
-| run time of the bench in the CI run (wall, machine shared) | 164 s | 141 s | 157 s |
+| model_frequency: worst error at the held-out points | 0.096 % | 0.059 % | 0.173 % |
+| model_band_coverage: margin of the model's bands | 21.2 MHz | 12.1 MHz | 20.6 MHz |
+| model's phase-noise estimate at band 1, VTUNE 0.55 V (estimate) | -112.7 dBc/Hz | -115.0 dBc/Hz | -112.2 dBc/Hz |
 
-Figures from the CI run of fc2c0c0 (the datasheet lists the fitted parameters). The planted fault tests/faults/bandbit_unit_doubled.patch (the band unit's
+Figures from the CI run of 99ed821 (the datasheet lists the fitted parameters). The planted fault tests/faults/bandbit_unit_doubled.patch (the band unit's
 MIM capacitors at twice their area, schematic and layout alike) leaves model_frequency met (0.33 %
 at typical, by hand) and takes model_band_coverage to -28.1 MHz at typical by hand on a patched
-copy, and to -21.5 to -43.5 MHz over the three corners in the CI run's fault check of fc2c0c0 (caught).
+copy (first drawing), and to -12.0 to -40.1 MHz over the three corners in the CI run's fault check of
+99ed821 (caught).
 
 ## Test counter's bench (logic)
 
@@ -265,7 +335,7 @@ the failing cases of both parts; a case line names each case with its expected a
 Figures (`signoff sim signoff/hurvo.toml logic --corner typical`, the model at its default
 parameters, 2026-12-24): failures 0 of 32 cases, reset_unknown 0, 44 s on one core; codes 112 to
 131 across the bands (f0 2245.7 to 2615.6 MHz from DIV8), 255 at 5250 MHz and 253 at 5060 MHz.
-The CI runs of 46d222a and fc2c0c0 gave failures 0 and reset_unknown 0 again.
+The CI runs of 46d222a, fc2c0c0 and 99ed821 gave failures 0 and reset_unknown 0 again.
 The planted logic fault (tests/faults/window_close_late.patch: the window closes one CLK50 cycle
 late) is caught by the sign-off's fault check, spec:logic_bench at 24 (11 model cases and 13 Icarus
 code cases read about 6 counts high; the stopped and saturating cases still pass).
@@ -289,8 +359,9 @@ code's tests (pytest), prints `signoff/pending`, and runs `signoff run` on each 
 `signoff/`: signoff/hurvo.toml (the macro's rows over the three corners and mismatch, on the
 extracted core; the model bench, the counter's bench and its OpenROAD flow; three planted faults) and
 signoff/hurvo_core.toml (the drawn core: DRC, LVS, extraction, its own rows on its rc extraction,
-its planted layout fault) and signoff/hurvo_crossing.toml (the test path at MOS ss, 1.08 V, -40 C with res/cap bcs, the
-crossing where it once failed), side by side under one core budget (the CI section above). Every configuration runs even when another fails; `.ci/run` ends with its wall time
+its two planted layout faults) and signoff/hurvo_crossing.toml (the test path at MOS ss, 1.08 V, -40 C
+with res/cap bcs, and the core's device voltages at MOS ss, 1.32 V, -40 C, wcs: the crossings where
+a block once failed), side by side under one core budget (the CI section above). Every configuration runs even when another fails; `.ci/run` ends with its wall time
 and each configuration's verdict.
 
 The project needs the `signoff` command, the project's sign-off (`signoff help`). Its last line is
@@ -304,7 +375,7 @@ Other targets:
 | `make typical` | the whole circuit and the sweep at the typical corner, with their figures |
 | `make layout` | draws the core (layout/hurvo_core.tcl, Magic) and runs its sign-off (DRC, LVS, extraction, rows) |
 | `make pex` | Magic's capacitance-only extraction of the core, fingers merged: build/extracted/hurvo_core.merged.spice |
-| `make rc` | Magic's resistance-and-capacitance extraction of the core in the kit's high-resistance style (layout/extract_rc.tcl): build/extracted/hurvo_core.rc.spice, the core configuration's netlist; and the capacitance-only one as hurvo_core_c |
+| `make rc` | Magic's resistance-and-capacitance extraction of the core in the kit's high-resistance style (layout/extract_rc.tcl): build/extracted/hurvo_core.rc.spice, the core configuration's netlist; the capacitance-only one as hurvo_core_c, and the rc one with its wiring resistors divided by 10 as hurvo_core_rs |
 | `make corners` | each block's shortest bench at the crossings of the specification's ranges, outside CI (docs/corners.md) |
 | `make startup-mc` | the start-up margin over its 40 mismatch samples at slow (docs/startup-mc.md) |
 | `make testmode` | the test counter through the kit's stock OpenROAD flow (flow/run.sh): routed, timed at the slow and fast Liberty; prints its figures |
@@ -317,13 +388,13 @@ Other targets:
 |---|---|
 | xschem/ | leaf cells, hand-written xschem schematics: hurvo_gm, hurvo_var, hurvo_bandbit, hurvo_tail, hurvo_turbo (the core), hurvo_seq, hurvo_buf, hurvo_tspc, hurvo_det |
 | spice/ | hand-written SPICE above them: hurvo_core (the core's level, the LVS reference with its leaves), hurvo_div8, hurvo; wireloads.spice (estimated wires of the top level outside the core) |
-| layout/ | hurvo_core.tcl (Magic: draws the core from the kit's devices), extblock.py (adds the resistor marker layer to the GDS), merge_fingers.py (the extraction's fingers and resistor segments joined, devices named after the schematic), plot_gds.py (the layout plots of the core and of the routed counter), extract.toml (configuration of `signoff extract`) |
+| layout/ | hurvo_core.tcl (Magic: draws the core from the kit's devices), extblock.py (adds the resistor marker layer to the GDS), merge_fingers.py (the extraction's fingers and resistor segments joined, devices named after the schematic), extract_rc.tcl (the project's own Magic rc extraction in the kit's high-resistance style), rc_netlist.py (its netlist as the core's subcircuit, each net's capacitance counted once), rc_shorted.py (the rc netlist with its wiring's resistance divided down: the tank-loss row's reference), plot_gds.py (the layout plots of the core and of the routed counter), extract.toml (configuration of `signoff extract`) |
 | models/coil.spice | the lumped tank coil (the kit has no inductor model) |
 | rtl/hurvo_test.sv | the test counter |
 | flow/ | the counter's OpenROAD flow: config.mk (ORFS), hurvo_test.sdc (constraints and crossings), run.sh (`make testmode`), sta.tcl (timing by Liberty corner), make_tracks.tcl and fastroute.tcl (tracks on the cells' grid) |
-| benches/ | the sign-off's benches: whole, startup_gm, power, selfbias (plain ngspice decks); core_rc.py with core_rc.sp and tank_rc.sp (the core's rc extraction against its capacitance-only one: core_gm, drops, current, tank loss; command benches); sweep, startup, model (command benches on benches/macro.py, which also holds the core pool that their further ngspice runs share); loads.spice (the bench's surroundings: LO stand-ins, tester loads, VTUNE filter, the reference on IREF); logic.py (the counter against the VCO model, command bench) with hurvo_test_reset_tb.sv (its Icarus reset test); layout_rules.py (LU.b and wide-line spacing on the GDS); det.sp and testpath.sp (the detector's and the test path's block decks) and crossings.toml (`make corners`, outside CI); testpath.sp also runs in signoff/hurvo_crossing.toml |
+| benches/ | the sign-off's benches: whole, startup_gm, power, selfbias (plain ngspice decks); core_rc.py with core_rc.sp and tank_rc.sp (the core's rc extraction against its capacitance-only one: core_gm, drops, current, tank loss; command benches); sweep, startup, model (command benches on benches/macro.py, which also holds the core pool that their further ngspice runs share); loads.spice (the bench's surroundings: LO stand-ins, tester loads, VTUNE filter, the reference on IREF); logic.py (the counter against the VCO model, command bench) with hurvo_test_reset_tb.sv (its Icarus reset test); layout_rules.py (LU.b and wide-line spacing on the GDS); ratings.py (the core's device voltages against the kit's rating, command bench); det.sp and testpath.sp (the detector's and the test path's block decks) and crossings.toml (`make corners`, outside CI); testpath.sp also runs in signoff/hurvo_crossing.toml |
 | model/hurvo.va | the Verilog-A model of the macro (OpenVAF, `make model`) |
 | python/hurvo/ | measurement code: waveforms, zero-crossing frequency, amplitude, t90, Kvco, Leeson estimate, tank Rp and Q, noise budget by block, layout rules, the core's wiring from its rc extraction (rcnet: path resistances, supply drops), the OpenROAD flow's reports (flow_report), the model's tank law and its fit, the test counter's readings (code from its bits, expected code) |
 | tests/ | pytest tests; tests/cases/ holds the inputs the project writes; tests/faults/ the planted faults (patches) |
-| signoff/ | hurvo.toml (kind models), hurvo_core.toml (kind analog, the drawn core), hurvo_crossing.toml (kind models, the test path at the crossing where it once failed), hurvo.limits.toml (the specification's limits, a locked copy), pending |
+| signoff/ | hurvo.toml (kind models), hurvo_core.toml (kind analog, the drawn core), hurvo_crossing.toml (kind models, the test path and the core's device voltages at the crossings where they once failed), hurvo.limits.toml (the specification's limits, a locked copy), pending |
 | docs/ | design-review.md (each review finding and what shows it handled), design-notes.md (design failures, cause and fix), corners.md, startup-mc.md (recorded runs), hurvo_test_layout.png (the routed counter) |
