@@ -489,6 +489,16 @@ x 1.17, vias x 2.2) the sum is at most about 4.1 mV against 5 mV. Extracted LOP 
   straps, and a gate strap along each gain-cell unit between its source stubs. core_gm on this rc
   extraction (the core_gm deck, scratch): 2.948 at typical (f0 2098 MHz), 2.107 at slow (2079 MHz),
   as on 54e2595, whose gain cell is the same; core current 2.149 and 1.172 mA.
+- **The bands sat 69 to 125 MHz low on the redrawn core, and band coverage failed.** The sweep on the
+  redraw (signoff sim, before any trim): band_coverage -20.5 MHz at typical (bands 2172 to 2477 MHz
+  against 2241 to 2602 before) and -27.5 MHz at fast (2189 to 2469 MHz): the top band no longer
+  reached 2497 MHz. Cause: the straps' capacitance. LOP holds 459 fF against 289 fF on the first
+  drawing, 139 fF of it to LON (84 fF before): about 0.13 to 0.155 pF more across the tank (from the
+  band ends, C = 1 / (w^2 L) with the coil's 2.5 nH). Fix: the centre's trim, CF1 and CF2 from
+  13.56 to 11.72 um (0.278 to 0.208 pF each at 1.5 fF/um2 and 40 aF/um, 0.14 pF less across the
+  tank), schematic and drawing alike. After it (signoff sim): band_coverage 22.4 MHz at fast and
+  11.7 MHz at slow; in the CI run of 99ed821 20.2 / 11.7 / 22.4 MHz, with the phase noise's worst
+  point at -110.98 / -112.85 / -111.12 dBc/Hz (before the redraw -110.09 / -112.51 / -110.17).
 - **RB's 50 uA drop reached PG.** The first column-routed floorplan took RB from MRB to MNB and RF
   on one 0.4 um line across the core: RF's end sat 12 mV below MRB, so PG was 12 mV low and the core
   drew 2.49 mA on the rc extraction against 2.15 mA. Fix: RF takes RB on a wire of its own from MRB
@@ -1050,3 +1060,17 @@ Causes and the reasons for each change:
   their cores. So no more ngspice run at once than there are cores. The sign-off starts its jobs in
   the order of the rows (the locked limits first): the whole bench's three corners, then the sweep's,
   then startup_gm's 40 samples, the start-up bench, and so on.
+
+- **CI over its 1800 s bar with the redrawn core judged on its rc extraction.** The CI run of 99ed821
+  (clean clone, 8 cores) took 2270 s against 1602 s for fc2c0c0. The core's configuration took 1254 s
+  on its one core (77 s before): KLayout's DRC of the redrawn core 341 s (its via arrays: 28 s for
+  the first drawing, 27 s alone on an idle machine for the redraw), the rc benches at three corners
+  827 s (core_rc 123 to 143 s and tank_rc 77 to 136 s of ngspice a run, two rc-sized netlists in one
+  deck each), its two faults 426 s (the rc fault draws and extracts a copy and reruns core_rc at
+  three corners). The crossing configuration (201 s) then ran on the same core, so that core stayed
+  out of the pool until 1455 s instead of 343 s, and the macro's rows ended at 1879 s against 1366 s.
+  Already cut before the run: tank_rc at one VTUNE end (both took 189 s of ngspice at slow), its
+  reference at 1/10 of the wiring (at 1/1000, and shorted, it had no operating point within minutes
+  at slow), no plain Newton iteration before gmin stepping. Not done: the two short configurations
+  side by side on two cores, a drop bench with the .op alone for the rc fault (about 40 s a corner
+  against 130 s), fewer via cuts drawn as arrays where one wide cut rectangle serves.
