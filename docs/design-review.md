@@ -72,11 +72,11 @@ row names another run; each bench's before and after is in docs/design-notes.md 
 | W5 | The tail's 2 f0 term was halved twice, and Rp and Q came from the gain-off resonance. | K = (2/pi)^2 (python/hurvo/leeson.py tail_2f0_at_tank); Rp = 1 / Re Y(f0) of the gain-off tank's complex Z and Q = Rp / (omega0 Lp), with Lp the coil's parallel inductance at f0 (python/hurvo/tank.py tank_at_f0). | tests/test_leeson.py (F = 2 exactly where the old K gave 1.5), tests/test_tank.py (an R-L-C network read off its resonance: the exact Rp and Q; the coil's values against models/coil.spice). | shown; at typical's worst point K moves the estimate +0.009 dB and Rp, Q at f0 -0.066 dB (Rp/Q 43.2 against 40.4 Ohm) |
 | W6 | The start-up margin benches left out the loads' loss. | startup_gm and core_gm load the tank with the blocks themselves: test buffer and dummy with TEST_EN high (the larger loss), detector with the tester's 10 pF, the level's wires, the LO stand-ins (the divider replaced by its clock pin's 3.8 fF, since with TEST_EN high it has no DC state at slow). | rows startup_gm (40 slow samples) and core_gm (three corners); each prints the loads' loss. | shown: startup_gm 2.329 (was 2.3605), core_gm 2.71 at slow (was 2.76); the loads take 82 uS at slow, 2.2 % of the tank loss |
 | V4 | The listed CI levers could not reach 1800 s. | The three configurations side by side under one core budget, the whole bench first (the sign-off's row order), a pool of cores for the command benches' further runs; the whole bench about a fifth of its CPU time; the start-up bench's transients only at its search's slowest setting, the extremes and the late run. reltol stays 1e-4. | CI's wall time. | shown: 1602 s |
-| W1 | The drawn core's wiring resistance was seen by no bench. | The core redrawn about the tank axis (layout/hurvo_core.tcl): the coil's pads on TopMetal2 at the top edge, LOP and LON on mirrored TopMetal2 straps over every tank part, the gain cell right below the pads, the tail mirror below it on VDD and TAIL straps with CT at the PMOS sources, the varactor halves back to back with VTUNE and the taps on the axis, the trim capacitors and the three band units straddling the axis; via arrays at every level, wide tracks for the tank, supply and tail nets. The core's configuration simulates its own rc extraction in the kit's high-resistance style (layout/extract_rc.tcl, layout/rc_netlist.py). | signoff/hurvo_core.toml rows core_gm (on rc), drop_sum, core_current, tank_loss at typical, slow and fast (benches/core_rc.py); tank_rc prints each tank and supply path's resistance. | partly: core_gm on rc, drop_sum and core_current met at the three corners; tank_loss not met (the wiring adds about 10 % to the passive tank's loss against 5 %: signoff/pending, three recorded attempts in docs/design-notes.md); the core is 0.515 mm2, no smaller than the first drawing |
-| W3 | The off band switch's thin oxide saw about 1.7 V. | hurvo_bandbit: the off unit's inner nodes biased at VDD/2 by a divider (RU, RD, rhigh 0.5 x 36 um) in place of VDD: they swing about 0.36 to 0.98 V at fast, the junctions stay reverse biased and the switch off. | Ratings bench (benches/ratings.py): every MOS of the core's netlist, worst |Vgs|, |Vgd|, |Vds| over the settled swing at band 3, VTUNE 0.2 V (the largest swing at fast); rows core_device_voltage (fast, signoff/hurvo.toml) and core_device_voltage_crossing (MOS ss, 1.32 V, -40 C, wcs, signoff/hurvo_crossing.toml), 1.65 V (SG13G2 Process Specification, sections 2.1 and 2.2). | shown (signoff sim on the first drawing with the divider): 1.340 V at fast, 1.370 V at the crossing; on the old bias 1.647 V at fast and 1.690 V at the crossing (design notes) |
+| W1 | The drawn core's wiring resistance was seen by no bench. | The core redrawn about the tank axis (layout/hurvo_core.tcl): the coil's pads on TopMetal2 at the top edge, LOP and LON on mirrored TopMetal2 straps over every tank part, the gain cell right below the pads, the tail mirror below it on VDD and TAIL straps with CT at the PMOS sources, the varactor halves back to back with VTUNE and the taps on the axis, the trim capacitors and the three band units straddling the axis; via arrays at every level, wide tracks for the tank, supply and tail nets. The core's configuration simulates its own rc extraction in the kit's high-resistance style (layout/extract_rc.tcl, layout/rc_netlist.py). | signoff/hurvo_core.toml rows core_gm (on rc), drop_sum, core_current, tank_loss at typical, slow and fast (benches/core_rc.py); tank_rc prints each tank and supply path's resistance. | partly (CI run of 99ed821): core_gm on rc 3.14 / 2.26 / 2.96 (capacitance-only 3.76 / 2.72 / 3.55), drop_sum and core_current met at the three corners; tank_loss not met (+10.2 / +10.0 / +10.4 % against 5 %: signoff/pending, three recorded attempts in docs/design-notes.md); the core is 0.514 mm2, no smaller than the first drawing (signoff/pending) |
+| W3 | The off band switch's thin oxide saw about 1.7 V. | hurvo_bandbit: the off unit's inner nodes biased at VDD/2 by a divider (RU, RD, rhigh 0.5 x 36 um) in place of VDD: they swing about 0.36 to 0.98 V at fast, the junctions stay reverse biased and the switch off. | Ratings bench (benches/ratings.py): every MOS of the core's netlist, worst |Vgs|, |Vgd|, |Vds| over the settled swing at band 3, VTUNE 0.2 V (the largest swing at fast); rows core_device_voltage (fast, signoff/hurvo.toml) and core_device_voltage_crossing (MOS ss, 1.32 V, -40 C, wcs, signoff/hurvo_crossing.toml), 1.65 V (SG13G2 Process Specification, sections 2.1 and 2.2). | shown (CI run of 99ed821, redrawn core): 1.330 V at fast, 1.362 V at the crossing; on the old bias 1.647 V at fast and 1.690 V at the crossing (signoff sim, first drawing; design notes) |
 | W7 | The tank halves were not mirror images. | Part of W1's redraw: every tank part mirror-symmetric about the axis (the band units and trim capacitors straddle it, the varactor halves are images), the gain cell's LOP and LON tracks swapping places from row to row. | LOP and LON capacitance in the capacitance-only extraction. | shown: 459.1 / 455.1 fF, 0.87 % apart (the drawing of 491c919, before the trim capacitors' resize) |
 | V1 | A branch budget of 1 % of each reactance broke the loss row. | The budget on the sum: each branch's wiring at 0.5 % of its reactance, all together 4 % of the passive loss; the pad straps on TopMetal2. | tank_rc: the loss that the whole wiring adds (the rc netlist against the same with its wiring at a tenth, extrapolated linearly), and each path's resistance. | not met: about +10 % (design notes: gain cell gates 3.9 Ohm a side, the TopMetal2 spine 0.095 Ohm a side, band units' inner nodes, trim bottom plates); listed in signoff/pending |
 | V2 | The rc rows would be judged at typical wire resistance. | The project's own Magic rc extraction in the kit's style ngspice(hrhc) (103 mOhm/sq, 20 Ohm a via), given to the core's configuration as its extracted netlist, at every corner; each net's capacitance counted once (layout/rc_netlist.py). | signoff/hurvo_core.toml; make checks that Magic ran in that style. | shown |
-| V3 | A 10 mV drop bar was not tied to the tail's headroom. | drop_sum <= 5 mV: VDD pin to MT's sources, MT's drains to the PMOS pair's sources, the NMOS pair's sources to the VSS pin (worst terminal of each); core_current within 3 % of the capacitance-only core. | core_rc bench at three corners. | shown: drop_sum 3.3 / 1.7 / 3.7 mV, core_current -0.16 / -0.72 / -0.22 % (typical / slow / fast, signoff sim, before the trim capacitors' resize; slow after it: 1.72 mV, -0.72 %) |
-| V5 | The suggested rc fault (CT at the far end of the tail wiring) could not be caught. | A slip that a row sees: the gain cell's NMOS sources' VSS track joined to its Metal4 and Metal5 by one Via3 and one Via4 (tests/faults/gm_vss_single_via.patch). | [[fault]] of signoff/hurvo_core.toml, fails = spec:drop_sum. | shown on a patched copy: drop_sum 84.4 mV at typical (signoff sim); the CI run's fault check in the README |
-| V6 | The two work orders disagreed on CI time. | 1800 s kept: tank_rc at VTUNE 0.2 V alone, two benches so that the fault reruns only core_rc, the like-for-like reference that solves as fast as the rc netlist. | CI's wall time printed by .ci/run. | see the README's CI section |
+| V3 | A 10 mV drop bar was not tied to the tail's headroom. | drop_sum <= 5 mV: VDD pin to MT's sources, MT's drains to the PMOS pair's sources, the NMOS pair's sources to the VSS pin (worst terminal of each); core_current within 3 % of the capacitance-only core. | core_rc bench at three corners. | shown (CI run of 99ed821): drop_sum 3.29 / 1.72 / 3.65 mV, core_current -0.16 / -0.72 / -0.22 % (typical / slow / fast) |
+| V5 | The suggested rc fault (CT at the far end of the tail wiring) could not be caught. | A slip that a row sees: the gain cell's NMOS sources' VSS track joined to its Metal4 and Metal5 by one Via3 and one Via4 (tests/faults/gm_vss_single_via.patch). | [[fault]] of signoff/hurvo_core.toml, fails = spec:drop_sum. | shown: caught in the CI run of 99ed821 (drop_sum 37.7 to 95.5 mV over the three corners) |
+| V6 | The two work orders disagreed on CI time. | 1800 s kept: tank_rc at VTUNE 0.2 V alone, two benches so that the fault reruns only core_rc, the like-for-like reference that solves as fast as the rc netlist. | CI's wall time printed by .ci/run. | not met: 2270 s in the CI run of 99ed821 (the core's configuration 1254 s on one core; README, design notes) |
