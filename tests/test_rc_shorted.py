@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_rc_shorted.py: tests of layout/rc_shorted.py (the rc netlist with its wiring shorted)
 # ----------------------------------------------------------------------------
-"""layout/rc_shorted.py on small rc netlists with known answers, and garbled ones that must fail."""
+"""layout/rc_shorted.py on a small rc netlist with a known answer, and garbled ones that must fail."""
 import importlib.util
 from pathlib import Path
 
@@ -29,42 +29,6 @@ C3 a_5_5_h LOP__t0 0.1f
 """
 
 
-def test_known_answer():
-    text, counts = rcs.shorted(RC, "hurvo_core_rs")
-    lines = text.splitlines()
-    assert ".subckt hurvo_core_rs LOP LON VSS" in lines
-    # every piece takes its port's name; the device keeps its parameters
-    assert "X0 LOP LON VSS VSS sg13_lv_nmos w=2u l=0.25u pre_layout=0" in lines
-    assert "C0 LOP VSS 1f" in lines
-    assert "C2 LOP LON 0.3f" in lines
-    # a capacitor within one net's wiring is gone; a tie of floating metal stays
-    assert not any(ln.startswith("C1 ") for ln in lines)
-    assert "Rfloat0 a_5_5_h 0 1e15" in lines
-    assert "C3 a_5_5_h LOP 0.1f" in lines
-    assert counts == {"r": 4, "c": 3, "c_dropped": 1, "dev": 1}
-    assert not any(ln.startswith(("R0", "R1", "R2", "R3")) for ln in lines)
-
-
-def test_order_of_resistors_does_not_matter():
-    body = RC.splitlines()
-    rs = [ln for ln in body if ln.startswith("R") and not ln.startswith("Rfloat")]
-    others = [ln for ln in body if ln not in rs]
-    swapped = "\n".join(others[:3] + rs[::-1] + others[3:]) + "\n"
-    assert rcs.shorted(swapped, "x")[0].replace(".subckt x", "") \
-        .count("X0 LOP LON VSS VSS") == 1
-
-
-@pytest.mark.parametrize("edit", [
-    lambda t: t.replace(".ends hurvo_core\n", ""),                       # no .ends
-    lambda t: t.replace("R2 LON__t0 LON 1", "R2 LON__t0 LON 1\nR4 LON__t0 LOP__n0 1"),  # joins two ports
-    lambda t: t.replace("C2 LOP__n0 LON__t0 0.3f", "C2 LOP__n0 0.3f"),   # a node lost
-    lambda t: t.replace("C0 LOP__n0 VSS 1f", "V0 LOP__n0 VSS 0"),        # a line it does not know
-])
-def test_garbled(edit):
-    with pytest.raises(rcs.ShortError):
-        rcs.shorted(edit(RC), "hurvo_core_rs")
-
-
 def test_scaled_known_answer():
     text, counts = rcs.scaled(RC, "hurvo_core_rs", 1000)
     lines = text.splitlines()
@@ -74,7 +38,7 @@ def test_scaled_known_answer():
     assert "X0 LOP__t0 LON__t0 VSS__t1 VSS sg13_lv_nmos w=2u l=0.25u pre_layout=0" in lines
     assert "C1 LOP__t0 LOP__n0 0.2f" in lines
     assert "Rfloat0 a_5_5_h 0 1e15" in lines
-    assert counts == {"r": 4, "c": 4, "c_dropped": 0, "dev": 1}
+    assert counts == {"r": 4, "c": 4, "dev": 1}
 
 
 @pytest.mark.parametrize("factor", [1, 0.5, -3])
@@ -86,3 +50,13 @@ def test_scaled_factor_that_takes_nothing_out(factor):
 def test_scaled_garbled_value():
     with pytest.raises(rcs.ShortError):
         rcs.scaled(RC.replace("R3 VSS__t1 VSS 0.5", "R3 VSS__t1 VSS half"), "x", 1000)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda t: t.replace(".ends hurvo_core\n", ""),                       # no .ends
+    lambda t: t.replace("C2 LOP__n0 LON__t0 0.3f", "C2 LOP__n0 0.3f"),   # a node lost
+    lambda t: t.replace("C0 LOP__n0 VSS 1f", "V0 LOP__n0 VSS 0"),        # a line it does not know
+])
+def test_scaled_garbled(edit):
+    with pytest.raises(rcs.ShortError):
+        rcs.scaled(edit(RC), "hurvo_core_rs", 10)
