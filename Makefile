@@ -126,12 +126,12 @@ $(BUILD)/extracted/hurvo_core_c.spice: $(BUILD)/extracted/hurvo_core.merged.spic
 	sed -e 's/^\.subckt hurvo_core /.subckt hurvo_core_c /' -e 's/^\.ends hurvo_core$$/.ends hurvo_core_c/' $< > $@
 	@grep -q '^\.subckt hurvo_core_c ' $@ && grep -q '^\.ends hurvo_core_c$$' $@ || { echo "$@: no hurvo_core_c"; exit 1; }
 
-# The rc netlist with its wiring resistors divided by 10 (layout/rc_shorted.py; benches/core_rc.py
+# The rc netlist with its wiring resistors divided by 10 (layout/rc_scaled.py; benches/core_rc.py
 # RS_FACTOR) under the name hurvo_core_rs: the tank_rc bench's like-for-like reference, the same
 # devices finger by finger and the same capacitance as the rc netlist, so that only the wiring's
 # resistance differs
-$(BUILD)/extracted/hurvo_core_rs.spice: $(BUILD)/extracted/hurvo_core.rc.spice layout/rc_shorted.py
-	$(PYTHON) layout/rc_shorted.py $< $@ hurvo_core_rs 10
+$(BUILD)/extracted/hurvo_core_rs.spice: $(BUILD)/extracted/hurvo_core.rc.spice layout/rc_scaled.py
+	$(PYTHON) layout/rc_scaled.py $< $@ hurvo_core_rs 10
 
 rc: netlist $(BUILD)/extracted/hurvo_core.rc.spice $(BUILD)/extracted/hurvo_core_c.spice \
     $(BUILD)/extracted/hurvo_core_rs.spice

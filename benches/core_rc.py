@@ -6,7 +6,7 @@
 kit's high-resistance style) against its capacitance-only extraction, once a corner, in one ngspice
 deck a bench: core_rc against the merged netlist that the macro's benches simulate
 (build/extracted/hurvo_core_c.spice, under the name hurvo_core_c), tank_rc against the rc netlist with its wiring
-resistors divided by RS_FACTOR (build/extracted/hurvo_core_rs.spice, hurvo_core_rs: layout/rc_shorted.py),
+resistors divided by RS_FACTOR (build/extracted/hurvo_core_rs.spice, hurvo_core_rs: layout/rc_scaled.py),
 the same devices finger by finger and the same capacitance, so that only the wiring's resistance
 differs; the loss that the whole wiring adds is extrapolated from the two (python/hurvo/rcnet.py
 wiring_loss: it is linear in the wiring's resistance while that is small against each branch's
@@ -84,7 +84,7 @@ TANK_VTS = ("0.2",)
 # on f0, and the same interpolation on rc and on c).
 FSTART, FSTOP, NPTS = 1.8e9, 3.4e9, 41
 # tank_rc's reference: the rc netlist with its wiring resistors divided by RS_FACTOR (make's
-# build/extracted/hurvo_core_rs.spice, layout/rc_shorted.py; the same factor there)
+# build/extracted/hurvo_core_rs.spice, layout/rc_scaled.py; the same factor there)
 RS_FACTOR = 10
 # A point that gmin and source stepping could not find goes on as ngspice's transient operating point:
 # a failure here, as is a singular matrix (a floating node) or any error.

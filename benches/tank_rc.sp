@@ -7,7 +7,7 @@ Hurvo tank_rc: the passive tank's loss on the core's rc extraction against its c
 * coil across LOP and LON, nothing else; band 0, and VTUNE at @VTS@ V, one .ac each
 * (benches/core_rc.py TANK_VTS says why).
 *   _pr on the core's rc extraction (hurvo_core, from the sign-off)
-*   _pc on the rc netlist with its wiring resistors divided by 10 (hurvo_core_rs, layout/rc_shorted.py):
+*   _pc on the rc netlist with its wiring resistors divided by 10 (hurvo_core_rs, layout/rc_scaled.py):
 *       the same devices and capacitance; benches/core_rc.py extrapolates what the whole wiring adds
 * Each has its own supply, reference and 1 A differential AC current into its tank (Y = I / (V(LOP) -
 * V(LON))). No .op of its own: each .ac solves its operating point, and a failed one ends the run

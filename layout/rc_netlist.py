@@ -31,6 +31,10 @@ Every device, resistor and capacitor that Magic wrote is kept, with its value; t
 """
 import re
 import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
+from hurvo.rcnet import RCNetError, value  # noqa: E402
 
 PIECE = re.compile(r"^(\S+?)\.([tn]\d+)$")
 
@@ -65,16 +69,14 @@ def joined_lines(text):
 
 
 SUBSTRATE = "VSS"
-SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-VALUE = re.compile(r"^([0-9.]+(?:[eE][+-]?\d+)?)([fpnum]?)$")
 
 
 def farads(tok):
-    """A capacitor's value in farads (Magic writes 0.00982f; plain numbers too)."""
-    m = VALUE.match(tok)
-    if not m:
+    """A capacitor's value in farads (Magic writes 0.00982f), read as hurvo.rcnet reads values."""
+    try:
+        return value(tok)
+    except RCNetError:
         raise NetlistError(f"a capacitor value that this script does not read: {tok!r}")
-    return float(m.group(1)) * SCALE[m.group(2)]
 
 
 def net_of(tok):

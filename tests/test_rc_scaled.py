@@ -1,14 +1,14 @@
 # ----------------------------------------------------------------------------
-# test_rc_shorted.py: tests of layout/rc_shorted.py (the rc netlist with its wiring shorted)
+# test_rc_scaled.py: tests of layout/rc_scaled.py (the rc netlist with its wiring divided down)
 # ----------------------------------------------------------------------------
-"""layout/rc_shorted.py on a small rc netlist with a known answer, and garbled ones that must fail."""
+"""layout/rc_scaled.py on a small rc netlist with a known answer, and garbled ones that must fail."""
 import importlib.util
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-spec = importlib.util.spec_from_file_location("rc_shorted", ROOT / "layout" / "rc_shorted.py")
+spec = importlib.util.spec_from_file_location("rc_scaled", ROOT / "layout" / "rc_scaled.py")
 rcs = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(rcs)
 
@@ -43,12 +43,12 @@ def test_scaled_known_answer():
 
 @pytest.mark.parametrize("factor", [1, 0.5, -3])
 def test_scaled_factor_that_takes_nothing_out(factor):
-    with pytest.raises(rcs.ShortError):
+    with pytest.raises(rcs.ScaleError):
         rcs.scaled(RC, "x", factor)
 
 
 def test_scaled_garbled_value():
-    with pytest.raises(rcs.ShortError):
+    with pytest.raises(rcs.ScaleError):
         rcs.scaled(RC.replace("R3 VSS__t1 VSS 0.5", "R3 VSS__t1 VSS half"), "x", 1000)
 
 
@@ -58,5 +58,5 @@ def test_scaled_garbled_value():
     lambda t: t.replace("C0 LOP__n0 VSS 1f", "V0 LOP__n0 VSS 0"),        # a line it does not know
 ])
 def test_scaled_garbled(edit):
-    with pytest.raises(rcs.ShortError):
+    with pytest.raises(rcs.ScaleError):
         rcs.scaled(edit(RC), "hurvo_core_rs", 10)

@@ -388,7 +388,7 @@ Other targets:
 |---|---|
 | xschem/ | leaf cells, hand-written xschem schematics: hurvo_gm, hurvo_var, hurvo_bandbit, hurvo_tail, hurvo_turbo (the core), hurvo_seq, hurvo_buf, hurvo_tspc, hurvo_det |
 | spice/ | hand-written SPICE above them: hurvo_core (the core's level, the LVS reference with its leaves), hurvo_div8, hurvo; wireloads.spice (estimated wires of the top level outside the core) |
-| layout/ | hurvo_core.tcl (Magic: draws the core from the kit's devices), extblock.py (adds the resistor marker layer to the GDS), merge_fingers.py (the extraction's fingers and resistor segments joined, devices named after the schematic), extract_rc.tcl (the project's own Magic rc extraction in the kit's high-resistance style), rc_netlist.py (its netlist as the core's subcircuit, each net's capacitance counted once), rc_shorted.py (the rc netlist with its wiring's resistance divided down: the tank-loss row's reference), plot_gds.py (the layout plots of the core and of the routed counter), extract.toml (configuration of `signoff extract`) |
+| layout/ | hurvo_core.tcl (Magic: draws the core from the kit's devices), extblock.py (adds the resistor marker layer to the GDS), merge_fingers.py (the extraction's fingers and resistor segments joined, devices named after the schematic), extract_rc.tcl (the project's own Magic rc extraction in the kit's high-resistance style), rc_netlist.py (its netlist as the core's subcircuit, each net's capacitance counted once), rc_scaled.py (the rc netlist with its wiring's resistance divided down: the tank-loss row's reference), plot_gds.py (the layout plots of the core and of the routed counter), extract.toml (configuration of `signoff extract`) |
 | models/coil.spice | the lumped tank coil (the kit has no inductor model) |
 | rtl/hurvo_test.sv | the test counter |
 | flow/ | the counter's OpenROAD flow: config.mk (ORFS), hurvo_test.sdc (constraints and crossings), run.sh (`make testmode`), sta.tcl (timing by Liberty corner), make_tracks.tcl and fastroute.tcl (tracks on the cells' grid) |

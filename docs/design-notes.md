@@ -685,7 +685,7 @@ resistance, from the pin to each group of device terminals joined and to the gro
   none within 7 minutes at slow either: finger-level devices in parallel on one node each solve
   slowly there, where the rc netlist's own nodes keep them apart. At 1/1000 the
   resistors (down to micro-ohms) slowed gmin stepping as much. Fix: the reference is the rc netlist
-  with every wiring resistor divided by 10 (layout/rc_shorted.py), the same devices, nodes and
+  with every wiring resistor divided by 10 (layout/rc_scaled.py), the same devices, nodes and
   capacitance, which solves as fast as the rc netlist (63 against 68 s at slow); since the loss that
   the wiring adds is linear in its resistance while it is small against each branch's reactance,
   dG = (G_rc - G_rs) 10 / 9 and G0 = G_rs - dG / 10 (python/hurvo/rcnet.py wiring_loss, with tests),
