@@ -50,7 +50,8 @@ turbo) sit beside and below the tank column. The area is no smaller than the fir
 mm2): those blocks are not packed yet (signoff/pending, core_compact). DRC clean with the kit's
 KLayout deck, LVS match with netgen, the two own rule measurements (LU.b, wide-line spacing) at 0.
 LOP and LON hold 459.1 and 455.1 fF in the capacitance-only extraction (0.87 % apart; a scratch
-read of the drawing before the trim capacitors went from 13.56 to 11.72 um).
+read of the drawing of 491c919, before the trim capacitors went from 13.56 to 11.72 um, which
+changes both alike).
 
 Judged with its wires' resistance (signoff/hurvo_core.toml; the project's own Magic extraction in the
 kit's high-resistance style ngspice(hrhc): Metal2 to Metal5 103 mOhm/sq, Via1 to Via4 20 Ohm a cut,
@@ -101,7 +102,8 @@ a divider (hurvo_bandbit RU, RD), so no core device sees more than the kit's rat
 125 C). The ratings bench prints the worst |Vgs|, |Vgd|, |Vds| over every MOS of the core at the
 largest swing (band 3, VTUNE 0.2 V): 1.330 V at fast (row core_device_voltage, signoff/hurvo.toml)
 and 1.362 V at MOS ss, 1.32 V, -40 C, wcs (row core_device_voltage_crossing,
-signoff/hurvo_crossing.toml), both CI run of 99ed821; on the old bias it read 1.647 V and 1.690 V.
+signoff/hurvo_crossing.toml), both CI run of 99ed821; on the old bias (inner nodes at VDD) it read 1.647 V and 1.690 V
+(`signoff sim`, ratings bench on the first drawing, 2026-12-25; docs/design-notes.md).
 
 ## Results
 
@@ -187,8 +189,8 @@ reaches the tail node with a transfer of 0.14 against 0.93 at typical.
 
 What is not met stands in `signoff/pending` with its reason: the kit deck's LU.b cases ('tool:').
 The test path's crossing at MOS ss with res/cap bcs, which failed in `make corners` and was mended,
-is a row that CI runs (signoff/hurvo_crossing.toml). Not rows of the specification, and not met: Kvco peaks at 242 MHz/V at slow, above the plan's
-230 MHz/V; the tail settles within 1 mV in up to 194 ns from VDD at 90 % (row tail_settle_time's
+is a row that CI runs (signoff/hurvo_crossing.toml). Not rows of the specification, and not met (CI run of 99ed821): Kvco peaks at 242 MHz/V at slow,
+above the plan's 230 MHz/V; the tail settles within 1 mV in up to 194 ns from VDD at 90 % (row tail_settle_time's
 figure), not the plan's 100 ns; the stretch phase noise (docs/design-review.md). The drawn core's own
 row tank_loss is not met (+10.0 to +10.4 % against 5 %, above), and the core is not compact
 (0.514 mm2); the macro's benches simulate the merged capacitance-only netlist, whose reading of the
