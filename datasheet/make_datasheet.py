@@ -365,7 +365,9 @@ def write_markdown(data, out, layout_png):
           "## Pins", "",
           "| pin | kind | function |", "|---|---|---|",
           "| VDD, VSS | supply | 1.2 V +/- 10 %, -40 to 105 C |",
-          "| IREF | analog in | 50 uA reference current into the tail mirror |",
+          "| IREF | analog in | 50 uA reference current into the tail mirror; for the start-up time below, "
+          "IREF is at its full value before VDD rises, or VDD rises within 20 ns (with IREF rising together "
+          "with a slower VDD ramp the start-up time is not met: see the start-up row) |",
           "| VTUNE | analog in | tuning voltage, 0.2 to 0.9 V |",
           "| BAND1, BAND0 | static CMOS in | band code 0 to 3 (0 lowest frequency) |",
           "| LOP, LON | analog out | tank nodes to the LO buffers; the coil attaches here |",
@@ -400,9 +402,14 @@ def write_markdown(data, out, layout_png):
           "| phase noise's sensitivity to that reference noise, worst point (dB per doubling) | | "
           + by_corner(data, lambda c: [data["reference"][c]["pn_iref_db_per_doubling"]], "{:+.3f}")
           + " | sweep, extracted |",
-          "| start-up t90 from VDD at 90 % (ns) | <= 500 | " + by_corner(
+          "| start-up t90 from VDD at 90 % (ns): VDD ramped from 0 in 20 ns with IREF at 50 uA from the "
+          "start; it holds for a slower VDD ramp only with IREF at its full value before VDD rises. With "
+          "IREF rising together with a slow VDD ramp, the 500 ns are not met: the power-on phases end "
+          "before VDD is up, and the tail's gate filter then holds the tail current low for tens of "
+          "microseconds | <= 500 | " + by_corner(
               data, lambda c: data["startup"][c]["t90"], "{:.0f}") + " | startup, extracted |",
-          "| start-up t90 from a late IREF (ns) | <= 500 | " + by_corner(
+          "| start-up t90 from a late IREF (ns): IREF stepped to 50 uA 1 us after the VDD ramp | <= 500 | "
+          + by_corner(
               data, lambda c: [data["startup"][c]["late"]], "{:.0f}") + " | startup, extracted |",
           "| test code - f0 x 50 ns, centre setting (counts) | +/- 1 | " + by_corner(
               data, lambda c: [data["whole"][c]["code_err_counts"]], "{:+.2f}") + " | whole, extracted |",

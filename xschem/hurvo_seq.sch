@@ -10,16 +10,18 @@ hurvo_seq.sch: power-on settle sequencer of the tail mirror
 T {Outside the drawn core. Makes two phases, both active high, rail to rail, low once settled:
   PON1 (replica drive, about 130 ns at typical): the tail's replica stage slews the mirror gate;
   PON2 (filter bypass, about 150 ns after PON1): the gate filter's resistor is shorted so that the
-  reference diode trims the gate. Nothing starts until the reference current flows and VDD is above
-  about 0.9 V, so a late IREF restarts nothing and the settle follows IREF.
+  reference diode trims the gate. Nothing starts until the reference current flows, so a late IREF
+  restarts nothing and the settle follows IREF. With the reference at its full value, nothing starts
+  until VDD is above about 0.9 V; with IREF rising together with a slow VDD ramp, the phases can run
+  and end while VDD is still well below that (the datasheet's start-up conditions).
 IREF: the macro's reference pin (the tail's diode MR sets its voltage); this cell only mirrors it.
 The logic is feed-forward (detectors, NAND, two RC timers, inverters, two NOR gates): no latch,
 so its DC state is unique (PON1 = PON2 = 0 with the reference flowing) and ordinary gmin stepping
 finds it at every corner. Minimum-length kit MOS, kit rppd and cap_cmim, no ideal elements.} -900 -1260 0 0 0.3 0.3 {}
 T {MC1 (10 um / 1 um, 5 uA of IREF) into RD1 (rppd 0.5 x 380 um, about 200 kOhm): d1 near VDD once the
 reference flows, 0 without it. MC4 (10 um, 5 uA) - MND2 (diode) - MN2 into RD2 (0.5 x 170 um, about
-88 kOhm, from VDD): d2 = VDD - 0.44 V, above the NAND's threshold only when VDD is above about 0.9 V
-(or when no current flows, which d1 covers). The detector has its own diode MND2: sharing it with a
+88 kOhm, from VDD): at the full 5 uA, d2 = VDD - 0.44 V, above the NAND's threshold only when VDD is
+above about 0.9 V (or when no current flows, which d1 covers); with less current the drop is smaller. The detector has its own diode MND2: sharing it with a
 switched load re-armed the pulse (design notes).} -900 -980 0 0 0.25 0.25 {}
 T {okb = NAND(d1, d2) falls when both hold. MPT (2 um) then charges the timers through their rppd:
 R1 0.5 x 330 um (about 165 kOhm) into C1 1 pF (cap_cmim 26 x 26 um): PON1 about 130 ns;
