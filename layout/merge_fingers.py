@@ -4,10 +4,16 @@
 # ----------------------------------------------------------------------------
 """Magic's ext2spice writes every finger of a multi-finger MOS as a device of its own; the core's
 extraction has about 3,000 of them. This writes the same circuit with the fingers of one device
-together: MOS lines whose drain and source (in either order), gate, bulk, model and length agree
-become one line with the widths added, ng = the number of fingers, and the drain and source
-junction areas and perimeters added side by side. Every other line (MIM, resistors, the wiring
-capacitors) is copied unchanged. Electrically it is the circuit the extraction describes.
+together: MOS lines whose drain and source (in either order), gate, bulk, model, length and width
+agree become one line of the single finger repeated, m = the number of fingers (ng = 1), with the
+drain and source junction areas and perimeters of one finger (the fingers' mean, the drain side of
+each finger taken on the same net). Every other line (MIM, resistors, the wiring capacitors) is
+copied unchanged. Electrically it is the circuit the extraction describes: the kit's sg13_lv model
+gives each instance its outer fringe capacitance (cfrw) divided by ng, so one instance with ng = N
+would carry 1/N of the fringe that the N drawn fingers have (a gain-cell PMOS half at typical and
+2.4 GHz: 99.3 fF of drain capacitance as one ng = 60 instance against 123.0 fF finger by finger),
+while m = N with ng = 1 reads exactly as the fingers one by one (supply current and admittance).
+The kit's mismatch law scales with m w l, so a device keeps the mismatch of its whole area.
 
 Magic also cuts a bent resistor into one device a straight run, joined at unnamed nets. Segments of
 one model, width and body in series, with nothing else on the net between them but wiring
@@ -81,8 +87,9 @@ def merge(lines):
         n = grp["n"]
         others = " ".join(f"{k}={v}" for k, v in grp["extra"].items()
                           if k not in ("w", "l", "ad", "as", "pd", "ps", "ng", "m"))
-        text.append(f"{grp['name']} {d} {g} {s} {b} {model} w={value(w) * n:.6g} l={l} ng={n} "
-                    f"ad={grp['a1']:.6g} as={grp['a2']:.6g} pd={grp['p1']:.6g} ps={grp['p2']:.6g} {others}".rstrip())
+        text.append(f"{grp['name']} {d} {g} {s} {b} {model} w={value(w):.6g} l={l} ng=1 m={n} "
+                    f"ad={grp['a1'] / n:.6g} as={grp['a2'] / n:.6g} pd={grp['p1'] / n:.6g} "
+                    f"ps={grp['p2'] / n:.6g} {others}".rstrip())
     return text
 
 
@@ -234,6 +241,16 @@ def same(a, b):
         return a == b
 
 
+def total_width(p):
+    """A device's whole width as text: w times its copies m (the schematic gives w of all fingers)."""
+    if "w" not in p:
+        return None
+    try:
+        return f"{value(p['w']) * float(p.get('m', '1')):.6g}"
+    except ValueError:
+        return p["w"]
+
+
 def name_devices(lines, ref):
     """Rename each kit device line after the schematic device that it realises (see the docstring)."""
     devs = []
@@ -250,7 +267,7 @@ def name_devices(lines, ref):
         if not cands or not any(not named(n) for n in nets) and want <= {"vdd", "vss"}:
             continue
         if len({block(r[0]) for r in cands}) > 1:
-            fit = [r for r in cands if same(p.get("w"), r[5])]
+            fit = [r for r in cands if same(total_width(p), r[5])]
             cands = fit if fit and len({block(r[0]) for r in fit}) == 1 else []
         if cands:
             place[i] = cands[0]

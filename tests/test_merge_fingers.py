@@ -37,7 +37,27 @@ def test_fingers_merge_into_one_device():
     out = mf.merge(EXTRACTED)
     mos = [ln for ln in out if "sg13_lv_nmos" in ln]
     assert len(mos) == 2
-    assert "w=4e-06" in mos[0] and "ng=2" in mos[0]
+    # the single finger repeated (m), never one instance of N fingers (ng), which the kit's model
+    # reads with 1/N of the fingers' outer fringe capacitance
+    assert "w=2e-06" in mos[0] and "ng=1" in mos[0].split() and "m=2" in mos[0].split()
+    assert "ng=2" not in mos[0]
+
+
+def test_finger_junctions_are_one_fingers_mean_in_either_order():
+    lines = ["X0 p g VSS VSS sg13_lv_nmos ad=1p pd=1u as=3p ps=5u w=2u l=0.13u",
+             "X1 VSS g p VSS sg13_lv_nmos ad=6p pd=9u as=4p ps=7u w=2u l=0.13u",
+             "X2 p g VSS VSS sg13_lv_nmos ad=1p pd=1u as=3p ps=5u w=3u l=0.13u"]
+    mos = mf.merge(lines)
+    assert len(mos) == 2, "another width is another device"
+    words = mos[0].split()
+    p = dict(kv.split("=") for kv in words[6:])
+    # on p's side: X0's drain (1p, 1u) and X1's source (4p, 7u); on VSS's: 3p, 5u and 6p, 9u
+    mean = {"p": (2.5e-12, 4e-6), "VSS": (4.5e-12, 7e-6)}
+    first, second = words[1], words[3]
+    assert {first, second} == {"p", "VSS"}
+    for (a, per), net in (("ad", "pd"), first), (("as", "ps"), second):
+        assert abs(float(p[a]) - mean[net][0]) < 1e-15 and abs(float(p[per]) - mean[net][1]) < 1e-12, (net, p)
+    assert p["m"] == "2" and p["ng"] == "1" and abs(float(p["w"]) - 2e-6) < 1e-12
 
 
 def test_devices_named_after_the_schematic(tmp_path):
