@@ -14,6 +14,12 @@ would carry 1/N of the fringe that the N drawn fingers have (a gain-cell PMOS ha
 2.4 GHz: 99.3 fF of drain capacitance as one ng = 60 instance against 123.0 fF finger by finger),
 while m = N with ng = 1 reads exactly as the fingers one by one (supply current and admittance).
 The kit's mismatch law scales with m w l, so a device keeps the mismatch of its whole area.
+A device whose drain and source are one net (the varactors, MOS capacitors) has its junctions split
+evenly between ad and as: Magic gives the shared diffusion to ad and as = 0, and the kit's model
+reads as = 0 as no junctions given and computes its own from w and ng. A layout dummy with all four
+terminals on one net carries no current and no charge and is left out (KLU, which the transient
+benches use, found the operating point of the sweep's deck at slow only after true gmin stepping
+with eight such dummies on the tail node written m = 8, and then stalled in the transient).
 
 Magic also cuts a bent resistor into one device a straight run, joined at unnamed nets. Segments of
 one model, width and body in series, with nothing else on the net between them but wiring
@@ -59,6 +65,8 @@ def merge(lines):
             out.append(("line", ln))
             continue
         name, d, g, s, b, model, rest = m.groups()
+        if d == g == s == b:
+            continue                # a dummy with every terminal on one net: no current, no charge
         p = {k: v for k, v in PARAM.findall(rest)}
         for k in ("w", "l", "ad", "as", "pd", "ps"):
             if k not in p:
@@ -85,6 +93,12 @@ def merge(lines):
         d, s, g, b, model, l, w = item
         grp = groups[item]
         n = grp["n"]
+        if d == s:
+            # drain and source on one net: Magic gives the shared diffusion to ad and as = 0, which
+            # the kit's model takes as "not given" and replaces by areas of its own from w and ng;
+            # the same total, split between the two sides, keeps the drawn junctions
+            grp["a1"] = grp["a2"] = (grp["a1"] + grp["a2"]) / 2
+            grp["p1"] = grp["p2"] = (grp["p1"] + grp["p2"]) / 2
         others = " ".join(f"{k}={v}" for k, v in grp["extra"].items()
                           if k not in ("w", "l", "ad", "as", "pd", "ps", "ng", "m"))
         text.append(f"{grp['name']} {d} {g} {s} {b} {model} w={value(w):.6g} l={l} ng=1 m={n} "

@@ -28,7 +28,7 @@ EXTRACTED = [
     "X1 VSS q p VSS sg13_lv_nmos ad=1p pd=1u as=1p ps=1u w=2u l=0.13u",
     "X2 q net_1_2 VSS rppd l=10u w=0.5u",
     "X3 net_1_2 xa_n1 VSS rppd l=10u w=0.5u",
-    "X4 VSS VSS VSS VSS sg13_lv_nmos ad=1p pd=1u as=1p ps=1u w=1u l=0.13u",
+    "X4 VDD VSS VDD VSS sg13_lv_nmos ad=1p pd=1u as=1p ps=1u w=1u l=0.13u",
     ".ends",
 ]
 
@@ -60,6 +60,20 @@ def test_finger_junctions_are_one_fingers_mean_in_either_order():
     assert p["m"] == "2" and p["ng"] == "1" and abs(float(p["w"]) - 2e-6) < 1e-12
 
 
+def test_shared_drain_source_keeps_its_junctions_and_dummies_go():
+    lines = ["X0 VT g VT VSS sg13_lv_nmos ad=3p pd=8u as=0 ps=0 w=4u l=1u",
+             "X1 VT g VT VSS sg13_lv_nmos ad=1p pd=4u as=0 ps=0 w=4u l=1u",
+             "X2 VSS VSS VSS VSS sg13_lv_nmos ad=1p pd=4u as=0 ps=0 w=2u l=1u",
+             "X3 t t t t sg13_lv_pmos ad=1p pd=4u as=1p ps=4u w=4u l=0.2u"]
+    mos = mf.merge(lines)
+    assert len(mos) == 1, "a device with all four terminals on one net is left out"
+    p = dict(kv.split("=") for kv in mos[0].split()[6:])
+    # as = 0 would make the kit's model compute areas of its own: the 4p and 12u of the two fingers,
+    # 2p and 6u a finger, split evenly between the two sides of the one net
+    for k, v in (("ad", 1e-12), ("as", 1e-12), ("pd", 3e-6), ("ps", 3e-6)):
+        assert abs(float(p[k]) - v) < 1e-3 * v, (k, p[k])
+
+
 def test_devices_named_after_the_schematic(tmp_path):
     ref = tmp_path / "ref.spice"
     ref.write_text(REFERENCE)
@@ -69,7 +83,7 @@ def test_devices_named_after_the_schematic(tmp_path):
     # a resistor segment between two unnamed nets takes the block of its neighbour
     assert any(n.startswith("xa_xr") for n in names[1:3])
     assert sum(n.startswith("xa_xr") for n in names) == 2
-    # the dummy on the rail matches nothing
+    # the dummy on the rails matches nothing
     assert names[-1].startswith("xlayout_") and left == 1
 
 
