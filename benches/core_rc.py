@@ -4,15 +4,17 @@
 # ----------------------------------------------------------------------------
 """The core's rc extraction ($SIGNOFF_NETLIST: build/extracted/hurvo_core.rc.spice, Magic in the
 kit's high-resistance style) against its capacitance-only extraction, once a corner, in one ngspice
-deck a bench: core_rc against the merged netlist that the macro's benches simulate
-(build/extracted/hurvo_core_c.spice, under the name hurvo_core_c), tank_rc against the rc netlist with its wiring
+deck a bench: core_rc against the capacitance-only netlist that the macro's benches simulate
+(build/extracted/hurvo_core_c.spice, under the name hurvo_core_c: each device's fingers on one line as
+the finger repeated, m = N, which the kit's model reads as the fingers one by one), tank_rc against the rc netlist with its wiring
 resistors divided by RS_FACTOR (build/extracted/hurvo_core_rs.spice, hurvo_core_rs: layout/rc_scaled.py),
 the same devices finger by finger and the same capacitance, so that only the wiring's resistance
 differs; the loss that the whole wiring adds is extrapolated from the two (python/hurvo/rcnet.py
 wiring_loss: it is linear in the wiring's resistance while that is small against each branch's
 reactance)
-(the merged netlist is no like-for-like reference: merging the gain cell's fingers alone moves the
-tank's f0 by about 3 % and its loss by about 3 %, docs/design-notes.md):
+(the capacitance-only netlist is no like-for-like reference for the loss: it is Magic's default
+style, whose wiring capacitance is about 9 % below the high-resistance style's, and its resistor
+segments are joined):
 
   python3 benches/core_rc.py gm     benches/core_rc.sp: .op and .ac at core_gm's setting
   python3 benches/core_rc.py tank   benches/tank_rc.sp: .ac of the passive tanks
@@ -76,7 +78,8 @@ VT_ENDS = ("0.2", "0.9")        # VTUNE's range, as the sweep's (benches/sweep.p
 # tank_rc runs at the bottom of the range alone: there the varactors are largest and their current
 # through the slices' wiring most, and the wiring added the larger share of the loss in every run of
 # both ends (13.4 / 12.9 / 13.6 % against 11.3 / 11.4 / 11.3 % at typical / slow / fast on the first
-# redraw against the merged netlist; 11.2 % against 9.9 % at slow like for like); one end halves the
+# redraw against the capacitance-only netlist of then, its fingers as ng = N; 11.2 % against 9.9 % at
+# slow like for like); one end halves the
 # bench's time (189 s of ngspice for both at slow, machine loaded)
 TANK_VTS = ("0.2",)
 # .ac: 1.8 to 3.4 GHz in 40 MHz steps (41 points); a resonance is read by linear interpolation between

@@ -23,7 +23,7 @@ Hurvo core_rc: core_gm, the supply loop's drops and the supply current on the co
 *   _r  on the core's rc extraction (hurvo_core, from the sign-off): core_gm, the operating point's
 *       drops in the tail mirror's loop, and the core's supply current (vmr, between the supply and
 *       the core's VDD pin alone; the loads have their own feed from vdd_r).
-*   _c  on the capacitance-only extraction (hurvo_core_c: the merged netlist under another name):
+*   _c  on the capacitance-only extraction (hurvo_core_c: the macro's netlist under another name):
 *       the core's supply current with the same deck and bias, and core_gm on c beside the rc one.
 * Each circuit has its own supply, reference and 1 A differential AC current into its tank (Y = I /
 * (V(LOP) - V(LON))); a copy of the coil alone on 1 V AC gives the coil's loss. The .op is the

@@ -73,8 +73,8 @@ set TABLE {
   varb        CD1    cmim  70     70     1    ft1 VSS              ;# hurvo_var XCD1
   varb        CD2    cmim  70     70     1    ft2 VSS              ;# hurvo_var XCD2
   varb        CD3    cmim  70     70     1    ft3 VSS              ;# hurvo_var XCD3
-  vart        CF1    cmim  11.72  11.72  1    LOP LON              ;# hurvo_var XCF1
-  vart        CF2    cmim  11.72  11.72  1    LON LOP              ;# hurvo_var XCF2
+  vart        CF1    cmim  10.2   10.2   1    LOP LON              ;# hurvo_var XCF1
+  vart        CF2    cmim  10.2   10.2   1    LON LOP              ;# hurvo_var XCF2
   bb          CA     cmim  14.5   14.5   1    P na                 ;# hurvo_bandbit XCA
   bb          CB     cmim  14.5   14.5   1    N nb                 ;# hurvo_bandbit XCB
   bb          MS     nmos  72     0.13   36   na sg nb VSS         ;# hurvo_bandbit XMS

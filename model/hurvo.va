@@ -28,23 +28,23 @@ module hurvo_vco(VTUNE, BAND1, BAND0, LOP, LON, DIV8, VDD, VSS);
 
     // ---- tank (differential values across the coil) ----
     parameter real L      = 2.5e-9      from (0:inf);     // coil inductance (models/coil.spice)
-    parameter real C0     = 1.476e-12   from (0:inf);     // fixed capacitance: gain cell, wiring, trim MIM, band bits removed
-    parameter real CB0    = 0.1165e-12  from [0:inf);     // band bit 0: on minus off
-    parameter real CB1    = 0.2352e-12  from [0:inf);     // band bit 1: on minus off (two units)
-    parameter real CV     = 0.2761e-12  from [0:inf);     // varactor swing from low to high VTUNE
-    parameter real VC     = 0.390       from (-inf:inf);  // centre of the varactors' C-V transition
-    parameter real VW     = 0.434       from (0:inf);     // width of the C-V transition (tanh)
+    parameter real C0     = 1.542e-12   from (0:inf);     // fixed capacitance: gain cell, wiring, trim MIM, band bits removed
+    parameter real CB0    = 0.1044e-12  from [0:inf);     // band bit 0: on minus off
+    parameter real CB1    = 0.2101e-12  from [0:inf);     // band bit 1: on minus off (two units)
+    parameter real CV     = 0.2546e-12  from [0:inf);     // varactor swing from low to high VTUNE
+    parameter real VC     = 0.399       from (-inf:inf);  // centre of the varactors' C-V transition
+    parameter real VW     = 0.413       from (0:inf);     // width of the C-V transition (tanh)
     // ---- amplitude ----
-    parameter real A0     = 0.821       from [0:inf);     // differential peak amplitude at VC (V)
-    parameter real A1     = -0.0144     from (-inf:inf);  // its slope against VTUNE (V/V)
+    parameter real A0     = 0.820       from [0:inf);     // differential peak amplitude at VC (V)
+    parameter real A1     = -0.0173     from (-inf:inf);  // its slope against VTUNE (V/V)
     parameter real VCM    = 0.398       from [0:inf);     // tank common mode above VSS (V)
     // ---- Leeson parameters ----
-    parameter real Q      = 8.25        from (0:inf);     // loaded tank quality factor at f0
-    parameter real RP     = 311.1       from (0:inf);     // tank parallel loss resistance at f0 (Ohm)
-    parameter real F      = 5.42        from [1:inf);     // noise factor of the active part at mid-swing
-    parameter real SVT    = 7.37e-9     from [0:inf);     // tuning-path noise at the varactors at OFFSET (V/rtHz)
-    parameter real KPUSH  = -57.3e9     from (-inf:inf);  // pushing df0/dItail (Hz/A)
-    parameter real ITN    = 52.3e-12    from [0:inf);     // tail current noise at OFFSET (A/rtHz)
+    parameter real Q      = 8.24        from (0:inf);     // loaded tank quality factor at f0
+    parameter real RP     = 307.7       from (0:inf);     // tank parallel loss resistance at f0 (Ohm)
+    parameter real F      = 5.30        from [1:inf);     // noise factor of the active part at mid-swing
+    parameter real SVT    = 7.29e-9     from [0:inf);     // tuning-path noise at the varactors at OFFSET (V/rtHz)
+    parameter real KPUSH  = -53.7e9     from (-inf:inf);  // pushing df0/dItail (Hz/A)
+    parameter real ITN    = 48.8e-12    from [0:inf);     // tail current noise at OFFSET (A/rtHz)
     parameter real OFFSET = 1e6         from (0:inf);     // offset of the phase-noise estimate (Hz)
     // ---- phase, supply and logic levels ----
     parameter real FREF   = 2.45e9      from (0:inf);     // reference frequency of the phase integral

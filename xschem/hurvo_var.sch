@@ -35,10 +35,11 @@ current flows) into CD (cap_cmim 70 x 70 um, about 7.4 pF) at ft1..ft3: corner a
 over a decade below the 1 MHz offset. A filtered tap's noise, common to both halves of a slice, is
 sqrt(4kT/RT) / (2 pi f CD) = 2.9 nV/rtHz at 1 MHz (the unfiltered taps gave about 10 nV/rtHz):
 with Kvco 240 MHz/V through one slice, -124 dBc/Hz.} 460 -420 0 0 0.25 0.25 {}
-T {CF1, CF2: fixed tank capacitance, 2 x 11.72 x 11.72 um (about 0.21 pF each, 0.42 pF across the
-tank): the trim of the centre plus the capacitance that the gain cell, sized for start-up alone,
-no longer brings; 0.14 pF less than the first drawing's 13.56 um, for the redrawn core's straps
-(LOP to LON 139 fF against 84 fF; the bands 69 to 125 MHz low before the trim, typical).
+T {CF1, CF2: fixed tank capacitance, 2 x 10.2 x 10.2 um (about 0.16 pF each, 0.32 pF across the
+tank): the trim that centres the band plan on the drawn core, its devices read finger by finger as
+drawn (their fringe capacitance, about 0.1 pF across the tank more than one ng = N instance a device
+gives): band 3 reaches about 2546 MHz at typical, and the bands' smallest overlaps (slow MOS) fall
+inside 2400 to 2497 MHz at every corner and at the crossings of supply and temperature.
 Placed the two ways round so that each tank node sees one top and one bottom plate.} 460 -340 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} -400 -200 0 0 {name=CP1 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -400 -230 0 0 {name=l1 lab=LOP}
@@ -132,10 +133,10 @@ C {lab_pin.sym} -200 630 0 0 {name=l60 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=CD3 model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=l61 lab=ft3}
 C {lab_pin.sym} 0 630 0 0 {name=l62 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 200 600 0 0 {name=CF1 model=cap_cmim w=11.72e-6 l=11.72e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 600 0 0 {name=CF1 model=cap_cmim w=10.2e-6 l=10.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 570 0 0 {name=l63 lab=LOP}
 C {lab_pin.sym} 200 630 0 0 {name=l64 lab=LON}
-C {sg13g2_pr/cap_cmim.sym} 400 600 0 0 {name=CF2 model=cap_cmim w=11.72e-6 l=11.72e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 600 0 0 {name=CF2 model=cap_cmim w=10.2e-6 l=10.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 570 0 0 {name=l65 lab=LON}
 C {lab_pin.sym} 400 630 0 0 {name=l66 lab=LOP}
 C {sg13g2_pr/rhigh.sym} -400 800 0 0 {name=RT1 w=0.5e-6 l=270e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}

@@ -450,8 +450,9 @@ x 1.17, vias x 2.2) the sum is at most about 4.1 mV against 5 mV. Extracted LOP 
 - **Merged fingers move f0.** The benches' netlist (fingers merged, layout/merge_fingers.py) reads
   f0 3.1 % above the same extraction with its fingers as drawn (2229 against 2163 MHz at typical,
   core_gm 3.52 against 3.32); merging only the gain cell's fingers accounts for all of it (2171 MHz
-  with the rest merged). Left open: which form the kit's model reads right; the merged form is the
-  schematic's (w, ng).
+  with the rest merged). Settled later: the ng = N instance carries 1/N of the drawn fingers' outer
+  fringe capacitance, and the macro's netlist now reads the fingers as drawn (the bands 3 to 4 % low,
+  above).
 - **Tank loss on the rc extraction 9.6 % above the capacitance-only one** (bar 5 %). Shorting the
   LOP and LON wiring in the rc netlist takes 0.216 mS of the 0.336 mS back, shorting VTUNE and the
   varactor gates 0.018 mS. Where it is now: see the next item.
@@ -499,6 +500,51 @@ x 1.17, vias x 2.2) the sum is at most about 4.1 mV against 5 mV. Extracted LOP 
   tank), schematic and drawing alike. After it (signoff sim): band_coverage 22.4 MHz at fast and
   11.7 MHz at slow; in the CI run of 99ed821 20.2 / 11.7 / 22.4 MHz, with the phase noise's worst
   point at -110.98 / -112.85 / -111.12 dBc/Hz (before the redraw -110.09 / -112.51 / -110.17).
+- **The bands sat 3 to 4 % low on the extraction read as drawn, and band coverage failed.** The
+  macro's netlist wrote each device's N fingers as one instance with ng = N (layout/merge_fingers.py).
+  The kit's sg13_lv model divides the outer fringe capacitance by ng (cfrw = 2e-16 / ng F for NMOS,
+  1e-16 / ng for PMOS, sg13g2_moslv_parm.lib) and PSP multiplies each finger's charges by NF, so that
+  instance carries 1/N of the fringe that the N drawn fingers have: a gain-cell PMOS half at typical
+  and 2.4 GHz reads 123.0 fF of drain capacitance finger by finger against 99.3 fF as one ng = 60
+  instance. Every bench, and the model fitted to them, sat on that reading; the tank had been centred
+  on it (the trim above). A four-finger PMOS written as one instance of its finger with m = 4 (ng = 1)
+  gives the same DC current and admittance at 2.0 to 2.4 GHz as the four fingers one by one to six
+  digits, where ng = 4 reads 14 % less susceptance (scratch deck, typical), and m = N solves as fast as
+  ng = N. Fix, in two steps. First the netlist: merge_fingers.py writes each device as its finger
+  repeated, m = N with ng = 1 and one finger's junction areas and perimeters (the kit's mismatch law
+  scales with m w l, as before). On that reading, band 3 reached 2471.3 / 2480.3 / 2456.0 MHz at
+  typical / slow / fast against 2497 (cover margin -25.7 MHz at typical, `signoff sim` sweep; -16.7
+  and -41.0 MHz from 28 ns transients at the band ends, scratch) and -6.8 to -51.6 MHz at the ten
+  crossings of supply and temperature (worst MOS ss, 1.32 V, 105 C, wcs: band 3 up to 2445.4 MHz,
+  bands 2 and 3 overlapping by 21 MHz). The bands overlap by 17 to 38 MHz everywhere, smallest at ss
+  (slow MOS: the varactors' span is least), so the plan's margin is about half the smallest overlap
+  once band 3's top clears 2497 MHz by as much. Then the centre: the trim capacitors CF1 and CF2 from
+  11.72 to 10.2 um (0.208 to 0.158 pF each at 1.5 fF/um2 and 40 aF/um, 0.1 pF less across the tank),
+  schematic and drawing alike: band 3's top moved up 3.0 % (2471 to 2546 MHz at typical). 10.4 um
+  (scratch, the netlist's CF edited) left the top of band 3 at 2511 MHz at MOS ff, 1.32 V, -40 C and
+  its margin there at 14.3 MHz; 10.2 um clears every corner and crossing by at least the smallest
+  overlap's half. After it, on the redrawn core's extraction (coverage bench and scratch transients
+  at the band ends; `signoff sim` sweep at typical): cover margin 20.5 / 12.3 / 22.4 MHz at typical /
+  slow / fast, and 11.2 MHz at the worst crossing (MOS ss, 1.08 V, 105 C), 11.5 MHz at MOS ss,
+  1.32 V, 105 C (a row of signoff/hurvo_crossing.toml since). The price is in the phase noise: the
+  sweep's worst point at typical went from -112.09 (the bands low) to -111.33 dBc/Hz (band 3, VTUNE
+  0.55 V), and at MOS ff, 1.32 V, -40 C, bcs to -110.35 dBc/Hz (band 3, VTUNE 0.9 V; pushing -79
+  MHz/mA, FM part -110.8), 0.35 dB inside the limit (`signoff sim benches/crossings.toml sweep`).
+  startup_gm over the 40 slow samples: 2.329 worst (`make startup-mc`), against 2.345 on the ng = N
+  reading.
+- **With the fingers written m = N the sweep's transient stalled at slow.** Points band 0 and band 1
+  at VTUNE 0.55 V ran for over 30 minutes (`signoff sim` sweep at slow) where the other points took
+  two to three. The transient's operating point on KLU warned of a singular matrix at the tail node,
+  failed dynamic gmin stepping and needed true gmin stepping (3868 iterations against 361 on the
+  ng = N netlist), and the transient then made no progress: 0.2 ns had not finished in 5 minutes.
+  On Sparse the same deck ran (10 ns in 49 s). Cause: the layout's dummies, devices with all four
+  terminals on one net (eight PMOS fingers on the tail node beside the gain cell, fourteen devices in
+  all), written m = N; with them left out of the netlist the same deck on KLU ran 10 ns in 7 s (11 s
+  on the ng = N netlist). Fix: layout/merge_fingers.py leaves such dummies out (no current, no
+  charge: the netlist is the same circuit). Found with it: devices with drain and source on one net
+  (the varactors, the tail's MOS switches on PG) carry Magic's shared diffusion in ad with as = 0,
+  which the kit's model reads as no junctions given, computing its own from w and ng; the script now
+  splits the drawn total evenly between ad and as.
 - **RB's 50 uA drop reached PG.** The first column-routed floorplan took RB from MRB to MNB and RF
   on one 0.4 um line across the core: RF's end sat 12 mV below MRB, so PG was 12 mV low and the core
   drew 2.49 mA on the rc extraction against 2.15 mA. Fix: RF takes RB on a wire of its own from MRB
@@ -554,7 +600,8 @@ x 1.17, vias x 2.2) the sum is at most about 4.1 mV against 5 mV. Extracted LOP 
   500 capacitor fingers merged into five devices converged. Fix: the extraction's MOS fingers are
   merged back into one device each (layout/merge_fingers.py: same terminals, model and length; total
   width and finger count added; 2926 fingers to 83 devices), a step of `make pex` that every bench's
-  netlist goes through. No solver option is used: a first fix with rshunt (100 GOhm) in the core's
+  netlist goes through (each device is now one instance of its finger repeated, m = N, which solves
+  as fast and keeps the drawn fingers' capacitance: the bands 3 to 4 % low, above). No solver option is used: a first fix with rshunt (100 GOhm) in the core's
   options converged but hid the cause, and was dropped. With the fingers merged, V(PG) at slow is
   0.5709 V against 0.5711 V on the schematic; `make startup-mc` on it gives 2.336 to 2.424 over the
   40 mismatch samples at slow (extracted core).
@@ -585,7 +632,7 @@ capacitance does not move its figure. Every wiring resistor and capacitor that M
 the capacitors of the nets that Magic keeps scaled so that each net's capacitance is counted once
 (below); the sign-off's pex check accepts it as the configuration's `extracted` netlist (it matches the
 schematic and holds more than half of Magic's capacitance). The macro's configuration keeps the
-capacitance-only merged netlist.
+capacitance-only netlist, each device's fingers on one line as the finger repeated (m = N).
 
 Rows, at typical, slow and fast (benches/core_rc.py: core_rc, one .op and one .ac at core_gm's
 setting; tank_rc, two .ac of the passive tanks): core_gm >= 2 on rc (the present row, its loads and
@@ -689,8 +736,8 @@ resistance, from the pin to each group of device terminals joined and to the gro
   capacitance, which solves as fast as the rc netlist (63 against 68 s at slow); since the loss that
   the wiring adds is linear in its resistance while it is small against each branch's reactance,
   dG = (G_rc - G_rs) 10 / 9 and G0 = G_rs - dG / 10 (python/hurvo/rcnet.py wiring_loss, with tests),
-  and the row reads 100 dG / G0. The macro's benches simulate the merged netlist,
-  and the open item stands in signoff/pending with its figures.
+  and the row reads 100 dG / G0. The macro's benches then simulated the merged netlist; they now
+  simulate the fingers as drawn, written m = N (the bands 3 to 4 % low, above).
 
 ## Band switch's off state (hurvo_bandbit; benches/ratings.py)
 
