@@ -141,6 +141,9 @@ rc: netlist $(BUILD)/extracted/hurvo_core.rc.spice $(BUILD)/extracted/hurvo_core
 # fixed-seed mismatch samples at the slow corner.
 CROSS_BENCHES := startup_gm testpath det startup ratings
 CROSS_CORNERS := ss_cold_hi ff_hot_lo ss_pass_bcs ff_pass_wcs
+# band coverage (benches/coverage.py) at every crossing of supply and temperature of the three MOS corners
+COVER_CORNERS := tt_cold_lo tt_hot_lo tt_cold_hi tt_hot_hi ss_hot_lo ss_cold_hi ss_hot_hi ff_cold_lo ff_hot_lo ff_cold_hi
+CROSS_RUNS    := $(foreach b,$(CROSS_BENCHES),$(addprefix $(b):,$(CROSS_CORNERS))) $(addprefix coverage:,$(COVER_CORNERS))
 
 # Every bench runs at every corner even after a failure; a run that fails is logged and the target
 # fails at its end. The log's first line holds the date and the commit (and whether the tree was clean);
@@ -149,14 +152,14 @@ corners: netlist rtl $(BUILD)/extracted/hurvo_core.merged.spice
 	@set -o pipefail; fail=0; \
 	echo "== make corners, $$(date -u '+%Y-%m-%d %H:%M UTC'), commit $$(git log -1 --format=%h 2>/dev/null || echo unknown)$$(git status --porcelain 2>/dev/null | grep -q . && echo ' with uncommitted changes')" \
 	  | tee $(BUILD)/corners.log; \
-	for b in $(CROSS_BENCHES); do for c in $(CROSS_CORNERS); do \
+	for r in $(CROSS_RUNS); do b=$${r%%:*}; c=$${r#*:}; \
 	  echo "== signoff sim benches/crossings.toml $$b --corner $$c --samples 0" | tee -a $(BUILD)/corners.log; \
 	  signoff sim benches/crossings.toml $$b --corner $$c --samples 0 2>&1 | tee -a $(BUILD)/corners.log \
 	    || { echo "== FAILED: $$b at $$c did not run to its end" | tee -a $(BUILD)/corners.log; fail=1; }; \
 	  mkdir -p $(BUILD)/corners; for f in run.log command.log; do \
 	    [ -f $(BUILD)/signoff/crossings.sim.$$b/spec/$$b/$$c/$$f ] && cp $(BUILD)/signoff/crossings.sim.$$b/spec/$$b/$$c/$$f $(BUILD)/corners/$$b.$$c.log; \
 	  done; true; \
-	done; done; exit $$fail
+	done; exit $$fail
 
 startup-mc: netlist rtl
 	@set -o pipefail; signoff sim signoff/hurvo.toml startup_gm --corner slow 2>&1 | tee $(BUILD)/startup-mc.log
