@@ -167,6 +167,44 @@ that held only this bench.
 | ss_pass_bcs | 1.82 Vpp | 1.142 V | a varactor slice | not run | pass |
 | ff_pass_wcs | 1.61 Vpp | 1.341 V | band bit inverter (rails) | **1.656 V** (band switch, Vgd) | pass (failed before the change) |
 
+## Band coverage at the crossings of supply and temperature
+
+Each MOS corner (tt, ss, ff, with the passives of that corner: typ, wcs, bcs) at the four crossings
+of 1.08 / 1.32 V and -40 / 105 C that the main corners do not reach (ss_cold_hi and ff_hot_lo are the
+same crossings as above; ss_cold_lo is slow, ff_hot_hi fast). Bench benches/coverage.py (the whole
+macro, each band at VTUNE 0.2 and 0.9 V, 28 ns from a kick, frequency over 20 to 28 ns), run with
+`signoff sim benches/crossings.toml coverage --corner CROSSING --samples 0` one crossing at a time
+on 2026-12-26, on the extracted core with its fingers as drawn (m = N) and CF1, CF2 at 10.2 um (the
+work tree of commit ede4657, with this page uncommitted); `make corners` runs the same. The column
+"before" is the same measure on the extraction with its fingers as drawn and CF1, CF2 at 11.72 um,
+from a scratch copy of the deck (the dummies still in the netlist), 2026-12-26.
+
+| crossing | MOS | VDD | temp | passives | band 0 at 0.2 V | band 3 at 0.9 V | cover margin | before: band 3 at 0.9 V, margin | judged |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_cold_lo | tt | 1.08 V | -40 C | typ | 2243.0 MHz | 2564.0 MHz | 20.6 MHz | 2487.9 MHz, -9.1 MHz | pass |
+| tt_hot_lo | tt | 1.08 V | 105 C | typ | 2233.0 | 2552.4 | 18.6 | 2475.8, -21.2 | pass |
+| tt_cold_hi | tt | 1.32 V | -40 C | typ | 2217.6 | 2530.5 | 21.6 | 2457.8, -39.2 | pass |
+| tt_hot_hi | tt | 1.32 V | 105 C | typ | 2215.0 | 2525.2 | 17.2 | 2451.2, -45.8 | pass |
+| ss_hot_lo | ss | 1.08 V | 105 C | wcs | 2213.3 | 2550.8 | **11.2** (least) | 2467.2, -29.8 | pass |
+| ss_cold_hi | ss | 1.32 V | -40 C | wcs | 2201.9 | 2536.0 | 15.1 | 2455.8, -41.2 | pass |
+| ss_hot_hi | ss | 1.32 V | 105 C | wcs | 2195.6 | 2526.4 | 11.5 | 2445.4, -51.6 (worst) | pass; a row of signoff/hurvo_crossing.toml |
+| ff_cold_lo | ff | 1.08 V | -40 C | bcs | 2257.5 | 2558.5 | 28.2 | 2490.2, -6.8 | pass |
+| ff_hot_lo | ff | 1.08 V | 105 C | bcs | 2252.9 | 2553.7 | 25.5 | 2484.2, -12.8 | pass |
+| ff_cold_hi | ff | 1.32 V | -40 C | bcs | 2230.3 | 2520.2 | 23.2 | 2455.2, -41.8 | pass |
+
+Before, every crossing missed; after, the least margin is set by the overlap of two bands, which is
+smallest with ss MOS (the varactors' span is least), not by the top of band 3.
+
+The sweep at ff_cold_hi (MOS ff, 1.32 V, -40 C, bcs), the crossing where the phase-noise estimate
+was worst in the review of the CI cut: `signoff sim benches/crossings.toml sweep --corner ff_cold_hi
+--samples 0`, 2026-12-26, the same tree: cover margin 23.2 MHz (f0 2230.3 to 2520.2 MHz), swing 1.618
+to 1.763 Vpp, flatness 0.26 dB, phase noise -113.5 to **-110.36 dBc/Hz** (estimate; worst at band 3,
+VTUNE 0.9 V: F 6.94, Leeson's part -120.6, FM part -110.8 dBc/Hz, pushing -79.4 MHz/mA, Kvco 135
+MHz/V): within the -110 limit by 0.36 dB, the least margin of any run here (the three corners in
+CI's run, README). A first run of the same bench on the same drawing, with the layout's dummies
+(every terminal on one net) still in the netlist, read -110.35 dBc/Hz. Not run at this crossing:
+the sweep with the bands still low.
+
 ## Verdict
 
 - **Pass at every crossing:** startup_gm (2.63 least, ss_pass_bcs), testpath (code 122, within
@@ -181,6 +219,11 @@ that held only this bench.
   point in the first run; run again with no limit a point, it passes (103.0 ns worst).
 - **Budget not met (no row):** the tail mirror keeps 35 mV at ss_pass_bcs (and at slow) against the
   0.13 V of the headroom budget; start-up margin still holds (2.63). A property of the core, left as it is.
-- Not run here: the sweep (band coverage, amplitude, phase noise, the detector's stretch against the
-  extracted amplitude) and the whole-circuit bench, which are not among the blocks' shortest benches;
+- **Band coverage failed at every crossing of supply and temperature and was mended:** with the
+  extracted core's fingers read as drawn the bands sat 3 to 4 % low (-6.8 to -51.6 MHz); CF1 and CF2
+  at 10.2 um give 11.2 MHz or more at every crossing. ss_hot_hi, the worst before, is a row that CI
+  runs (signoff/hurvo_crossing.toml).
+- Not run here: the sweep (amplitude, phase noise, the detector's stretch against the extracted
+  amplitude) but at ff_cold_hi (below), and the whole-circuit bench, which are not among the blocks'
+  shortest benches;
   tt with cap bcs and cap wcs, which the architecture's list of crossings also names.
