@@ -193,8 +193,7 @@ is a row that CI runs (signoff/hurvo_crossing.toml). Not rows of the specificati
 above the plan's 230 MHz/V; the tail settles within 1 mV in up to 194 ns from VDD at 90 % (row tail_settle_time's
 figure), not the plan's 100 ns; the stretch phase noise (docs/design-review.md). The drawn core's own
 row tank_loss is not met (+10.0 to +10.4 % against 5 %, above), and the core is not compact
-(0.514 mm2); the macro's benches simulate the merged capacitance-only netlist, whose reading of the
-gain cell's fingers differs from the fingers as drawn by 3 % in f0 (all three in signoff/pending).
+(0.514 mm2) (both in signoff/pending).
 
 ### Test counter through the OpenROAD flow
 
@@ -376,7 +375,7 @@ Other targets:
 |---|---|
 | `make typical` | the whole circuit and the sweep at the typical corner, with their figures |
 | `make layout` | draws the core (layout/hurvo_core.tcl, Magic) and runs its sign-off (DRC, LVS, extraction, rows) |
-| `make pex` | Magic's capacitance-only extraction of the core, fingers merged: build/extracted/hurvo_core.merged.spice |
+| `make pex` | Magic's capacitance-only extraction of the core, each device's fingers on one line as the finger repeated (m = N, ng = 1, read as the fingers one by one): build/extracted/hurvo_core.merged.spice |
 | `make rc` | Magic's resistance-and-capacitance extraction of the core in the kit's high-resistance style (layout/extract_rc.tcl): build/extracted/hurvo_core.rc.spice, the core configuration's netlist; the capacitance-only one as hurvo_core_c, and the rc one with its wiring resistors divided by 10 as hurvo_core_rs |
 | `make corners` | each block's shortest bench at the crossings of the specification's ranges, outside CI (docs/corners.md) |
 | `make startup-mc` | the start-up margin over its 40 mismatch samples at slow (docs/startup-mc.md) |
@@ -390,11 +389,11 @@ Other targets:
 |---|---|
 | xschem/ | leaf cells, hand-written xschem schematics: hurvo_gm, hurvo_var, hurvo_bandbit, hurvo_tail, hurvo_turbo (the core), hurvo_seq, hurvo_buf, hurvo_tspc, hurvo_det |
 | spice/ | hand-written SPICE above them: hurvo_core (the core's level, the LVS reference with its leaves), hurvo_div8, hurvo; wireloads.spice (estimated wires of the top level outside the core) |
-| layout/ | hurvo_core.tcl (Magic: draws the core from the kit's devices), extblock.py (adds the resistor marker layer to the GDS), merge_fingers.py (the extraction's fingers and resistor segments joined, devices named after the schematic), extract_rc.tcl (the project's own Magic rc extraction in the kit's high-resistance style), rc_netlist.py (its netlist as the core's subcircuit, each net's capacitance counted once), rc_scaled.py (the rc netlist with its wiring's resistance divided down: the tank-loss row's reference), plot_gds.py (the layout plots of the core and of the routed counter), extract.toml (configuration of `signoff extract`) |
+| layout/ | hurvo_core.tcl (Magic: draws the core from the kit's devices), extblock.py (adds the resistor marker layer to the GDS), merge_fingers.py (each device's fingers written as one instance of its finger with m = N, resistor segments joined, devices named after the schematic), extract_rc.tcl (the project's own Magic rc extraction in the kit's high-resistance style), rc_netlist.py (its netlist as the core's subcircuit, each net's capacitance counted once), rc_scaled.py (the rc netlist with its wiring's resistance divided down: the tank-loss row's reference), plot_gds.py (the layout plots of the core and of the routed counter), extract.toml (configuration of `signoff extract`) |
 | models/coil.spice | the lumped tank coil (the kit has no inductor model) |
 | rtl/hurvo_test.sv | the test counter |
 | flow/ | the counter's OpenROAD flow: config.mk (ORFS), hurvo_test.sdc (constraints and crossings), run.sh (`make testmode`), sta.tcl (timing by Liberty corner), make_tracks.tcl and fastroute.tcl (tracks on the cells' grid) |
-| benches/ | the sign-off's benches: whole, startup_gm, power, selfbias (plain ngspice decks); core_rc.py with core_rc.sp and tank_rc.sp (the core's rc extraction against its capacitance-only one: core_gm, drops, current, tank loss; command benches); sweep, startup, model (command benches on benches/macro.py, which also holds the core pool that their further ngspice runs share); loads.spice (the bench's surroundings: LO stand-ins, tester loads, VTUNE filter, the reference on IREF); logic.py (the counter against the VCO model, command bench) with hurvo_test_reset_tb.sv (its Icarus reset test); layout_rules.py (LU.b and wide-line spacing on the GDS); ratings.py (the core's device voltages against the kit's rating, command bench); det.sp and testpath.sp (the detector's and the test path's block decks) and crossings.toml (`make corners`, outside CI); testpath.sp also runs in signoff/hurvo_crossing.toml |
+| benches/ | the sign-off's benches: whole, startup_gm, power, selfbias (plain ngspice decks); core_rc.py with core_rc.sp and tank_rc.sp (the core's rc extraction against its capacitance-only one: core_gm, drops, current, tank loss; command benches); sweep, startup, model (command benches on benches/macro.py, which also holds the core pool that their further ngspice runs share); loads.spice (the bench's surroundings: LO stand-ins, tester loads, VTUNE filter, the reference on IREF); logic.py (the counter against the VCO model, command bench) with hurvo_test_reset_tb.sv (its Icarus reset test); layout_rules.py (LU.b and wide-line spacing on the GDS); ratings.py (the core's device voltages against the kit's rating, command bench); coverage.py (band coverage from each band's two ends, eight short transients: the crossings' bench); det.sp and testpath.sp (the detector's and the test path's block decks) and crossings.toml (`make corners`, outside CI); testpath.sp, ratings.py and coverage.py also run in signoff/hurvo_crossing.toml |
 | model/hurvo.va | the Verilog-A model of the macro (OpenVAF, `make model`) |
 | python/hurvo/ | measurement code: waveforms, zero-crossing frequency, amplitude, t90, Kvco, Leeson estimate, tank Rp and Q, noise budget by block, layout rules, the core's wiring from its rc extraction (rcnet: path resistances, supply drops), the OpenROAD flow's reports (flow_report), the model's tank law and its fit, the test counter's readings (code from its bits, expected code) |
 | tests/ | pytest tests; tests/cases/ holds the inputs the project writes; tests/faults/ the planted faults (patches) |
