@@ -39,7 +39,7 @@ divider, detector and the test counter are schematics (the counter is RTL in d_c
 ![Hurvo core layout](datasheet/core_layout.png)
 
 The core's layout (`make layout`, layout/hurvo_core.tcl; plotted by layout/plot_gds.py from the GDS of
-the CI run of 99ed821): 564.4 x 910.5 um, 0.514 mm2 (the sign-off's area figure 5.139e5 um2). It is
+the CI run of 5a4ca89): 564.4 x 909.0 um, 0.513 mm2 (the sign-off's area figure 5.131e5 um2). It is
 drawn about one vertical tank axis: the coil's pads (TopMetal2, LOP left, LON right) at the top edge;
 LOP and LON on mirrored TopMetal2 straps down over every tank part; the gain cell (ABBA with dummies)
 right below the pads; the tail mirror below it (MT's 40 units in four rows, MR and MRB common-centroid
@@ -49,33 +49,32 @@ axis; via arrays at every level. The low-frequency blocks (the rest of the tail,
 turbo) sit beside and below the tank column. The area is no smaller than the first drawing's (0.49
 mm2): those blocks are not packed yet (signoff/pending, core_compact). DRC clean with the kit's
 KLayout deck, LVS match with netgen, the two own rule measurements (LU.b, wide-line spacing) at 0.
-LOP and LON hold 459.1 and 455.1 fF in the capacitance-only extraction (0.87 % apart; a scratch
-read of the drawing of 491c919, before the trim capacitors went from 13.56 to 11.72 um, which
-changes both alike).
+LOP and LON hold 456.3 and 452.5 fF in the capacitance-only extraction, 137.5 fF of it between
+them (0.82 % apart; a scratch read of Magic's netlist of the drawing of 5a4ca89, the wiring's
+capacitors summed net by net).
 
 Judged with its wires' resistance (signoff/hurvo_core.toml; the project's own Magic extraction in the
 kit's high-resistance style ngspice(hrhc): Metal2 to Metal5 103 mOhm/sq, Via1 to Via4 20 Ohm a cut,
 TopVia1 4 Ohm, TopVia2 2.2 Ohm; layout/extract_rc.tcl, layout/rc_netlist.py, `make rc`; CI run of
-99ed821, typical / slow / fast):
+5a4ca89, typical / slow / fast):
 
 | row (own, at three corners) | limit | typical | slow | fast |
 |---|---|---|---|---|
-| core_gm on the rc extraction (band 0, VTUNE 0.55 V, the real loads) | >= 2 | 3.14 (f0 2167 MHz) | 2.26 (2154 MHz) | 2.96 (2193 MHz) |
-| core_gm on the capacitance-only extraction, same deck (figure) | | 3.76 (2306 MHz) | 2.72 (2286 MHz) | 3.55 (2333 MHz) |
+| core_gm on the rc extraction (band 0, VTUNE 0.55 V, the real loads) | >= 2 | 3.30 (f0 2221 MHz) | 2.38 (2213 MHz) | 3.09 (2244 MHz) |
+| core_gm on the capacitance-only extraction, same deck (figure) | | 3.72 (2292 MHz) | 2.71 (2278 MHz) | 3.49 (2313 MHz) |
 | drop_sum: VDD pin to MT's sources + MT's drains to the PMOS pair's sources + the NMOS pair's sources to the VSS pin, worst terminal of each (.op) | <= 5 mV | 3.29 mV (0.30 + 1.20 + 1.79) | 1.72 mV (0.17 + 0.61 + 0.94) | 3.65 mV (0.33 + 1.33 + 1.99) |
-| core_current: supply current on rc against capacitance-only | +/-3 % | -0.16 % (2.149 mA) | -0.72 % (1.172 mA) | -0.22 % (2.385 mA) |
-| tank_loss: what the wiring adds to the passive tank's loss (gain cell off, band 0, VTUNE 0.2 V) | +/-5 % | +10.2 % (3.846 against 3.489 mS) | +10.0 % | +10.4 % |
+| core_current: supply current on rc against capacitance-only | +/-3 % | -0.15 % (2.149 mA) | -0.71 % (1.172 mA) | -0.23 % (2.385 mA) |
+| tank_loss: what the wiring adds to the passive tank's loss (gain cell off, band 0, VTUNE 0.2 V) | +/-5 % | +10.5 % (3.690 against 3.341 mS) | +10.2 % | +10.6 % |
 
 tank_loss is **not met**: it stands in signoff/pending with this figure after three recorded attempts
 (docs/design-notes.md). It is read like for like: the rc netlist against the same netlist with its
 wiring resistors divided by 10, both at one frequency, extrapolated linearly to no wiring resistance
-(benches/core_rc.py, python/hurvo/rcnet.py wiring_loss). core_gm's f0 on rc lies about 6 % below the
-capacitance-only one: the rc netlist holds the devices finger by finger, which the kit's model reads
-with more capacitance than the merged netlist (signoff/pending, core_merged_fingers), and the hrhc
-style's wiring capacitance is about 9 % higher.
+(benches/core_rc.py, python/hurvo/rcnet.py wiring_loss). core_gm's f0 on rc lies about 3 % below the
+capacitance-only one: both hold the devices' fingers as drawn, but the hrhc style's wiring
+capacitance is about 9 % higher than that of Magic's default style.
 
-Each tank path's wiring resistance (tank_rc bench, the same at every corner: from the pad to the
-group's terminals joined; LON within 0.01 Ohm of LOP):
+Each tank path's wiring resistance (tank_rc bench, CI run of 5a4ca89, the same at every corner: from
+the pad to the group's terminals joined; LON within 0.01 Ohm of LOP):
 
 | path (LOP side) | resistance |
 |---|---|
@@ -83,17 +82,18 @@ group's terminals joined; LON within 0.01 Ohm of LOP):
 | pad to the gain cell's terminals | 0.755 Ohm |
 | pad to the varactor slices' coupling MIMs (30, 27, 27 um) | 0.164, 0.228, 0.305 Ohm |
 | pad to the band units' MIMs (bit 1 unit 1, bit 0, bit 1 unit 2) | 0.312, 0.251, 0.374 Ohm |
-| pad to the trim MIMs | 0.260 Ohm |
+| pad to the trim MIMs | 0.301 Ohm |
 | VDD pin to the tail mirror's sources | 0.120 Ohm |
 | the mirror's drains to the PMOS pair's sources (TAIL) | 0.515 Ohm |
 | the NMOS pair's sources to the VSS pin | 0.865 Ohm |
 
-Inside the branches (a scratch read of the drawing of 491c919 by the same resistor-network solve):
+Inside the branches (a scratch read of the drawing of 491c919, before the trim capacitors went from
+13.56 um to 11.72 and then 10.2 um, by the same resistor-network solve):
 the gain cell's gates 3.9 Ohm a side from the port, a varactor slice's MIM bottom plate to its gates
 2.7 Ohm, a band unit's bottom plate to its switch 1.7 Ohm a side, a trim capacitor's bottom plate
 1.4 Ohm: these set the tank's added loss (design notes). The planted rc fault (the gain cell's NMOS
 sources' VSS track joined by one Via3 and one Via4, tests/faults/gm_vss_single_via.patch) reads
-drop_sum 37.7 to 95.5 mV and is caught; the planted LVS fault (a missing Via1 under MR's gate) is
+drop_sum 37.7 to 95.5 mV in the CI run of 5a4ca89 and is caught; the planted LVS fault (a missing Via1 under MR's gate) is
 caught by LVS.
 
 The off band switch (W3 of the review): with a bit off, its unit's inner nodes are biased at VDD/2 by
@@ -101,8 +101,8 @@ a divider (hurvo_bandbit RU, RD), so no core device sees more than the kit's rat
 1.65 V ("SG13G2 Process Specification", Rev. 1.2, sections 2.1 NMOS and 2.2 PMOS: VGS <= 1.65 V at
 125 C). The ratings bench prints the worst |Vgs|, |Vgd|, |Vds| over every MOS of the core at the
 largest swing (band 3, VTUNE 0.2 V): 1.330 V at fast (row core_device_voltage, signoff/hurvo.toml)
-and 1.362 V at MOS ss, 1.32 V, -40 C, wcs (row core_device_voltage_crossing,
-signoff/hurvo_crossing.toml), both CI run of 99ed821; on the old bias (inner nodes at VDD) it read 1.647 V and 1.690 V
+and 1.360 V at MOS ss, 1.32 V, -40 C, wcs (row core_device_voltage_crossing,
+signoff/hurvo_crossing.toml), both CI run of 5a4ca89; on the old bias (inner nodes at VDD) it read 1.647 V and 1.690 V
 (`signoff sim`, ratings bench on the first drawing, 2026-12-25; docs/design-notes.md).
 
 ## Results
@@ -110,8 +110,9 @@ signoff/hurvo_crossing.toml), both CI run of 99ed821; on the old bias (inner nod
 The datasheet, made from the CI run below: [datasheet/hurvo.md](datasheet/hurvo.md) (pins, electrical
 characteristics over corners, curves, noise budget, start-up, test-mode timing, model, counter).
 
-Figures come from the CI run of commit 99ed821 (`.ci/run` on a clean clone, empty HOME,
-2026-12-25 from 14:35 UTC), on the drawn core's capacitance-only extraction, unless the last column
+Figures come from the CI run of commit 5a4ca89 (`.ci/run` on a clean clone, empty HOME,
+2026-12-26 from 04:41 UTC), on the drawn core's capacitance-only extraction with each device's fingers
+as drawn (m = N), unless the last column
 names another run; the model's rows are the Verilog-A model fitted to that extraction, the logic's
 rows RTL in Icarus, the flow's rows the routed counter.
 The blocks outside the core (sequencer, buffer, divider, detector) are schematics. Typical is tt,
@@ -123,38 +124,45 @@ ideal 50 uA, benches/loads.spice), whose noise, 2.86 to 2.91 pA/rtHz at 1 MHz, t
 
 | row | limit | typical | slow | fast | bench, run |
 |---|---|---|---|---|---|
-| function_typical: code - f0 x 50 ns | +/-1 count | +0.18 (code 123, f0 2456.4 MHz) | | | whole, CI run |
-| function: differential swing | >= 0.8 Vpp | 1.64 Vpp | 1.64 Vpp | 1.55 Vpp | whole, CI run |
-| test_code | +/-1 count | +0.18 | +0.29 (code 124, 2474.2 MHz) | +0.04 (code 122, 2439.2 MHz) | whole, CI run |
-| band_coverage: margin | >= 0 MHz | 20.2 MHz (2240 to 2573 MHz) | 11.7 MHz (2232 to 2584 MHz) | 22.4 MHz (2252 to 2556 MHz) | sweep, CI run |
-| startup_gm: negative conductance / loss, with the real loads on the tank | >= 2, 40 samples | | 2.345 (worst of 40, sample 37; greatest 2.405) | | startup_gm, CI run |
-| startup_time: t90 | <= 500 ns | 79 to 88 ns | 111 to 125 ns | 69 to 75 ns | startup, CI run |
-| amplitude | >= 0.8 Vpp | 1.561 to 1.749 Vpp | 1.582 to 1.795 Vpp | 1.458 to 1.628 Vpp | sweep, CI run |
-| flatness | <= 2 dB | 0.65 dB | | | sweep, CI run |
-| phase_noise at 1 MHz (estimate) | <= -110 dBc/Hz | -114.5 to -110.98 | -117.4 to -112.85 | -114.3 to -111.12 | sweep, CI run |
-| power: band 0, VTUNE 0.2 V, test path on | <= 8 mW | 4.76 mW (3.97 mA) | | | power, CI run |
-| startup_iref_late (own row): t90 from IREF | <= 500 ns | 109 ns | 138 ns | 103 ns | startup, CI run |
-| stretch: phase noise (estimate) | <= -115 dBc/Hz | not met (-110.98) | not met (-112.85) | not met (-111.12) | sweep, CI run |
-| stretch: detector error | <= 15 % | 1.5 to 3.1 % | 4.5 to 7.9 % | 4.0 to 5.0 % | sweep, CI run |
-| model_frequency: model against transistors at held-out settings | <= 1 % | 0.096 % | 0.059 % | 0.173 % | model, CI run (model) |
-| model_band_coverage (own row): the model's band margin | >= 0 MHz | 21.2 MHz | 12.1 MHz | 20.6 MHz | model, CI run (model) |
+| function_typical: code - f0 x 50 ns | +/-1 count | +0.18 (code 122, f0 2436.4 MHz) | | | whole, CI run |
+| function: differential swing | >= 0.8 Vpp | 1.63 Vpp | 1.63 Vpp | 1.54 Vpp | whole, CI run |
+| test_code | +/-1 count | +0.18 | -0.02 (code 123, 2460.3 MHz) | -0.69 (code 120, 2413.8 MHz) | whole, CI run |
+| band_coverage: margin | >= 0 MHz | 20.5 MHz (2228 to 2546 MHz) | 12.3 MHz (2225 to 2564 MHz) | 22.4 MHz (2234 to 2523 MHz) | sweep, CI run |
+| startup_gm: negative conductance / loss, with the real loads on the tank | >= 2, 40 samples | | 2.322 (worst of 40, sample 3; greatest 2.397) | | startup_gm, CI run |
+| startup_time: t90 | <= 500 ns | 84 to 93 ns | 117 to 131 ns | 73 to 79 ns | startup, CI run |
+| amplitude | >= 0.8 Vpp | 1.558 to 1.742 Vpp | 1.583 to 1.792 Vpp | 1.451 to 1.617 Vpp | sweep, CI run |
+| flatness | <= 2 dB | 0.51 dB | | | sweep, CI run |
+| phase_noise at 1 MHz (estimate) | <= -110 dBc/Hz | -114.7 to -111.34 | -117.5 to -113.15 | -114.6 to -111.55 | sweep, CI run |
+| power: band 0, VTUNE 0.2 V, test path on | <= 8 mW | 4.75 mW (3.96 mA) | | | power, CI run |
+| startup_iref_late (own row): t90 from IREF | <= 500 ns | 115 ns | 143 ns | 108 ns | startup, CI run |
+| stretch: phase noise (estimate) | <= -115 dBc/Hz | not met (-111.34) | not met (-113.15) | not met (-111.55) | sweep, CI run |
+| stretch: detector error | <= 15 % | 1.4 to 3.0 % | 4.5 to 7.9 % | 4.1 to 5.1 % | sweep, CI run |
+| model_frequency: model against transistors at held-out settings | <= 1 % | 0.090 % | 0.056 % | 0.196 % | model, CI run (model) |
+| model_band_coverage (own row): the model's band margin | >= 0 MHz | 21.3 MHz | 12.7 MHz | 20.3 MHz | model, CI run (model) |
 | logic_bench: failing cases of the counter around the model | 0 | 0 (of 32) | | | logic, CI run (RTL) |
 | logic_reset: unknown output bits after reset | 0 | 0 | | | logic, CI run (RTL) |
 | flow_routing: routing and antenna violations | 0 | 0 | | | flow, CI run (routed counter) |
 | flow_setup_slow / flow_hold_slow (5 % derate) | >= 0 ns | 1.020 / 0.243 ns | | | flow, CI run (slow Liberty) |
 | flow_setup_fast / flow_hold_fast (5 % derate) | >= 0 ns | 2.011 / 0.074 ns | | | flow, CI run (fast Liberty) |
-| core_gm (signoff/hurvo_core.toml): core's net negative conductance / coil loss on its rc extraction, the real loads counted | >= 2 | 3.14 | 2.26 | 2.96 | core_rc, CI run (rc extraction) |
+| core_gm (signoff/hurvo_core.toml): core's net negative conductance / coil loss on its rc extraction, the real loads counted | >= 2 | 3.30 | 2.38 | 3.09 | core_rc, CI run (rc extraction) |
 | core_device_voltage (own row): worst pair voltage of any core MOS at the largest swing | <= 1.65 V | | | 1.330 V | ratings, CI run |
 | testpath_code_crossing / testpath_done_crossing (signoff/hurvo_crossing.toml, own rows): test path at MOS ss, 1.08 V, -40 C, res/cap bcs | +/-1 count / DONE high | at the crossing, not typical: 0.00002 counts / high | | | testpath, CI run (schematic blocks) |
-| core_device_voltage_crossing (signoff/hurvo_crossing.toml, own row): as core_device_voltage at MOS ss, 1.32 V, -40 C, wcs | <= 1.65 V | at the crossing, not typical: 1.362 V | | | ratings, CI run |
+| core_device_voltage_crossing (signoff/hurvo_crossing.toml, own row): as core_device_voltage at MOS ss, 1.32 V, -40 C, wcs | <= 1.65 V | at the crossing, not typical: 1.360 V | | | ratings, CI run |
+| band_coverage_crossing (signoff/hurvo_crossing.toml, own row): band coverage at MOS ss, 1.32 V, 105 C, wcs, from each band's two ends | >= 0 MHz | at the crossing, not typical: 11.5 MHz (2196 to 2526 MHz) | | | coverage, CI run |
 
-Blank cells are corners that the row does not name. The phase noise meets its limit with about 1 dB
-to spare at typical and fast (0.98 and 1.12 dB at band 3; 0.09 and 0.17 dB before the redraw, whose
-band plan sat higher): the FM terms set it, not Leeson's part. The
+Blank cells are corners that the row does not name. The phase noise meets its limit with 1.3 to
+1.6 dB to spare at typical and fast (1.34 and 1.55 dB at band 3), and by 0.36 dB at MOS ff, 1.32 V,
+-40 C, bcs, the least margin of the crossings run (docs/corners.md): the FM terms set it, not
+Leeson's part. The bands are centred on the extraction with each device's fingers as drawn; on the
+earlier netlist, which wrote each device as one instance of ng fingers and so left out most of its
+outer fringe capacitance, they sat 3 to 4 % higher in simulation than the drawn core has them
+(docs/design-notes.md). Band coverage at the ten crossings of supply and temperature is at least
+11.2 MHz (docs/corners.md). The
 whole bench's f0 reads about 0.16 % below a run at a 1 ps step (its trapezoidal rule at 10 ps;
 benches/whole.sp); the code is compared with the f0 of the same run. The loads on the tank (test
 buffer and dummy with TEST_EN high, detector, LO stand-ins, wires) take 82 uS at slow, 2.2 % of the
-tank loss at startup_gm's weakest setting (CI run of fc2c0c0), and count against both start-up margins. The project's own
+tank loss at startup_gm's weakest setting (CI run of fc2c0c0; 81 to 82 uS, 2.2 % in the CI run of
+5a4ca89), and count against both start-up margins. The project's own
 rows of the selfbias bench (sequencer, buffer, detector and tail settle from a VDD ramp) are met at
 the three corners (docs/design-review.md, the rows on each self-biased block's start-up).
 
@@ -164,24 +172,24 @@ transient step of 100 uA into the tail node):
 
 | part | typical: band 3, VTUNE 0.55 V | slow: band 3, VTUNE 0.55 V | fast: band 3, VTUNE 0.90 V |
 |---|---|---|---|
-| F | 6.01 | 4.81 | 5.82 |
-| Leeson part | -120.0 dBc/Hz | -122.3 dBc/Hz | -118.4 dBc/Hz |
-| noise at f0: gain cell / varactors and bias / band bank / coil / tail and turbo at 2 f0 | 4.70 / 0.23 / 0.010 / 0.86 / 0.20 | 3.56 / 0.21 / 0.010 / 0.86 / 0.16 | 4.50 / 0.25 / 0.010 / 0.85 / 0.21 |
-| noise at f0: test buffer and divider / detector / LO stand-ins | 0.004 / 0.005 / 0.004 | 0.004 / 0.004 / 0.004 | 0.004 / 0.005 / 0.004 |
-| pushing (transient step) | -70.3 MHz/mA | -75.1 MHz/mA | -63.8 MHz/mA |
-| Kvco (transient) | 206 MHz/V | 190 MHz/V | 153 MHz/V |
-| FM: VTUNE source | -122.0 | -123.7 | -123.5 |
-| FM: taps | -130.1 | -134.3 | -128.7 |
-| FM: slice resistors | -124.1 | -125.5 | -126.0 |
-| FM: tail through pushing | -116.8 | -117.0 | -116.9 |
-| FM: turbo through pushing | -164.1 | -172.1 | -171.9 |
-| FM: gain cell through pushing (its noise at the tail node) | -114.2 | -117.4 | -114.7 |
-| FM: bench reference through pushing (2.91 / 2.86 / 2.90 pA/rtHz) | -147.7 | -155.5 | -147.5 |
-| FM in all | -111.6 dBc/Hz | -113.4 dBc/Hz | -112.0 dBc/Hz |
-| total (estimate) | -110.98 dBc/Hz | -112.85 dBc/Hz | -111.12 dBc/Hz |
+| F | 5.91 | 4.75 | 5.70 |
+| Leeson part | -120.2 dBc/Hz | -122.4 dBc/Hz | -118.6 dBc/Hz |
+| noise at f0: gain cell / varactors and bias / band bank / coil / tail and turbo at 2 f0 | 4.62 / 0.22 / 0.009 / 0.86 / 0.18 | 3.52 / 0.20 / 0.009 / 0.87 / 0.15 | 4.40 / 0.24 / 0.009 / 0.85 / 0.18 |
+| noise at f0: test buffer and divider / detector / LO stand-ins | 0.004 / 0.004 / 0.004 | 0.004 / 0.004 / 0.004 | 0.004 / 0.005 / 0.004 |
+| pushing (transient step) | -67.1 MHz/mA | -72.2 MHz/mA | -60.2 MHz/mA |
+| Kvco (transient) | 199 MHz/V | 185 MHz/V | 147 MHz/V |
+| FM: VTUNE source | -122.3 | -123.9 | -123.8 |
+| FM: taps | -130.4 | -134.5 | -129.1 |
+| FM: slice resistors | -124.4 | -125.7 | -126.4 |
+| FM: tail through pushing | -117.2 | -117.3 | -117.4 |
+| FM: turbo through pushing | -164.8 | -172.9 | -172.7 |
+| FM: gain cell through pushing (its noise at the tail node) | -114.6 | -117.7 | -115.2 |
+| FM: bench reference through pushing (2.91 / 2.86 / 2.90 pA/rtHz) | -148.4 | -156.2 | -148.3 |
+| FM in all | -112.0 dBc/Hz | -113.7 dBc/Hz | -112.5 dBc/Hz |
+| total (estimate) | -111.34 dBc/Hz | -113.15 dBc/Hz | -111.55 dBc/Hz |
 | sensitivity to the reference's noise | +0.003 dB per doubling | +0.001 dB | +0.003 dB |
 
-All three columns are from the sweep of the CI run of 99ed821 (extracted core, devices named by
+All three columns are from the sweep of the CI run of 5a4ca89 (extracted core, devices named by
 block). The two pushing terms, the tail's own noise and the gain cell's noise at the tail node, set
 the figure; the tail block alone is at its shot-noise floor in weak inversion (design notes). At
 slow the tail mirror works in triode (V(TAIL) 1.043 V at VDD 1.08 V), so the reference's noise
@@ -189,11 +197,12 @@ reaches the tail node with a transfer of 0.14 against 0.93 at typical.
 
 What is not met stands in `signoff/pending` with its reason: the kit deck's LU.b cases ('tool:').
 The test path's crossing at MOS ss with res/cap bcs, which failed in `make corners` and was mended,
-is a row that CI runs (signoff/hurvo_crossing.toml). Not rows of the specification, and not met (CI run of 99ed821): Kvco peaks at 242 MHz/V at slow,
-above the plan's 230 MHz/V; the tail settles within 1 mV in up to 194 ns from VDD at 90 % (row tail_settle_time's
+is a row that CI runs (signoff/hurvo_crossing.toml), as is the band coverage at MOS ss, 1.32 V,
+105 C, wcs, where band 3's top lies lowest of the crossings. Not rows of the specification, and not met (CI run of 5a4ca89): Kvco peaks at 235 MHz/V at slow,
+above the plan's 230 MHz/V; the tail settles within 1 mV in up to 197 ns from VDD at 90 % (row tail_settle_time's
 figure), not the plan's 100 ns; the stretch phase noise (docs/design-review.md). The drawn core's own
-row tank_loss is not met (+10.0 to +10.4 % against 5 %, above), and the core is not compact
-(0.514 mm2) (both in signoff/pending).
+row tank_loss is not met (+10.2 to +10.6 % against 5 %, above), and the core is not compact
+(0.513 mm2) (both in signoff/pending).
 
 ### Test counter through the OpenROAD flow
 
@@ -221,7 +230,7 @@ DIV8, the done flag into CLK50, CODE loaded from the frozen count), each with th
 | cells, area | 34 registers, 2600 um2 of cells, 33 % of a 124.5 x 124.5 um die | |
 | power, typical Liberty (1.2 V, 25 C) | 421 uW, both clocks running, OpenSTA's default activity | |
 
-Figures from the CI run of 99ed821, the same as in those of fc2c0c0 and 46d222a (bench flow, the routed and extracted counter; the bench has no
+Figures from the CI run of 5a4ca89, the same as in those of 99ed821, fc2c0c0 and 46d222a (bench flow, the routed and extracted counter; the bench has no
 corners: the flow times its two Liberty corners itself), the same as the first runs of the bench on
 the tree of bdcd11d, where the flow ran in 69 s alone on this machine. The slow corner's setup slack
 leaves DIV8 room up to about 560 MHz (f0 up to 4.5 GHz). The plot is of the GDS of a run of the flow
@@ -229,49 +238,56 @@ on the tree of bdcd11d (layout/plot_gds.py with the flow platform's layer colour
 
 ### CI
 
-The CI run of 99ed821 (`.ci/run` on a clean clone, 8 cores, empty HOME, 2026-12-25 from 14:35 UTC)
-exited 0: signoff/hurvo.toml **SIGNOFF PASS** (spec 39 of 39 items in 1879 s; faults 3 of 3 in
-302 s: the logic fault caught by logic_bench at 24, the sequencer's timer capacitor by
-seq_pon2_width at 0 ns, the doubled band unit by model_band_coverage at -40.1 MHz at slow and
--12.0 MHz at best; 2182 s in all), signoff/hurvo_core.toml **SIGNOFF OPEN** (DRC, LVS, extraction,
-its rows on the rc extraction with tank_loss open in signoff/pending, both layout faults caught: the
-missing Via1 by LVS, the single-via VSS track by drop_sum at 37.7 to 95.5 mV; DRC 341 s, spec 827 s,
-faults 426 s; 1254 s in all) and signoff/hurvo_crossing.toml **SIGNOFF PASS** (the test path at MOS
-ss, 1.08 V, -40 C, bcs: code error 0.00002 counts, DONE high; the core's device voltages at MOS ss,
-1.32 V, -40 C, wcs: 1.362 V; 201 s). The pytest suite passed 243 tests. **CI wall time: 2270 s
-(37.8 minutes)**, printed by .ci/run: **over the 1800 s bar** (the run of fc2c0c0 took 1602 s). The
-core's configuration now takes 1254 s on its one core (DRC of the redrawn core's via arrays 341 s
-against 28 s, the rc benches 76 to 143 s of ngspice a run, the rc fault's rebuild and three corners),
-so the core it held until 343 s in the run of fc2c0c0 stays out of the pool for the macro's
-command benches, whose rows ended at 1879 s against 1366 s. Not tried: running the two short
-configurations side by side on two cores, or a cheaper drop bench for the rc fault.
+The CI run of 5a4ca89 (`.ci/run` on a clean clone, 8 cores, empty HOME, 2026-12-26 from 04:41 UTC)
+exited 0: signoff/hurvo.toml **SIGNOFF PASS** (spec 39 of 39 items in 2542 s; faults 3 of 3 in
+406 s: the logic fault caught by logic_bench at 24, the sequencer's timer capacitor by
+seq_pon2_width at 0 ns, the doubled band unit by model_band_coverage at -25.4 MHz at slow and
+-0.1 MHz at typical, while at fast band 3 alone still reached 2382 to 2498 MHz (+1.1 MHz); 2949 s
+in all), signoff/hurvo_core.toml **SIGNOFF OPEN** (DRC, LVS, extraction, its rows on the rc
+extraction with tank_loss open in signoff/pending, both layout faults caught: the missing Via1 by
+LVS, the single-via VSS track by drop_sum at 37.7 to 95.5 mV; DRC 336 s, spec 714 s, faults 521 s;
+1236 s in all) and signoff/hurvo_crossing.toml **SIGNOFF PASS** (the test path at MOS ss, 1.08 V,
+-40 C, bcs: code error 0.00002 counts, DONE high; the core's device voltages at MOS ss, 1.32 V,
+-40 C, wcs: 1.360 V; band coverage at MOS ss, 1.32 V, 105 C, wcs: 11.5 MHz; 350 s). The pytest
+suite passed 242 tests. **CI wall time: 3065 s (51.1 minutes)**, printed by .ci/run: **over the
+1800 s bar**, and 795 s over the run of 99ed821 (2270 s), whose per-bench times were not recorded,
+so where the difference lies is not known. Checked on this machine, idle, one deck at a time: the
+netlist with the fingers as drawn (m = N) is not the slower one (startup_gm's deck of slow sample 1:
+82 s against 92 s on the netlist of 16da165; a sweep point, typical, band 3, VTUNE 0.55 V: 101 s
+against 101 s with the same drawing's fingers written as ng = N). The macro's rows end with the
+start-up bench, whose three runs start only once the sweeps and startup_gm's samples free the bench
+jobs (1715 s into the sign-off) and take 667 to 760 s. Not tried: the short configurations side by
+side on two cores, a cheaper drop bench for the rc fault, the start-up bench started earlier.
 
 `make test` runs the three configurations side by side under one core budget: signoff/hurvo.toml
 with 5 bench jobs on 8 cores, the core's and the crossing's configurations one after the other on
 one more core, and a pool of the rest (2 cores, 3 once the short configurations are done) from
 which the command benches take a core for each further ngspice run (benches/macro.py), so that no
 more ngspice run at once than there are cores. The sign-off starts its jobs in the order of the
-specification's rows: the whole bench first. Each bench's run in the CI run of fc2c0c0, before the
-core's redraw (wall time, while eight ngspice shared the machine):
+specification's rows: the whole bench first. Each bench's run in the CI run of 5a4ca89 (wall time,
+from its run folder's first and last files, while eight ngspice shared the machine):
 
 | bench | runs | wall time of each run | what it runs |
 |---|---|---|---|
-| whole | 3 corners, from the start | 675 to 690 s | 1 us of the macro from a VDD ramp, the counter in d_cosim; KLU, trapezoidal rule, the noise source off from 250 ns |
-| sweep | 3 corners | 289 to 644 s (20 points, up to 4 at once with the pool) | a 46 ns transient from a kick, .op, .ac and .noise at each of 4 bands x 5 tuning voltages |
-| startup_gm | 40 samples at slow | 12 to 18 s each, 177 s in all | .op and .ac at 17 settings, the real loads on the tank |
-| startup | 3 corners | 341 to 537 s | an .ac search over 21 settings, then 250 ns transients at its slowest setting and the four extremes, and the IREF-late run |
-| power | typical | 337 s | 400 ns of the macro, band 0, VTUNE 0.2 V |
-| model | 3 corners | 141 to 163 s | 7 transient points of 28 ns and the sweep's full point, the fit, the model in ngspice |
-| logic, flow | once | 41 s, 50 s | the counter around the model; the counter through the OpenROAD flow |
-| selfbias | 3 corners | 43 to 103 s | two runs from a VDD ramp with the VCO held off |
-| the three faults | after the rows | 202 s | selfbias and model at three corners, logic |
+| whole | 3 corners, from the start | 597 to 605 s | 1 us of the macro from a VDD ramp, the counter in d_cosim; KLU, trapezoidal rule, the noise source off from 250 ns |
+| sweep | 3 corners | 1133 to 1486 s (20 points, up to 4 at once with the pool) | a 46 ns transient from a kick, .op, .ac and .noise at each of 4 bands x 5 tuning voltages |
+| startup_gm | 40 samples at slow | 69 to 93 s each, from 600 to 1766 s | .op and .ac at 17 settings, the real loads on the tank |
+| startup | 3 corners | 667 to 760 s | an .ac search over 21 settings, then 250 ns transients at its slowest setting and the four extremes, and the IREF-late run |
+| power | typical | 470 s | 400 ns of the macro, band 0, VTUNE 0.2 V |
+| model | 3 corners | 112 to 298 s | 7 transient points of 28 ns and the sweep's full point, the fit, the model in ngspice |
+| logic, flow | once | 29 s, 58 s | the counter around the model; the counter through the OpenROAD flow |
+| selfbias | 3 corners | 42 to 117 s | two runs from a VDD ramp with the VCO held off |
+| the three faults | after the rows | 406 s | selfbias and model at three corners, logic |
 
-The rows ended 1366 s after the sign-off started; with the faults, the macro's configuration took
-1569 s, the build and the tests about 33 s. Each bench's cut, with its figures before and after at
-one corner or more, is in docs/design-notes.md ("CI's time"). Earlier runs: 46d222a took 6739 s
-and d85a3c5 7194 s (SIGNOFF PASS); 724a9ee ended SIGNOFF FAIL (the power bench ran out of its bound
-with about 21 ngspice on 8 cores); af28325 and 3cdd00a were stopped by hand with no verdict. The
-datasheet (datasheet/hurvo.md, `make datasheet`) is made from the run of 99ed821, in its clone.
+The rows ended 2542 s after the sign-off started; with the faults, the macro's configuration took
+2949 s, the build and the tests about 115 s. In the CI run of fc2c0c0, before the core's redraw, the
+rows ended at 1366 s (whole 675 to 690 s a run, sweep 289 to 644 s, startup_gm 12 to 18 s a sample,
+startup 341 to 537 s). Each bench's cut, with its figures before and after at one corner or more, is
+in docs/design-notes.md ("CI's time"). Earlier runs: 99ed821 took 2270 s, fc2c0c0 1602 s, 46d222a
+6739 s and d85a3c5 7194 s (SIGNOFF PASS); 724a9ee ended SIGNOFF FAIL (the power bench ran out of
+its bound with about 21 ngspice on 8 cores); af28325 and 3cdd00a were stopped by hand with no
+verdict. The datasheet (datasheet/hurvo.md, `make datasheet`) is made from the run of 5a4ca89, in
+its clone.
 
 ## Verilog-A model
 
@@ -303,19 +319,21 @@ operating point with the bench's reference on IREF, the pushing step). The model
 model_frequency takes the worst error at the held-out points, and the project's row
 model_band_coverage the model's own coverage of 2.400 to 2.497 GHz (a .dc sweep of VTUNE in each
 band of the model, by the sweep's margin measure). The defaults in model/hurvo.va are the fit at
-typical.
+typical (the same in `signoff sim signoff/hurvo.toml model --corner typical` and in the CI run of
+5a4ca89).
 
 | figure (model bench, extracted core) | typical | slow | fast |
 |---|---|---|---|
-| model_frequency: worst error at the held-out points | 0.096 % | 0.059 % | 0.173 % |
-| model_band_coverage: margin of the model's bands | 21.2 MHz | 12.1 MHz | 20.6 MHz |
-| model's phase-noise estimate at band 1, VTUNE 0.55 V (estimate) | -112.7 dBc/Hz | -115.0 dBc/Hz | -112.2 dBc/Hz |
+| model_frequency: worst error at the held-out points | 0.090 % | 0.056 % | 0.196 % |
+| model_band_coverage: margin of the model's bands | 21.3 MHz | 12.7 MHz | 20.3 MHz |
+| model's phase-noise estimate at band 1, VTUNE 0.55 V (estimate) | -113.0 dBc/Hz | -115.3 dBc/Hz | -112.5 dBc/Hz |
 
-Figures from the CI run of 99ed821 (the datasheet lists the fitted parameters). The planted fault tests/faults/bandbit_unit_doubled.patch (the band unit's
+Figures from the CI run of 5a4ca89 (the datasheet lists the fitted parameters). The planted fault tests/faults/bandbit_unit_doubled.patch (the band unit's
 MIM capacitors at twice their area, schematic and layout alike) leaves model_frequency met (0.33 %
-at typical, by hand) and takes model_band_coverage to -28.1 MHz at typical by hand on a patched
-copy (first drawing), and to -12.0 to -40.1 MHz over the three corners in the CI run's fault check of
-99ed821 (caught).
+at typical, by hand, first drawing) and, in the CI run's fault check of 5a4ca89, takes
+model_band_coverage to -25.4 MHz at slow and -0.1 MHz at typical (caught): the bands no longer
+overlap (band 2 tops out at 2348 to 2353 MHz, band 3 starts at 2382 to 2425 MHz), and at fast band 3
+alone spans 2382 to 2498 MHz (+1.1 MHz).
 
 ## Test counter's bench (logic)
 
@@ -333,10 +351,10 @@ counters from power-up, RST_N from time 0 or at odd times, once or twice, with D
 from time 0, starting late or stopping under reset, every output bit checked for X and Z from the
 first assertion on (reset_unknown), and codes of RTL clocks from 2.2 to 5.3 GHz. `failures` adds up
 the failing cases of both parts; a case line names each case with its expected and got values.
-Figures (`signoff sim signoff/hurvo.toml logic --corner typical`, the model at its default
-parameters, 2026-12-24): failures 0 of 32 cases, reset_unknown 0, 44 s on one core; codes 112 to
-131 across the bands (f0 2245.7 to 2615.6 MHz from DIV8), 255 at 5250 MHz and 253 at 5060 MHz.
-The CI runs of 46d222a, fc2c0c0 and 99ed821 gave failures 0 and reset_unknown 0 again.
+Figures (the CI run of 5a4ca89, the model at its default parameters, the fit at typical on the
+drawn core's fingers as drawn): failures 0 of 32 cases, reset_unknown 0, 29 s on one core; codes
+111 to 127 across the bands (f0 2228.2 to 2546.3 MHz from DIV8), 255 at 5250 MHz and 253 at 5060
+MHz. The CI runs of 46d222a, fc2c0c0 and 99ed821 gave failures 0 and reset_unknown 0 too.
 The planted logic fault (tests/faults/window_close_late.patch: the window closes one CLK50 cycle
 late) is caught by the sign-off's fault check, spec:logic_bench at 24 (11 model cases and 13 Icarus
 code cases read about 6 counts high; the stopped and saturating cases still pass).
@@ -361,8 +379,8 @@ code's tests (pytest), prints `signoff/pending`, and runs `signoff run` on each 
 extracted core; the model bench, the counter's bench and its OpenROAD flow; three planted faults) and
 signoff/hurvo_core.toml (the drawn core: DRC, LVS, extraction, its own rows on its rc extraction,
 its two planted layout faults) and signoff/hurvo_crossing.toml (the test path at MOS ss, 1.08 V, -40 C
-with res/cap bcs, and the core's device voltages at MOS ss, 1.32 V, -40 C, wcs: the crossings where
-a block once failed), side by side under one core budget (the CI section above). Every configuration runs even when another fails; `.ci/run` ends with its wall time
+with res/cap bcs, the core's device voltages at MOS ss, 1.32 V, -40 C, wcs, and the band coverage at
+MOS ss, 1.32 V, 105 C, wcs: the crossings where a block once failed), side by side under one core budget (the CI section above). Every configuration runs even when another fails; `.ci/run` ends with its wall time
 and each configuration's verdict.
 
 The project needs the `signoff` command, the project's sign-off (`signoff help`). Its last line is
@@ -397,5 +415,5 @@ Other targets:
 | model/hurvo.va | the Verilog-A model of the macro (OpenVAF, `make model`) |
 | python/hurvo/ | measurement code: waveforms, zero-crossing frequency, amplitude, t90, Kvco, Leeson estimate, tank Rp and Q, noise budget by block, layout rules, the core's wiring from its rc extraction (rcnet: path resistances, supply drops), the OpenROAD flow's reports (flow_report), the model's tank law and its fit, the test counter's readings (code from its bits, expected code) |
 | tests/ | pytest tests; tests/cases/ holds the inputs the project writes; tests/faults/ the planted faults (patches) |
-| signoff/ | hurvo.toml (kind models), hurvo_core.toml (kind analog, the drawn core), hurvo_crossing.toml (kind models, the test path and the core's device voltages at the crossings where they once failed), hurvo.limits.toml (the specification's limits, a locked copy), pending |
+| signoff/ | hurvo.toml (kind models), hurvo_core.toml (kind analog, the drawn core), hurvo_crossing.toml (kind models, the test path, the core's device voltages and the band coverage at the crossings where they once failed), hurvo.limits.toml (the specification's limits, a locked copy), pending |
 | docs/ | design-review.md (each review finding and what shows it handled), design-notes.md (design failures, cause and fix), corners.md, startup-mc.md (recorded runs), hurvo_test_layout.png (the routed counter) |

@@ -80,3 +80,5 @@ row names another run; each bench's before and after is in docs/design-notes.md 
 | V3 | A 10 mV drop bar was not tied to the tail's headroom. | drop_sum <= 5 mV: VDD pin to MT's sources, MT's drains to the PMOS pair's sources, the NMOS pair's sources to the VSS pin (worst terminal of each); core_current within 3 % of the capacitance-only core. | core_rc bench at three corners. | shown (CI run of 99ed821): drop_sum 3.29 / 1.72 / 3.65 mV, core_current -0.16 / -0.72 / -0.22 % (typical / slow / fast) |
 | V5 | The suggested rc fault (CT at the far end of the tail wiring) could not be caught. | A slip that a row sees: the gain cell's NMOS sources' VSS track joined to its Metal4 and Metal5 by one Via3 and one Via4 (tests/faults/gm_vss_single_via.patch). | [[fault]] of signoff/hurvo_core.toml, fails = spec:drop_sum. | shown: caught in the CI run of 99ed821 (drop_sum 37.7 to 95.5 mV over the three corners) |
 | V6 | The two work orders disagreed on CI time. | 1800 s kept: tank_rc at VTUNE 0.2 V alone, two benches so that the fault reruns only core_rc, the like-for-like reference that solves as fast as the rc netlist. | CI's wall time printed by .ci/run. | not met: 2270 s in the CI run of 99ed821 (the core's configuration 1254 s on one core; README, design notes) |
+| B1 | ng = N instances dropped the fingers' fringe capacitance; bands sat 3 to 4 % low. | Fingers written m = N; CF1, CF2 10.2 um. | band_coverage, band_coverage_crossing | shown: 12.3 MHz least, 11.5 at the crossing (CI run of 5a4ca89) |
+| B2 | Start-up's supply and reference conditions went unstated. | Datasheet's start-up and IREF rows; hurvo_seq's comment narrowed to a full reference. | datasheet/hurvo.md | shown (documents only; no run) |

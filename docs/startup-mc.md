@@ -1,5 +1,15 @@
 # Start-up margin over mismatch (`make startup-mc`)
 
+## On the extraction with its fingers as drawn (m = N), the tank centred on it
+
+The same bench and samples in the CI run of 5a4ca89 (2026-12-26, signoff/hurvo.toml's startup_gm row,
+40 fixed-seed samples at slow), on the capacitance-only extraction with each device's fingers written
+as the finger repeated (m = N) and the trim capacitors CF1, CF2 at 10.2 um: gm_ratio 2.3216 (sample
+3) to 2.3967, weakest setting band 0, VTUNE 0.2 V; the loads take 81 to 82 uS, 2.2 % of the tank's
+loss there. `make startup-mc` on the same drawing with the layout's all-shorted dummies still in the
+netlist (2026-12-26) gave 2.3291 (sample 25) to 2.3994. The run below is of the netlist that wrote
+each device as one instance of ng fingers.
+
 ## With the real loads on the tank (current bench)
 
 Command: `signoff sim signoff/hurvo.toml startup_gm --corner slow -j 2 --out /tmp/runs/loads_sgm_slow`
