@@ -7,8 +7,8 @@
 The sweep bench reads band coverage at the three corners from its 20 full points. At a crossing of
 the specification's ranges (signoff/hurvo_crossing.toml, benches/crossings.toml) this bench reads
 the same figure from eight short runs: each band at the two ends of the tuning range, VTUNE 0.2 and
-0.9 V, where its frequency is lowest and highest (the frequency rises with VTUNE at every point of
-every sweep: Kvco is positive throughout). Each run is the model bench's transistor point
+0.9 V, where its frequency is lowest and highest (the sweep's Kvco, the slope between neighbouring
+tuning points, is positive at every point of the three corners). Each run is the model bench's transistor point
 (benches/model.py run_tran_point): the whole macro with its bench loads, 28 ns from the settled
 operating point after a 1 ns kick, the frequency over the sweep's first window (20 to 28 ns).
 

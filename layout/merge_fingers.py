@@ -13,7 +13,9 @@ gives each instance its outer fringe capacitance (cfrw) divided by ng, so one in
 would carry 1/N of the fringe that the N drawn fingers have (a gain-cell PMOS half at typical and
 2.4 GHz: 99.3 fF of drain capacitance as one ng = 60 instance against 123.0 fF finger by finger),
 while m = N with ng = 1 reads exactly as the fingers one by one (supply current and admittance).
-The kit's mismatch law scales with m w l, so a device keeps the mismatch of its whole area.
+The kit's threshold and mobility mismatch scale with m w l, so a device keeps that mismatch of its
+whole area; its width and length mismatch (4 and 2 nm) are drawn once for the finger and so shared
+by the N copies, where N drawn fingers would draw them apart (at 4 um a finger, 0.1 % of width).
 A device whose drain and source are one net (the varactors, MOS capacitors) has its junctions split
 evenly between ad and as: Magic gives the shared diffusion to ad and as = 0, and the kit's model
 reads as = 0 as no junctions given and computes its own from w and ng. A layout dummy with all four
