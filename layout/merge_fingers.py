@@ -258,13 +258,9 @@ def same(a, b):
 
 
 def total_width(p):
-    """A device's whole width as text: w times its copies m (the schematic gives w of all fingers)."""
-    if "w" not in p:
-        return None
-    try:
-        return f"{value(p['w']) * float(p.get('m', '1')):.6g}"
-    except ValueError:
-        return p["w"]
+    """A device's whole width as text: w times its copies m (the schematic gives w of all fingers);
+    an unreadable w or m raises (ValueError), never falls back to one finger's width."""
+    return f"{value(p['w']) * int(p.get('m', '1')):.6g}" if "w" in p else None
 
 
 def name_devices(lines, ref):
